@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# Makefile   views, tests and sign-off of the tincap cells
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+PARAMS  := $(wildcard params/*.yaml)
+SOURCES := $(wildcard tincap/*.py)
+
+.PHONY: all views test signoff clean
+
+all: views
+
+# ============================================================================
+# Environment
+# ============================================================================
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ============================================================================
+# Views
+# ============================================================================
+
+views: build/views.stamp
+
+build/views.stamp: $(VENV)/installed $(PARAMS) $(SOURCES)
+	$(PY) -m tincap.build --out build $(PARAMS)
+	touch $@
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+
+test: views
+	$(PY) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+
+signoff: views
+	@status=0; signoff run signoff/tincap.toml || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,329 @@
+# ----------------------------------------------------------------------------
+# arrays.py   varactor bank and MiM common-centroid array
+# ----------------------------------------------------------------------------
+"""Layout generators of the two capacitor arrays, on the grid-and-template layer."""
+
+from . import devices, tech
+from .layout import Box, Cell, placement_grid, routing_grid
+
+# ============================================================================
+# Shared
+# ============================================================================
+
+
+def full_pattern(params):
+    """Pattern rows, bottom row first, padded with dummy rings."""
+    ring = params["dummy_ring"]
+    rows = list(reversed(params["pattern"]))
+    width = len(rows[0]) + 2 * ring
+    padded = ["D" * width for _ in range(ring)]
+    padded += ["D" * ring + row + "D" * ring for row in rows]
+    padded += ["D" * width for _ in range(ring)]
+    return padded
+
+
+def active_labels(params):
+    return sorted({label for row in params["pattern"] for label in row if label != "D"})
+
+
+def ring_net(params):
+    return "VSS" if params["guard_ring"]["type"] == "ptap" else "VDD"
+
+
+def _add_ring(cell, params, inner, clearance):
+    ring = params["guard_ring"]
+    drawn = devices.guard_ring({
+        "inner": inner.grow(clearance), "type": ring["type"],
+        "width": tech.um(ring["width"]), "tap_pitch": tech.um(params["tap_pitch"]),
+    })
+    for layer, box, _ in drawn.shapes:
+        cell.rect(layer, box)
+    bottom = [box for layer, box, _ in drawn.shapes if layer == "met1"][0]
+    cell.label(ring_net(params), "met1", bottom)
+    taps = [box for layer, box, _ in drawn.shapes if layer == "tap"]
+    outer = taps[0]
+    for box in taps[1:]:
+        outer = outer.union(box)
+    return outer
+
+
+def _bbox(cell):
+    shapes = cell.shapes()
+    return Box(min(s[2] for s in shapes), min(s[3] for s in shapes),
+               max(s[4] for s in shapes), max(s[5] for s in shapes))
+
+
+def _via_stack(cell, cut, x, y):
+    """One cut at a point with its pads on both layers."""
+    below, above, size, _, enc_below, enc_above = tech.CUTS[cut]
+    box = Box.centred(x, y, size, size)
+    cell.rect(cut, box)
+    cell.rect(below, box.grow(enc_below))
+    cell.rect(above, box.grow(enc_above))
+
+
+# ============================================================================
+# Varactor bank
+# ============================================================================
+
+SEGMENT = 2 * tech.VAR_LICON_TO_GATE + tech.CUTS["licon"][2]   # tap between two gates
+TRACK = 700                                                   # bus pitch in a head gap
+LINE_WIDTH = 400                                              # vertical met3 lines
+LINE_PITCH = 800
+
+
+def varbank_geometry(params):
+    """Positions of every unit, in nm: {(row, col): (x0, y0, head_up)} and pitches."""
+    width = tech.um(params["unit"]["w"])
+    length = tech.um(params["unit"]["l"])
+    rows = full_pattern(params)
+    labels = active_labels(params)
+    head = devices.var_head_reach()
+    head_centre = devices.VAR_HEAD_GAP + tech.CUTS["licon"][2] // 2
+    pad = tech.CUTS["via"][2] + 2 * tech.CUTS["via"][5]
+    gap = max(head + tech.SPACE["poly"] + tech.POLY_ENDCAP,
+              head_centre + TRACK * (len(labels) - 1) + pad // 2 + 300)
+    pitch_x = length + SEGMENT
+    pitch_y = width + tech.snap(gap)
+    units = {}
+    half = len(rows) // 2
+    for row in range(len(rows)):
+        for col in range(len(rows[0])):
+            units[(row, col)] = (col * pitch_x, row * pitch_y, row >= half)
+    return units, pitch_x, pitch_y, width, length
+
+
+def varactor_bank(params):
+    cell = Cell(params["cell"])
+    rows = full_pattern(params)
+    nets = params["nets"]
+    labels = active_labels(params)
+    units, pitch_x, pitch_y, width, length = varbank_geometry(params)
+    ncols = len(rows[0])
+    unit_grid = placement_grid("var_units", pitch_x, pitch_y)
+    tap_grid = placement_grid("var_taps", pitch_x, pitch_y)
+
+    # units and tap columns
+    tap_params = {"width": SEGMENT, "height": width}
+    tap_centres = [k * pitch_x - SEGMENT / 2 for k in range(ncols + 1)]
+    gate_pads = {}
+    for (row, col), (x, y, head_up) in units.items():
+        unit = {"w": width, "l": length}
+        if head_up:
+            instance = cell.place(devices.CAP_VAR_LVT, unit_grid, [col, row], "MX", unit)
+            instance.xy = [x, y + width]
+        else:
+            cell.place(devices.CAP_VAR_LVT, unit_grid, [col, row], "R0", unit)
+        head_y = y - devices.VAR_HEAD_GAP - tech.CUTS["licon"][2] / 2
+        if head_up:
+            head_y = y + width + devices.VAR_HEAD_GAP + tech.CUTS["licon"][2] / 2
+        gate_pads[(row, col)] = (x + length / 2, head_y, head_up)
+    for row in range(len(rows)):
+        for k in range(ncols + 1):
+            instance = cell.place(devices.TAP, tap_grid, [k, row], "R0", tap_params)
+            instance.xy = [k * pitch_x - SEGMENT, row * pitch_y]
+
+    # implants and well
+    taps = Box(-SEGMENT, 0, ncols * pitch_x, (len(rows) - 1) * pitch_y + width)
+    head = devices.var_head_reach()
+    poly = Box(0, -head, (ncols - 1) * pitch_x + length, (len(rows) - 1) * pitch_y + width + head)
+    cell.rect("nsdm", taps.grow(tech.IMPLANT_TAP_ENC))
+    well = taps.grow(tech.NWELL_NTAP_ENC).union(poly.grow(tech.VAR_NWELL_POLY_ENC))
+    cell.rect("nwell", well)
+
+    # vertical met3 lines: VCTRL outermost on both sides, one line per label
+    left_labels = labels[0::2]
+    right_labels = labels[1::2]
+    x_left = -SEGMENT
+    x_right = ncols * pitch_x
+    lines = {}
+    for index, label in enumerate(left_labels):
+        lines[label] = x_left - LINE_PITCH * (index + 1)
+    for index, label in enumerate(right_labels):
+        lines[label] = x_right + LINE_PITCH * (index + 1)
+    vctrl_left = x_left - LINE_PITCH * (len(left_labels) + 1)
+    vctrl_right = x_right + LINE_PITCH * (len(right_labels) + 1)
+
+    # VCTRL straps on met2 through every row
+    via = tech.CUTS["via"]
+    pad = via[2] + 2 * via[5]
+    spans_y = []
+    for row in range(len(rows)):
+        y_mid = row * pitch_y + width / 2
+        for k in range(ncols + 1):
+            _via_stack(cell, "via", tap_centres[k], y_mid)
+        strap = Box(vctrl_left, y_mid - pad / 2, vctrl_right, y_mid + pad / 2)
+        cell.rect("met2", strap)
+        for x_line in (vctrl_left, vctrl_right):
+            _via_stack(cell, "via2", x_line, y_mid)
+        spans_y.append(y_mid)
+
+    # gate buses in the head gaps of active rows
+    track_of = {label: index for index, label in enumerate(labels)}
+    met1_pad = tech.CUTS["mcon"][2] + 2 * tech.CUTS["mcon"][5]
+    li1_pad = tech.CUTS["licon"][2] + 2 * tech.CUTS["licon"][5]
+    for row, pattern_row in enumerate(rows):
+        active = [col for col, label in enumerate(pattern_row) if label != "D"]
+        head_up = units[(row, 0)][2]
+        sense = 1 if head_up else -1
+        head_y = gate_pads[(row, 0)][1]
+        if active:
+            for label in labels:
+                y_bus = head_y + sense * TRACK * track_of[label]
+                x_line = lines[label]
+                x0 = min(x_line, -SEGMENT)
+                x1 = max(x_line, ncols * pitch_x)
+                cell.rect("met2", Box(x0, y_bus - pad / 2, x1, y_bus + pad / 2))
+                _via_stack(cell, "via2", x_line, y_bus)
+                spans_y.append(y_bus)
+            for col in active:
+                label = pattern_row[col]
+                x_gate, y_head, _ = gate_pads[(row, col)]
+                y_bus = y_head + sense * TRACK * track_of[label]
+                cell.rect("met1", Box(x_gate - met1_pad / 2, min(y_head, y_bus) - met1_pad / 2,
+                                      x_gate + met1_pad / 2, max(y_head, y_bus) + met1_pad / 2))
+                _via_stack(cell, "via", x_gate, y_bus)
+
+        # dummy gates: li1 bar from the nearest end tap column to their heads
+        dummies = [col for col, label in enumerate(pattern_row) if label == "D"]
+        groups = []
+        for col in dummies:
+            if groups and groups[-1][-1] == col - 1:
+                groups[-1].append(col)
+            else:
+                groups.append([col])
+        for group in groups:
+            if group[0] == 0:
+                tap_x = tap_centres[0]
+            else:
+                tap_x = tap_centres[ncols]
+            xs = [gate_pads[(row, col)][0] for col in group] + [tap_x]
+            bar = Box(min(xs) - li1_pad / 2, head_y - li1_pad / 2,
+                      max(xs) + li1_pad / 2, head_y + li1_pad / 2)
+            cell.rect("li1", bar)
+            inside = row * pitch_y + (width - 200 if head_up else 200)
+            cell.rect("li1", Box(tap_x - li1_pad / 2, min(inside, head_y),
+                                 tap_x + li1_pad / 2, max(inside, head_y)))
+
+    # vertical lines and ports
+    y0 = min(spans_y) - pad / 2
+    y1 = max(spans_y) + pad / 2
+    for label, x_line in lines.items():
+        box = Box(x_line - LINE_WIDTH / 2, y0, x_line + LINE_WIDTH / 2, y1)
+        cell.rect("met3", box)
+        cell.label(nets[label], "met3", box)
+    for x_line in (vctrl_left, vctrl_right):
+        box = Box(x_line - LINE_WIDTH / 2, y0, x_line + LINE_WIDTH / 2, y1)
+        cell.rect("met3", box)
+    cell.label(nets["D"], "met3", Box(vctrl_left - LINE_WIDTH / 2, y0,
+                                      vctrl_left + LINE_WIDTH / 2, y1))
+
+    clearance = 600 if params["guard_ring"]["type"] == "ptap" else 1270 + 600
+    _add_ring(cell, params, _bbox(cell).union(well), clearance)
+    return cell
+
+
+# ============================================================================
+# MiM common-centroid array
+# ============================================================================
+
+MIM_GAP_X = 1400       # between bottom plates of neighbouring columns; holds three met1 tracks
+MIM_GAP_Y = 1340       # strip of the unit above to the capm below (Magic metal3-to-MiM)
+BUS_PITCH = 600
+
+
+def mim_geometry(params):
+    """Unit origins {(row, col): (x, y)} and pitches, in nm."""
+    width = tech.um(params["unit"]["w"])
+    length = tech.um(params["unit"]["l"])
+    rows = full_pattern(params)
+    pitch_x = width + 2 * tech.CAPM_M3_ENC + MIM_GAP_X
+    pitch_y = length + devices.MIM_STRIP + MIM_GAP_Y
+    units = {(row, col): (col * pitch_x, row * pitch_y)
+             for row in range(len(rows)) for col in range(len(rows[0]))}
+    return units, pitch_x, pitch_y, width, length
+
+
+def mim_array(params):
+    cell = Cell(params["cell"])
+    rows = full_pattern(params)
+    nets = params["nets"]
+    labels = active_labels(params) + ["D"]
+    units, pitch_x, pitch_y, width, length = mim_geometry(params)
+    ncols = len(rows[0])
+    grid = placement_grid("mim_units", pitch_x, pitch_y)
+    via = tech.CUTS["via"]
+    pad = via[2] + 2 * via[5]
+
+    # units
+    for (row, col), (x, y) in units.items():
+        dummy = rows[row][col] == "D"
+        cell.place(devices.CAP_MIM_M3_1, grid, [col, row], "R0",
+                   {"w": width, "l": length, "dummy": dummy})
+
+    # met1 tracks right of each column, one per label
+    first_track = width + tech.CAPM_M3_ENC + 300 + pad / 2
+    track_x = {label: first_track + index * (pad + 140 + 20) for index, label in enumerate(labels)}
+    bus_y = {label: -devices.MIM_STRIP - 500 - index * BUS_PITCH for index, label in enumerate(labels)}
+    top_y = (len(rows) - 1) * pitch_y + length
+    low_y = min(bus_y.values())
+    track_width = 200
+    for col in range(ncols):
+        for label in labels:
+            x = col * pitch_x + track_x[label]
+            cell.rect("met1", Box(x - track_width / 2, bus_y[label] - pad / 2,
+                                  x + track_width / 2, top_y))
+            _via_stack(cell, "via", x, bus_y[label])
+
+    # bottom-plate stubs on met2 from each unit's via2 to its track
+    for (row, col), (x, y) in units.items():
+        label = rows[row][col]
+        via_x, via_y = devices.mim_strip_via2(width)
+        stub_x = x + track_x[label]
+        cell.rect("met2", Box(x + via_x - 185, y + via_y - 185, stub_x + pad / 2, y + via_y + 185))
+        _via_stack(cell, "via", stub_x, y + via_y)
+
+    # buses on met2 below the array
+    x0 = -tech.CAPM_M3_ENC - 600
+    x1 = (ncols - 1) * pitch_x + track_x[labels[-1]] + 600
+    for label in labels:
+        box = Box(x0, bus_y[label] - pad / 2, x1, bus_y[label] + pad / 2)
+        cell.rect("met2", box)
+        if label != "D":
+            cell.label(nets[label], "met2", box)
+
+    # top plate sheet over the active units, strap out through the top
+    active = [(row, col) for (row, col) in units if rows[row][col] != "D"]
+    ax0 = min(units[u][0] for u in active)
+    ay0 = min(units[u][1] for u in active)
+    ax1 = max(units[u][0] for u in active) + width
+    ay1 = max(units[u][1] for u in active) + length
+    cell.rect("met4", Box(ax0, ay0, ax1, ay1))
+    active_cols = sorted({col for _, col in active})
+    strap_col = active_cols[(len(active_cols) - 1) // 2]
+    strap_x0 = strap_col * pitch_x + width + 450
+    strap_x1 = strap_x0 + 600
+    cell.rect("met4", Box(ax0, ay1 - 600, strap_x1, ay1))
+
+    inner = _bbox(cell)
+    ring_box = _add_ring(cell, params, Box(inner.x0, inner.y0, inner.x1, top_y + 1000), 500)
+    ring_width = tech.um(params["guard_ring"]["width"])
+
+    # dummy bus out to the ring's met1 on both sides
+    ring_left = ring_box.x0 + ring_width / 2
+    ring_right = ring_box.x1 - ring_width / 2
+    cell.rect("met2", Box(ring_left - pad / 2, bus_y["D"] - pad / 2,
+                          ring_right + pad / 2, bus_y["D"] + pad / 2))
+    for x_end in (ring_left, ring_right):
+        _via_stack(cell, "via", x_end, bus_y["D"])
+
+    strap = Box(strap_x0, ay1 - 600, strap_x1, ring_box.y1)
+    cell.rect("met4", strap)
+    cell.label(nets.get("TOP", "TOP"), "met4", Box(strap_x0, ring_box.y1 - 600, strap_x1, ring_box.y1))
+    return cell, ring_box
+
+
+GENERATORS = {
+    "varactor_bank": varactor_bank,
+    "mim_array": lambda params: mim_array(params)[0],
+}

@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# netlist.py   schematic netlists of the capacitor arrays
+# ----------------------------------------------------------------------------
+"""SPICE subcircuits written from a parameter set alone.
+
+This module reads no layout code, so a fault in a generator cannot repeat
+itself here and slip past LVS.
+"""
+
+VARACTOR = "sky130_fd_pr__cap_var_lvt"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def _grid(params):
+    """Label of every unit, pattern rows padded with dummy rings."""
+    ring = params["dummy_ring"]
+    rows = params["pattern"]
+    width = len(rows[0]) + 2 * ring
+    grid = ["D" * width] * ring
+    grid += ["D" * ring + row + "D" * ring for row in rows]
+    grid += ["D" * width] * ring
+    return grid
+
+
+def _count(params):
+    counts = {}
+    for row in _grid(params):
+        for label in row:
+            counts[label] = counts.get(label, 0) + 1
+    return counts
+
+
+def _um(value):
+    return f"{float(value):g}"
+
+
+def ports(params):
+    nets = params["nets"]
+    ring = "VSS" if params["guard_ring"]["type"] == "ptap" else "VDD"
+    labels = sorted(label for label in _count(params) if label != "D")
+    if params["generator"] == "varactor_bank":
+        names = [nets[label] for label in labels] + [nets["D"]]
+    else:
+        names = [nets.get("TOP", "TOP")] + [nets[label] for label in labels]
+    names += [ring] if ring not in names else []
+    if params["generator"] == "mim_array" and nets["D"] not in names:
+        names.append(nets["D"])
+    return names
+
+
+def varactor_bank(params):
+    nets = params["nets"]
+    w = _um(params["unit"]["w"])
+    l = _um(params["unit"]["l"])
+    well = nets["D"]
+    body = "VSS" if params["guard_ring"]["type"] == "ptap" else "VDD"
+    lines = []
+    index = 0
+    for label, count in sorted(_count(params).items()):
+        gate = nets[label]
+        for _ in range(count):
+            lines.append(f"X{index} {gate} {well} {body} {VARACTOR} w={w} l={l}")
+            index += 1
+    return lines
+
+
+def mim_array(params):
+    nets = params["nets"]
+    w = _um(params["unit"]["w"])
+    l = _um(params["unit"]["l"])
+    top = nets.get("TOP", "TOP")
+    lines = []
+    index = 0
+    for label, count in sorted(_count(params).items()):
+        plate = nets[label]
+        upper = nets["D"] if label == "D" else top
+        for _ in range(count):
+            lines.append(f"X{index} {upper} {plate} {MIM} w={w} l={l}")
+            index += 1
+    return lines
+
+
+WRITERS = {"varactor_bank": varactor_bank, "mim_array": mim_array}
+
+
+def subcircuit(params, source="params"):
+    cell = params["cell"]
+    body = WRITERS[params["generator"]](params)
+    text = [f"* {cell}: written by tincap.netlist from {source}",
+            f".subckt {cell} {' '.join(ports(params))}"]
+    text += body
+    text += [f".ends {cell}", ""]
+    return "\n".join(text)

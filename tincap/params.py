@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+# params.py   parameter-set reading and checking
+# ----------------------------------------------------------------------------
+"""Reads a cell's YAML parameter set, fills defaults and refuses bad ones."""
+
+import copy
+import pathlib
+
+import yaml
+
+from . import tech
+
+
+class ParamError(Exception):
+    """A parameter set that cannot be built; str() is the one-line message."""
+
+    def __init__(self, path, key, why):
+        super().__init__(f"{path}: {key}: {why}")
+        self.path = str(path)
+        self.key = key
+
+
+# ============================================================================
+# Generator defaults
+# ============================================================================
+
+DEFAULTS = {
+    "varactor_bank": {
+        "unit": {"w": 5.0, "l": 0.5},
+        "fingers": 1,
+        "pattern": ["ABBA", "BAAB"],
+        "dummy_ring": 1,
+        "guard_ring": {"type": "ptap", "width": 0.41},
+        "tap_pitch": 0.5,
+        "nets": {"A": "OUTP", "B": "OUTN", "D": "VCTRL"},
+    },
+    "mim_array": {
+        "unit": {"w": 5.0, "l": 5.0},
+        "fingers": 1,
+        "pattern": ["AAAA", "ABBA", "ABBA", "AAAA"],
+        "dummy_ring": 1,
+        "guard_ring": {"type": "ptap", "width": 0.41},
+        "tap_pitch": 0.5,
+        "nets": {"A": "BOTA", "B": "BOTB", "D": "VSS", "TOP": "TOP"},
+    },
+}
+
+REQUIRED = ("cell", "generator")
+KNOWN = ("cell", "generator", "unit", "fingers", "pattern", "dummy_ring",
+         "guard_ring", "tap_pitch", "nets")
+
+# smallest legal values, um, with the rule that sets each
+MINIMUM = {
+    "varactor_bank": {"w": (tech.VAR_MIN_W / 1000, "var.2"), "l": (tech.VAR_MIN_L / 1000, "var.1")},
+    "mim_array": {"w": (tech.MIM_MIN_W / 1000, "capm.1"), "l": (tech.MIM_MIN_W / 1000, "capm.1")},
+}
+TAP_PITCH_MIN = 0.36      # mcon width plus spacing along a ring
+RING_WIDTH_MIN = 0.41     # licon plus tap enclosure on both sides
+
+
+# ============================================================================
+# Reading
+# ============================================================================
+
+def load(path):
+    """Read and check one parameter set; returns the filled dict or raises ParamError."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParamError(path, "file", f"cannot be read ({error.strerror})") from None
+    try:
+        raw = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        raise ParamError(path, "file", f"is not YAML ({str(error).splitlines()[0]})") from None
+    if not isinstance(raw, dict):
+        raise ParamError(path, "file", "is not a mapping of keys")
+    return check(raw, path)
+
+
+def check(raw, path="<params>"):
+    for key in REQUIRED:
+        if key not in raw:
+            raise ParamError(path, key, "required key is missing")
+    for key in raw:
+        if key not in KNOWN:
+            raise ParamError(path, key, "unknown key")
+    generator = raw["generator"]
+    if generator not in DEFAULTS:
+        raise ParamError(path, "generator", f"unknown generator '{generator}'")
+    cell = raw["cell"]
+    if not isinstance(cell, str) or not cell.startswith("tincap_") or not cell.isidentifier():
+        raise ParamError(path, "cell", f"'{cell}' is not a tincap_* cell name")
+
+    params = copy.deepcopy(DEFAULTS[generator])
+    for key, value in raw.items():
+        if isinstance(value, dict) and isinstance(params.get(key), dict):
+            for sub in value:
+                if sub not in params[key]:
+                    raise ParamError(path, f"{key}.{sub}", "unknown key")
+            if key == "nets":
+                params[key] = dict(value)
+            else:
+                params[key].update(value)
+        else:
+            params[key] = value
+
+    _check_unit(params, generator, path)
+    _check_pattern(params, path)
+    _check_ring(params, path)
+    return params
+
+
+def _number(value, path, key):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParamError(path, key, f"'{value}' is not a number")
+    return float(value)
+
+
+def _check_unit(params, generator, path):
+    for dim, (least, rule) in MINIMUM[generator].items():
+        value = _number(params["unit"].get(dim), path, f"unit.{dim}")
+        if value < least - 1e-9:
+            raise ParamError(path, f"unit.{dim}",
+                             f"{value:g} um is below the kit minimum of {least:g} um ({rule})")
+        if abs(value * 1000 - tech.snap(value * 1000)) > 1e-6:
+            raise ParamError(path, f"unit.{dim}", f"{value:g} um is off the 5 nm grid")
+    fingers = params["fingers"]
+    if fingers != 1:
+        raise ParamError(path, "fingers", f"{fingers}: these arrays draw one finger per unit")
+
+
+def _check_pattern(params, path):
+    pattern = params["pattern"]
+    if not isinstance(pattern, list) or not pattern or not all(isinstance(r, str) for r in pattern):
+        raise ParamError(path, "pattern", "must be a list of rows of unit labels")
+    widths = {len(row) for row in pattern}
+    if len(widths) != 1 or 0 in widths:
+        raise ParamError(path, "pattern", f"is not rectangular (row lengths {sorted(widths)})")
+    nets = params["nets"]
+    if not isinstance(nets, dict):
+        raise ParamError(path, "nets", "must map labels to net names")
+    for label in sorted(set("".join(pattern))):
+        if label not in nets:
+            raise ParamError(path, "pattern", f"label '{label}' has no net in nets")
+    for label, net in nets.items():
+        if not isinstance(net, str) or not net.isidentifier():
+            raise ParamError(path, f"nets.{label}", f"'{net}' is not a net name")
+    if "D" not in nets:
+        raise ParamError(path, "nets.D", "the dummy label D needs a net")
+    ring = params["dummy_ring"]
+    if isinstance(ring, bool) or not isinstance(ring, int) or ring < 1:
+        raise ParamError(path, "dummy_ring", f"'{ring}' must be a whole number of at least 1")
+
+
+def _check_ring(params, path):
+    ring = params["guard_ring"]
+    if ring.get("type") not in ("ptap", "ntap"):
+        raise ParamError(path, "guard_ring.type", f"'{ring.get('type')}' is not ptap or ntap")
+    width = _number(ring.get("width"), path, "guard_ring.width")
+    if width < RING_WIDTH_MIN - 1e-9:
+        raise ParamError(path, "guard_ring.width",
+                         f"{width:g} um is below {RING_WIDTH_MIN} um (licon.1 with tap enclosure)")
+    pitch = _number(params["tap_pitch"], path, "tap_pitch")
+    if pitch < TAP_PITCH_MIN - 1e-9:
+        raise ParamError(path, "tap_pitch",
+                         f"{pitch:g} um is below {TAP_PITCH_MIN} um (ct.2 contact pitch)")
+    for key, value in (("guard_ring.width", width), ("tap_pitch", pitch)):
+        if abs(value * 1000 - tech.snap(value * 1000)) > 1e-6:
+            raise ParamError(path, key, f"{value:g} um is off the 5 nm grid")
