@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 PARAMS  := $(wildcard params/*.yaml)
 SOURCES := $(wildcard tincap/*.py)
 
-.PHONY: all views test signoff clean
+.PHONY: all views check test signoff clean
 
 all: views
 
@@ -35,8 +35,12 @@ build/views.stamp: $(VENV)/installed $(PARAMS) $(SOURCES)
 # Tests and sign-off
 # ============================================================================
 
+check: views
+	$(PY) -m tincap.taps $(patsubst params/%.yaml,build/gds/%.gds,$(PARAMS))
+
 test: views
 	$(PY) -m pytest -q tests
+	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory signoff
 
 signoff: views
