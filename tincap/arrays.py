@@ -261,36 +261,39 @@ def mim_array(params):
         cell.place(devices.CAP_MIM_M3_1, grid, [col, row], "R0",
                    {"w": width, "l": length, "dummy": dummy})
 
-    # met1 tracks right of each column, one per label
+    # bottom-plate routing on a laygo2 grid: met1 tracks right of each
+    # column, one per label; met2 stubs from each unit's via2; met2 buses below
+    via_x, via_y = devices.mim_strip_via2(width)
     first_track = width + tech.CAPM_M3_ENC + 300 + pad / 2
-    track_x = {label: first_track + index * (pad + 140 + 20) for index, label in enumerate(labels)}
+    track_x = {label: first_track + index * (pad + 160) for index, label in enumerate(labels)}
     bus_y = {label: -devices.MIM_STRIP - 500 - index * BUS_PITCH for index, label in enumerate(labels)}
-    top_y = (len(rows) - 1) * pitch_y + length
-    low_y = min(bus_y.values())
-    track_width = 200
+    period = len(labels) + 1
+    xs = [via_x] + [track_x[label] for label in labels]
+    ys = sorted([pitch_y + bus_y[label] for label in labels]) + [pitch_y + via_y]
+    strip_pad = tech.CUTS["via2"][2] + 2 * tech.CUTS["via2"][4]
+    bottom = routing_grid("mim_bottom", "met1", "met2", xs, pitch_x, ys, pitch_y,
+                        vwidth=200, hwidth=[pad] * len(labels) + [strip_pad],
+                        hextension=[pad // 2] * len(labels) + [strip_pad // 2])
+    bus_index = {label: -period + ys.index(pitch_y + bus_y[label]) for label in labels}
+
+    def strip_index(row):
+        return period * row - 1
+
     for col in range(ncols):
-        for label in labels:
-            x = col * pitch_x + track_x[label]
-            cell.rect("met1", Box(x - track_width / 2, bus_y[label] - pad / 2,
-                                  x + track_width / 2, top_y))
-            _via_stack(cell, "via", x, bus_y[label])
-
-    # bottom-plate stubs on met2 from each unit's via2 to its track
-    for (row, col), (x, y) in units.items():
+        for j, label in enumerate(labels):
+            m = period * col + 1 + j
+            cell.route(bottom, [[m, bus_index[label]], [m, strip_index(len(rows) - 1)]], (True, False))
+    for (row, col), _ in units.items():
         label = rows[row][col]
-        via_x, via_y = devices.mim_strip_via2(width)
-        stub_x = x + track_x[label]
-        cell.rect("met2", Box(x + via_x - 185, y + via_y - 185, stub_x + pad / 2, y + via_y + 185))
-        _via_stack(cell, "via", stub_x, y + via_y)
-
-    # buses on met2 below the array
-    x0 = -tech.CAPM_M3_ENC - 600
-    x1 = (ncols - 1) * pitch_x + track_x[labels[-1]] + 600
+        cell.route(bottom, [[period * col, strip_index(row)],
+                          [period * col + 1 + labels.index(label), strip_index(row)]], (False, True))
+    x0 = track_x[labels[0]] - pad / 2
+    x1 = (ncols - 1) * pitch_x + track_x[labels[-1]] + pad / 2
     for label in labels:
-        box = Box(x0, bus_y[label] - pad / 2, x1, bus_y[label] + pad / 2)
-        cell.rect("met2", box)
+        cell.route(bottom, [[1, bus_index[label]], [period * (ncols - 1) + len(labels), bus_index[label]]])
         if label != "D":
-            cell.label(nets[label], "met2", box)
+            cell.label(nets[label], "met2", Box(x0, bus_y[label] - pad / 2, x1, bus_y[label] + pad / 2))
+    top_y = (len(rows) - 1) * pitch_y + length
 
     # top plate sheet over the active units, strap out through the top
     active = [(row, col) for (row, col) in units if rows[row][col] != "D"]

@@ -175,27 +175,40 @@ def _stack_between(lower, upper):
     return cuts
 
 
-def routing_grid(name, vlayer, hlayer, pitch_x, pitch_y, vwidth, hwidth):
-    """Uniform two-layer routing grid: vertical wires on vlayer, horizontal on hlayer."""
-    vgrid = l2grid.OneDimGrid(name=name + "_v", scope=[0, pitch_x], elements=[0])
-    hgrid = l2grid.OneDimGrid(name=name + "_h", scope=[0, pitch_y], elements=[0])
+def routing_grid(name, vlayer, hlayer, xs, pitch_x, ys, pitch_y, vwidth, hwidth,
+                 vextension=None, hextension=None):
+    """Two-layer routing grid: vertical wires on vlayer at offsets xs in each
+    pitch_x, horizontal wires on hlayer at offsets ys in each pitch_y.
+
+    Widths and extensions are one value or one per offset. A via joins the two
+    layers wherever a route turns or a via is asked for.
+    """
+    def per_offset(value, count):
+        values = list(value) if isinstance(value, (list, tuple)) else [value] * count
+        if len(values) != count:
+            raise ValueError(f"{name}: {len(values)} values for {count} grid offsets")
+        return l2grid.CircularMapping(values)
+
+    vgrid = l2grid.OneDimGrid(name=name + "_v", scope=[0, pitch_x], elements=list(xs))
+    hgrid = l2grid.OneDimGrid(name=name + "_h", scope=[0, pitch_y], elements=list(ys))
     order = tech.METALS
     lower, upper = sorted((vlayer, hlayer), key=order.index)
     via = _via_template(lower, upper)
-    ext_v = max(vwidth, hwidth) // 2 + 45
-    ext_h = max(vwidth, hwidth) // 2 + 45
+    pad = max(tech.CUTS[cut][2] + 2 * max(tech.CUTS[cut][4], tech.CUTS[cut][5])
+              for cut in _stack_between(lower, upper))
+    vext = per_offset(pad // 2 if vextension is None else vextension, len(xs))
+    hext = per_offset(pad // 2 if hextension is None else hextension, len(ys))
     return l2grid.RoutingGrid(
         name=name, vgrid=vgrid, hgrid=hgrid,
-        vwidth=l2grid.CircularMapping([vwidth]), hwidth=l2grid.CircularMapping([hwidth]),
-        vextension=l2grid.CircularMapping([ext_v]), hextension=l2grid.CircularMapping([ext_h]),
-        vlayer=l2grid.CircularMapping([[vlayer, "drawing"]], dtype=object),
-        hlayer=l2grid.CircularMapping([[hlayer, "drawing"]], dtype=object),
-        pin_vlayer=l2grid.CircularMapping([[vlayer, "pin"]], dtype=object),
-        pin_hlayer=l2grid.CircularMapping([[hlayer, "pin"]], dtype=object),
-        viamap=l2grid.CircularMappingArray(elements=np.array([[via]]), dtype=object),
-        primary_grid="vertical",
-        vextension0=l2grid.CircularMapping([ext_v]),
-        hextension0=l2grid.CircularMapping([ext_h]))
+        vwidth=per_offset(vwidth, len(xs)), hwidth=per_offset(hwidth, len(ys)),
+        vextension=vext, hextension=hext,
+        vlayer=l2grid.CircularMapping([[vlayer, "drawing"]] * len(xs), dtype=object),
+        hlayer=l2grid.CircularMapping([[hlayer, "drawing"]] * len(ys), dtype=object),
+        pin_vlayer=l2grid.CircularMapping([[vlayer, "pin"]] * len(xs), dtype=object),
+        pin_hlayer=l2grid.CircularMapping([[hlayer, "pin"]] * len(ys), dtype=object),
+        viamap=l2grid.CircularMappingArray(
+            elements=np.array([[via] * len(ys) for _ in xs], dtype=object), dtype=object),
+        primary_grid="vertical", vextension0=vext, hextension0=hext)
 
 
 # ============================================================================
