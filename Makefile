@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 PARAMS  := $(wildcard params/*.yaml)
 SOURCES := $(wildcard tincap/*.py)
 
-.PHONY: all views check test signoff clean
+.PHONY: all views check test signoff lock clean
 
 all: views
 
@@ -36,7 +36,10 @@ build/views.stamp: $(VENV)/installed $(PARAMS) $(SOURCES)
 # ============================================================================
 
 check: views
-	$(PY) -m tincap.taps $(patsubst params/%.yaml,build/gds/%.gds,$(PARAMS))
+	@status=0; \
+	$(PY) -m tincap.checks build/gds $(PARAMS) || status=1; \
+	$(PY) -m tincap.taps $(patsubst params/%.yaml,build/gds/%.gds,$(PARAMS)) || status=1; \
+	exit $$status
 
 test: views
 	$(PY) -m pytest -q tests
@@ -46,6 +49,10 @@ test: views
 signoff: views
 	@status=0; signoff run signoff/tincap.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# the locked specification is copied, never edited
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
 	rm -rf build

@@ -1,0 +1,381 @@
+# ----------------------------------------------------------------------------
+# checks.py   replication, matching and ring checks on built GDS
+# ----------------------------------------------------------------------------
+"""Invariant checks that read the drawn geometry of a built cell.
+
+Units and nets come from the GDS through klayout.db's LayoutToNetlist. The
+parameter set only says which kind of unit a cell holds and the contact
+pitch its rings must keep.
+"""
+
+import math
+import pathlib
+import sys
+
+import klayout.db as kdb
+
+from . import params as paramsets
+from . import tech
+
+CENTROID_TOLERANCE_NM = 1.0
+
+
+class CheckError(Exception):
+    """The check could not run; never a pass."""
+
+
+class Unit:
+    __slots__ = ("net", "other", "box", "area", "perimeter")
+
+    def __init__(self, net, other, box, area, perimeter):
+        self.net, self.other, self.box = net, other, box
+        self.area, self.perimeter = area, perimeter
+
+    @property
+    def dummy(self):
+        return self.net == self.other
+
+    @property
+    def centre(self):
+        return ((self.box[0] + self.box[2]) / 2, (self.box[1] + self.box[3]) / 2)
+
+    @property
+    def size(self):
+        return (self.box[2] - self.box[0], self.box[3] - self.box[1])
+
+
+# ============================================================================
+# Reading the layout
+# ============================================================================
+
+CONDUCTORS = ["poly", "tap", "li1", "met1", "met2", "met3", "met4", "capm"]
+
+
+def read(gds_path):
+    """Load a GDS; returns (layout, top cell)."""
+    path = pathlib.Path(gds_path)
+    if not path.is_file():
+        raise CheckError(f"{gds_path}: no such GDS")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"{gds_path}: cannot be read ({str(error).splitlines()[0]})") from None
+    top = layout.top_cell()
+    if top is None or top.bbox().empty():
+        raise CheckError(f"{gds_path}: the GDS holds no drawn cell")
+    return layout, top
+
+
+class Nets:
+    """Connectivity of the drawn cell, with nets named by their labels."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+        self.layers = {}
+        for name in CONDUCTORS + ["licon", "mcon", "via", "via2", "via3"]:
+            index = layout.find_layer(*tech.LAYERS[name])
+            if index is None:
+                index = layout.layer(*tech.LAYERS[name])
+            self.layers[name] = self.l2n.make_layer(index, name)
+        l = self.layers
+        via3_cap = l["via3"] & l["capm"]
+        via3_met = l["via3"] - l["capm"]
+        self.l2n.register(via3_cap, "via3_cap")
+        self.l2n.register(via3_met, "via3_met")
+        for name in CONDUCTORS:
+            self.l2n.connect(l[name])
+        for cut, below, above in (("licon", "poly", "li1"), ("mcon", "li1", "met1"),
+                                  ("via", "met1", "met2"), ("via2", "met2", "met3")):
+            self.l2n.connect(l[cut])
+            self.l2n.connect(l[cut], l[below])
+            self.l2n.connect(l[cut], l[above])
+        self.l2n.connect(l["licon"], l["tap"])
+        self.l2n.connect(via3_cap)
+        self.l2n.connect(via3_cap, l["capm"])
+        self.l2n.connect(via3_cap, l["met4"])
+        self.l2n.connect(via3_met)
+        self.l2n.connect(via3_met, l["met3"])
+        self.l2n.connect(via3_met, l["met4"])
+        for metal in ("li1", "met1", "met2", "met3", "met4"):
+            index = layout.find_layer(*tech.LABEL[metal])
+            if index is None:
+                continue
+            text = self.l2n.make_text_layer(index, metal + "_label")
+            self.l2n.connect(l[metal], text)
+        self.l2n.extract_netlist()
+
+    def region(self, name):
+        index = self.layout.find_layer(*tech.LAYERS[name])
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(self.top.begin_shapes_rec(index))
+
+    def name_at(self, layer, point):
+        net = self.l2n.probe_net(self.layers[layer], kdb.Point(int(point[0]), int(point[1])))
+        if net is None:
+            return None
+        return net.name or f"n{net.cluster_id}"
+
+
+def units(gds_path, kind):
+    """Capacitor units of a built cell: kind is 'mim' or 'varactor'."""
+    layout, top = read(gds_path)
+    nets = Nets(layout, top)
+    if kind == "mim":
+        shapes = nets.region("capm")
+        plate, other = "met3", "capm"
+    elif kind == "varactor":
+        shapes = nets.region("poly") & nets.region("tap")
+        nsdm = layout.find_layer(*tech.LAYERS["nsdm"])
+        nwell = layout.find_layer(*tech.LAYERS["nwell"])
+        for index in (nsdm, nwell):
+            region = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
+            shapes &= region
+        plate, other = "poly", "tap"
+    else:
+        raise CheckError(f"{gds_path}: unknown unit kind {kind}")
+    shapes.merge()
+    found = []
+    for polygon in shapes.each():
+        box = polygon.bbox()
+        probe = _inner_point(polygon)
+        found.append(Unit(nets.name_at(plate, probe), nets.name_at(other, probe),
+                          (box.left, box.bottom, box.right, box.top),
+                          polygon.area(), polygon.perimeter()))
+    if not found:
+        raise CheckError(f"{gds_path}: no {kind} units drawn")
+    return found
+
+
+def _inner_point(polygon):
+    box = polygon.bbox()
+    centre = box.center()
+    if polygon.inside(centre):
+        return (centre.x, centre.y)
+    for edge in polygon.each_edge():
+        midpoint = kdb.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
+        for dx, dy in ((1, 1), (-1, -1), (1, -1), (-1, 1)):
+            candidate = kdb.Point(midpoint.x + dx, midpoint.y + dy)
+            if polygon.inside(candidate):
+                return (candidate.x, candidate.y)
+    return (centre.x, centre.y)
+
+
+# ============================================================================
+# Replication
+# ============================================================================
+
+def biased_ratio(numerator, denominator, dx):
+    """C2/C1 under an edge bias dx: sum of (L - 2dx)(W - 2dx) over each group."""
+    def total(sizes):
+        return sum((length - 2 * dx) * (width - 2 * dx) for width, length in sizes)
+    bottom = total(denominator)
+    if bottom <= 0:
+        raise CheckError("biased ratio: the denominator group has no area left")
+    return total(numerator) / bottom
+
+
+def replication(found):
+    """Every active unit has the same drawn area and perimeter. Returns (ok, message)."""
+    active = [u for u in found if not u.dummy]
+    if not active:
+        return False, "no active unit (every unit has both plates on one net)"
+    groups = sorted({u.net for u in active})
+    areas = sorted({u.area for u in active})
+    perimeters = sorted({u.perimeter for u in active})
+    if len(areas) > 1 or len(perimeters) > 1:
+        odd = _odd_ones(active)
+        where = ", ".join(f"{u.net} at ({u.centre[0] / 1000:.3f}, {u.centre[1] / 1000:.3f})" for u in odd[:3])
+        return False, (f"units differ: areas {_um2(areas)} um2, perimeters {_um(perimeters)} um; "
+                       f"odd units {where}")
+    return True, (f"{len(active)} active units in {len(groups)} groups, each "
+                  f"{areas[0] / 1e6:.4g} um2 and {perimeters[0] / 1000:.4g} um")
+
+
+def _odd_ones(active):
+    counts = {}
+    for u in active:
+        counts[(u.area, u.perimeter)] = counts.get((u.area, u.perimeter), 0) + 1
+    common = max(counts, key=lambda key: (counts[key], key))
+    return [u for u in active if (u.area, u.perimeter) != common]
+
+
+def _um2(values):
+    return "/".join(f"{v / 1e6:.4g}" for v in values)
+
+
+def _um(values):
+    return "/".join(f"{v / 1000:.4g}" for v in values)
+
+
+# ============================================================================
+# Matching
+# ============================================================================
+
+def matching(found):
+    """Group centroids agree within 1 nm in x and y; a full ring of dummies surrounds the actives."""
+    active = [u for u in found if not u.dummy]
+    groups = {}
+    for u in active:
+        groups.setdefault(u.net, []).append(u.centre)
+    if len(groups) < 2:
+        return False, f"not a matched array: {len(groups)} active group(s)"
+    centroids = {net: (sum(p[0] for p in pts) / len(pts), sum(p[1] for p in pts) / len(pts))
+                 for net, pts in groups.items()}
+    worst = (0.0, None)
+    names = sorted(centroids)
+    for first in names:
+        for second in names:
+            if first >= second:
+                continue
+            for axis in (0, 1):
+                offset = abs(centroids[first][axis] - centroids[second][axis])
+                if offset > worst[0]:
+                    worst = (offset, f"{first} and {second} in {'xy'[axis]}")
+    if worst[0] > CENTROID_TOLERANCE_NM:
+        return False, f"centroids of {worst[1]} differ by {worst[0]:.1f} nm"
+
+    xs = sorted({u.centre[0] for u in found})
+    ys = sorted({u.centre[1] for u in found})
+    at = {u.centre: u for u in found}
+    missing = [(x, y) for x in xs for y in ys if (x, y) not in at]
+    if missing:
+        return False, f"units do not fill a rectangular array ({len(missing)} places empty)"
+    outer = [at[(x, y)] for x in xs for y in ys if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])]
+    live = [u for u in outer if not u.dummy]
+    if live or len(xs) < 3 or len(ys) < 3:
+        return False, f"the dummy ring is incomplete ({len(live)} active units on the outer ring)"
+    return True, (f"{len(groups)} groups, centroids within {worst[0]:.1f} nm, "
+                  f"dummy ring of {len(outer)} units complete")
+
+
+# ============================================================================
+# Rings
+# ============================================================================
+
+RING_NETS = {"psdm": "VSS", "nsdm": "VDD"}
+
+
+def rings(gds_path, tap_pitch_nm):
+    """Every guard ring is one closed loop around the units, contacted within tap_pitch, on its supply."""
+    layout, top = read(gds_path)
+    nets = Nets(layout, top)
+    taps = nets.region("tap")
+    taps.merge()
+    ring_taps = taps.not_interacting(nets.region("poly"))
+    if ring_taps.is_empty():
+        return False, "no guard ring tap drawn"
+    polygons = list(ring_taps.each())
+    closed = [p for p in polygons if p.holes() == 1]
+    if len(polygons) != 1 or len(closed) != 1:
+        holes = [p.holes() for p in polygons]
+        return False, f"the ring is not one closed loop ({len(polygons)} pieces, holes {holes})"
+    ring = closed[0]
+
+    hole = _hole_box(ring)
+    inside = kdb.Region(hole)
+    guarded = nets.region("capm") + (nets.region("poly") & nets.region("tap"))
+    if not (guarded - inside).is_empty():
+        return False, "devices lie outside the ring's hole"
+
+    licon = nets.region("licon") & kdb.Region(ring)
+    if licon.is_empty():
+        return False, "the ring carries no contacts"
+    gap = _largest_gap(ring.bbox(), hole, [p.bbox().center() for p in licon.each()])
+    if gap > tap_pitch_nm:
+        return False, f"ring contacts {gap / 1000:.3f} um apart, over tap_pitch {tap_pitch_nm / 1000:.3f} um"
+
+    implant = None
+    for name in ("psdm", "nsdm"):
+        index = layout.find_layer(*tech.LAYERS[name])
+        if index is not None and not (kdb.Region(top.begin_shapes_rec(index)) & kdb.Region(ring)).is_empty():
+            implant = name
+    if implant is None:
+        return False, "the ring tap has no implant"
+    point = next(licon.each()).bbox().center()
+    net = nets.name_at("tap", (point.x, point.y))
+    if net != RING_NETS[implant]:
+        return False, f"{'ptap' if implant == 'psdm' else 'ntap'} ring is on net {net}, not {RING_NETS[implant]}"
+    return True, f"closed, contacts within {gap / 1000:.3f} um, on {net}"
+
+
+def _hole_box(polygon):
+    points = list(polygon.each_point_hole(0))
+    return kdb.Box(min(p.x for p in points), min(p.y for p in points),
+                   max(p.x for p in points), max(p.y for p in points))
+
+
+def _largest_gap(outer, hole, points):
+    """Largest distance between neighbouring contacts along the ring's centre line."""
+    x0 = (outer.left + hole.left) / 2
+    x1 = (outer.right + hole.right) / 2
+    y0 = (outer.bottom + hole.bottom) / 2
+    y1 = (outer.top + hole.top) / 2
+    width, height = x1 - x0, y1 - y0
+    perimeter = 2 * (width + height)
+
+    def position(point):
+        x = min(max(point.x, x0), x1)
+        y = min(max(point.y, y0), y1)
+        distances = [(abs(y - y0), x - x0), (abs(x - x1), width + y - y0),
+                     (abs(y - y1), width + height + x1 - x), (abs(x - x0), 2 * width + height + y1 - y)]
+        return min(distances)[1]
+
+    positions = sorted(position(p) for p in points)
+    gaps = [b - a for a, b in zip(positions, positions[1:])]
+    gaps.append(perimeter - positions[-1] + positions[0])
+    return max(gaps)
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+KINDS = {"varactor_bank": "varactor", "mim_array": "mim"}
+
+
+def check_cell(param_path, gds_dir):
+    """Returns [(check, ok, message)] for one cell."""
+    cell_params = paramsets.load(param_path)
+    gds = pathlib.Path(gds_dir) / f"{cell_params['cell']}.gds"
+    kind = KINDS[cell_params["generator"]]
+    results = []
+    try:
+        found = units(gds, kind)
+        results.append(("replication",) + replication(found))
+        results.append(("matching",) + matching(found))
+    except CheckError as error:
+        results.append(("replication", False, str(error)))
+        results.append(("matching", False, str(error)))
+    try:
+        results.append(("rings",) + rings(gds, tech.um(cell_params["tap_pitch"])))
+    except CheckError as error:
+        results.append(("rings", False, str(error)))
+    return cell_params["cell"], results
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) < 2:
+        print("checks: usage: python -m tincap.checks GDS_DIR PARAMS...", file=sys.stderr)
+        return 1
+    gds_dir, paths = args[0], args[1:]
+    failed = False
+    for path in paths:
+        try:
+            cell, results = check_cell(path, gds_dir)
+        except paramsets.ParamError as error:
+            print(f"FAIL {error}")
+            failed = True
+            continue
+        for name, ok, message in results:
+            print(f"{'pass' if ok else 'FAIL'} {name:<11} {cell}: {message}")
+            failed |= not ok
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+# Tincap
+
+Tincap is a Python library of capacitor-centred layout primitives for the
+SkyWater SKY130 process, and a 100 MHz delay-locked loop to be built only from
+them. The cells are drawn from YAML parameter sets on the project's own
+grid-and-template layer, and every view is made by `make`.
+
+## 1 Cells
+
+Two cells are built so far. Their ports are listed below, in the order of the
+netlist, the LEF and the symbol.
+
+| Cell             | Generator     | Ports                      | Contents |
+|------------------|---------------|----------------------------|----------|
+| `tincap_varbank` | varactor_bank | OUTP OUTN VCTRL VSS        | cap_var_lvt units W = 5 um, L = 0.5 um in two groups (ABBA over BAAB), one ring of dummy units, one nwell on VCTRL, ptap guard ring on VSS |
+| `tincap_mim_cc`  | mim_array     | TOP BOTA BOTB VSS          | 16 cap_mim_m3_1 units of 5 um x 5 um, 12 on BOTA around 4 on BOTB, one ring of dummy units with both plates on VSS, common top plate, ptap guard ring on VSS |
+
+In the varactor bank the gates (c0) carry OUTP and OUTN, the well contacts
+(c1) carry VCTRL, and the dummy gates are tied to VCTRL. In the MiM array each
+unit's bottom plate drops through via2 to a met1 track of its own group, so
+the groups are routed apart down to met2 buses at the bottom edge. The top
+plates are joined on met4 and leave through the top edge.
+
+### 1.1 Parameter sets
+
+Each cell has one file in `params/`, named after the cell. The keys are
+`cell` and `generator` (both required), `unit` (w and l in um), `fingers`,
+`pattern` (rows of unit labels, top row first), `dummy_ring`, `guard_ring`
+(type ptap or ntap, width in um), `tap_pitch` (um) and `nets` (label to net,
+with D for the dummies). Absent keys take the generator's defaults. A set with
+a missing required key, an unknown key, generator or label, a pattern that is
+not rectangular, or a size below the kit's rules (for example a MiM unit under
+1 um) is refused with one line naming the file and the key, and nothing is
+written.
+
+## 2 Set-up
+
+`make` creates `.venv` on first use, installs the package and its
+dependencies from PyPI, and builds every cell in `params/`. `make test` builds,
+runs the unit tests, runs `make check`, runs `signoff run signoff/tincap.toml`
+and prints `signoff/pending`. These two commands are the whole set-up on a new
+machine.
+
+The machine must carry these tools on PATH: `signoff` (the project's sign-off
+command), Magic, Netgen, ngspice, KLayout and xschem, with the sky130A kit under
+`$PDK_ROOT`. The last line of a `signoff run` is the verdict. Only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`, which also lists every part of the project's scope
+not built yet.
+
+## 3 Layout layer
+
+`tincap.layout` is written on laygo2 0.6.9. Shapes, instances and routes live
+in a laygo2 design in integer nanometres. The device templates
+(cap_var_lvt unit, contacted tap, cap_mim_m3_1 unit, guard ring) are the
+project's own generator functions in `tincap.devices`, wrapped as laygo2
+user-defined templates. Units are placed on laygo2 placement grids, and the MiM
+bottom plates are routed on a laygo2 routing grid (met1 tracks, met2 stubs and
+buses, via1 where a route turns). laygo2 ships no SKY130 technology and its own
+GDS writer needs gdspy, so the design is flattened and written through
+klayout.db.
+
+laygo2 was kept as the backend because it gave DRC-clean SKY130 cells. In the
+run `signoff run signoff/tincap.toml --only drc,lvs,pex,lef` of 2026-12-25,
+`tincap_mim_cc` was clean in the kit's KLayout deck and in Magic's full rules,
+and matched its schematic (36 devices, 4 ports). `tincap_varbank` was clean in
+the KLayout deck and in Magic's full rules except licon.16, and matched its
+schematic. Magic reports licon.16 on the gate region (poly over n+ tap) of
+every cap_var_lvt, which it treats as a tap. The kit's own Magic generator for
+cap_var_lvt draws the same report (`tests/test_taps.py` runs it), so the item
+stands in `signoff/pending` as a tool row. The contacted-tap check of
+`make check` stands in for it. It requires every piece of tap outside poly to
+hold a licon.
+
+## 4 Views
+
+`make` writes these views under `build/`, none of which is committed.
+
+| View                 | Written by        | Notes |
+|----------------------|-------------------|-------|
+| `gds/CELL.gds`       | `tincap.arrays`   | flat, lower-left corner at the origin, ports labelled on metal |
+| `spice/CELL.spice`   | `tincap.netlist`  | from the parameter set alone, sharing no code with the layout generators |
+| `lef/CELL.lef`       | `tincap.lef`      | size, each pin on its own metal, obstructions over all other metal |
+| `symbols/CELL.sym`   | `tincap.symbol`   | xschem box symbol, pins in the netlist's port order |
+
+## 5 Sign-off
+
+`signoff/tincap.toml` includes the locked specification
+`signoff/tincap.limits.toml`, which is copied from the lock by
+`rsync -rl --exclude pending ../shared/lock/ .` and never edited. The benches
+are ngspice decks in `benches/`, run by signoff on the extracted netlists at
+every corner of the specification.
