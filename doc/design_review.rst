@@ -1,0 +1,163 @@
+..
+   design_review.rst   findings of the plan's design reviews and their cover
+
+==========================
+Design review of the DLL
+==========================
+
+1. Findings of the first review
+===============================
+
+The table below carries one row per finding of the first design review of the
+plan (DR-1 to DR-11). Each row gives the failing case, its severity, the fix
+that the plan now holds, and the test or run that covers it. A row marked open
+names the part of the work that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - The cap_var_lvt model evaluates log(cosh()) far out of range on the
+       first Newton step and ngspice prints an error, which voids the run.
+     - high
+     - Every deck gives the varactor nodes a starting point, or the
+       configuration sets noopiter.
+     - ``tests/test_varactor_cv.py`` fails on any "Error:" line in the
+       varactor bench logs. Decks of later benches are open until they
+       exist (delay cell and DLL issues).
+   * - DR-2
+     - At 40 uA per cell and a 0.4 V swing the line jitter is 4.1 ps to
+       4.5 ps at F = 2, over its share.
+     - high
+     - About 50 uA per cell, swing of at least 0.45 V, line share 3.3 ps.
+     - open: the noise factor by ``.noise`` in the delay-cell issue, and the
+       jitter bench.
+   * - DR-3
+     - A plain pump mirror gives DN/UP from 1.17 to 3.40 over VCTRL, far over
+       the 40 ps row with a 0.4 ns reset overlap.
+     - high
+     - Cascoded native sink, replica branch and amplifier holding UP equal to
+       DN, every lock point inside the matched range.
+     - open: the charge-pump DC sweep over corners, and the lock bench.
+   * - DR-4
+     - I_cp = 10 uA, K_DL = 5 ns/V and 4 pF give g = 0.0125, so lock takes
+       179 to 384 cycles.
+     - high
+     - g held to 0.05 to 0.5 at every lock point, I_cp mirrored from IBIAS,
+       3.2 us lock window.
+     - open: g from the line characterisation, and the lock bench.
+   * - DR-5
+     - Jitter and taps benches started at the tt lock point read loop
+       settling as jitter.
+     - high
+     - Each bench starts from its own lock point, prints its drift and fails
+       above 0.1 ps per cycle.
+     - open: the jitter and taps benches.
+   * - DR-6
+     - TAP8 drives two clock pairs and the other taps one, so D8 is 60 ps
+       slower in every sample.
+     - high
+     - Equal fanout on every tap with dummy loads and matched routes.
+     - open: the taps bench and a tt run of the extracted top.
+   * - DR-7
+     - At ss, -40 C and 1.14 V a diode load and an nfet pair use the whole
+       supply and the tail drops out of saturation.
+     - high
+     - ss_1v14_m40c is a locked corner; native input pairs or replica-biased
+       loads.
+     - open: the line characterisation at ss_1v14_m40c (delay-cell issue).
+   * - DR-8
+     - With d_max(ff) up to 1.8 T a doubled tail still locks, so the tail
+       fault escapes.
+     - medium
+     - d_max(ff_1v26_m40c) held to 1.15 T to 1.25 T; faults rebuild with make.
+     - open: the tail fault on the schematic (delay-cell issue) and its
+       fault entry with the DLL top.
+   * - DR-9
+     - The model check read the worst corner, an emptied file, and a tap
+       delay that every model gives in lock.
+     - medium
+     - Read the tt row after signoff returns, fail on a missing file, row or
+       number, compare open loop at two VCTRL values.
+     - open: the Verilog-A model issue.
+   * - DR-10
+     - At ff_1v26_m40c the delay peaks at VCTRL = 0.55 V and falls below it,
+       so the loop's sign reverses.
+     - medium
+     - Delay monotonic over the pump's whole range; pump floor above the
+       turn.
+     - open: the line characterisation sweep (delay-cell issue).
+   * - DR-11
+     - The native threshold is near -0.1 V only at L = 0.5 um and positive at
+       L = 0.9 um.
+     - low
+     - Device table corrected.
+     - open: the pump's DC sweep at every corner.
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan and the specification found three cases. None
+could be simulated yet, because the DLL blocks they concern are not built.
+Each holds for the plan as written, so each stands as a rule in its pending
+row and will become a case of the project's own configuration with its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Case
+     - Failing case
+     - Rule and status
+   * - 1
+     - The jitter bench injects only per-stage differential noise, where
+       bias noise cancels. Bias noise moves all stages together, and the
+       1.5 ps of pump and detector is never injected, so about 4.7 ps can
+       print as 3.3 ps.
+     - The jitter bench carries trnoise sources for the bias mirror, tails,
+       pump and detector, each sized from its own ``.noise`` run. Not built
+       yet (pending row ``tincap-scope:case:jitter_sources``).
+   * - 2
+     - No load is stated for the taps. A 20 fF user load on one tap slows its
+       stage by about 130 ps, and 35 fF on every tap pushes d_min past T at a
+       slow corner.
+     - One stated load per tap side, equal on all taps, in the line range
+       budget and in every DLL bench, or buffers before the tap ports. Not
+       built yet (``tincap-scope:case:tap_load``).
+   * - 3
+     - Phase error is only simulated without mismatch. Random mismatch
+       between replica and pump devices can add about 32 ps at 3 sigma, which
+       the per-stage spacing row cannot see.
+     - The taps bench prints TAP8 - TAP0 - T for each of its 40 samples and a
+       project check holds its 3-sigma magnitude, mean included, to 40 ps.
+       Not built yet (``tincap-scope:case:phase_error_mc``).
+
+3. Checks on the drawn arrays
+=============================
+
+The replication, matching and ring checks of ``make check`` read every built
+GDS before any simulation. Three planted faults, listed in the sign-off
+configuration, show that they and the sign-off DRC bite.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Patch changes
+     - Caught by
+   * - MiM-to-MiM spacing cut
+     - MiM array generator: rows drawn 0.9 um apart
+     - signoff drc (capm.2b)
+   * - MiM unit with altered periphery
+     - MiM array generator: one active unit 4.0 um x 6.25 um
+     - replication check (``units differ``)
+   * - guard-ring segment removed
+     - guard-ring generator: right-hand segment left out
+     - rings check (``not one closed loop``); LVS still passes
