@@ -61,7 +61,10 @@ def read(gds_path):
         layout.read(str(path))
     except RuntimeError as error:
         raise CheckError(f"{gds_path}: cannot be read ({str(error).splitlines()[0]})") from None
-    top = layout.top_cell()
+    tops = layout.top_cells()
+    if len(tops) > 1:
+        raise CheckError(f"{gds_path}: {len(tops)} top cells ({', '.join(c.name for c in tops)})")
+    top = tops[0] if tops else None
     if top is None or top.bbox().empty():
         raise CheckError(f"{gds_path}: the GDS holds no drawn cell")
     return layout, top
@@ -142,7 +145,12 @@ def units(gds_path, kind):
     for polygon in shapes.each():
         box = polygon.bbox()
         probe = _inner_point(polygon)
-        found.append(Unit(nets.name_at(plate, probe), nets.name_at(other, probe),
+        net, opposite = nets.name_at(plate, probe), nets.name_at(other, probe)
+        if net is None or opposite is None:
+            missing = plate if net is None else other
+            raise CheckError(f"{gds_path}: {kind} unit at ({probe[0] / 1000:.3f}, "
+                             f"{probe[1] / 1000:.3f}) has no {missing} under it")
+        found.append(Unit(net, opposite,
                           (box.left, box.bottom, box.right, box.top),
                           polygon.area(), polygon.perimeter()))
     if not found:
