@@ -86,7 +86,7 @@ def check(raw, path="<params>"):
         if key not in KNOWN:
             raise ParamError(path, key, "unknown key")
     generator = raw["generator"]
-    if generator not in DEFAULTS:
+    if not isinstance(generator, str) or generator not in DEFAULTS:
         raise ParamError(path, "generator", f"unknown generator '{generator}'")
     cell = raw["cell"]
     if not isinstance(cell, str) or not cell.startswith("tincap_") or not cell.isidentifier():
@@ -94,6 +94,8 @@ def check(raw, path="<params>"):
 
     params = copy.deepcopy(DEFAULTS[generator])
     for key, value in raw.items():
+        if isinstance(params.get(key), dict) and not isinstance(value, dict):
+            raise ParamError(path, key, "must be a mapping")
         if isinstance(value, dict) and isinstance(params.get(key), dict):
             for sub in value:
                 if sub not in params[key]:
@@ -146,8 +148,15 @@ def _check_pattern(params, path):
     for label, net in nets.items():
         if not isinstance(net, str) or not net.isidentifier():
             raise ParamError(path, f"nets.{label}", f"'{net}' is not a net name")
-    if "D" not in nets:
-        raise ParamError(path, "nets.D", "the dummy label D needs a net")
+    active = sorted(set("".join(pattern)) - {"D"})
+    if not active:
+        raise ParamError(path, "pattern", "holds no unit other than the dummy D")
+    owner = {}
+    for label in active + [key for key in ("D", "TOP") if key in nets]:
+        net = nets[label]
+        if net in owner:
+            raise ParamError(path, f"nets.{label}", f"'{net}' is already the net of {owner[net]}")
+        owner[net] = label
     ring = params["dummy_ring"]
     if isinstance(ring, bool) or not isinstance(ring, int) or ring < 1:
         raise ParamError(path, "dummy_ring", f"'{ring}' must be a whole number of at least 1")

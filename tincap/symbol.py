@@ -16,6 +16,7 @@ def text(cell, ports):
     lines = ["v {xschem version=3.4.5 file_version=1.2}",
              "G {}",
              "K {type=subcircuit",
+             "spice_primitive=true",
              'format="@name @pinlist @symname"',
              'template="name=x1"',
              "}",

@@ -1,0 +1,3 @@
+# tincap_not_mapping: a list where a mapping belongs
+- cell
+- generator
