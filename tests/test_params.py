@@ -66,6 +66,7 @@ REFUSALS = [
     ("tincap_generator_list.yaml",     "generator"),
     ("tincap_all_dummy.yaml",          "pattern"),
     ("tincap_shared_net.yaml",         "nets"),
+    ("tincap_ntap_bank.yaml",          "guard_ring.type"),
 ]
 
 

@@ -291,8 +291,7 @@ def mim_array(params):
     x1 = (ncols - 1) * pitch_x + track_x[labels[-1]] + pad / 2
     for label in labels:
         cell.route(bottom, [[1, bus_index[label]], [period * (ncols - 1) + len(labels), bus_index[label]]])
-        if label != "D":
-            cell.label(nets[label], "met2", Box(x0, bus_y[label] - pad / 2, x1, bus_y[label] + pad / 2))
+        cell.label(nets[label], "met2", Box(x0, bus_y[label] - pad / 2, x1, bus_y[label] + pad / 2))
     top_y = (len(rows) - 1) * pitch_y + length
 
     # top plate sheet over the active units, strap out through the top
@@ -312,13 +311,14 @@ def mim_array(params):
     ring_box = _add_ring(cell, params, Box(inner.x0, inner.y0, inner.x1, top_y + 1000), 500)
     ring_width = tech.um(params["guard_ring"]["width"])
 
-    # dummy bus out to the ring's met1 on both sides
-    ring_left = ring_box.x0 + ring_width / 2
-    ring_right = ring_box.x1 - ring_width / 2
-    cell.rect("met2", Box(ring_left - pad / 2, bus_y["D"] - pad / 2,
-                          ring_right + pad / 2, bus_y["D"] + pad / 2))
-    for x_end in (ring_left, ring_right):
-        _via_stack(cell, "via", x_end, bus_y["D"])
+    # dummy bus out to the ring's met1 on both sides, when the dummies are on its net
+    if nets["D"] == ring_net(params):
+        ring_left = ring_box.x0 + ring_width / 2
+        ring_right = ring_box.x1 - ring_width / 2
+        cell.rect("met2", Box(ring_left - pad / 2, bus_y["D"] - pad / 2,
+                              ring_right + pad / 2, bus_y["D"] + pad / 2))
+        for x_end in (ring_left, ring_right):
+            _via_stack(cell, "via", x_end, bus_y["D"])
 
     strap = Box(strap_x0, ay1 - 600, strap_x1, ring_box.y1)
     cell.rect("met4", strap)

@@ -177,7 +177,11 @@ def _inner_point(polygon):
 # ============================================================================
 
 def biased_ratio(numerator, denominator, dx):
-    """C2/C1 under an edge bias dx: sum of (L - 2dx)(W - 2dx) over each group."""
+    """C2/C1 under an edge bias dx: sum of (L - 2dx)(W - 2dx) over each group.
+
+    CMOS Analog Circuit Design, Lecture 06: Capacitors, sections Process Bias
+    on Capacitors and Replication Principle.
+    """
     def total(sizes):
         return sum((length - 2 * dx) * (width - 2 * dx) for width, length in sizes)
     bottom = total(denominator)

@@ -212,7 +212,9 @@ def guard_ring(params):
         met1_width = tech.CUTS["mcon"][2] + 2 * tech.CUTS["mcon"][5]
         drawn.add("met1", side.grow(-(width - met1_width) / 2))
     if kind == "ntap":
-        drawn.add("nwell", outer.grow(tech.NWELL_NTAP_ENC))
+        enclosure = max(tech.NWELL_NTAP_ENC, (tech.WIDTH["nwell"] - width) / 2)
+        for side in sides:
+            drawn.add("nwell", side.grow(enclosure))
     licon = tech.CUTS["licon"][2]
     mcon = tech.CUTS["mcon"][2]
     for x, y in ring_contacts(corners, pitch):

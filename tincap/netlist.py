@@ -53,7 +53,7 @@ def varactor_bank(params):
     w = _um(params["unit"]["w"])
     l = _um(params["unit"]["l"])
     well = nets["D"]
-    body = "VSS" if params["guard_ring"]["type"] == "ptap" else "VDD"
+    body = "VSS"
     lines = []
     index = 0
     for label, count in sorted(_count(params).items()):

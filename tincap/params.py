@@ -54,6 +54,8 @@ MINIMUM = {
     "varactor_bank": {"w": (tech.VAR_MIN_W / 1000, "var.2"), "l": (tech.VAR_MIN_L / 1000, "var.1")},
     "mim_array": {"w": (tech.MIM_MIN_W / 1000, "capm.1"), "l": (tech.MIM_MIN_W / 1000, "capm.1")},
 }
+# the arrays sit on the substrate, so their ring must tie it
+RING_TYPES = {"varactor_bank": ("ptap",), "mim_array": ("ptap",)}
 TAP_PITCH_MIN = 0.36      # mcon width plus spacing along a ring
 RING_WIDTH_MIN = 0.41     # licon plus tap enclosure on both sides
 
@@ -109,7 +111,7 @@ def check(raw, path="<params>"):
 
     _check_unit(params, generator, path)
     _check_pattern(params, path)
-    _check_ring(params, path)
+    _check_ring(params, generator, path)
     return params
 
 
@@ -162,10 +164,13 @@ def _check_pattern(params, path):
         raise ParamError(path, "dummy_ring", f"'{ring}' must be a whole number of at least 1")
 
 
-def _check_ring(params, path):
+def _check_ring(params, generator, path):
     ring = params["guard_ring"]
     if ring.get("type") not in ("ptap", "ntap"):
         raise ParamError(path, "guard_ring.type", f"'{ring.get('type')}' is not ptap or ntap")
+    if ring["type"] not in RING_TYPES[generator]:
+        raise ParamError(path, "guard_ring.type",
+                         f"'{ring['type']}' would leave the substrate of a {generator} untied; use ptap")
     width = _number(ring.get("width"), path, "guard_ring.width")
     if width < RING_WIDTH_MIN - 1e-9:
         raise ParamError(path, "guard_ring.width",

@@ -26,8 +26,9 @@ plates are joined on met4 and leave through the top edge.
 Each cell has one file in `params/`, named after the cell. The keys are
 `cell` and `generator` (both required), `unit` (w and l in um), `fingers`,
 `pattern` (rows of unit labels, top row first), `dummy_ring`, `guard_ring`
-(type ptap or ntap, width in um), `tap_pitch` (um) and `nets` (label to net,
-with D for the dummies). Absent keys take the generator's defaults. A set with
+(type and width in um), `tap_pitch` (um) and `nets` (label to net, with D for
+the dummies). The capacitor arrays take a ptap ring only, because it is what
+ties their substrate. Absent keys take the generator's defaults. A set with
 a missing required key, an unknown key, generator or label, a pattern that is
 not rectangular, or a size below the kit's rules (for example a MiM unit under
 1 um) is refused with one line naming the file and the key, and nothing is
@@ -72,7 +73,26 @@ stands in `signoff/pending` as a tool row. The contacted-tap check of
 `make check` stands in for it. It requires every piece of tap outside poly to
 hold a licon.
 
-## 4 Views
+## 4 Checks on the drawn geometry
+
+`make check` reads every built GDS before any simulation and prints one line
+per cell and check. Units and nets are found in the layout itself (through
+klayout.db's LayoutToNetlist), never in the parameter set.
+
+| Check       | Fails when |
+|-------------|------------|
+| replication | an active unit (capm, or varactor gate over tap) differs from the others in drawn area or perimeter |
+| matching    | two groups' centroids differ by more than 1 nm in x or y, or the active units lack a full ring of dummy units |
+| rings       | a guard ring is not one closed loop of tap around the units, its contacts lie further apart than `tap_pitch`, or it is not on VSS (ptap) or VDD (ntap) |
+| taps        | a piece of tap outside poly holds no licon |
+
+A check that cannot run (no GDS, no units, an unreadable layer) fails. The
+replication check also gives the ratio of two groups under an edge bias dx,
+C2/C1 = sum over C2 of (L - 2dx)(W - 2dx) over the same sum for C1. Three
+planted faults under `tests/faults/` are listed in the sign-off configuration
+and show that these checks and the sign-off DRC catch what they guard.
+
+## 5 Views
 
 `make` writes these views under `build/`, none of which is committed.
 
@@ -83,7 +103,7 @@ hold a licon.
 | `lef/CELL.lef`       | `tincap.lef`      | size, each pin on its own metal, obstructions over all other metal |
 | `symbols/CELL.sym`   | `tincap.symbol`   | xschem box symbol, pins in the netlist's port order |
 
-## 5 Sign-off
+## 6 Sign-off
 
 `signoff/tincap.toml` includes the locked specification
 `signoff/tincap.limits.toml`, which is copied from the lock by
