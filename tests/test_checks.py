@@ -276,7 +276,7 @@ def test_missing_gds_fails(tmp_path, capsys):
     never_passes(tmp_path / "absent.gds")
     assert checks.main([str(tmp_path)] + PARAMS) == 1
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 6
+    assert len(lines) == 3 * len(PARAMS)
     assert all(line.startswith("FAIL") and "no such GDS" in line for line in lines)
 
 
@@ -359,5 +359,5 @@ def test_main_passes_built_cells(capsys):
     assert all((gds / f"{pathlib.Path(p).stem}.gds").is_file() for p in PARAMS), "no built GDS; run make first"
     assert checks.main([str(gds)] + PARAMS) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 6
+    assert len(lines) == 3 * len(PARAMS)
     assert all(line.startswith("pass ") for line in lines)

@@ -326,7 +326,16 @@ def mim_array(params):
     return cell, ring_box
 
 
+def _mos(params):
+    from . import mos
+    return mos.mos_array(params)
+
+
 GENERATORS = {
     "varactor_bank": varactor_bank,
     "mim_array": lambda params: mim_array(params)[0],
+    "mirror": _mos,
+    "mos_pair": _mos,
+    "cross_pair": _mos,
+    "mos_array": _mos,
 }

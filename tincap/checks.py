@@ -25,15 +25,18 @@ class CheckError(Exception):
 
 
 class Unit:
-    __slots__ = ("net", "other", "box", "area", "perimeter")
+    """One capacitor or transistor unit: its group net, its terminals and its shape."""
 
-    def __init__(self, net, other, box, area, perimeter):
+    __slots__ = ("net", "other", "box", "area", "perimeter", "terminals")
+
+    def __init__(self, net, other, box, area, perimeter, terminals=None):
         self.net, self.other, self.box = net, other, box
         self.area, self.perimeter = area, perimeter
+        self.terminals = (net, other) if terminals is None else tuple(terminals)
 
     @property
     def dummy(self):
-        return self.net == self.other
+        return len(set(self.terminals)) == 1
 
     @property
     def centre(self):
@@ -83,7 +86,14 @@ class Nets:
             if index is None:
                 index = layout.layer(*tech.LAYERS[name])
             self.layers[name] = self.l2n.make_layer(index, name)
+        diff = layout.find_layer(*tech.LAYERS["diff"])
+        if diff is None:
+            diff = layout.layer(*tech.LAYERS["diff"])
         l = self.layers
+        l["sd"] = self.l2n.make_layer(diff, "diff") - l["poly"]
+        self.l2n.register(l["sd"], "sd")
+        self.l2n.connect(l["sd"])
+        self.l2n.connect(l["licon"], l["sd"])
         via3_cap = l["via3"] & l["capm"]
         via3_met = l["via3"] - l["capm"]
         self.l2n.register(via3_cap, "via3_cap")
@@ -138,6 +148,8 @@ def units(gds_path, kind):
             region = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
             shapes &= region
         plate, other = "poly", "tap"
+    elif kind == "mos":
+        return _mos_units(gds_path, nets)
     else:
         raise CheckError(f"{gds_path}: unknown unit kind {kind}")
     shapes.merge()
@@ -155,6 +167,36 @@ def units(gds_path, kind):
                           polygon.area(), polygon.perimeter()))
     if not found:
         raise CheckError(f"{gds_path}: no {kind} units drawn")
+    return found
+
+
+def _mos_units(gds_path, nets):
+    """Transistor units: poly over diffusion. A unit's group is its gate net with the
+    source/drain nets that not every active unit shares; a dummy has every terminal on one net."""
+    shapes = nets.region("poly") & nets.region("diff")
+    shapes.merge()
+    raw = []
+    for polygon in shapes.each():
+        box = polygon.bbox()
+        cy = (box.bottom + box.top) // 2
+        cx = (box.left + box.right) // 2
+        gate = nets.name_at("poly", _inner_point(polygon))
+        sides = [nets.name_at("sd", (box.left - 5, cy)), nets.name_at("sd", (box.right + 5, cy))]
+        if None in sides:
+            sides = [nets.name_at("sd", (cx, box.bottom - 5)), nets.name_at("sd", (cx, box.top + 5))]
+        if gate is None or None in sides:
+            raise CheckError(f"{gds_path}: transistor at ({cx / 1000:.3f}, {cy / 1000:.3f}) "
+                             f"has no {'gate' if gate is None else 'source or drain'} net")
+        raw.append((gate, sides, box, polygon.area(), polygon.perimeter()))
+    if not raw:
+        raise CheckError(f"{gds_path}: no mos units drawn")
+    active = [set(sides) for gate, sides, *_ in raw if len({gate, *sides}) > 1]
+    common = set.intersection(*active) if active else set()
+    found = []
+    for gate, sides, box, area, perimeter in raw:
+        own = "/".join(sorted(set(sides) - common))
+        found.append(Unit(f"{gate}:{own}", None, (box.left, box.bottom, box.right, box.top),
+                          area, perimeter, terminals=(gate, *sides)))
     return found
 
 
@@ -289,7 +331,7 @@ def rings(gds_path, tap_pitch_nm):
 
     hole = _hole_box(ring)
     inside = kdb.Region(hole)
-    guarded = nets.region("capm") + (nets.region("poly") & nets.region("tap"))
+    guarded = nets.region("capm") + (nets.region("poly") & (nets.region("tap") + nets.region("diff")))
     if not (guarded - inside).is_empty():
         return False, "devices lie outside the ring's hole"
 
@@ -346,7 +388,8 @@ def _largest_gap(outer, hole, points):
 # Command line
 # ============================================================================
 
-KINDS = {"varactor_bank": "varactor", "mim_array": "mim"}
+KINDS = {"varactor_bank": "varactor", "mim_array": "mim", "mirror": "mos",
+         "mos_pair": "mos", "cross_pair": "mos", "mos_array": "mos"}
 
 
 def check_cell(param_path, gds_dir):

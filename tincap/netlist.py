@@ -35,6 +35,8 @@ def _um(value):
 
 
 def ports(params):
+    if "device" in params:
+        return _mos_ports(params)
     nets = params["nets"]
     ring = "VSS" if params["guard_ring"]["type"] == "ptap" else "VDD"
     labels = sorted(label for label in _count(params) if label != "D")
@@ -80,7 +82,43 @@ def mim_array(params):
     return lines
 
 
-WRITERS = {"varactor_bank": varactor_bank, "mim_array": mim_array}
+def _mos_terminals(params):
+    nets = params["nets"]
+    labels = sorted(label for label in _count(params) if label != "D")
+    return {label: (nets[label]["d"], nets[label]["g"], nets[label]["s"]) for label in labels}
+
+
+def _mos_supply(params):
+    return "VSS" if params["device"].startswith("nfet") else "VDD"
+
+
+def mos_array(params):
+    model = "sky130_fd_pr__" + params["device"]
+    w = _um(params["unit"]["w"])
+    l = _um(params["unit"]["l"])
+    power = _mos_supply(params)
+    terminals = _mos_terminals(params)
+    lines = []
+    index = 0
+    for label, count in sorted(_count(params).items()):
+        drain, gate, source = (power, power, power) if label == "D" else terminals[label]
+        for _ in range(count * params["fingers"]):
+            lines.append(f"X{index} {drain} {gate} {source} {power} {model} w={w} l={l}")
+            index += 1
+    return lines
+
+
+def _mos_ports(params):
+    names = []
+    for drain, gate, source in _mos_terminals(params).values():
+        for net in (gate, drain, source):
+            if net not in names and net not in ("VSS", "VDD"):
+                names.append(net)
+    return names + [_mos_supply(params)]
+
+
+WRITERS = {"varactor_bank": varactor_bank, "mim_array": mim_array, "mirror": mos_array,
+           "mos_pair": mos_array, "cross_pair": mos_array, "mos_array": mos_array}
 
 
 def subcircuit(params, source="params"):

@@ -45,17 +45,42 @@ DEFAULTS = {
     },
 }
 
+MOS_DEFAULTS = {
+    "unit": {"w": 2.0, "l": 0.5},
+    "fingers": 1,
+    "dummy_ring": 1,
+    "guard_ring": {"type": "ptap", "width": 0.41},
+    "tap_pitch": 0.5,
+}
+DEFAULTS["mirror"] = dict(MOS_DEFAULTS, device="nfet_01v8_lvt", pattern=["ORO", "ORO"], nets={
+    "R": {"d": "IN", "g": "IN", "s": "VSS"}, "O": {"d": "OUT", "g": "IN", "s": "VSS"}, "D": "VSS"})
+DEFAULTS["mos_pair"] = dict(MOS_DEFAULTS, device="nfet_01v8_lvt", pattern=["ABBA", "BAAB"], nets={
+    "A": {"d": "OUTN", "g": "INP", "s": "TAIL"}, "B": {"d": "OUTP", "g": "INN", "s": "TAIL"}, "D": "VSS"})
+DEFAULTS["cross_pair"] = dict(MOS_DEFAULTS, device="pfet_01v8_lvt", pattern=["ABBA", "BAAB"], nets={
+    "A": {"d": "OUTN", "g": "OUTP", "s": "VDD"}, "B": {"d": "OUTP", "g": "OUTN", "s": "VDD"}, "D": "VDD"})
+DEFAULTS["mos_array"] = dict(MOS_DEFAULTS, device="nfet_01v8_lvt", pattern=["T"], nets={
+    "T": {"d": "DRAIN", "g": "GATE", "s": "VSS"}, "D": "VSS"})
+MOS_GENERATORS = ("mirror", "mos_pair", "cross_pair", "mos_array")
+
 REQUIRED = ("cell", "generator")
-KNOWN = ("cell", "generator", "unit", "fingers", "pattern", "dummy_ring",
+KNOWN = ("cell", "generator", "device", "unit", "fingers", "pattern", "dummy_ring",
          "guard_ring", "tap_pitch", "nets")
 
 # smallest legal values, um, with the rule that sets each
+MOS_LIMITS = {
+    # device           w min  l min  l max  rule or model range
+    "nfet_01v8_lvt": (0.42, 0.35, None, "project rule, L of lvt devices"),
+    "pfet_01v8_lvt": (0.42, 0.35, None, "project rule, L of lvt devices"),
+    "nfet_03v3_nvt": (0.42, 0.5, 0.908, "nfet_03v3_nvt model range"),
+}
 MINIMUM = {
     "varactor_bank": {"w": (tech.VAR_MIN_W / 1000, "var.2"), "l": (tech.VAR_MIN_L / 1000, "var.1")},
     "mim_array": {"w": (tech.MIM_MIN_W / 1000, "capm.1"), "l": (tech.MIM_MIN_W / 1000, "capm.1")},
 }
 # the arrays sit on the substrate, so their ring must tie it
-RING_TYPES = {"varactor_bank": ("ptap",), "mim_array": ("ptap",)}
+RING_TYPES = {"varactor_bank": ("ptap",), "mim_array": ("ptap",),
+              "mirror": ("ptap", "ntap"), "mos_pair": ("ptap", "ntap"),
+              "cross_pair": ("ptap", "ntap"), "mos_array": ("ptap", "ntap")}
 TAP_PITCH_MIN = 0.36      # mcon width plus spacing along a ring
 RING_WIDTH_MIN = 0.41     # licon plus tap enclosure on both sides
 
@@ -100,7 +125,7 @@ def check(raw, path="<params>"):
             raise ParamError(path, key, "must be a mapping")
         if isinstance(value, dict) and isinstance(params.get(key), dict):
             for sub in value:
-                if sub not in params[key]:
+                if key != "nets" and sub not in params[key]:
                     raise ParamError(path, f"{key}.{sub}", "unknown key")
             if key == "nets":
                 params[key] = dict(value)
@@ -109,8 +134,13 @@ def check(raw, path="<params>"):
         else:
             params[key] = value
 
-    _check_unit(params, generator, path)
-    _check_pattern(params, path)
+    if generator in MOS_GENERATORS:
+        _check_mos(params, path)
+    else:
+        if "device" in raw:
+            raise ParamError(path, "device", f"a {generator} draws its own device")
+        _check_unit(params, generator, path)
+    _check_pattern(params, path, mos=generator in MOS_GENERATORS)
     _check_ring(params, generator, path)
     return params
 
@@ -134,7 +164,35 @@ def _check_unit(params, generator, path):
         raise ParamError(path, "fingers", f"{fingers}: these arrays draw one finger per unit")
 
 
-def _check_pattern(params, path):
+def _check_mos(params, path):
+    device = params["device"]
+    if not isinstance(device, str) or device not in MOS_LIMITS:
+        raise ParamError(path, "device", f"'{device}' is not one of {', '.join(MOS_LIMITS)}")
+    w_min, l_min, l_max, rule = MOS_LIMITS[device]
+    width = _number(params["unit"].get("w"), path, "unit.w")
+    length = _number(params["unit"].get("l"), path, "unit.l")
+    if width < w_min - 1e-9:
+        raise ParamError(path, "unit.w", f"{width:g} um is below {w_min:g} um for {device}")
+    if length < l_min - 1e-9:
+        raise ParamError(path, "unit.l", f"{length:g} um is below {l_min:g} um ({rule})")
+    if l_max is not None and length > l_max + 1e-9:
+        raise ParamError(path, "unit.l", f"{length:g} um is above {l_max:g} um ({rule})")
+    for dim, value in (("w", width), ("l", length)):
+        if abs(value * 1000 - tech.snap(value * 1000)) > 1e-6:
+            raise ParamError(path, f"unit.{dim}", f"{value:g} um is off the 5 nm grid")
+    fingers = params["fingers"]
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= 8:
+        raise ParamError(path, "fingers", f"'{fingers}' must be a whole number from 1 to 8")
+    power = "VSS" if device.startswith("nfet") else "VDD"
+    if params["nets"].get("D") != power:
+        raise ParamError(path, "nets.D", f"dummies of a {device} array sit on {power}")
+    ring = params["guard_ring"].get("type")
+    if ring != ("ptap" if power == "VSS" else "ntap"):
+        raise ParamError(path, "guard_ring.type", f"a {device} array takes a "
+                         f"{'ptap' if power == 'VSS' else 'ntap'} ring")
+
+
+def _check_pattern(params, path, mos=False):
     pattern = params["pattern"]
     if not isinstance(pattern, list) or not pattern or not all(isinstance(r, str) for r in pattern):
         raise ParamError(path, "pattern", "must be a list of rows of unit labels")
@@ -147,12 +205,20 @@ def _check_pattern(params, path):
     for label in sorted(set("".join(pattern))):
         if label not in nets:
             raise ParamError(path, "pattern", f"label '{label}' has no net in nets")
-    for label, net in nets.items():
-        if not isinstance(net, str) or not net.isidentifier():
-            raise ParamError(path, f"nets.{label}", f"'{net}' is not a net name")
     active = sorted(set("".join(pattern)) - {"D"})
+    for label, net in nets.items():
+        if mos and label in active:
+            if not isinstance(net, dict) or sorted(net) != ["d", "g", "s"]:
+                raise ParamError(path, f"nets.{label}", "must give the d, g and s nets of the unit")
+            for terminal, name in net.items():
+                if not isinstance(name, str) or not name.isidentifier():
+                    raise ParamError(path, f"nets.{label}.{terminal}", f"'{name}' is not a net name")
+        elif not isinstance(net, str) or not net.isidentifier():
+            raise ParamError(path, f"nets.{label}", f"'{net}' is not a net name")
     if not active:
         raise ParamError(path, "pattern", "holds no unit other than the dummy D")
+    if mos:
+        return
     owner = {}
     for label in active + [key for key in ("D", "TOP") if key in nets]:
         net = nets[label]

@@ -1,0 +1,261 @@
+# ----------------------------------------------------------------------------
+# mos.py   MOS unit template and common-centroid MOS arrays
+# ----------------------------------------------------------------------------
+"""One-unit MOS template (lvt nfet and pfet, native nfet) and the arrays that
+make mirrors, differential pairs and cross-coupled pairs from it.
+
+Every unit is its own diffusion island with a gate head below and its source
+and drain columns reaching up to the buses above, so all units are drawn
+alike wherever they sit. Dummy units have gate, source and drain on the
+supply.
+"""
+
+from . import arrays, tech
+from .layout import Box, Cell, Shapes, cut_positions, device_template, placement_grid
+
+# ============================================================================
+# Devices
+# ============================================================================
+
+DEVICES = {
+    # name             polarity  markers over the array
+    "nfet_01v8_lvt": ("n", ("lvtn",)),
+    "pfet_01v8_lvt": ("p", ("lvtn",)),
+    "nfet_03v3_nvt": ("n", ("lvtn", "hvi", "lvid")),
+}
+MODEL_PREFIX = "sky130_fd_pr__"
+
+GATE_LICON = 105          # licon.11, diffusion contact to gate
+DIFF_LICON_ENC = 60       # licon.5, diffusion around a licon
+HEAD_GAP = 300            # diffusion edge to the gate-head licon
+MARKER_ENC = 250          # lvtn, hvi and lvid beyond every device
+LICON = tech.CUTS["licon"][2]
+END_COLUMN = DIFF_LICON_ENC + LICON + GATE_LICON
+INNER_COLUMN = 2 * GATE_LICON + LICON
+
+
+def unit_length(length, fingers):
+    """Diffusion length of one unit along the channel."""
+    return 2 * END_COLUMN + fingers * length + (fingers - 1) * INNER_COLUMN
+
+
+def gate_x(length, index):
+    return END_COLUMN + index * (length + INNER_COLUMN)
+
+
+def column_x(length, fingers, index):
+    """Centre of source/drain column index (0 .. fingers)."""
+    if index == 0:
+        return DIFF_LICON_ENC + LICON / 2
+    return gate_x(length, index - 1) + length + GATE_LICON + LICON / 2
+
+
+def head_y():
+    return -HEAD_GAP - LICON / 2
+
+
+# ============================================================================
+# Unit template
+# ============================================================================
+# Origin at the lower-left corner of the diffusion. Columns alternate source
+# (even) and drain (odd).
+
+def mos_unit(params):
+    width = params["w"]
+    length = params["l"]
+    fingers = params["fingers"]
+    polarity = DEVICES[params["device"]][0]
+    drawn = Shapes()
+    total = unit_length(length, fingers)
+    drawn.add("diff", Box(0, 0, total, width))
+    drawn.add("nsdm" if polarity == "n" else "psdm", Box(0, 0, total, width).grow(tech.IMPLANT_TAP_ENC))
+
+    # gates and head
+    poly_enc = tech.POLY_LICON_ENC
+    bar_top = -HEAD_GAP + poly_enc
+    bar_bottom = -HEAD_GAP - LICON - poly_enc
+    for index in range(fingers):
+        x0 = gate_x(length, index)
+        drawn.add("poly", Box(x0, bar_bottom, x0 + length, width + tech.POLY_ENDCAP))
+    first = gate_x(length, 0)
+    last = gate_x(length, fingers - 1) + length
+    drawn.add("poly", Box(first, bar_bottom, last, bar_top))
+    centres = [gate_x(length, index) + length / 2 for index in range(fingers)]
+    y = head_y()
+    mcon = tech.CUTS["mcon"]
+    for x in centres:
+        drawn.add("licon", Box.centred(x, y, LICON, LICON))
+        drawn.add("mcon", Box.centred(x, y, mcon[2], mcon[2]))
+    field = Box(centres[0] - LICON / 2, y - LICON / 2, centres[-1] + LICON / 2, y + LICON / 2)
+    drawn.add("npc", field.grow(tech.NPC_LICON_ENC))
+    drawn.add("li1", field.grow(tech.CUTS["licon"][5]))
+    bar = drawn.add("met1", field.grow(mcon[5]))
+    drawn.pin("G", "met1", bar)
+
+    # source and drain columns
+    for index in range(fingers + 1):
+        x = column_x(length, fingers, index)
+        cut_field = Box(x - LICON / 2, DIFF_LICON_ENC, x + LICON / 2, width - DIFF_LICON_ENC)
+        ys = cut_positions(cut_field.y0, cut_field.y1, LICON, tech.CUTS["licon"][3])
+        for cy in ys:
+            drawn.add("licon", Box.centred(x, cy, LICON, LICON))
+        licons = Box(x - LICON / 2, ys[0] - LICON / 2, x + LICON / 2, ys[-1] + LICON / 2)
+        drawn.add("li1", licons.grow(tech.CUTS["licon"][5]))
+        mys = cut_positions(licons.y0, licons.y1, mcon[2], mcon[3])
+        for cy in mys:
+            drawn.add("mcon", Box.centred(x, cy, mcon[2], mcon[2]))
+        strip = Box(x - mcon[2] / 2, mys[0] - mcon[2] / 2, x + mcon[2] / 2, mys[-1] + mcon[2] / 2)
+        column = drawn.add("met1", strip.grow(mcon[5]))
+        drawn.pin("S" if index % 2 == 0 else "D", "met1", column)
+    return drawn
+
+
+MOS_UNIT = device_template("mos_unit", mos_unit)
+
+
+# ============================================================================
+# Array
+# ============================================================================
+
+GAP_X = 700
+TRACK = 700
+LINE_WIDTH = 400
+LINE_PITCH = 800
+SD_CLEAR = 500           # diffusion top to the first source/drain bus
+
+
+def terminal_nets(params):
+    """{label: (d, g, s)} of active labels, in label order."""
+    nets = params["nets"]
+    labels = sorted({label for row in params["pattern"] for label in row if label != "D"})
+    return {label: (nets[label]["d"], nets[label]["g"], nets[label]["s"]) for label in labels}
+
+
+def supply(params):
+    return "VSS" if DEVICES[params["device"]][0] == "n" else "VDD"
+
+
+def mos_geometry(params):
+    width = tech.um(params["unit"]["w"])
+    length = tech.um(params["unit"]["l"])
+    fingers = params["fingers"]
+    terminals = terminal_nets(params)
+    rows = arrays.full_pattern(params)
+    gate_nets = sorted({g for d, g, s in terminals.values()})
+    sd_nets = sorted({d for d, g, s in terminals.values()} | {s for d, g, s in terminals.values()}
+                     | {supply(params)})
+    pad = tech.CUTS["via"][2] + 2 * tech.CUTS["via"][5]
+    head = -head_y() + TRACK * (len(gate_nets) - 1) + pad // 2 + 350
+    top = SD_CLEAR + TRACK * (len(sd_nets) - 1) + pad // 2 + 350
+    pitch_x = unit_length(length, fingers) + GAP_X
+    pitch_y = tech.snap(head + width + top)
+    units = {(row, col): (col * pitch_x, row * pitch_y + tech.snap(head))
+             for row in range(len(rows)) for col in range(len(rows[0]))}
+    return units, pitch_x, pitch_y, width, length, fingers, gate_nets, sd_nets
+
+
+def mos_array(params):
+    cell = Cell(params["cell"])
+    rows = arrays.full_pattern(params)
+    device = params["device"]
+    terminals = terminal_nets(params)
+    power = supply(params)
+    units, pitch_x, pitch_y, width, length, fingers, gate_nets, sd_nets = mos_geometry(params)
+    ncols = len(rows[0])
+    grid = placement_grid("mos_units", pitch_x, pitch_y)
+    via = tech.CUTS["via"]
+    pad = via[2] + 2 * via[5]
+    met1 = tech.CUTS["mcon"][2] + 2 * tech.CUTS["mcon"][5]
+    li1 = LICON + 2 * tech.CUTS["licon"][5]
+    total = unit_length(length, fingers)
+    offset = units[(0, 0)][1]
+
+    # units
+    unit_params = {"w": width, "l": length, "fingers": fingers, "device": device}
+    for (row, col), (x, y) in units.items():
+        instance = cell.place(MOS_UNIT, grid, [col, row], "R0", unit_params)
+        instance.xy = [x, y]
+
+    # bus heights, per row
+    def gate_track(row, net):
+        return units[(row, 0)][1] + head_y() - TRACK * gate_nets.index(net)
+
+    def sd_track(row, net):
+        return units[(row, 0)][1] + width + SD_CLEAR + TRACK * sd_nets.index(net)
+
+    used = {}
+    for (row, col), (x, y) in units.items():
+        label = rows[row][col]
+        centre = x + (gate_x(length, 0) + gate_x(length, fingers - 1) + length) / 2
+        if label == "D":
+            # gate head to the first source column on li1
+            source = x + column_x(length, fingers, 0)
+            cell.rect("li1", Box(source - li1 / 2, y + head_y() - li1 / 2, source + li1 / 2, y + 200))
+            cell.rect("li1", Box(source - li1 / 2, y + head_y() - li1 / 2, centre, y + head_y() + li1 / 2))
+            columns = [power] * (fingers + 1)
+        else:
+            drain, gate, source = terminals[label]
+            columns = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+            track = gate_track(row, gate)
+            cell.rect("met1", Box(centre - met1 / 2, min(track, y + head_y()) - met1 / 2,
+                                  centre + met1 / 2, max(track, y + head_y()) + met1 / 2))
+            arrays._via_stack(cell, "via", centre, track)
+            used.setdefault(("g", row, gate), track)
+        for index, net in enumerate(columns):
+            cx = x + column_x(length, fingers, index)
+            track = sd_track(row, net)
+            cell.rect("met1", Box(cx - met1 / 2, y + width / 2, cx + met1 / 2, track + met1 / 2))
+            arrays._via_stack(cell, "via", cx, track)
+            used.setdefault(("sd", row, net), track)
+
+    # markers over the whole array
+    diffs = Box(0, offset, (ncols - 1) * pitch_x + total, units[(len(rows) - 1, 0)][1] + width)
+    devices_box = Box(diffs.x0, diffs.y0 - (-head_y() + LICON / 2 + tech.POLY_LICON_ENC),
+                      diffs.x1, diffs.y1 + tech.POLY_ENDCAP)
+    for marker in DEVICES[device][1]:
+        cell.rect(marker, devices_box.grow(MARKER_ENC))
+
+    # vertical met3 lines, one per net that is not the supply
+    nets = sorted({net for _, _, net in used} - {power})
+    x_left = -GAP_X
+    x_right = (ncols - 1) * pitch_x + total + GAP_X
+    lines = {}
+    for index, net in enumerate(nets):
+        side = index % 2
+        step = index // 2 + 1
+        lines[net] = x_left - LINE_PITCH * (step - 1) if side == 0 else x_right + LINE_PITCH * (step - 1)
+    bus_y = []
+    for (kind, row, net), y in sorted(used.items()):
+        if net == power:
+            continue
+        x_line = lines[net]
+        x0 = min(x_line, 0)
+        x1 = max(x_line, (ncols - 1) * pitch_x + total)
+        cell.rect("met2", Box(x0 - pad / 2, y - pad / 2, x1 + pad / 2, y + pad / 2))
+        arrays._via_stack(cell, "via2", x_line, y)
+        bus_y.append(y)
+    for net, x_line in lines.items():
+        ys = [y for (kind, row, n), y in used.items() if n == net]
+        box = Box(x_line - LINE_WIDTH / 2, min(ys) - pad / 2, x_line + LINE_WIDTH / 2, max(ys) + pad / 2)
+        cell.rect("met3", box)
+        cell.label(net, "met3", box)
+
+    # guard ring, then the supply buses out to it
+    ring_params = dict(params)
+    ring_params["guard_ring"] = dict(params["guard_ring"])
+    ring_params["guard_ring"]["type"] = "ptap" if power == "VSS" else "ntap"
+    inner = arrays._bbox(cell)
+    clearance = 700 if power == "VSS" else 1000
+    ring_box = arrays._add_ring(cell, ring_params, inner, clearance)
+    ring_width = tech.um(params["guard_ring"]["width"])
+    ring_left = ring_box.x0 + ring_width / 2
+    ring_right = ring_box.x1 - ring_width / 2
+    for (kind, row, net), y in used.items():
+        if net != power:
+            continue
+        cell.rect("met2", Box(ring_left - pad / 2, y - pad / 2, ring_right + pad / 2, y + pad / 2))
+        for x_end in (ring_left, ring_right):
+            arrays._via_stack(cell, "via", x_end, y)
+    if power == "VDD":
+        cell.rect("nwell", ring_box.grow(max(tech.NWELL_NTAP_ENC, (tech.WIDTH["nwell"] - ring_width) / 2)))
+    return cell
