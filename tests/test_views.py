@@ -13,7 +13,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
-DEFAULT_CELLS = ["tincap_mim_cc", "tincap_varbank"]
+DEFAULT_CELLS = sorted(p.stem for p in (ROOT / "params").glob("*.yaml"))
 METALS = {"met1", "met2", "met3", "met4", "met5"}
 WIRE = 40
 
