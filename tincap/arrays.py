@@ -338,4 +338,5 @@ GENERATORS = {
     "mos_pair": _mos,
     "cross_pair": _mos,
     "mos_array": _mos,
+    "delay_cell": lambda params: __import__("tincap.delay", fromlist=["delay_cell"]).delay_cell(params),
 }

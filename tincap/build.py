@@ -33,6 +33,16 @@ def main(argv=None):
             print(f"{path}: cell: '{p['cell']}' is built twice", file=sys.stderr)
             return 1
 
+    by_cell = {p["cell"]: p for _, p in sets}
+    for path, p in sets:
+        if p["generator"] in params.BLOCKS:
+            bank = by_cell.get(p["varactor"])
+            if bank is None or bank["generator"] != "varactor_bank":
+                print(f"{path}: varactor: '{p['varactor']}' is not a varactor_bank set of this build",
+                      file=sys.stderr)
+                return 1
+            p["varactor_params"] = bank
+
     out = pathlib.Path(args.out)
     for folder in ("gds", "spice", "lef", "symbols"):
         (out / folder).mkdir(parents=True, exist_ok=True)

@@ -275,8 +275,8 @@ def matching(found):
     groups = {}
     for u in active:
         groups.setdefault(u.net, []).append(u.centre)
-    if len(groups) < 2:
-        return False, f"not a matched array: {len(groups)} active group(s)"
+    if not groups:
+        return False, "no active unit"
     centroids = {net: (sum(p[0] for p in pts) / len(pts), sum(p[1] for p in pts) / len(pts))
                  for net, pts in groups.items()}
     worst = (0.0, None)
@@ -313,8 +313,18 @@ def matching(found):
 RING_NETS = {"psdm": "VSS", "nsdm": "VDD"}
 
 
-def rings(gds_path, tap_pitch_nm):
-    """Every guard ring is one closed loop around the units, contacted within tap_pitch, on its supply."""
+def ring_holes(gds_path):
+    """Hole box of every closed guard ring, for grouping units into arrays."""
+    layout, top = read(gds_path)
+    nets = Nets(layout, top)
+    taps = nets.region("tap")
+    taps.merge()
+    return [_hole_box(p) for p in taps.not_interacting(nets.region("poly")).each() if p.holes() == 1]
+
+
+def rings(gds_path, tap_pitch_nm, expected=1):
+    """Every guard ring is one closed loop around its units, contacted within tap_pitch,
+    on its supply; a cell of one array has one ring, a block one ring per array."""
     layout, top = read(gds_path)
     nets = Nets(layout, top)
     taps = nets.region("tap")
@@ -324,36 +334,48 @@ def rings(gds_path, tap_pitch_nm):
         return False, "no guard ring tap drawn"
     polygons = list(ring_taps.each())
     closed = [p for p in polygons if p.holes() == 1]
-    if len(polygons) != 1 or len(closed) != 1:
+    if len(polygons) != expected or len(closed) != expected:
         holes = [p.holes() for p in polygons]
-        return False, f"the ring is not one closed loop ({len(polygons)} pieces, holes {holes})"
-    ring = closed[0]
+        what = "the ring is not one closed loop" if expected == 1 else \
+            f"not {expected} closed rings"
+        return False, f"{what} ({len(polygons)} pieces, holes {holes})"
 
-    hole = _hole_box(ring)
-    inside = kdb.Region(hole)
+    inside = kdb.Region()
+    for ring in closed:
+        inside.insert(_hole_box(ring))
     guarded = nets.region("capm") + (nets.region("poly") & (nets.region("tap") + nets.region("diff")))
     if not (guarded - inside).is_empty():
         return False, "devices lie outside the ring's hole"
 
-    licon = nets.region("licon") & kdb.Region(ring)
-    if licon.is_empty():
-        return False, "the ring carries no contacts"
-    gap = _largest_gap(ring.bbox(), hole, [p.bbox().center() for p in licon.each()])
-    if gap > tap_pitch_nm:
-        return False, f"ring contacts {gap / 1000:.3f} um apart, over tap_pitch {tap_pitch_nm / 1000:.3f} um"
+    widest = 0
+    found_nets = []
+    for ring in closed:
+        hole = _hole_box(ring)
+        licon = nets.region("licon") & kdb.Region(ring)
+        if licon.is_empty():
+            return False, "the ring carries no contacts"
+        gap = _largest_gap(ring.bbox(), hole, [p.bbox().center() for p in licon.each()])
+        if gap > tap_pitch_nm:
+            return False, (f"ring contacts {gap / 1000:.3f} um apart, over tap_pitch "
+                           f"{tap_pitch_nm / 1000:.3f} um")
+        widest = max(widest, gap)
 
-    implant = None
-    for name in ("psdm", "nsdm"):
-        index = layout.find_layer(*tech.LAYERS[name])
-        if index is not None and not (kdb.Region(top.begin_shapes_rec(index)) & kdb.Region(ring)).is_empty():
-            implant = name
-    if implant is None:
-        return False, "the ring tap has no implant"
-    point = next(licon.each()).bbox().center()
-    net = nets.name_at("tap", (point.x, point.y))
-    if net != RING_NETS[implant]:
-        return False, f"{'ptap' if implant == 'psdm' else 'ntap'} ring is on net {net}, not {RING_NETS[implant]}"
-    return True, f"closed, contacts within {gap / 1000:.3f} um, on {net}"
+        implant = None
+        for name in ("psdm", "nsdm"):
+            index = layout.find_layer(*tech.LAYERS[name])
+            if index is not None and not (kdb.Region(top.begin_shapes_rec(index)) & kdb.Region(ring)).is_empty():
+                implant = name
+        if implant is None:
+            return False, "the ring tap has no implant"
+        point = next(licon.each()).bbox().center()
+        net = nets.name_at("tap", (point.x, point.y))
+        if net != RING_NETS[implant]:
+            return False, (f"{'ptap' if implant == 'psdm' else 'ntap'} ring is on net {net}, "
+                           f"not {RING_NETS[implant]}")
+        found_nets.append(net)
+    where = found_nets[0] if len(set(found_nets)) == 1 else "/".join(sorted(set(found_nets)))
+    count = "closed" if expected == 1 else f"{expected} rings closed"
+    return True, f"{count}, contacts within {widest / 1000:.3f} um, on {where}"
 
 
 def _hole_box(polygon):
@@ -392,12 +414,57 @@ KINDS = {"varactor_bank": "varactor", "mim_array": "mim", "mirror": "mos",
          "mos_pair": "mos", "cross_pair": "mos", "mos_array": "mos"}
 
 
+BLOCK_ARRAYS = {"delay_cell": 5}
+
+
+def _block(gds, arrays_expected):
+    """Units of a block, grouped into arrays by the guard ring around them."""
+    found = units(gds, "varactor") + units(gds, "mos")
+    holes = ring_holes(gds)
+    groups = []
+    for hole in holes:
+        inside = [u for u in found if hole.left <= u.box[0] and u.box[2] <= hole.right
+                  and hole.bottom <= u.box[1] and u.box[3] <= hole.top]
+        if inside:
+            groups.append(inside)
+    loose = len(found) - sum(len(g) for g in groups)
+    if loose:
+        raise CheckError(f"{gds}: {loose} units lie in no guard ring")
+    if len(groups) != arrays_expected:
+        raise CheckError(f"{gds}: {len(groups)} arrays found, {arrays_expected} expected")
+    return groups
+
+
+def _each(groups, check):
+    messages = []
+    for group in groups:
+        ok, message = check(group)
+        if not ok:
+            return False, message
+        messages.append(message)
+    return True, f"{len(groups)} arrays; " + "; ".join(messages)
+
+
 def check_cell(param_path, gds_dir):
     """Returns [(check, ok, message)] for one cell."""
     cell_params = paramsets.load(param_path)
     gds = pathlib.Path(gds_dir) / f"{cell_params['cell']}.gds"
-    kind = KINDS[cell_params["generator"]]
     results = []
+    if cell_params["generator"] in BLOCK_ARRAYS:
+        expected = BLOCK_ARRAYS[cell_params["generator"]]
+        try:
+            groups = _block(gds, expected)
+            results.append(("replication",) + _each(groups, replication))
+            results.append(("matching",) + _each(groups, matching))
+        except CheckError as error:
+            results.append(("replication", False, str(error)))
+            results.append(("matching", False, str(error)))
+        try:
+            results.append(("rings",) + rings(gds, tech.um(cell_params["tap_pitch"]), expected))
+        except CheckError as error:
+            results.append(("rings", False, str(error)))
+        return cell_params["cell"], results
+    kind = KINDS[cell_params["generator"]]
     try:
         found = units(gds, kind)
         results.append(("replication",) + replication(found))

@@ -236,7 +236,10 @@ def mos_array(params):
         bus_y.append(y)
     for net, x_line in lines.items():
         ys = [y for (kind, row, n), y in used.items() if n == net]
-        box = Box(x_line - LINE_WIDTH / 2, min(ys) - pad / 2, x_line + LINE_WIDTH / 2, max(ys) + pad / 2)
+        low, high = min(ys) - pad / 2, max(ys) + pad / 2
+        if high - low < 800:
+            low, high = (low + high) / 2 - 400, (low + high) / 2 + 400
+        box = Box(x_line - LINE_WIDTH / 2, low, x_line + LINE_WIDTH / 2, high)
         cell.rect("met3", box)
         cell.label(net, "met3", box)
 

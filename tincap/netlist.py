@@ -35,6 +35,8 @@ def _um(value):
 
 
 def ports(params):
+    if params["generator"] == "delay_cell":
+        return list(DELAY_PORTS)
     if "device" in params:
         return _mos_ports(params)
     nets = params["nets"]
@@ -117,8 +119,24 @@ def _mos_ports(params):
     return names + [_mos_supply(params)]
 
 
+DELAY_PORTS = ["INP", "INN", "OUTP", "OUTN", "VCTRL", "VBN", "VDD", "VSS"]
+
+
+def delay_cell(params):
+    lines = []
+    for name in ("tail", "pair", "loads"):
+        part = params[name]
+        for line in mos_array(part):
+            lines.append(line.replace("X", f"X{name}_", 1))
+    bank = params["varactor_params"]
+    for index in range(2):
+        lines.append(f"Xbank{index} {' '.join(ports(bank))} {bank['cell']}")
+    return lines
+
+
 WRITERS = {"varactor_bank": varactor_bank, "mim_array": mim_array, "mirror": mos_array,
-           "mos_pair": mos_array, "cross_pair": mos_array, "mos_array": mos_array}
+           "mos_pair": mos_array, "cross_pair": mos_array, "mos_array": mos_array,
+           "delay_cell": delay_cell}
 
 
 def subcircuit(params, source="params"):

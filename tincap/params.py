@@ -61,6 +61,7 @@ DEFAULTS["cross_pair"] = dict(MOS_DEFAULTS, device="pfet_01v8_lvt", pattern=["AB
 DEFAULTS["mos_array"] = dict(MOS_DEFAULTS, device="nfet_01v8_lvt", pattern=["T"], nets={
     "T": {"d": "DRAIN", "g": "GATE", "s": "VSS"}, "D": "VSS"})
 MOS_GENERATORS = ("mirror", "mos_pair", "cross_pair", "mos_array")
+DEFAULTS["delay_cell"] = {}
 
 REQUIRED = ("cell", "generator")
 KNOWN = ("cell", "generator", "device", "unit", "fingers", "pattern", "dummy_ring",
@@ -105,10 +106,18 @@ def load(path):
     return check(raw, path)
 
 
+BLOCKS = ("delay_cell",)
+DELAY_PARTS = {"tail": "mos_array", "pair": "mos_pair", "loads": "mos_array"}
+DELAY_KNOWN = ("cell", "generator", "tail", "pair", "loads", "varactor", "guard_ring", "tap_pitch")
+PART_KNOWN = ("device", "unit", "fingers", "pattern", "nets")
+
+
 def check(raw, path="<params>"):
     for key in REQUIRED:
         if key not in raw:
             raise ParamError(path, key, "required key is missing")
+    if raw["generator"] in BLOCKS:
+        return _check_delay(raw, path)
     for key in raw:
         if key not in KNOWN:
             raise ParamError(path, key, "unknown key")
@@ -248,3 +257,47 @@ def _check_ring(params, generator, path):
     for key, value in (("guard_ring.width", width), ("tap_pitch", pitch)):
         if abs(value * 1000 - tech.snap(value * 1000)) > 1e-6:
             raise ParamError(path, key, f"{value:g} um is off the 5 nm grid")
+
+
+# ============================================================================
+# Blocks
+# ============================================================================
+
+def _check_delay(raw, path):
+    """A delay cell names its three transistor arrays and the varactor bank cell it uses."""
+    for key in raw:
+        if key not in DELAY_KNOWN:
+            raise ParamError(path, key, "unknown key")
+    for key in DELAY_KNOWN:
+        if key not in raw:
+            raise ParamError(path, key, "required key is missing")
+    cell = raw["cell"]
+    if not isinstance(cell, str) or not cell.startswith("tincap_") or not cell.isidentifier():
+        raise ParamError(path, "cell", f"'{cell}' is not a tincap_* cell name")
+    bank = raw["varactor"]
+    if not isinstance(bank, str) or not bank.startswith("tincap_"):
+        raise ParamError(path, "varactor", f"'{bank}' does not name a varactor bank cell")
+    params = {"cell": cell, "generator": raw["generator"], "varactor": bank}
+    for name, generator in DELAY_PARTS.items():
+        part = raw[name]
+        if not isinstance(part, dict):
+            raise ParamError(path, name, "must be a mapping")
+        for key in part:
+            if key not in PART_KNOWN:
+                raise ParamError(path, f"{name}.{key}", "unknown key")
+        device = part.get("device")
+        power = "VSS" if isinstance(device, str) and device.startswith("nfet") else "VDD"
+        nets = part.get("nets")
+        if not isinstance(nets, dict):
+            raise ParamError(path, f"{name}.nets", "must map labels to d, g and s nets")
+        sub = dict(part, cell=f"{cell}_{name}", generator=generator, nets=dict(nets, D=power),
+                   guard_ring=dict(raw["guard_ring"], type="ptap" if power == "VSS" else "ntap")
+                   if isinstance(raw["guard_ring"], dict) else raw["guard_ring"],
+                   tap_pitch=raw["tap_pitch"], dummy_ring=1)
+        try:
+            params[name] = check(sub, path)
+        except ParamError as error:
+            raise ParamError(path, f"{name}.{error.key}", str(error).split(": ", 2)[-1]) from None
+    params["guard_ring"] = params["tail"]["guard_ring"]
+    params["tap_pitch"] = params["tail"]["tap_pitch"]
+    return params
