@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------------
 # test_checks.py   replication, matching and ring checks on small cells
 # ----------------------------------------------------------------------------
+import collections
 import pathlib
 import sys
 
 import klayout.db as kdb
 import pytest
 
-from tincap import checks, tech
+from tincap import checks, netlist, tech
+from tincap import params as paramsets
 
 from cases import check_cells as cells
 
@@ -255,6 +257,171 @@ def test_unit_outside_ring_fails(tmp_path):
     ok, message = checks.rings(path, cells.RING_PITCH)
     assert not ok
     assert "outside" in message
+
+
+# ============================================================================
+# Transistor units
+# ============================================================================
+
+PAIR = [("INP", "OUTN", "TAIL"), ("INN", "OUTP", "TAIL")]
+MOS_SIZE = (cells.MOS_L, cells.MOS_W)
+MOS_PARAMS = [p for p in PARAMS if paramsets.load(p)["generator"] in paramsets.MOS_GENERATORS]
+
+
+def mos_cell(path, terminals, **unit):
+    sketch = cells.Sketch()
+    cells.mos_row(sketch, terminals, **unit)
+    return sketch.write(path)
+
+
+def by_x(found):
+    return sorted(found, key=lambda u: u.box[0])
+
+
+def test_equal_transistors_pass(tmp_path):
+    found = checks.units(mos_cell(tmp_path / "pair.gds", PAIR), "mos")
+    assert [u.net for u in by_x(found)] == ["INP:OUTN", "INN:OUTP"]
+    assert [u.size for u in found] == [MOS_SIZE] * 2
+    ok, message = checks.replication(found)
+    assert ok, message
+    assert message.startswith("2 active units in 2 groups")
+
+
+@pytest.mark.parametrize("dimension", ["w", "l"], ids=["wider", "longer"])
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_transistor_off_by_one_grid_step_fails(tmp_path, dimension, place):
+    sizes = [(cells.MOS_W, cells.MOS_L)] * 4
+    sizes[1] = (cells.MOS_W + 5, cells.MOS_L) if dimension == "w" else (cells.MOS_W, cells.MOS_L + 5)
+    path = mos_cell(tmp_path / "odd.gds", PAIR + PAIR[::-1], sizes=sizes)
+    found = checks.units(path, "mos")
+    odd = [u for u in found if u.size != MOS_SIZE]
+    assert len(odd) == 1
+    assert odd[0].net == "INN:OUTP"
+    rest = [u for u in found if u is not odd[0]]
+    ordered = odd + rest if place == "first" else rest + odd
+
+    ok, message = checks.replication(ordered)
+    assert not ok
+    assert f"({odd[0].centre[0] / 1000:.3f}, {odd[0].centre[1] / 1000:.3f})" in message
+    assert message.count(" at (") == 1
+
+
+@pytest.mark.parametrize("tie", ["labelled", "strapped"])
+def test_transistor_on_one_net_is_a_dummy(tmp_path, tie):
+    sketch = cells.Sketch()
+    for index, (gate, drain, source) in enumerate(PAIR):
+        cells.mos_unit(sketch, (index + 1) * cells.MOS_PITCH, 0, cells.MOS_W, cells.MOS_L, gate, drain, source)
+    for x in (0, 3 * cells.MOS_PITCH):
+        if tie == "labelled":
+            cells.mos_unit(sketch, x, 0, cells.MOS_W, cells.MOS_L, "VSS", "VSS", "VSS")
+        else:
+            cells.mos_unit(sketch, x, 0, cells.MOS_W, cells.MOS_L, None, None, "VSS",
+                           straps=[("g", "s"), ("s", "d")])
+    found = by_x(checks.units(sketch.write(tmp_path / "dummies.gds"), "mos"))
+    assert [u.dummy for u in found] == [True, False, False, True]
+    assert found[0].terminals == ("VSS", "VSS", "VSS")
+    assert [u.net for u in found[1:3]] == ["INP:OUTN", "INN:OUTP"]
+    ok, message = checks.replication(found)
+    assert ok, message
+    assert message.startswith("2 active units in 2 groups")
+
+
+@pytest.mark.parametrize("tie", ["labelled", "strapped"])
+def test_diode_connected_transistor_is_active(tmp_path, tie):
+    sketch = cells.Sketch()
+    gate = "IN" if tie == "labelled" else None
+    straps = [] if tie == "labelled" else [("g", "d")]
+    cells.mos_unit(sketch, 0, 0, cells.MOS_W, cells.MOS_L, gate, "IN", "VSS", straps=straps)
+    cells.mos_unit(sketch, cells.MOS_PITCH, 0, cells.MOS_W, cells.MOS_L, "IN", "OUT", "VSS")
+    diode, output = by_x(checks.units(sketch.write(tmp_path / "diode.gds"), "mos"))
+    assert not diode.dummy
+    assert diode.terminals == ("IN", "VSS", "IN")
+    assert diode.net != output.net
+    ok, message = checks.replication([diode, output])
+    assert ok, message
+    assert message.startswith("2 active units")
+
+
+def test_mirror_groups_told_apart(tmp_path):
+    output, reference = ("IN", "OUT", "VSS"), ("IN", "IN", "VSS")
+    terminals = [("VSS",) * 3, output, reference, reference, output, ("VSS",) * 3]
+    found = by_x(checks.units(mos_cell(tmp_path / "mirror.gds", terminals), "mos"))
+    assert [u.dummy for u in found] == [True, False, False, False, False, True]
+    assert {u.terminals[0] for u in found[1:5]} == {"IN"}
+    groups = [u.net for u in found[1:5]]
+    assert groups[0] == groups[3]
+    assert groups[1] == groups[2]
+    assert groups[0] != groups[1]
+
+
+def test_cross_coupled_groups_told_apart(tmp_path):
+    first, second = ("OUTP", "OUTN", "VDD"), ("OUTN", "OUTP", "VDD")
+    terminals = [("VDD",) * 3, first, second, second, first, ("VDD",) * 3]
+    path = mos_cell(tmp_path / "cross.gds", terminals, implant="psdm")
+    found = by_x(checks.units(path, "mos"))
+    assert [u.dummy for u in found] == [True, False, False, False, False, True]
+    groups = [u.net for u in found[1:5]]
+    assert groups[0] == groups[3]
+    assert groups[1] == groups[2]
+    assert groups[0] != groups[1]
+    assert found[1].terminals[0] == found[2].terminals[2]
+    assert found[2].terminals[0] == found[1].terminals[2]
+
+
+def floating_pair(path, first_source="TAIL", contacts="gds", both=False):
+    """PAIR with the second source unlabelled, or also without its licon."""
+    sketch = cells.Sketch()
+    cells.mos_unit(sketch, 0, 0, cells.MOS_W, cells.MOS_L, "INP", "OUTN", first_source,
+                   contacts=contacts if both else "gds")
+    cells.mos_unit(sketch, cells.MOS_PITCH, 0, cells.MOS_W, cells.MOS_L, "INN", "OUTP", None,
+                   contacts=contacts)
+    return sketch.write(path)
+
+
+@pytest.mark.parametrize("contacts, both", [("gds", False), ("gd", False), ("gd", True)],
+                         ids=["unlabelled", "uncontacted", "both_uncontacted"])
+def test_floating_source_gets_own_net(tmp_path, contacts, both):
+    try:
+        found = checks.units(floating_pair(tmp_path / "floating.gds", contacts=contacts, both=both), "mos")
+    except checks.CheckError:
+        return
+    first, second = by_x(found)
+    floating = set(second.terminals) - {"INN", "OUTP"}
+    assert len(floating) == 1
+    assert floating.isdisjoint(first.terminals)
+    assert floating.isdisjoint({"INP", "OUTN", "TAIL", "INN", "OUTP"})
+    assert first.net != second.net
+    assert not second.dummy
+
+
+# Parameter sets name nets with identifiers only, so an unlabelled net
+# named otherwise cannot meet a net of a built cell.
+def test_floating_source_never_takes_a_net_name(tmp_path):
+    try:
+        found = checks.units(floating_pair(tmp_path / "first.gds"), "mos")
+    except checks.CheckError:
+        return
+    generated = (set(by_x(found)[1].terminals) - {"INN", "OUTP"}).pop()
+    if not generated.isidentifier():
+        return
+    found = checks.units(floating_pair(tmp_path / "second.gds", first_source=generated), "mos")
+    first, second = by_x(found)
+    assert first.terminals[1] == generated
+    assert second.terminals[1] != first.terminals[1]
+
+
+@pytest.mark.parametrize("path", MOS_PARAMS, ids=[pathlib.Path(p).stem for p in MOS_PARAMS])
+def test_built_transistors_agree_with_netlist(path):
+    cell_params = paramsets.load(path)
+    found = checks.units(ROOT / "build" / "gds" / f"{cell_params['cell']}.gds", "mos")
+    drawn = collections.Counter((u.terminals[0], tuple(sorted(u.terminals[1:]))) for u in found)
+    lines = [line.split() for line in netlist.subcircuit(cell_params).splitlines() if line.startswith("X")]
+    listed = collections.Counter((gate, tuple(sorted((drain, source)))) for _, drain, gate, source, *_ in lines)
+    assert drawn == listed
+    unit = cell_params["unit"]
+    assert {u.size for u in found} == {(tech.um(unit["l"]), tech.um(unit["w"]))}
+    labels = set("".join(cell_params["pattern"])) - {"D"}
+    assert len({u.net for u in found if not u.dummy}) == len(labels)
 
 
 # ============================================================================

@@ -2,11 +2,14 @@
 # test_params.py   parameter-set refusals and limits through tincap.build
 # ----------------------------------------------------------------------------
 
+import collections
 import pathlib
 import subprocess
 
 import klayout.db as kdb
 import pytest
+
+from tincap import checks, netlist, params, tech
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PYTHON = ROOT / ".venv" / "bin" / "python"
@@ -67,11 +70,41 @@ REFUSALS = [
     ("tincap_all_dummy.yaml",          "pattern"),
     ("tincap_shared_net.yaml",         "nets"),
     ("tincap_ntap_bank.yaml",          "guard_ring.type"),
+    ("tincap_device_bank.yaml",        "device"),
 ]
+
+# transistor arrays, each just past its limit
+MOS_REFUSALS = [pytest.param(name, key, id=name) for name, key in [
+    ("tincap_lvt_l_under.yaml",        "unit.l"),
+    ("tincap_lvt_w_under.yaml",        "unit.w"),
+    ("tincap_nvt_l_under.yaml",        "unit.l"),
+    ("tincap_nvt_l_over.yaml",         "unit.l"),
+    ("tincap_nvt_l_off_grid.yaml",     "unit.l"),
+    ("tincap_fingers_zero.yaml",       "fingers"),
+    ("tincap_fingers_nine.yaml",       "fingers"),
+    ("tincap_net_missing_gate.yaml",   "nets.B"),
+    ("tincap_net_extra_key.yaml",      "nets.B"),
+    ("tincap_nfet_dummy_vdd.yaml",     "nets.D"),
+    ("tincap_ntap_nfet.yaml",          "guard_ring.type"),
+    ("tincap_unknown_device.yaml",     "device"),
+]]
+
+MOS_REFUSALS += [pytest.param(name, "dummy_ring", id=name) for name in (
+    "tincap_mos_no_dummy_ring.yaml",
+    "tincap_mos_dummy_ring_word.yaml",
+)]
 
 
 @pytest.mark.parametrize("name, key", REFUSALS, ids=[name for name, _ in REFUSALS])
 def test_refused(tmp_path, name, key):
+    path = REFUSED / name
+    assert path.is_file()
+    out = tmp_path / "out"
+    assert_refused(build(out, path), out, path, key)
+
+
+@pytest.mark.parametrize("name, key", MOS_REFUSALS)
+def test_mos_refused(tmp_path, name, key):
     path = REFUSED / name
     assert path.is_file()
     out = tmp_path / "out"
@@ -109,6 +142,11 @@ INSIDE_SETS = [
     "tincap_var_l_min.yaml",
     "tincap_tap_pitch_min.yaml",
     "tincap_ring_width_min.yaml",
+    "tincap_lvt_l_min.yaml",
+    "tincap_lvt_w_min.yaml",
+    "tincap_nvt_l_min.yaml",
+    "tincap_nvt_l_max.yaml",
+    "tincap_fingers_max.yaml",
 ]
 
 
@@ -127,3 +165,57 @@ def test_inside_limit_builds(tmp_path, name):
     layout = kdb.Layout()
     layout.read(str(out / "gds" / f"{cell}.gds"))
     assert [top.name for top in layout.top_cells()] == [cell]
+
+
+# ============================================================================
+# Transistor sets just inside each limit
+# ============================================================================
+
+MOS_INSIDE = ["tincap_lvt_l_min", "tincap_lvt_w_min", "tincap_nvt_l_min", "tincap_nvt_l_max",
+              "tincap_fingers_max"]
+
+
+@pytest.fixture(scope="module")
+def mos_inside(tmp_path_factory):
+    out = tmp_path_factory.mktemp("mos_inside")
+    result = build(out, *(INSIDE / f"{cell}.yaml" for cell in MOS_INSIDE))
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+@pytest.mark.parametrize("cell", MOS_INSIDE)
+def test_inside_mos_units_agree_with_netlist(mos_inside, cell):
+    cell_params = params.load(INSIDE / f"{cell}.yaml")
+    gds = mos_inside / "gds" / f"{cell}.gds"
+    found = checks.units(gds, "mos")
+    drawn = collections.Counter((u.terminals[0], tuple(sorted(u.terminals[1:]))) for u in found)
+    lines = [line.split() for line in netlist.subcircuit(cell_params).splitlines() if line.startswith("X")]
+    listed = collections.Counter((gate, tuple(sorted((drain, source)))) for _, drain, gate, source, *_ in lines)
+    assert drawn == listed
+
+    unit = cell_params["unit"]
+    assert {u.size for u in found} == {(tech.um(unit["l"]), tech.um(unit["w"]))}
+    ok, message = checks.replication(found)
+    assert ok, message
+    ok, message = checks.rings(gds, tech.um(cell_params["tap_pitch"]))
+    assert ok, message
+
+
+# In a one-row pattern most nets meet a single bus, so their met3 line is
+# no longer than one via2 pad unless it is drawn out to met3.6.
+@pytest.mark.parametrize("cell", MOS_INSIDE)
+def test_inside_mos_metal_areas(mos_inside, cell):
+    layout = kdb.Layout()
+    layout.read(str(mos_inside / "gds" / f"{cell}.gds"))
+    top = layout.top_cells()[0]
+    small = {}
+    for metal, least in tech.MIN_AREA.items():
+        index = layout.find_layer(*tech.LAYERS[metal])
+        if index is None:
+            continue
+        region = kdb.Region(top.begin_shapes_rec(index))
+        region.merge()
+        areas = [polygon.area() for polygon in region.each() if polygon.area() < least]
+        if areas:
+            small[metal] = areas
+    assert small == {}

@@ -130,7 +130,7 @@ class Nets:
         net = self.l2n.probe_net(self.layers[layer], kdb.Point(int(point[0]), int(point[1])))
         if net is None:
             return None
-        return net.name or f"n{net.cluster_id}"
+        return net.name or f"<unlabelled {net.cluster_id}>"
 
 
 def units(gds_path, kind):

@@ -114,7 +114,7 @@ def _mos_ports(params):
     names = []
     for drain, gate, source in _mos_terminals(params).values():
         for net in (gate, drain, source):
-            if net not in names and net not in ("VSS", "VDD"):
+            if net not in names and net != _mos_supply(params):
                 names.append(net)
     return names + [_mos_supply(params)]
 

@@ -72,7 +72,7 @@ MOS_LIMITS = {
     # device           w min  l min  l max  rule or model range
     "nfet_01v8_lvt": (0.42, 0.35, None, "project rule, L of lvt devices"),
     "pfet_01v8_lvt": (0.42, 0.35, None, "project rule, L of lvt devices"),
-    "nfet_03v3_nvt": (0.42, 0.5, 0.908, "nfet_03v3_nvt model range"),
+    "nfet_03v3_nvt": (0.42, 0.5, 0.905, "nfet_03v3_nvt model range to 0.908 um, on the 5 nm grid"),
 }
 MINIMUM = {
     "varactor_bank": {"w": (tech.VAR_MIN_W / 1000, "var.2"), "l": (tech.VAR_MIN_L / 1000, "var.1")},
@@ -226,6 +226,9 @@ def _check_pattern(params, path, mos=False):
             raise ParamError(path, f"nets.{label}", f"'{net}' is not a net name")
     if not active:
         raise ParamError(path, "pattern", "holds no unit other than the dummy D")
+    ring = params["dummy_ring"]
+    if isinstance(ring, bool) or not isinstance(ring, int) or ring < 1:
+        raise ParamError(path, "dummy_ring", f"'{ring}' must be a whole number of at least 1")
     if mos:
         return
     owner = {}
@@ -234,9 +237,6 @@ def _check_pattern(params, path, mos=False):
         if net in owner:
             raise ParamError(path, f"nets.{label}", f"'{net}' is already the net of {owner[net]}")
         owner[net] = label
-    ring = params["dummy_ring"]
-    if isinstance(ring, bool) or not isinstance(ring, int) or ring < 1:
-        raise ParamError(path, "dummy_ring", f"'{ring}' must be a whole number of at least 1")
 
 
 def _check_ring(params, generator, path):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# check_cells.py   small MiM cells and unit grids for check tests
+# check_cells.py   small MiM, transistor and unit-grid cells for check tests
 # ----------------------------------------------------------------------------
 import klayout.db as kdb
 
@@ -138,3 +138,66 @@ def grid(rows, pitch=10000, size=5000, column_shift=None, row_shift=None):
             net, other = ("VSS", "VSS") if letter == "D" else (letter, "TOP")
             found.append(checks.Unit(net, other, (x, y, x + size, y + size), size * size, 4 * size))
     return found
+
+
+# ============================================================================
+# Transistor units
+# ============================================================================
+# Poly runs vertically across the diffusion, source on the left, drain on the
+# right and the gate head below, as in the mos_unit template.
+
+MOS_W = 1000
+MOS_L = 500
+MOS_END = 500            # diffusion edge to the gate, room for one licon
+MOS_PAD = 330            # licon with li1 and poly enclosure
+MOS_HEAD_GAP = 200       # diffusion edge to the gate head
+MOS_PITCH = 3000
+
+
+def mos_pads(x, y, width, length):
+    """Centres of the source, drain and gate-head contacts."""
+    return {"s": (x + MOS_END // 2, y + width // 2),
+            "d": (x + MOS_END + length + MOS_END // 2, y + width // 2),
+            "g": (x + MOS_END + length // 2, y - MOS_HEAD_GAP - MOS_PAD // 2)}
+
+
+def mos_unit(sketch, x, y, width, length, gate, drain, source,
+             contacts="gds", straps=(), implant="nsdm"):
+    """One transistor at (x, y); a None net has no label, a terminal left out of contacts no licon."""
+    total = 2 * MOS_END + length
+    sketch.box("diff", x, y, x + total, y + width)
+    enclosure = tech.IMPLANT_TAP_ENC
+    sketch.box(implant, x - enclosure, y - enclosure, x + total + enclosure, y + width + enclosure)
+    if implant == "psdm":
+        well = tech.NWELL_NTAP_ENC
+        sketch.box("nwell", x - well, y - well, x + total + well, y + width + well)
+
+    # gate and head
+    pads = mos_pads(x, y, width, length)
+    head_x, head_y = pads["g"]
+    sketch.box("poly", x + MOS_END, head_y, x + MOS_END + length, y + width + tech.POLY_ENDCAP)
+    sketch.square("poly", head_x, head_y, MOS_PAD)
+
+    # contacts and labels
+    nets = {"g": gate, "d": drain, "s": source}
+    for terminal, (px, py) in pads.items():
+        if terminal not in contacts:
+            continue
+        sketch.square("licon", px, py, LICON)
+        sketch.square("li1", px, py, MOS_PAD)
+        if nets[terminal] is not None:
+            sketch.label("li1", nets[terminal], px, py)
+
+    # li1 straps, across then up
+    for first, second in straps:
+        (x0, y0), (x1, y1) = sorted((pads[first], pads[second]), key=lambda point: point[1])
+        half = tech.WIDTH["li1"] // 2
+        sketch.box("li1", min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+        sketch.box("li1", x1 - half, y0 - half, x1 + half, y1 + half)
+
+
+def mos_row(sketch, terminals, sizes=None, pitch=MOS_PITCH, **unit):
+    """Transistors in a row, terminals as (gate, drain, source), sizes as (width, length) in nm."""
+    sizes = sizes or [(MOS_W, MOS_L)] * len(terminals)
+    for index, ((gate, drain, source), (width, length)) in enumerate(zip(terminals, sizes)):
+        mos_unit(sketch, index * pitch, 0, width, length, gate, drain, source, **unit)

@@ -1,0 +1,11 @@
+# tincap_lvt_w_min: lvt pfet width at the minimum
+cell: tincap_lvt_w_min
+generator: cross_pair
+device: pfet_01v8_lvt
+unit: {w: 0.42, l: 0.35}
+pattern: [AB]
+guard_ring: {type: ntap, width: 0.41}
+nets:
+  A: {d: OUTN, g: OUTP, s: VDD}
+  B: {d: OUTP, g: OUTN, s: VDD}
+  D: VDD

@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------------
+# test_netlist.py   transistor-array subcircuits against their parameter sets
+# ----------------------------------------------------------------------------
+
+import collections
+import pathlib
+
+import pytest
+import yaml
+
+from tincap import netlist, params
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+CASES = ROOT / "tests" / "cases" / "params" / "netlist"
+MIRROR = "params/tincap_mirror_n.yaml"
+MOS_SETS = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "params").glob("*.yaml")
+                  if params.load(path)["generator"] in params.MOS_GENERATORS)
+MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line[:1].upper() == "X"]
+
+
+def subckt_ports(text):
+    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert len(heads) == 1, text
+    return heads[0][2:]
+
+
+def lef_pins(cell):
+    words = [line.split() for line in (BUILD / "lef" / f"{cell}.lef").read_text().splitlines()]
+    return [line[1] for line in words if line[:1] == ["PIN"]]
+
+
+def mirror(fingers):
+    raw = yaml.safe_load((ROOT / MIRROR).read_text())
+    raw["fingers"] = fingers
+    return params.check(raw, MIRROR)
+
+
+# ============================================================================
+# Mirror default set
+# ============================================================================
+# ORO over ORO in one ring of dummies: 4 rows of 5 units, 2 R, 4 O, 14 D.
+
+def test_mirror_view_is_the_netlist_of_its_set():
+    built = (BUILD / "spice" / "tincap_mirror_n.spice").read_text()
+    written = netlist.subcircuit(params.load(ROOT / MIRROR), source=MIRROR)
+    assert built.splitlines()[1:] == written.splitlines()[1:]
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_mirror_one_instance_per_finger(fingers):
+    lines = instances(netlist.subcircuit(mirror(fingers)))
+    assert len(lines) == 20 * fingers
+    assert len({line[0] for line in lines}) == len(lines)
+    for line in lines:
+        assert len(line) == 8, line
+        assert line[5] == MODEL
+        assert line[6:] == ["w=2", "l=0.5"]
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_mirror_has_no_multiplier(fingers):
+    for line in instances(netlist.subcircuit(mirror(fingers))):
+        assert not any(word.lower().startswith("m=") for word in line), line
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_mirror_terminals(fingers):
+    lines = instances(netlist.subcircuit(mirror(fingers)))
+    terminals = collections.Counter(tuple(line[1:5]) for line in lines)
+    assert terminals == {
+        ("IN", "IN", "VSS", "VSS"):   2 * fingers,
+        ("OUT", "IN", "VSS", "VSS"):  4 * fingers,
+        ("VSS", "VSS", "VSS", "VSS"): 14 * fingers,
+    }
+
+
+def test_mirror_ports_follow_lef_pins():
+    text = (BUILD / "spice" / "tincap_mirror_n.spice").read_text()
+    assert subckt_ports(text) == ["IN", "OUT", "VSS"]
+    assert lef_pins("tincap_mirror_n") == subckt_ports(text)
+
+
+# ============================================================================
+# Every transistor array
+# ============================================================================
+# The arrays hold no inner node, so every net an instance touches is a port.
+
+PORT_SETS = MOS_SETS + [
+    str((CASES / "tincap_follower_n.yaml").relative_to(ROOT)),
+    str((CASES / "tincap_follower_p.yaml").relative_to(ROOT)),
+]
+
+
+def test_transistor_sets_present():
+    assert [pathlib.Path(path).stem for path in MOS_SETS] == [
+        "tincap_cross_p", "tincap_mirror_n", "tincap_pair_n", "tincap_pair_nvt"]
+
+
+@pytest.mark.parametrize("path", PORT_SETS)
+def test_every_instance_net_is_a_port(path):
+    text = netlist.subcircuit(params.load(ROOT / path), source=path)
+    ports = subckt_ports(text)
+    assert len(set(ports)) == len(ports)
+    touched = {net for line in instances(text) for net in line[1:5]}
+    assert touched - set(ports) == set()
+
+
+@pytest.mark.parametrize("path", MOS_SETS)
+def test_instances_follow_pattern(path):
+    cell_params = params.load(ROOT / path)
+    ring = cell_params["dummy_ring"]
+    pattern = cell_params["pattern"]
+    fingers = cell_params["fingers"]
+    supply = "VSS" if cell_params["device"].startswith("nfet") else "VDD"
+    total = (len(pattern) + 2 * ring) * (len(pattern[0]) + 2 * ring)
+    expected = collections.Counter({(supply,) * 4: (total - len("".join(pattern).replace("D", ""))) * fingers})
+    for label in "".join(pattern).replace("D", ""):
+        nets = cell_params["nets"][label]
+        expected[(nets["d"], nets["g"], nets["s"], supply)] += fingers
+
+    lines = instances(netlist.subcircuit(cell_params))
+    assert collections.Counter(tuple(line[1:5]) for line in lines) == expected
+    unit = cell_params["unit"]
+    for line in lines:
+        assert line[5] == "sky130_fd_pr__" + cell_params["device"]
+        assert line[6:] == [f"w={unit['w']:g}", f"l={unit['l']:g}"]
