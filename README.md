@@ -7,19 +7,30 @@ grid-and-template layer, and every view is made by `make`.
 
 ## 1 Cells
 
-Two cells are built so far. Their ports are listed below, in the order of the
+The cells built so far are listed below. Ports are in the order of the
 netlist, the LEF and the symbol.
 
-| Cell             | Generator     | Ports                      | Contents |
-|------------------|---------------|----------------------------|----------|
-| `tincap_varbank` | varactor_bank | OUTP OUTN VCTRL VSS        | cap_var_lvt units W = 5 um, L = 0.5 um in two groups (ABBA over BAAB), one ring of dummy units, one nwell on VCTRL, ptap guard ring on VSS |
-| `tincap_mim_cc`  | mim_array     | TOP BOTA BOTB VSS          | 16 cap_mim_m3_1 units of 5 um x 5 um, 12 on BOTA around 4 on BOTB, one ring of dummy units with both plates on VSS, common top plate, ptap guard ring on VSS |
+| Cell                | Generator     | Ports                                 | Contents |
+|---------------------|---------------|---------------------------------------|----------|
+| `tincap_varbank`    | varactor_bank | OUTP OUTN VCTRL VSS                   | cap_var_lvt units W = 5 um, L = 0.5 um in two groups (ABBA over BAAB), one ring of dummy units, one nwell on VCTRL, ptap guard ring on VSS |
+| `tincap_mim_cc`     | mim_array     | TOP BOTA BOTB VSS                     | 16 cap_mim_m3_1 units of 5 um x 5 um, 12 on BOTA around 4 on BOTB, one ring of dummy units with both plates on VSS, common top plate, ptap guard ring on VSS |
+| `tincap_mirror_n`   | mirror        | IN OUT VSS                            | lvt nfet mirror 1:2, W = 2 um, L = 0.5 um units, dummy ring, ptap ring |
+| `tincap_pair_n`     | mos_pair      | INP OUTN TAIL INN OUTP VSS            | lvt nfet differential pair, ABBA over BAAB, dummy ring, ptap ring |
+| `tincap_pair_nvt`   | mos_pair      | INP OUTN TAIL INN OUTP VSS            | native nfet_03v3_nvt pair, two fingers per unit, thick-oxide, native and lvid markers over the whole array |
+| `tincap_cross_p`    | cross_pair    | OUTP OUTN VDD                         | lvt pfet cross-coupled pair, dummy ring, ntap ring in its nwell |
+| `tincap_delay_cell` | delay_cell    | INP INN OUTP OUTN VCTRL VBN VDD VSS   | native input pair, lvt tail, lvt diode and cross-coupled loads, two `tincap_varbank` loads, each array in its own ring |
 
 In the varactor bank the gates (c0) carry OUTP and OUTN, the well contacts
 (c1) carry VCTRL, and the dummy gates are tied to VCTRL. In the MiM array each
 unit's bottom plate drops through via2 to a met1 track of its own group, so
 the groups are routed apart down to met2 buses at the bottom edge. The top
 plates are joined on met4 and leave through the top edge.
+
+Every transistor unit is its own diffusion island with its gate head below
+and its source and drain columns reaching up to met2 buses, so every unit is
+drawn alike wherever it sits. Dummy transistors have gate, source and drain on
+the supply. The delay cell joins its arrays on met4 straps to one met3 spine
+per net.
 
 ### 1.1 Parameter sets
 
