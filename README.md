@@ -39,7 +39,10 @@ Each cell has one file in `params/`, named after the cell. The keys are
 `pattern` (rows of unit labels, top row first), `dummy_ring`, `guard_ring`
 (type and width in um), `tap_pitch` (um) and `nets` (label to net, with D for
 the dummies). The capacitor arrays take a ptap ring only, because it is what
-ties their substrate. Absent keys take the generator's defaults. A set with
+ties their substrate. A transistor array also names its `device` (nfet_01v8_lvt,
+pfet_01v8_lvt or nfet_03v3_nvt), and each of its labels maps to the d, g and s
+nets of its units. A delay cell gives its `tail`, `pair` and `loads` arrays in
+that form and names the varactor bank cell it carries in `varactor`. Absent keys take the generator's defaults. A set with
 a missing required key, an unknown key, generator or label, a pattern that is
 not rectangular, or a size below the kit's rules (for example a MiM unit under
 1 um) is refused with one line naming the file and the key, and nothing is
