@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 PARAMS  := $(wildcard params/*.yaml)
 SOURCES := $(wildcard tincap/*.py)
 
-.PHONY: all views check test signoff lock clean
+.PHONY: all views check test signoff lock clean line noise stack tail-fault
 
 all: views
 
@@ -49,6 +49,39 @@ test: views
 signoff: views
 	@status=0; signoff run signoff/tincap.toml || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# ============================================================================
+# Delay-cell characterisation
+# ============================================================================
+
+# Line sweeps run on the extracted cell; the headroom deck reads schematic
+# device names, so it runs on the schematic. JOBS ngspice runs at a time.
+JOBS     ?= 7
+CHAR     := $(PY) -m tincap.characterise
+EXTRACTED = build/extracted/tincap_delay_cell.spice
+SCHEMATIC = build/spice/tincap_delay_cell.spice build/spice/tincap_varbank.spice
+
+$(EXTRACTED): views
+	signoff extract signoff/tincap.toml tincap_delay_cell
+
+line: $(EXTRACTED)
+	$(CHAR) line $(EXTRACTED) --out build/char/line --jobs $(JOBS)
+
+noise: $(EXTRACTED)
+	$(CHAR) noise $(EXTRACTED) --out build/char/noise --at $(NOISE_AT)
+
+stack: views
+	$(CHAR) stack $(SCHEMATIC) --out build/char/stack --jobs $(JOBS)
+
+# tail at twice its width, on a copy of the sources, swept on the schematic
+tail-fault:
+	rm -rf build/fault/tail_width && mkdir -p build/fault/tail_width
+	git ls-files | grep -v '^tests/faults/' | rsync -a --files-from=- . build/fault/tail_width/
+	cd build/fault/tail_width && git apply --unsafe-paths $(CURDIR)/tests/faults/tail_width.patch
+	cd build/fault/tail_width && $(CURDIR)/$(PY) -m tincap.build --out build params/tincap_delay_cell.yaml params/tincap_varbank.yaml
+	$(CHAR) line build/fault/tail_width/build/spice/tincap_delay_cell.spice \
+	    build/fault/tail_width/build/spice/tincap_varbank.spice \
+	    --corners ff_1v26_m40c --out build/char/tail_fault --jobs $(JOBS)
 
 # the locked specification is copied, never edited
 lock:
