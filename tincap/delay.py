@@ -5,8 +5,8 @@
 loads, and two varactor banks, each array in its own guard ring.
 
 The arrays are drawn by their own generators and joined on met4 straps to
-vertical met3 spines, one per net, between the left bank and the column of
-transistor arrays.
+vertical met3 spines, one per net, between the two banks (stacked on the
+left) and the column of transistor arrays.
 """
 
 import copy
@@ -15,12 +15,17 @@ from . import arrays, mos, tech
 from .layout import Box, Cell
 
 SPINE_WIDTH = 400
-SPINE_PITCH = 900
+SPINE_PITCH = 1800
 STRAP_WIDTH = 400
 STRAP_CLEAR = 800        # centre to centre of straps that share x
 BLOCK_GAP = 2000
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCTRL", "VBN", "VDD", "VSS"]
+
+# Spine order, left to right from the column. Every signal spine has a quiet
+# one (a supply, VBN or VCTRL) on each side, so the outputs do not couple to
+# each other or to the inputs along the cell's height.
+SPINE_ORDER = ["TAIL", "VCTRL", "OUTP", "VDD", "OUTN", "VSS", "INP", "VBN", "INN"]
 
 
 # ============================================================================
@@ -64,21 +69,25 @@ def delay_cell(params):
         y += box.height + BLOCK_GAP
     column_box = Box(-width / 2, 0, width / 2, y - BLOCK_GAP)
 
-    nets = sorted({net for _, c in built for net, _, _ in c.labels})
+    found = {net for _, c in built for net, _, _ in c.labels}
+    nets = [n for n in SPINE_ORDER if n in found] + sorted(found - set(SPINE_ORDER))
     spine_span = SPINE_PITCH * len(nets) + BLOCK_GAP
     left = [c for side, c in built if side == "left"][0]
     right = [c for side, c in built if side == "right"][0]
     lbox, rbox = boxes[id(left)], boxes[id(right)]
-    y_bank = column_box.y1 / 2
-    placed.append((left, column_box.x0 - spine_span - lbox.x1, y_bank - lbox.y1 / 2 - lbox.y0 / 2))
-    placed.append((right, column_box.x1 + BLOCK_GAP - rbox.x0, y_bank - rbox.y1 / 2 - rbox.y0 / 2))
+    # both banks left of the spines, one above the other, so that no strap
+    # crosses the column
+    y_mid = column_box.y1 / 2
+    x_banks = column_box.x0 - spine_span
+    placed.append((left, x_banks - lbox.x1, y_mid + BLOCK_GAP / 2 - lbox.y0))
+    placed.append((right, x_banks - rbox.x1, y_mid - BLOCK_GAP / 2 - rbox.y1))
 
     for sub, dx, dy in placed:
         for layer, purpose, x0, y0, x1, y1 in sub.shapes():
             if purpose == "drawing":
                 cell.rect(layer, Box(x0 + dx, y0 + dy, x1 + dx, y1 + dy))
 
-    # spines between the left bank and the column
+    # spines between the banks and the column
     spine_x = {net: column_box.x0 - BLOCK_GAP / 2 - SPINE_PITCH * (index + 0.5)
                for index, net in enumerate(nets)}
     y_low = min(dy + boxes[id(sub)].y0 for sub, dx, dy in placed)
