@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 PARAMS  := $(wildcard params/*.yaml)
 SOURCES := $(wildcard tincap/*.py)
 
-.PHONY: all views check test signoff lock clean line noise stack tail-fault
+.PHONY: all views check test signoff lock clean line line-schematic noise stack tail-fault
 
 all: views
 
@@ -57,6 +57,7 @@ signoff: views
 # Line sweeps run on the extracted cell; the headroom deck reads schematic
 # device names, so it runs on the schematic. JOBS ngspice runs at a time.
 JOBS     ?= 7
+POINTS   ?= 9
 CHAR     := $(PY) -m tincap.characterise
 EXTRACTED = build/extracted/tincap_delay_cell.spice
 SCHEMATIC = build/spice/tincap_delay_cell.spice build/spice/tincap_varbank.spice
@@ -65,7 +66,10 @@ $(EXTRACTED): views
 	signoff extract signoff/tincap.toml tincap_delay_cell
 
 line: $(EXTRACTED)
-	$(CHAR) line $(EXTRACTED) --out build/char/line --jobs $(JOBS)
+	$(CHAR) line $(EXTRACTED) --out build/char/line --points $(POINTS) --jobs $(JOBS)
+
+line-schematic: views
+	$(CHAR) line $(SCHEMATIC) --out build/char/line_schematic --points $(POINTS) --jobs $(JOBS)
 
 noise: $(EXTRACTED)
 	$(CHAR) noise $(EXTRACTED) --out build/char/noise --at $(NOISE_AT)
@@ -81,7 +85,7 @@ tail-fault:
 	cd build/fault/tail_width && $(CURDIR)/$(PY) -m tincap.build --out build params/tincap_delay_cell.yaml params/tincap_varbank.yaml
 	$(CHAR) line build/fault/tail_width/build/spice/tincap_delay_cell.spice \
 	    build/fault/tail_width/build/spice/tincap_varbank.spice \
-	    --corners ff_1v26_m40c --out build/char/tail_fault --jobs $(JOBS)
+	    --corners ff_1v26_m40c --out build/char/tail_fault --points $(POINTS) --jobs $(JOBS)
 
 # the locked specification is copied, never edited
 lock:

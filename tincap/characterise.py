@@ -320,6 +320,7 @@ def sweep(netlists, out, tasks, jobs, bench=BENCH, names=FIGURES):
             try:
                 found = future.result()
                 found["cpu_s"] = cpu_seconds(folder)
+                found["label"] = label
             except SweepError as error:
                 errors.append(Failure(name, label, str(error)))
                 continue
@@ -390,8 +391,10 @@ def noise(args, table):
             raise SweepError(f"--at {item}: expected CORNER=VCTRL") from None
     found, errors = sweep(args.netlists, args.out, tasks, args.jobs, NOISE, NOISE_FIGURES)
     rows = []
-    for name, _, overrides in tasks:
+    for name, label, overrides in tasks:
         for point in found.get(name, []):
+            if point["label"] != label:
+                continue
             row = dict(corner=name, vctrl_v=float(overrides["vctrl"]), **point)
             row.update(noise_summary(point, table[name]["temp"]))
             rows.append(row)
