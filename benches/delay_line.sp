@@ -44,16 +44,21 @@ vrefn refn 0 pulse({vdd} 0 {tstart} {tedge} {tedge} {tper/2 - tedge} {tper})
 * Line
 * ============================================================================
 
+* Each cell takes its input crossed, so a rising output edge of one cell is
+* a falling one of the next. Any difference between the rise and fall delays
+* of a cell (unequal OUTP and OUTN loading) then cancels in pairs instead of
+* narrowing the pulse along the line. Odd taps are inverted.
+
 xd0 refp  refn  tap0p tap0n vctrl vbn vdd   0 tincap_delay_cell
-xd1 tap0p tap0n tap1p tap1n vctrl vbn vline 0 tincap_delay_cell
-xd2 tap1p tap1n tap2p tap2n vctrl vbn vline 0 tincap_delay_cell
-xd3 tap2p tap2n tap3p tap3n vctrl vbn vline 0 tincap_delay_cell
-xd4 tap3p tap3n tap4p tap4n vctrl vbn vline 0 tincap_delay_cell
-xd5 tap4p tap4n tap5p tap5n vctrl vbn vline 0 tincap_delay_cell
-xd6 tap5p tap5n tap6p tap6n vctrl vbn vline 0 tincap_delay_cell
-xd7 tap6p tap6n tap7p tap7n vctrl vbn vline 0 tincap_delay_cell
-xd8 tap7p tap7n tap8p tap8n vctrl vbn vline 0 tincap_delay_cell
-xd9 tap8p tap8n end9p end9n vctrl vbn vdd   0 tincap_delay_cell
+xd1 tap0n tap0p tap1p tap1n vctrl vbn vline 0 tincap_delay_cell
+xd2 tap1n tap1p tap2p tap2n vctrl vbn vline 0 tincap_delay_cell
+xd3 tap2n tap2p tap3p tap3n vctrl vbn vline 0 tincap_delay_cell
+xd4 tap3n tap3p tap4p tap4n vctrl vbn vline 0 tincap_delay_cell
+xd5 tap4n tap4p tap5p tap5n vctrl vbn vline 0 tincap_delay_cell
+xd6 tap5n tap5p tap6p tap6n vctrl vbn vline 0 tincap_delay_cell
+xd7 tap6n tap6p tap7p tap7n vctrl vbn vline 0 tincap_delay_cell
+xd8 tap7n tap7p tap8p tap8n vctrl vbn vline 0 tincap_delay_cell
+xd9 tap8n tap8p end9p end9n vctrl vbn vdd   0 tincap_delay_cell
 
 ct0p tap0p 0 {ctap}
 ct0n tap0n 0 {ctap}
@@ -91,25 +96,26 @@ ct8n tap8n 0 {ctap}
 
 * The measured edge is the third rising crossing of P - N at TAP0, so two
 * full reference periods have passed through the line first; at long delays
-* the first pulse after the start does not reach TAP8. Each tap's edge is the
+* the first pulse after the start does not reach TAP8. The run ends about
+* 2.5 periods after that edge, so a longer line delay reads as no edge. Each tap's edge is the
 * first rising crossing after the previous tap's, so the edges pair up even
 * when the line holds more than one period. The step is held to tmax so
 * that the crossings stay sharp.
 .control
 set num_threads=1
 
-let tfinal = begin + 4.4 * period
+let tfinal = begin + 4.8 * period
 let tmax   = 20e-12
 tran 5p $&tfinal 0 $&tmax
 
 let d0 = v(tap0p) - v(tap0n)
-let d1 = v(tap1p) - v(tap1n)
+let d1 = v(tap1n) - v(tap1p)
 let d2 = v(tap2p) - v(tap2n)
-let d3 = v(tap3p) - v(tap3n)
+let d3 = v(tap3n) - v(tap3p)
 let d4 = v(tap4p) - v(tap4n)
-let d5 = v(tap5p) - v(tap5n)
+let d5 = v(tap5n) - v(tap5p)
 let d6 = v(tap6p) - v(tap6n)
-let d7 = v(tap7p) - v(tap7n)
+let d7 = v(tap7n) - v(tap7p)
 let d8 = v(tap8p) - v(tap8n)
 meas tran t_tap0 when d0=0 rise=3
 meas tran t_tap1 when d1=0 rise=1 td=$&t_tap0

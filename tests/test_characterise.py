@@ -234,3 +234,35 @@ def test_hand_delay_is_0_69_rc():
     assert math.isclose(ch.hand_stage_delay_ns(100.0, 0.5, 50.0), math.log(2) * 1.0)
     with pytest.raises(SweepError):
         ch.hand_stage_delay_ns(100.0, 0.0, 50.0)
+
+
+# ============================================================================
+# Stalled lines
+# ============================================================================
+
+STALL = "run: ngspice error: Error: measure  t_tap7  when(WHEN) : out of interval"
+
+
+def test_a_missing_tap_crossing_is_a_stall_and_other_errors_are_not():
+    assert ch.Failure("tt", "vctrl_0.200", STALL).stalled
+    assert not ch.Failure("tt", "vctrl_0.200", "run: ngspice exit 1").stalled
+    assert not ch.Failure("tt", "vctrl_0.200", "run: Error: 1.5e+09 out of range for cosh").stalled
+
+
+def test_a_stall_at_the_floor_leaves_d_max_undefined():
+    rows = ch.summary(falling([12.0, 9.0, 7.0], start=0.4), vfloor=0.2, stalled=[0.0, 0.2])
+    assert math.isnan(rows["d_max_ns"])
+    assert rows["d_max_live_ns"] == 12.0
+    assert rows["monotonic"] == 0
+    assert rows["stalled_up_to_v"] == 0.2
+
+
+def test_a_stall_below_the_floor_is_not_counted():
+    rows = ch.summary(falling([14.0, 9.0, 7.0], start=0.2), vfloor=0.2, stalled=[0.0])
+    assert rows["d_max_ns"] == 14.0 and rows["monotonic"] == 1
+
+
+def test_an_undefined_d_max_fails_its_budgets():
+    rows = good_rows()
+    rows[0]["d_max_ns"] = math.nan
+    assert {("d_max_all", "tt"), ("lock_range", "tt")} <= unmet(rows)

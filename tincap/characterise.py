@@ -62,7 +62,8 @@ class Failure(str):
 
     @property
     def stalled(self):
-        """The line stopped passing edges: a tap crossing was never found."""
+        """No edge reached a tap before the run ended: the line delay is above
+        the window of about 2.5 periods, or the line stopped passing edges."""
         return "out of interval" in self and "measure  t_tap" in self
 
 
@@ -178,9 +179,9 @@ def cpu_seconds(folder):
 def summary(points, vfloor, period=PERIOD, stalled=()):
     """Figures of one corner from its points, sorted by VCTRL.
 
-    STALLED lists the VCTRL levels where the line stopped passing edges. One
-    at or above the pump floor leaves d_max undefined (NaN) and the corner
-    not monotonic.
+    STALLED lists the VCTRL levels where no edge reached TAP8 within the run.
+    One at or above the pump floor leaves d_max undefined (NaN) and the
+    corner not monotonic.
     """
     if len(points) < 2:
         raise SweepError("a corner needs at least two points")
@@ -442,7 +443,7 @@ def main(argv=None):
     print(f"wall {(time.time() - started) / 60:.1f} min")
     for error in errors:
         where = f"{error.corner}/{error.label}: " if isinstance(error, Failure) else ""
-        kind = "line stalled, " if isinstance(error, Failure) and error.stalled else ""
+        kind = "no edge in the window, " if isinstance(error, Failure) and error.stalled else ""
         print(f"characterise: {where}{kind}{error}", file=sys.stderr)
     return 1 if errors else 0
 

@@ -124,3 +124,28 @@ and show that these checks and the sign-off DRC catch what they guard.
 `rsync -rl --exclude pending ../shared/lock/ .` and never edited. The benches
 are ngspice decks in `benches/`, run by signoff on the extracted netlists at
 every corner of the specification.
+
+## 7 Delay-cell characterisation
+
+The delay cell has three decks of its own in `benches/`, run by
+`tincap.characterise` with one ngspice thread per run and one run folder per
+point under `build/char/`. Corners are the specification's four and two
+crossings (ff at 1.14 V and 85 C with low passives, ss at 1.14 V and 85 C with
+low passives).
+
+| Target                | Deck            | Netlist    | What it gives |
+|-----------------------|-----------------|------------|---------------|
+| `make line`           | `delay_line.sp` | extracted  | TAP8 - TAP0 of an eight-cell line with D0 and a dummy D9, swing, current per cell, over VCTRL at every corner |
+| `make line-schematic` | `delay_line.sp` | schematic  | the same before layout |
+| `make noise NOISE_AT="tt=V ..."` | `delay_noise.sp` | extracted | output noise, output impedance, C_L, noise factor and jitter per stage at the balanced point |
+| `make stack`          | `delay_stack.sp`| schematic  | Vds - Vdsat of the tail, switched and balanced |
+| `make tail-fault`     | `delay_line.sp` | schematic  | the line at ff_1v26_m40c on a copy with `tests/faults/tail_width.patch` applied |
+
+Each tap side carries 10 fF, the stated load of one detector-input copy. The
+line sweep writes `points.csv`, `corners.csv` (d_min at VDD, d_max at the pump
+floor of 0.2 V, the lock point and K_DL there, monotonicity, swing and
+current) and `budgets.csv` (the line range budget). A point where the line
+stops passing edges is reported as stalled and leaves d_max undefined. The
+datasheet is `doc/delay_cell.rst`; `doc/plot_delay.py` draws its plots from
+`points.csv`, and `studies/delay_sizing.py` sweeps sizing variants on the
+schematic.
