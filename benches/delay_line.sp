@@ -129,6 +129,10 @@ meas tran t_tap8 when d8=0 rise=1 td=$&t_tap7
 let line_delay_ns = (t_tap8 - t_tap0) * 1e9
 let stage_delay_ns = line_delay_ns / 8
 
+* first and last stage of the line; they differ where the swing decays
+let first_stage_ns = (t_tap1 - t_tap0) * 1e9
+let last_stage_ns  = (t_tap8 - t_tap7) * 1e9
+
 * swing and current over the period that follows the measured TAP0 edge
 let t_from = t_tap0
 let t_to   = t_tap0 + period
@@ -142,6 +146,7 @@ let vdd_v      = vsup
 
 print vdd_v vctrl_v
 print line_delay_ns stage_delay_ns swing_v cell_ua
+print first_stage_ns last_stage_ns
 rusage all
 .endc
 

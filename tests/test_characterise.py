@@ -12,7 +12,8 @@ T = ch.PERIOD
 
 
 def point(vctrl, delay, swing=0.6, current=50.0):
-    return {"vctrl_v": vctrl, "line_delay_ns": delay, "swing_v": swing, "cell_ua": current}
+    return {"vctrl_v": vctrl, "line_delay_ns": delay, "swing_v": swing, "cell_ua": current,
+            "first_stage_ns": delay / 8, "last_stage_ns": delay / 8}
 
 
 def falling(delays, start=0.0, step=0.2):
@@ -30,6 +31,8 @@ line_delay_ns = 1.000000e+01
 stage_delay_ns = 1.250000e+00
 swing_v = 5.0e-01
 cell_ua = 4.9e+01
+first_stage_ns = 1.2e+00
+last_stage_ns = 1.3e+00
 """
 
 
@@ -124,6 +127,14 @@ def test_swing_and_current_pick_least_and_greatest_in_both_orders():
         rows = ch.summary(order, 0.2)
         assert (rows["swing_min_v"], rows["swing_max_v"]) == (0.4, 0.7)
         assert (rows["cell_ua_min"], rows["cell_ua_max"]) == (48.0, 52.0)
+
+
+def test_swing_decay_reads_the_worst_last_to_first_ratio_in_both_orders():
+    points = falling([14.0, 12.0, 8.0], start=0.2)
+    points[0]["last_stage_ns"] = 2 * points[0]["first_stage_ns"]
+    points[2]["last_stage_ns"] = 1.1 * points[2]["first_stage_ns"]
+    for order in (points, list(reversed(points))):
+        assert math.isclose(ch.summary(order, 0.2)["last_to_first_max"], 2.0)
 
 
 def test_summary_needs_two_points():

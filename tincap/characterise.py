@@ -40,7 +40,8 @@ CROSSINGS = [
     {"name": "ss_1v14_85c_rclow", "process": "ss", "vdd": 1.14, "temp": 85, "res": "low", "cap": "low"},
 ]
 
-FIGURES = ("vdd_v", "vctrl_v", "line_delay_ns", "stage_delay_ns", "swing_v", "cell_ua")
+FIGURES = ("vdd_v", "vctrl_v", "line_delay_ns", "stage_delay_ns", "swing_v", "cell_ua",
+           "first_stage_ns", "last_stage_ns")
 NOISE_FIGURES = ("vcm_v", "voff_mv", "cell_ua", "vn_uv", "sv_nv", "rdiff_k", "fpole_mhz")
 STACK_FIGURES = ("in_high_v", "in_low_v", "vcm_v", "sw_margin_mv", "bal_margin_mv")
 BOLTZMANN = 1.380649e-23
@@ -214,6 +215,7 @@ def summary(points, vfloor, period=PERIOD, stalled=()):
         "swing_max_v": max(p["swing_v"] for p in reach),
         "cell_ua_min": min(p["cell_ua"] for p in reach),
         "cell_ua_max": max(p["cell_ua"] for p in reach),
+        "last_to_first_max": max(p["last_stage_ns"] / p["first_stage_ns"] for p in reach),
     }
 
 
