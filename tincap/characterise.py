@@ -150,8 +150,19 @@ def figures(text, names=FIGURES):
     return found
 
 
-def run(folder, text, names=FIGURES):
+def run(folder, text, names=FIGURES, reuse=False):
+    """Run TEXT in FOLDER, or with REUSE read the log of an earlier run of
+    the same deck there."""
     folder.mkdir(parents=True, exist_ok=True)
+    if reuse:
+        try:
+            same = (folder / "run.sp").read_text() == text
+            log = (folder / "run.log").read_text()
+        except OSError:
+            same = False
+        if not same:
+            raise SweepError(f"{folder}: no earlier run of this deck to reuse")
+        return parse(folder, log, names)
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -159,6 +170,10 @@ def run(folder, text, names=FIGURES):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise SweepError(f"{folder}: ngspice exit {result.returncode}")
+    return parse(folder, log, names)
+
+
+def parse(folder, log, names):
     try:
         return figures(log, names)
     except SweepError as error:
@@ -301,7 +316,7 @@ def hand_stage_delay_ns(cl_ff, swing_v, cell_ua):
 # Sweep
 # ============================================================================
 
-def sweep(netlists, out, tasks, jobs, bench=BENCH, names=FIGURES):
+def sweep(netlists, out, tasks, jobs, bench=BENCH, names=FIGURES, reuse=False):
     """Run TASKS, a list of (corner, label, overrides), JOBS at a time."""
     table = corners()
     unknown = sorted({c for c, _, _ in tasks if c not in table})
@@ -317,7 +332,7 @@ def sweep(netlists, out, tasks, jobs, bench=BENCH, names=FIGURES):
         for name, label, overrides in tasks:
             text = deck(bench, table[name], netlists, overrides)
             folder = out / name / label
-            futures[pool.submit(run, folder, text, names)] = (name, label, folder)
+            futures[pool.submit(run, folder, text, names, reuse)] = (name, label, folder)
         for future in concurrent.futures.as_completed(futures):
             name, label, folder = futures[future]
             try:
@@ -363,7 +378,7 @@ def line(args, table):
     for name in args.corner_list:
         for value in levels(table[name]["vdd"], args.vfloor, args.points):
             tasks.append((name, f"vctrl_{value:.3f}", dict(overrides, vctrl=f"{value:.4f}")))
-    found, errors = sweep(args.netlists, args.out, tasks, args.jobs)
+    found, errors = sweep(args.netlists, args.out, tasks, args.jobs, reuse=args.reuse)
     points, rows = [], []
     for name in args.corner_list:
         mine = sorted(found.get(name, []), key=lambda p: p["vctrl_v"])
@@ -373,7 +388,7 @@ def line(args, table):
             rows.append(dict(corner=name, **summary(mine, args.vfloor, stalled=stalled),
                              cpu_s=sum(p["cpu_s"] for p in mine)))
         except SweepError as error:
-            errors.append(f"{name}: {error}")
+            errors.append(Failure(name, "summary", str(error)))
     write_csv(args.out / "points.csv", points)
     write_csv(args.out / "corners.csv", rows)
     show(rows)
@@ -428,6 +443,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--ctap", default=None)
     parser.add_argument("--at", nargs="*", default=[])
+    parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier line sweep")
     args = parser.parse_args(argv)
 
     started = time.time()
