@@ -144,8 +144,9 @@ low passives).
 Each tap side carries 10 fF, the stated load of one detector-input copy. The
 line sweep writes `points.csv`, `corners.csv` (d_min at VDD, d_max at the pump
 floor of 0.2 V, the lock point and K_DL there, monotonicity, swing and
-current) and `budgets.csv` (the line range budget). A point where the line
-stops passing edges is reported as stalled and leaves d_max undefined. The
+current) and `budgets.csv` (the line range budget). A point where no edge
+reaches TAP8 within about 2.5 periods is reported as stalled and leaves d_max
+undefined. `--reuse` summarises the logs of an earlier sweep again. The
 datasheet is `doc/delay_cell.rst`; `doc/plot_delay.py` draws its plots from
 `points.csv`, and `studies/delay_sizing.py` sweeps sizing variants on the
 schematic.
