@@ -79,10 +79,10 @@ ct7n tap7n 0 {ctap}
 ct8p tap8p 0 {ctap}
 ct8n tap8n 0 {ctap}
 
-* Starting point of the varactor nodes (DR-1). Both the plain Newton step
-* from zero and gmin stepping drive the varactor charge expression out of
-* range on some corners, so the operating point is found by source stepping.
-.option noopiter gminsteps=0
+* Starting point of the varactor nodes (DR-1). The plain Newton step from
+* zero drives the varactor charge expression out of range, so the operating
+* point starts with gmin stepping.
+.option noopiter
 .nodeset v(tap0p)={vdd - 0.3} v(tap0n)={vdd - 0.3}
 + v(tap1p)={vdd - 0.3} v(tap1n)={vdd - 0.3} v(tap2p)={vdd - 0.3} v(tap2n)={vdd - 0.3}
 + v(tap3p)={vdd - 0.3} v(tap3n)={vdd - 0.3} v(tap4p)={vdd - 0.3} v(tap4n)={vdd - 0.3}

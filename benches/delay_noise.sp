@@ -50,7 +50,7 @@ ctn  outn 0 {ctap}
 iz   outp outn dc 0 ac 0
 
 * Starting point of the varactor nodes (DR-1)
-.option noopiter gminsteps=0
+.option noopiter
 .nodeset v(repp)={vdd - 0.3} v(repn)={vdd - 0.3} v(outp)={vdd - 0.3}
 + v(outn)={vdd - 0.3} v(nxtp)={vdd - 0.3} v(nxtn)={vdd - 0.3}
 

@@ -43,7 +43,7 @@ xd3 a2p  a2n  a3p a3n vctrl vbn vdd 0 tincap_delay_cell
 xbal baln balp balp baln vctrl vbn vdd 0 tincap_delay_cell
 
 * Starting point of the varactor nodes (DR-1)
-.option noopiter gminsteps=0
+.option noopiter
 .nodeset v(a0p)={vdd - 0.3} v(a0n)={vdd - 0.3} v(a1p)={vdd - 0.3}
 + v(a1n)={vdd - 0.3} v(a2p)={vdd - 0.3} v(a2n)={vdd - 0.3}
 + v(a3p)={vdd - 0.3} v(a3n)={vdd - 0.3}
