@@ -29,15 +29,23 @@ names the part of the work that will cover it.
      - Every deck gives the varactor nodes a starting point, or the
        configuration sets noopiter.
      - ``tests/test_varactor_cv.py`` fails on any "Error:" line in the
-       varactor bench logs. Decks of later benches are open until they
-       exist (delay cell and DLL issues).
+       varactor bench logs, and ``tests/test_delay_benches.py`` runs the
+       delay line, noise and headroom decks at tt and fails on any error
+       line. Miss: on the extracted line at ff_1v14_85c, gmin stepping
+       still drives one varactor out of range at some VCTRL points; those
+       points are dropped as failed runs (delay-cell datasheet, section
+       4.1). Source stepping avoids the error but slowed every transient
+       about threefold, so it was not kept. DLL decks are open until they
+       exist.
    * - DR-2
      - At 40 uA per cell and a 0.4 V swing the line jitter is 4.1 ps to
        4.5 ps at F = 2, over its share.
      - high
      - About 50 uA per cell, swing of at least 0.45 V, line share 3.3 ps.
-     - open: the noise factor by ``.noise`` in the delay-cell issue, and the
-       jitter bench.
+     - ``make noise`` (delay-cell datasheet, section 4.4): F is about 8 to
+       9.6, not 1.5, and the nine-stage line gives 6.1 ps on the schematic
+       and 8.4 ps to 8.7 ps extracted, over its 3.3 ps share (pending row
+       ``tincap-scope:budget:line_jitter``). The jitter bench is open.
    * - DR-3
      - A plain pump mirror gives DN/UP from 1.17 to 3.40 over VCTRL, far over
        the 40 ps row with a 0.4 ns reset overlap.
@@ -71,14 +79,18 @@ names the part of the work that will cover it.
      - high
      - ss_1v14_m40c is a locked corner; native input pairs or replica-biased
        loads.
-     - open: the line characterisation at ss_1v14_m40c (delay-cell issue).
+     - ``make stack`` (delay-cell datasheet, section 4.3): the tail keeps
+       Vds - Vdsat of at least 125 mV at every corner and crossing, least at
+       ss_1v14_m40c in the balanced state (schematic only, since the
+       extracted netlist does not keep the tail device's name).
    * - DR-8
      - With d_max(ff) up to 1.8 T a doubled tail still locks, so the tail
        fault escapes.
      - medium
      - d_max(ff_1v26_m40c) held to 1.15 T to 1.25 T; faults rebuild with make.
-     - open: the tail fault on the schematic (delay-cell issue) and its
-       fault entry with the DLL top.
+     - ``make tail-fault`` (delay-cell datasheet, section 4.6) on the
+       schematic at ff_1v26_m40c. The fault entry waits for the DLL top
+       (pending row ``tincap-scope:fault:tail_width``).
    * - DR-9
      - The model check read the worst corner, an emptied file, and a tap
        delay that every model gives in lock.
@@ -92,7 +104,10 @@ names the part of the work that will cover it.
      - medium
      - Delay monotonic over the pump's whole range; pump floor above the
        turn.
-     - open: the line characterisation sweep (delay-cell issue).
+     - ``make line`` reports monotonicity per corner from the pump floor of
+       0.2 V (delay-cell datasheet, section 4.1). The extracted line fails it
+       at every corner because the line stops passing edges below some VCTRL
+       (pending row ``tincap-scope:budget:monotonic``).
    * - DR-11
      - The native threshold is near -0.1 V only at L = 0.5 um and positive at
        L = 0.9 um.
@@ -104,7 +119,8 @@ names the part of the work that will cover it.
 =============================
 
 A second reading of the plan and the specification found three cases. None
-could be simulated yet, because the DLL blocks they concern are not built.
+could be simulated yet, because the DLL blocks they concern are not built,
+except the tap load, which the delay-line bench now carries.
 Each holds for the plan as written, so each stands as a rule in its pending
 row and will become a case of the project's own configuration with its part.
 
@@ -128,8 +144,11 @@ row and will become a case of the project's own configuration with its part.
        stage by about 130 ps, and 35 fF on every tap pushes d_min past T at a
        slow corner.
      - One stated load per tap side, equal on all taps, in the line range
-       budget and in every DLL bench, or buffers before the tap ports. Not
-       built yet (``tincap-scope:case:tap_load``).
+       budget and in every DLL bench, or buffers before the tap ports. The
+       stated load is 10 fF per tap side (one detector-input copy), carried
+       by every tap of the delay-line bench that measures the line range
+       budget. The DLL benches are not built yet
+       (``tincap-scope:case:tap_load``).
    * - 3
      - Phase error is only simulated without mismatch. Random mismatch
        between replica and pump devices can add about 32 ps at 3 sigma, which
