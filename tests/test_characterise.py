@@ -277,3 +277,42 @@ def test_an_undefined_d_max_fails_its_budgets():
     rows = good_rows()
     rows[0]["d_max_ns"] = math.nan
     assert {("d_max_all", "tt"), ("lock_range", "tt")} <= unmet(rows)
+
+
+# ============================================================================
+# Stage delays from the tap crossings
+# ============================================================================
+
+def taps(delays, start=23.0):
+    times, lines = [start], []
+    for delay in delays:
+        times.append(times[-1] + delay)
+    for tap, value in enumerate(times):
+        lines.append(f"t_tap{tap}              =  {value * 1e-9:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_stage_delays_from_the_tap_crossings():
+    delays = ch.stage_delays(taps([1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7]))
+    assert [round(d, 6) for d in delays] == [1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7]
+
+
+@pytest.mark.parametrize("slow", [0, 7])
+def test_a_stage_over_half_a_period_is_a_lost_edge(slow):
+    delays = [1.5] * 8
+    delays[slow] = T / 2 + 0.01
+    with pytest.raises(SweepError, match="edge lost") as caught:
+        ch.stage_delays(taps(delays))
+    assert ch.Failure("tt", "vctrl_1.200", str(caught.value)).stalled
+
+
+def test_a_stage_just_inside_half_a_period_passes():
+    assert max(ch.stage_delays(taps([1.5] * 7 + [T / 2 - 0.01]))) < T / 2
+
+
+def test_missing_or_repeated_tap_crossings_fail():
+    text = taps([1.5] * 8)
+    with pytest.raises(SweepError):
+        ch.stage_delays(text.replace("t_tap4", "t_tapx"))
+    with pytest.raises(SweepError):
+        ch.stage_delays(text + "t_tap4 = 3.0e-08\n")

@@ -63,9 +63,11 @@ class Failure(str):
 
     @property
     def stalled(self):
-        """No edge reached a tap before the run ended: the line delay is above
-        the window of about 2.5 periods, or the line stopped passing edges."""
-        return "out of interval" in self and "measure  t_tap" in self
+        """No edge reached a tap before the run ended (the line delay is above
+        the window of about 2.5 periods, or the line stopped passing edges),
+        or one stage took over half a period, so the edge traced was lost."""
+        return ("out of interval" in self and "measure  t_tap" in self) or "edge lost" in self
+
 
 
 # ============================================================================
@@ -175,9 +177,30 @@ def run(folder, text, names=FIGURES, reuse=False):
 
 def parse(folder, log, names):
     try:
-        return figures(log, names)
+        found = figures(log, names)
+        if names == FIGURES:
+            found["max_stage_ns"] = max(stage_delays(log))
+        return found
     except SweepError as error:
         raise SweepError(f"{folder}: {error}") from None
+
+
+def stage_delays(text, period=PERIOD):
+    """Stage delays (ns) from the nine tap crossings of the line bench. A stage
+    over half a period means that its edge was lost and the next one traced."""
+    times = {}
+    for tap, value in re.findall(rf"^t_tap(\d)\s*=\s*({NUMBER})", text, re.MULTILINE):
+        if tap in times:
+            raise SweepError(f"t_tap{tap} printed twice")
+        times[tap] = float(value) * 1e9
+    if sorted(times) != [str(k) for k in range(9)]:
+        raise SweepError(f"tap crossings missing: found {sorted(times)}")
+    delays = [times[str(k + 1)] - times[str(k)] for k in range(8)]
+    worst = max(delays)
+    if worst > period / 2:
+        stage = delays.index(worst) + 1
+        raise SweepError(f"edge lost: stage {stage} took {worst:.2f} ns")
+    return delays
 
 
 def cpu_seconds(folder):
