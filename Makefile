@@ -81,7 +81,8 @@ stack: views
 tail-fault:
 	rm -rf build/fault/tail_width && mkdir -p build/fault/tail_width
 	git ls-files | grep -v '^tests/faults/' | rsync -a --files-from=- . build/fault/tail_width/
-	cd build/fault/tail_width && git apply --unsafe-paths $(CURDIR)/tests/faults/tail_width.patch
+	patch -p1 -d build/fault/tail_width < tests/faults/tail_width.patch
+	! cmp -s params/tincap_delay_cell.yaml build/fault/tail_width/params/tincap_delay_cell.yaml
 	cd build/fault/tail_width && $(CURDIR)/$(PY) -m tincap.build --out build params/tincap_delay_cell.yaml params/tincap_varbank.yaml
 	$(CHAR) line build/fault/tail_width/build/spice/tincap_delay_cell.spice \
 	    build/fault/tail_width/build/spice/tincap_varbank.spice \

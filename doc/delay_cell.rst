@@ -1,0 +1,411 @@
+..
+   delay_cell.rst   datasheet of the DLL delay cell
+
+========================================
+tincap_delay_cell: DLL delay stage
+========================================
+
+1. Circuit
+==========
+
+``tincap_delay_cell`` is a differential current-steering stage. A native
+nfet_03v3_nvt pair steers the tail current between two lvt pfet loads. Each
+load is a set of diode-connected units in parallel with cross-coupled units,
+six to four, so the cross-coupled to diode gm ratio is 0.67 and the load
+cannot latch. Each output carries the gates of one varactor group in each of
+two ``tincap_varbank`` cells, whose wells sit on VCTRL. Lowering VCTRL
+pushes the varactors into accumulation, which raises the load and the delay.
+The tail is five lvt units driven from VBN, so a diode-connected unit of the
+same size at 10 uA gives a 50 uA tail. The native pair leaves the tail
+enough headroom at ss_1v14_m40c, where an lvt pair under diode loads would
+use the whole supply.
+
+The ports are listed below, in the order of the netlist, LEF and symbol.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - INP, INN
+     - input
+     - differential input, gates of the native pair
+   * - OUTP, OUTN
+     - output
+     - differential output; OUTP follows INP
+   * - VCTRL
+     - input
+     - varactor wells (delay control); delay rises as VCTRL falls
+   * - VBN
+     - input
+     - gate of the tail mirror, from a diode-connected nfet_01v8_lvt unit
+       of W = 2 um, L = 0.5 um
+   * - VDD, VSS
+     - supply
+     - 1.2 V nominal
+
+The device sizes are given below. Every array is common-centroid inside a
+full ring of dummy units and its own guard ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 14 22 28
+
+   * - Array
+     - Device
+     - Unit W / L (um)
+     - Active units
+     - Pattern
+   * - tail
+     - nfet_01v8_lvt
+     - 2.0 / 0.5
+     - 5
+     - TTTTT
+   * - input pair
+     - nfet_03v3_nvt
+     - 3.9 / 0.9
+     - 4 per side
+     - ABBA over BAAB
+   * - loads
+     - pfet_01v8_lvt
+     - 0.75 / 0.35
+     - 6 diode and 4 cross-coupled per side
+     - NXPYNPXNYP over PYNXPNYPXN
+   * - varactors
+     - cap_var_lvt (two ``tincap_varbank``)
+     - 5.0 / 0.5
+     - 4 per side in each bank
+     - ABBA over BAAB
+
+2. Layout
+=========
+
+The transistor arrays are stacked in one column (tail, pair, loads, bottom
+up) and both varactor banks sit one above the other to its left. Every net
+has one vertical met3 spine between the banks and the column, and each
+labelled piece of an array reaches its spine on a met4 strap, so no strap
+crosses the column. The spines are 1.8 um apart and every signal spine has a
+quiet net (a supply, VBN or VCTRL) beside it. The cell measures 4442.2 um2
+(``signoff run signoff/tincap.toml`` of 2026-12-25). drc, lvs, pex and lef
+pass in that run, apart from the licon.16 tool row that the varactor banks
+share with ``tincap_varbank``.
+
+Extraction adds much more load to the outputs than the schematic carries.
+The wiring capacitance on each output in the extracted netlist
+(``signoff extract signoff/tincap.toml tincap_delay_cell``) is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18
+
+   * - To
+     - OUTP (fF)
+     - OUTN (fF)
+   * - the other output
+     - 18.8
+     - 18.8
+   * - VCTRL
+     - 20.5
+     - 12.4
+   * - VDD
+     - 18.8
+     - 11.8
+   * - VSS
+     - 9.2
+     - 11.0
+   * - tail node
+     - 5.5
+     - 3.7
+   * - INP, INN, VBN
+     - 2.4
+     - 3.0
+   * - total
+     - 75.2
+     - 60.8
+
+The capacitance between the outputs counts twice for a differential signal.
+With the junctions that the extracted devices carry, the small-signal load
+per side rises from 126 fF to 246 fF at VCTRL = VDD and from 254 fF to
+374 fF at VCTRL = 0.2 V (tt, section 4.7). OUTP carries 14 fF more wiring
+than OUTN, so the rise and fall delays of a cell differ.
+
+3. Benches
+==========
+
+``benches/delay_line.sp`` drives D0 from a CMOS reference (0 V to VDD, 100 ps
+edges, 100 MHz) and measures an eight-cell line D1 to D8 loaded by a dummy
+D9. Each cell takes its input crossed, so odd taps are inverted and the rise
+and fall delays of a cell cancel in pairs along the line. Every tap side
+carries 10 fF, the stated load of one detector-input copy. The line delay
+is TAP8 - TAP0 of the third reference edge, traced tap by tap. The swing is
+TAP4P peak to peak over the following period and the current per cell is
+the average of the D1 to D8 supply over that period, divided by 8. A point
+where no edge reaches TAP8 within about 2.5 periods is reported as stalled.
+``benches/delay_noise.sp`` runs ``.noise`` on a cell held at the balanced
+point of a replica cell whose outputs feed its opposite inputs, loaded by
+the next cell and the tap loads. ``benches/delay_stack.sp`` reads Vds -
+Vdsat of one tail unit in a switched cell driven by cells and in a balanced
+cell. Every deck sets ``noopiter`` and gives the varactor nodes a starting
+point.
+
+4. Results
+==========
+
+All figures below come from runs of 2026-12-25 with the decks and scripts as
+committed, ``make line``, ``make line-schematic``, ``make noise``,
+``make stack`` and ``make tail-fault`` with ``POINTS = 9`` (VCTRL = 0, then
+eight steps from the pump floor of 0.2 V to VDD). The reference current is
+10 uA in every deck.
+
+4.1 Line after extraction
+-------------------------
+
+The extracted cell does not meet the line range budget at any corner. At
+VCTRL = VDD the line is already longer than the period at every corner where
+it passes edges, and below some VCTRL a stage takes more than half a period
+and the edge is lost. The stage delay also grows along the line (first
+against last stage), because the swing the cell restores shrinks with each
+stage. The table gives what ``make line`` measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 13 16 12 12 27
+
+   * - Corner
+     - Line at VDD (ns)
+     - First and last stage at VDD (ns)
+     - Swing (V)
+     - Current per cell (uA)
+     - Edges lost at or below VCTRL
+   * - tt
+     - 13.87
+     - 1.58, 2.00
+     - 0.352
+     - 48.5
+     - 0.914 V (13.95 ns at 1.057 V)
+   * - ss_1v14_85c
+     - 13.17
+     - 1.53, 1.92
+     - 0.317
+     - 47.6
+     - 0.603 V (13.44 ns at 0.737 V)
+   * - ss_1v14_m40c
+     - no edge
+     - 
+     - 
+     - 
+     - every VCTRL (the edge stops after TAP4 at VDD)
+   * - ff_1v26_m40c
+     - no edge
+     - 
+     - 
+     - 
+     - every VCTRL (stage 8 loses the edge at VDD)
+   * - ff_1v14_85c
+     - 10.06
+     - 1.27, 1.25
+     - 0.276
+     - 50.6
+     - 0.469 V (13.92 ns at 0.603 V)
+   * - ss_1v14_85c, low passives
+     - 13.17
+     - 1.53, 1.92
+     - 0.317
+     - 47.6
+     - 0.603 V (13.44 ns at 0.737 V)
+
+At ff_1v14_85c the points at 0.334 V and 1.006 V printed a cosh range error
+from the varactor model during the gmin stepping of the operating point, so
+the sweep dropped them. The 54 runs of the sweep took 7815 s of analysis
+time (about 22 min per corner of nine points, 145 s per run) and 17.1 min of
+wall time on 8 parallel runs.
+
+4.2 Line before layout
+----------------------
+
+On the schematic the line meets most of the budget. d_min is at VDD, d_max
+at the pump floor of 0.2 V, the lock point and K_DL are interpolated where
+the line delay crosses T, and the swing and current are the range over the
+points from the floor up. A point where a stage takes more than half a
+period (the edge is lost) or no edge arrives is not a delay, and leaves d_max
+undefined.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 9 9 12 11 10 13 9 10
+
+   * - Corner
+     - d_min (ns)
+     - d_max (ns)
+     - Lock VCTRL (V)
+     - K_DL (ns/V)
+     - Monotonic
+     - Edges lost at or below (V)
+     - Swing (V)
+     - Current (uA)
+   * - tt
+     - 7.21
+     - 14.72
+     - 0.564
+     - -13.5
+     - yes
+     - 0 (below the floor)
+     - 0.36 to 0.61
+     - 48.9 to 49.4
+   * - ss_1v14_85c
+     - 6.86
+     - 10.80
+     - 0.269
+     - -11.6
+     - yes
+     - none
+     - 0.38 to 0.58
+     - 48.2 to 48.7
+   * - ss_1v14_m40c
+     - 9.21
+     - none
+     - 0.642
+     - -5.9
+     - no
+     - 0.334 (11.84 ns at 0.469 V)
+     - 0.58 to 0.72
+     - 46.0 to 46.3
+   * - ff_1v26_m40c
+     - 7.65
+     - none
+     - 0.834
+     - -11.0
+     - no
+     - 0.503 (13.00 ns at 0.654 V)
+     - 0.42 to 0.62
+     - 49.5 to 49.9
+   * - ff_1v14_85c
+     - 5.45
+     - 11.06
+     - 0.513
+     - -8.6
+     - yes
+     - none
+     - 0.25 to 0.40
+     - 50.4 to 50.6
+   * - ss_1v14_85c, low passives
+     - 6.86
+     - 10.82
+     - 0.271
+     - -11.6
+     - yes
+     - none
+     - 0.38 to 0.58
+     - 48.2 to 48.7
+
+At ff_1v14_85c the points at 0.334 V and 1.006 V printed the cosh range error
+here too and were dropped. At the cold corners the cross-coupled loads
+regenerate too slowly once the varactors are near accumulation, and a stage
+loses the edge. The 54 runs of the sweep took 8148 s of analysis time (1481 s
+for the nine points at tt) and 17.8 min of wall time on 8 parallel runs, part
+of it beside a CI run.
+The plots below show delay against VCTRL per corner, with T, the slow-corner
+d_min limit, the fast-corner d_max window (shaded) and the 1.8 T limit.
+
+.. image:: delay_vctrl_schematic.png
+
+.. image:: delay_vctrl_extracted.png
+
+4.3 Tail headroom
+-----------------
+
+``make stack`` reads Vds - Vdsat of one active tail unit on the schematic
+(extraction renames the tail devices). The switched cell is driven by two
+cells, so its inputs sit at a cell's own output levels. The least margin is
+in the balanced cell at ss_1v14_m40c, where the output common mode is lowest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 18 20 20
+
+   * - Corner
+     - Output high (V)
+     - Output low (V)
+     - Margin switched (mV)
+     - Margin balanced (mV)
+   * - tt
+     - 1.188
+     - 0.525
+     - 370
+     - 384
+   * - ss_1v14_85c
+     - 1.109
+     - 0.436
+     - 256
+     - 294
+   * - ss_1v14_m40c
+     - 1.139
+     - 0.295
+     - 175
+     - 125
+   * - ff_1v26_m40c
+     - 1.258
+     - 0.606
+     - 485
+     - 459
+   * - ff_1v14_85c
+     - 1.099
+     - 0.640
+     - 462
+     - 523
+   * - ss_1v14_85c, low passives
+     - 1.109
+     - 0.436
+     - 256
+     - 294
+
+4.4 Noise
+---------
+
+``make noise`` holds the cell at the balanced point of a replica and
+integrates the differential output noise from 1 kHz to 100 GHz. C_L per side
+is twice the differential capacitance of the output pole, F compares the
+integrated noise with 2kT/C_L, and the jitter per stage is
+sqrt(2 k T C_L F) / I. The nine-stage figure adds nine stages in quadrature.
+The extracted cell was measured at VCTRL = VDD, the point nearest to lock,
+because its line never reaches d = T.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 12 12 10 12 12
+
+   * - Netlist and corner
+     - VCTRL (V)
+     - S_v at 1 MHz (nV/rtHz)
+     - R_diff (kohm)
+     - C_L (fF)
+     - F
+     - Per stage (ps)
+     - Nine stages (ps)
+   * - extracted, tt
+     - 1.2
+     - 66.8
+     - 22.6
+     - 246
+     - 9.1
+     - 2.79
+     - 8.37
+   * - extracted, ss_1v14_85c
+     - 1.14
+     - 66.6
+     - 22.5
+     - 245
+     - 8.1
+     - 2.89
+     - 8.68
+
+The cross-coupled units cancel two thirds of the diode conductance but add
+their own channel noise, so the load alone gives about (1 + 0.67) / (1 -
+0.67) = 5 times the channel-noise factor, and the pair adds to that. F is
+therefore near 9 rather than the 1.5 that the jitter budget assumed, and the
+nine-stage line does not fit its 3.3 ps share. Scaling every width and
+capacitor by k at constant delay scales the jitter by 1/sqrt(k), so the
+share would need about (8.4 / 3.3)^2 = 6.4 times the current, 315 uA per cell
+at tt and 335 uA at ss_1v14_85c, against 50 uA.
