@@ -58,6 +58,7 @@ signoff: views
 # device names, so it runs on the schematic. JOBS ngspice runs at a time.
 JOBS     ?= 7
 POINTS   ?= 9
+NOISE_AT ?= tt=1.2 ss_1v14_85c=1.14
 CHAR     := $(PY) -m tincap.characterise
 EXTRACTED = build/extracted/tincap_delay_cell.spice
 SCHEMATIC = build/spice/tincap_delay_cell.spice build/spice/tincap_varbank.spice

@@ -307,7 +307,8 @@ loses the edge. The 54 runs of the sweep took 8148 s of analysis time (1481 s
 for the nine points at tt) and 17.8 min of wall time on 8 parallel runs, part
 of it beside a CI run.
 The plots below show delay against VCTRL per corner, with T, the slow-corner
-d_min limit, the fast-corner d_max window (shaded) and the 1.8 T limit.
+d_min limit, the fast-corner d_max window (shaded) and the 1.8 T limit. They
+are drawn by ``doc/plot_delay.py`` from the ``points.csv`` of each sweep.
 
 .. image:: delay_vctrl_schematic.png
 
@@ -409,3 +410,147 @@ nine-stage line does not fit its 3.3 ps share. Scaling every width and
 capacitor by k at constant delay scales the jitter by 1/sqrt(k), so the
 share would need about (8.4 / 3.3)^2 = 6.4 times the current, 315 uA per cell
 at tt and 335 uA at ss_1v14_85c, against 50 uA.
+
+4.5 Hand check of one stage delay
+---------------------------------
+
+A current-steering stage with a load that swings V_sw at tail current I
+behaves near its switching point like a resistor R = V_sw / I driving C_L,
+so half the swing is reached after 0.69 R C_L. At tt and VCTRL = VDD on the
+schematic, ``make noise`` gives C_L = 126.3 fF and the line sweep gives a
+swing of 0.610 V at 49.2 uA, so the hand figure is 0.69 x 126.3 fF x
+0.610 V / 49.2 uA = 1.09 ns. The line sweep measured 0.90 ns per stage, 0.83
+of the hand figure. ``tests/test_delay_benches.py`` repeats this comparison in
+every CI run and holds the ratio to 0.72 to 1.38, a band whose ends are less
+than a factor of 2 apart. It also compares the integrated output noise with
+S_v(1 MHz)^2 x pi/2 x f_pole, the single-pole figure (0.81 of it at this
+point).
+
+4.6 Tail fault
+--------------
+
+``make tail-fault`` applies ``tests/faults/tail_width.patch`` (tail units of
+4 um instead of 2 um) to a copy of the sources and sweeps the schematic line
+at ff_1v26_m40c (run of 2026-12-25, 9 points, 2088 s of analysis time, 7.8
+min of wall time beside the sizing study). The cell then draws 103 uA
+instead of 50 uA, the delay at VDD falls from 7.65 ns to 4.49 ns (0.59
+times), and the longest delay anywhere from 0 V to VDD is 9.72 ns, at
+0 V. d_max at the floor is 9.56 ns, below T, so a DLL carrying the fault
+cannot lock at this corner and the lock bench will see it. The delay is
+monotonic over the whole range with the fault, where the correct cell loses
+its edge below 0.503 V. The fault keeps its pending row until the DLL top
+carries its fault entry.
+
+4.7 Sizing and layout studies
+-----------------------------
+
+``studies/delay_extraction.py`` builds and extracts copies of the sources
+with their parameter sets edited and reads C_L per side at tt from the noise
+deck (``build/study/extraction/extraction.csv`` of 2026-12-25). The wiring
+columns sum the extracted coupling capacitors on each output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 14 12 12
+
+   * - Variant
+     - Schematic C_L at VDD, 0.2 V (fF)
+     - Extracted C_L at VDD, 0.2 V (fF)
+     - Added at VDD (fF)
+     - OUTP wiring (fF)
+     - OUTN wiring (fF)
+   * - as drawn
+     - 126, 254
+     - 246, 374
+     - 120
+     - 75.2
+     - 60.8
+   * - pair of 2 units per side
+     - 89, 218
+     - 197, 327
+     - 109
+     - 71.4
+     - 57.8
+   * - varactor unit W = 3 um
+     - 116, 193
+     - 232, 310
+     - 117
+     - 72.4
+     - 57.9
+   * - both
+     - 78, 156
+     - 184, 262
+     - 106
+     - 68.6
+     - 54.9
+
+SIZING_PLACEHOLDER
+
+5. Line range budget
+====================
+
+The budget is held on the extracted cell. The table gives each item, its
+figure before and after layout, and whether the extracted cell meets it.
+Every unmet item has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 24 24 6
+
+   * - Item
+     - Limit
+     - Schematic
+     - Extracted
+     - Met
+   * - d_min at ss_1v14_85c and ss_1v14_m40c
+     - at most 8.5 ns
+     - 6.86 ns, 9.21 ns
+     - 13.17 ns, no edge
+     - no
+   * - d_max at ff_1v26_m40c
+     - 11.5 ns to 12.5 ns
+     - none (edge lost at 0.503 V)
+     - no edge
+     - no
+   * - d_max at every corner
+     - below 18 ns
+     - 10.8 ns to 14.7 ns where defined
+     - none
+     - no
+   * - d_min < T < d_max at every corner
+     - 
+     - met at tt, ss_1v14_85c and both crossings
+     - d_min above T at every corner
+     - no
+   * - delay monotonic from the 0.2 V floor
+     - 
+     - met at tt, ss_1v14_85c and both crossings
+     - edges lost at every corner
+     - no
+   * - tail saturated at ss_1v14_m40c
+     - Vds - Vdsat above 0
+     - 125 mV (balanced)
+     - not measured
+     - yes
+   * - nine-stage line jitter
+     - at most 3.3 ps
+     - 6.6 ps (tt), 7.5 ps (ss_1v14_85c) at the lock point
+     - 8.4 ps, 8.7 ps at VDD
+     - no
+
+6. What the layout must change
+==============================
+
+The circuit carries about 126 fF per output at VCTRL = VDD and the drawn cell
+about 246 fF. Before layout the line comes within the budget except at the
+cold corners, so the first task is to bring the extracted load down to near
+the schematic's. The extraction study (section 4.7) shows that halving the
+input pair (two units per side) removes about 48 fF at VDD and a smaller
+varactor unit (W = 3 um) about 14 fF, but the wiring on each output stays
+near 70 fF, a quarter of it between OUTP and OUTN, which counts twice. The
+arrays route OUTP and OUTN on parallel buses through their whole width, and
+the varactor gate buses run over the VCTRL well. Those buses, and the 14 fF
+by which OUTP's wiring exceeds OUTN's, are the next layout work. The cold
+corners also need either weaker cross-coupling or a larger swing margin, and
+the jitter share needs a lower noise factor, which the cross-coupled load
+makes hard at 50 uA.

@@ -31,8 +31,9 @@ names the part of the work that will cover it.
      - ``tests/test_varactor_cv.py`` fails on any "Error:" line in the
        varactor bench logs, and ``tests/test_delay_benches.py`` runs the
        delay line, noise and headroom decks at tt and fails on any error
-       line. Miss: on the extracted line at ff_1v14_85c, gmin stepping
-       still drives one varactor out of range at some VCTRL points; those
+       line. Miss: on the line at ff_1v14_85c (schematic and extracted),
+       gmin stepping still drives one varactor out of range at two VCTRL
+       points; those
        points are dropped as failed runs (delay-cell datasheet, section
        4.1). Source stepping avoids the error but slowed every transient
        about threefold, so it was not kept. DLL decks are open until they
@@ -89,8 +90,9 @@ names the part of the work that will cover it.
      - medium
      - d_max(ff_1v26_m40c) held to 1.15 T to 1.25 T; faults rebuild with make.
      - ``make tail-fault`` (delay-cell datasheet, section 4.6) on the
-       schematic at ff_1v26_m40c. The fault entry waits for the DLL top
-       (pending row ``tincap-scope:fault:tail_width``).
+       schematic at ff_1v26_m40c: with the tail at twice its width d_max
+       falls to 9.56 ns, below T, so the fault stops lock. The fault entry
+       waits for the DLL top (pending row ``tincap-scope:fault:tail_width``).
    * - DR-9
      - The model check read the worst corner, an emptied file, and a tap
        delay that every model gives in lock.

@@ -137,7 +137,7 @@ low passives).
 |-----------------------|-----------------|------------|---------------|
 | `make line`           | `delay_line.sp` | extracted  | TAP8 - TAP0 of an eight-cell line with D0 and a dummy D9, swing, current per cell, over VCTRL at every corner |
 | `make line-schematic` | `delay_line.sp` | schematic  | the same before layout |
-| `make noise NOISE_AT="tt=V ..."` | `delay_noise.sp` | extracted | output noise, output impedance, C_L, noise factor and jitter per stage at the balanced point |
+| `make noise`          | `delay_noise.sp`| extracted  | output noise, output impedance, C_L, noise factor and jitter per stage at the balanced point, at each CORNER=VCTRL of `NOISE_AT` (default tt at 1.2 V and ss_1v14_85c at 1.14 V) |
 | `make stack`          | `delay_stack.sp`| schematic  | Vds - Vdsat of the tail, switched and balanced |
 | `make tail-fault`     | `delay_line.sp` | schematic  | the line at ff_1v26_m40c on a copy with `tests/faults/tail_width.patch` applied |
 
