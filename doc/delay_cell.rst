@@ -371,7 +371,9 @@ is twice the differential capacitance of the output pole, F compares the
 integrated noise with 2kT/C_L, and the jitter per stage is
 sqrt(2 k T C_L F) / I. The nine-stage figure adds nine stages in quadrature.
 The extracted cell was measured at VCTRL = VDD, the point nearest to lock,
-because its line never reaches d = T.
+because its line never reaches d = T. The schematic rows come from
+``python -m tincap.characterise noise`` on the schematic netlists at the
+lock points of section 4.2 and at VDD.
 
 .. list-table::
    :header-rows: 1
@@ -401,6 +403,30 @@ because its line never reaches d = T.
      - 8.1
      - 2.89
      - 8.68
+   * - schematic, tt
+     - 0.564
+     - 66.8
+     - 22.6
+     - 149
+     - 9.5
+     - 2.21
+     - 6.64
+   * - schematic, ss_1v14_85c
+     - 0.269
+     - 66.6
+     - 22.5
+     - 176
+     - 8.5
+     - 2.51
+     - 7.52
+   * - schematic, tt
+     - 1.2
+     - 66.8
+     - 22.6
+     - 126
+     - 9.6
+     - 2.05
+     - 6.14
 
 The cross-coupled units cancel two thirds of the diode conductance but add
 their own channel noise, so the load alone gives about (1 + 0.67) / (1 -
@@ -484,7 +510,56 @@ columns sum the extracted coupling capacitors on each output.
      - 68.6
      - 54.9
 
-SIZING_PLACEHOLDER
+``studies/delay_sizing.py`` sweeps sizing variants on the schematic at
+VCTRL = 0, 0.2 V, 0.6 V and VDD at every corner, with dummy devices left out
+to halve the run time (``build/study/sizing/sizing.csv`` of 2026-12-25). The
+first row is the drawn cell from the sweep of section 4.2. Every variant
+misses part of the budget, in one of two ways. Where the fast-corner d_max
+fits its window, the line at ss_1v14_85c stays shorter than T at the pump
+floor. The kit's varactor model moves its C-V step towards higher
+gate-to-well voltage at ss and the other way at ff (``tincap.cvcalc`` gives a
+W = 4 um unit 11.8 fF at 0.3 V at tt, 6.6 fF at ss and 16.5 fF at ff), and the
+output levels are lower at 1.14 V, so at the floor the slow hot line sees
+much less of its varactors' range than the fast cold one. In the two variants
+where both are defined, d(0.2 V) at ss_1v14_85c is 0.74 and 0.70 of that at
+ff_1v26_m40c, so a fast d_max of at most 12.5 ns leaves the slow hot line
+short of T. Where the slow
+hot line reaches T, the cold corners lose their edge at low VCTRL instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Variant (varactor W, diode and cross units per side)
+     - d_min ss_1v14_85c, ss_1v14_m40c (ns)
+     - d(0.2 V) ss_1v14_85c (ns)
+     - d(0.2 V) ff_1v26_m40c (ns)
+     - d(0.2 V) tt (ns)
+   * - 5 um, 6 and 4 (drawn)
+     - 6.86, 9.21
+     - 10.80
+     - edge lost
+     - 14.72
+   * - 3 um, 6 and 4
+     - 6.29, 8.52
+     - 8.87
+     - 12.04
+     - 10.61
+   * - 4 um, 7 and 3
+     - 5.85, 7.66
+     - 8.46
+     - 12.17
+     - 10.38
+   * - 5 um, 8 and 4
+     - 6.44, 8.49
+     - 9.95
+     - edge lost
+     - 12.90
+
+At ss_1v14_m40c every variant loses its edge at 0.2 V. The drawn sizing was
+kept because it is the only one of these whose slow hot line passes T at the
+floor, and because the layout load of section 2, not the sizing, is what
+keeps the extracted cell from the budget.
 
 5. Line range budget
 ====================
