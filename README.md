@@ -145,11 +145,13 @@ Each tap side carries 10 fF, the stated load of one detector-input copy. The
 line sweep writes `points.csv`, `corners.csv` (d_min at VDD, d_max at the pump
 floor of 0.2 V, the lock point and K_DL there, monotonicity, swing and
 current) and `budgets.csv` (the line range budget). A point where no edge
-reaches TAP8 within about 2.5 periods is reported as stalled and leaves d_max
+reaches TAP8 within about 2.5 periods, or where one stage takes over half a
+period so that its edge is lost, is reported as stalled and leaves d_max
 undefined. `--reuse` summarises the logs of an earlier sweep again. The
 datasheet is `doc/delay_cell.rst`. After extraction the cell does not yet
 meet the line range budget: the drawn wiring roughly doubles its load (the
 datasheet, sections 5 and 6, and the budget rows of `signoff/pending`).
 `doc/plot_delay.py` draws the datasheet's plots from
-`points.csv`, and `studies/delay_sizing.py` sweeps sizing variants on the
-schematic.
+`points.csv`. `studies/delay_sizing.py` sweeps sizing variants on the
+schematic, and `studies/delay_extraction.py` extracts layout variants and
+reads their load.
