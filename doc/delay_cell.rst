@@ -86,8 +86,8 @@ The transistor arrays are stacked in one column (tail, pair, loads, bottom
 up) and both varactor banks sit one above the other to its left. Every net
 has one vertical met3 spine between the banks and the column, and each
 labelled piece of an array reaches its spine on a met4 strap, so no strap
-crosses the column. The spines are 1.8 um apart and every signal spine has a
-quiet net (a supply, VBN or VCTRL) beside it. The cell measures 4442.2 um2
+crosses the column. The spines are 1.8 um apart, and a supply, VBN or VCTRL
+sits between any two of OUTP, OUTN, INP and INN. The cell measures 4442.2 um2
 (``signoff run signoff/tincap.toml`` of 2026-12-25). drc, lvs, pex and lef
 pass in that run, apart from the licon.16 tool row that the varactor banks
 share with ``tincap_varbank``.

@@ -109,7 +109,7 @@ def measure(name, edits, out):
     rows = []
     for kind, files in netlists.items():
         tasks = [("tt", f"vctrl_{v}", {"vctrl": v}) for v in ("1.2000", "0.2000")]
-        found, errors = ch.sweep(files, root / "noise" / kind, tasks, 2, ch.NOISE, ch.NOISE_FIGURES)
+        found, errors = ch.sweep(files, root / "noise" / kind, tasks, 2, ch.NOISE, ch.read_noise)
         if errors:
             raise ch.SweepError(f"{name} {kind}: {errors[0]}")
         for point in found["tt"]:

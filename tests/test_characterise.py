@@ -33,6 +33,7 @@ swing_v = 5.0e-01
 cell_ua = 4.9e+01
 first_stage_ns = 1.2e+00
 last_stage_ns = 1.3e+00
+Note: Simulation executed from .control section
 """
 
 
@@ -50,6 +51,18 @@ def test_figures_read_a_good_log():
 def test_an_error_line_fails(line):
     with pytest.raises(SweepError):
         ch.figures(GOOD + line + "\n")
+
+
+def test_a_log_cut_short_fails():
+    with pytest.raises(SweepError):
+        ch.figures(GOOD.replace("Note: Simulation executed from .control section\n", ""))
+
+
+def test_the_line_reader_adds_the_longest_stage():
+    text = GOOD + taps([1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7])
+    assert math.isclose(ch.read_line(text)["max_stage_ns"], 1.7)
+    with pytest.raises(SweepError, match="tap crossings missing"):
+        ch.read_line(GOOD)
 
 
 def test_a_missing_figure_fails():

@@ -29,9 +29,9 @@ def runs(tmp_path_factory):
     task = [("tt", "vctrl_1.200", {"vctrl": VCTRL})]
     line, errors = ch.sweep(SCHEMATIC, out / "line", task, 1)
     assert not errors, errors
-    noise, errors = ch.sweep(SCHEMATIC, out / "noise", task, 1, ch.NOISE, ch.NOISE_FIGURES)
+    noise, errors = ch.sweep(SCHEMATIC, out / "noise", task, 1, ch.NOISE, ch.read_noise)
     assert not errors, errors
-    stack, errors = ch.sweep(SCHEMATIC, out / "stack", [("tt", "op", {})], 1, ch.STACK, ch.STACK_FIGURES)
+    stack, errors = ch.sweep(SCHEMATIC, out / "stack", [("tt", "op", {})], 1, ch.STACK, ch.read_stack)
     assert not errors, errors
     return line["tt"][0], noise["tt"][0], stack["tt"][0]
 

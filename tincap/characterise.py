@@ -17,6 +17,7 @@ fails, prints an error or leaves a figure out fails the command.
 import argparse
 import concurrent.futures
 import csv
+import functools
 import math
 import os
 import pathlib
@@ -25,6 +26,8 @@ import subprocess
 import sys
 import time
 import tomllib
+
+from . import cvcalc
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
 BENCH  = ROOT / "benches/delay_line.sp"
@@ -68,8 +71,6 @@ class Failure(str):
         or one stage took over half a period, so the edge traced was lost."""
         return ("out of interval" in self and "measure  t_tap" in self) or "edge lost" in self
 
-
-
 # ============================================================================
 # Corners
 # ============================================================================
@@ -83,7 +84,10 @@ def corners(limits=LIMITS):
 
 
 def header(corner, pdk_root=None):
-    kit = pathlib.Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+    try:
+        kit = cvcalc.kit_root(pdk_root) / "libs.tech/combined"
+    except cvcalc.CheckError as error:
+        raise SweepError(str(error)) from None
     process = corner["process"]
     res, cap = corner.get("res", "nom"), corner.get("cap", "nom")
     rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
@@ -137,22 +141,26 @@ def deck(bench, corner, netlists, overrides):
 
 
 def figures(text, names=FIGURES):
-    if re.search(r"^\s*(error|.*\berror:)", text, re.IGNORECASE | re.MULTILINE):
-        line = next(l for l in text.splitlines() if re.search(r"error", l, re.IGNORECASE))
-        raise SweepError(f"ngspice error: {line.strip()}")
-    found = {}
-    for name in names:
-        values = re.findall(rf"^\s*{name}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            raise SweepError(f"figure {name} printed {len(values)} times")
-        value = float(values[0])
-        if not math.isfinite(value):
-            raise SweepError(f"figure {name} is not finite")
-        found[name] = value
+    """The figures NAMES of a finished ngspice log that printed no error."""
+    try:
+        cvcalc.check_text(text, "log")
+        return {name: cvcalc.figure(text, name) for name in names}
+    except cvcalc.CheckError as error:
+        raise SweepError(str(error)) from None
+
+
+def read_line(text):
+    """Figures of the line bench, with the longest stage delay."""
+    found = figures(text, FIGURES)
+    found["max_stage_ns"] = max(stage_delays(text))
     return found
 
 
-def run(folder, text, names=FIGURES, reuse=False):
+read_noise = functools.partial(figures, names=NOISE_FIGURES)
+read_stack = functools.partial(figures, names=STACK_FIGURES)
+
+
+def run(folder, text, read=read_line, reuse=False):
     """Run TEXT in FOLDER, or with REUSE read the log of an earlier run of
     the same deck there."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -164,7 +172,7 @@ def run(folder, text, names=FIGURES, reuse=False):
             same = False
         if not same:
             raise SweepError(f"{folder}: no earlier run of this deck to reuse")
-        return parse(folder, log, names)
+        return parse(folder, log, read)
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -172,15 +180,12 @@ def run(folder, text, names=FIGURES, reuse=False):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise SweepError(f"{folder}: ngspice exit {result.returncode}")
-    return parse(folder, log, names)
+    return parse(folder, log, read)
 
 
-def parse(folder, log, names):
+def parse(folder, log, read):
     try:
-        found = figures(log, names)
-        if names == FIGURES:
-            found["max_stage_ns"] = max(stage_delays(log))
-        return found
+        return read(log)
     except SweepError as error:
         raise SweepError(f"{folder}: {error}") from None
 
@@ -339,7 +344,7 @@ def hand_stage_delay_ns(cl_ff, swing_v, cell_ua):
 # Sweep
 # ============================================================================
 
-def sweep(netlists, out, tasks, jobs, bench=BENCH, names=FIGURES, reuse=False):
+def sweep(netlists, out, tasks, jobs, bench=BENCH, read=read_line, reuse=False):
     """Run TASKS, a list of (corner, label, overrides), JOBS at a time."""
     table = corners()
     unknown = sorted({c for c, _, _ in tasks if c not in table})
@@ -355,7 +360,7 @@ def sweep(netlists, out, tasks, jobs, bench=BENCH, names=FIGURES, reuse=False):
         for name, label, overrides in tasks:
             text = deck(bench, table[name], netlists, overrides)
             folder = out / name / label
-            futures[pool.submit(run, folder, text, names, reuse)] = (name, label, folder)
+            futures[pool.submit(run, folder, text, read, reuse)] = (name, label, folder)
         for future in concurrent.futures.as_completed(futures):
             name, label, folder = futures[future]
             try:
@@ -430,7 +435,7 @@ def noise(args, table):
             tasks.append((name, f"vctrl_{float(value):.3f}", {"vctrl": f"{float(value):.4f}"}))
         except ValueError:
             raise SweepError(f"--at {item}: expected CORNER=VCTRL") from None
-    found, errors = sweep(args.netlists, args.out, tasks, args.jobs, NOISE, NOISE_FIGURES)
+    found, errors = sweep(args.netlists, args.out, tasks, args.jobs, NOISE, read_noise)
     rows = []
     for name, label, overrides in tasks:
         for point in found.get(name, []):
@@ -446,7 +451,7 @@ def noise(args, table):
 
 def stack(args, table):
     tasks = [(name, "op", {}) for name in args.corner_list]
-    found, errors = sweep(args.netlists, args.out, tasks, args.jobs, STACK, STACK_FIGURES)
+    found, errors = sweep(args.netlists, args.out, tasks, args.jobs, STACK, read_stack)
     rows = [dict(corner=name, **p) for name in args.corner_list for p in found.get(name, [])]
     for row in rows:
         row["margin_mv"] = min(row["sw_margin_mv"], row["bal_margin_mv"])
@@ -483,9 +488,8 @@ def main(argv=None):
         return 1
     print(f"wall {(time.time() - started) / 60:.1f} min")
     for error in errors:
-        where = f"{error.corner}/{error.label}: " if isinstance(error, Failure) else ""
-        kind = "no edge in the window, " if isinstance(error, Failure) and error.stalled else ""
-        print(f"characterise: {where}{kind}{error}", file=sys.stderr)
+        kind = "no edge in the window, " if error.stalled else ""
+        print(f"characterise: {error.corner}/{error.label}: {kind}{error}", file=sys.stderr)
     return 1 if errors else 0
 
 

@@ -301,14 +301,21 @@ def check_log(path):
     """Lines of an ngspice log; CheckError when it is missing, unfinished or has an error."""
     path = pathlib.Path(path)
     try:
-        lines = path.read_text(errors="replace").splitlines()
+        text = path.read_text(errors="replace")
     except OSError as error:
         raise CheckError(f"{path}: cannot be read ({error.strerror})") from None
+    return check_text(text, path)
+
+
+def check_text(text, where):
+    """Lines of an ngspice log held in TEXT; CheckError naming WHERE when it is
+    unfinished or has an error."""
+    lines = text.splitlines()
 
     # A log cut short or overwritten lacks ngspice's closing note.
     if not any(FINISHED in line.lower() for line in lines):
-        raise CheckError(f"{path}: ngspice did not finish the control section")
+        raise CheckError(f"{where}: ngspice did not finish the control section")
     errors = [line.strip() for line in lines if "error:" in line.lower()]
     if errors:
-        raise CheckError(f"{path}: {len(errors)} error lines, first '{errors[0]}'")
+        raise CheckError(f"{where}: {len(errors)} error lines, first '{errors[0]}'")
     return lines

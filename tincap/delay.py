@@ -22,9 +22,9 @@ BLOCK_GAP = 2000
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCTRL", "VBN", "VDD", "VSS"]
 
-# Spine order, left to right from the column. Every signal spine has a quiet
-# one (a supply, VBN or VCTRL) on each side, so the outputs do not couple to
-# each other or to the inputs along the cell's height.
+# Spine order, from the column outwards. No two of OUTP, OUTN, INP and INN
+# are neighbours: a supply, VBN or VCTRL sits between them, so the outputs
+# do not couple to each other or to the inputs along the cell's height.
 SPINE_ORDER = ["TAIL", "VCTRL", "OUTP", "VDD", "OUTN", "VSS", "INP", "VBN", "INN"]
 
 
