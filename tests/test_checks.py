@@ -63,7 +63,7 @@ def test_lecture_wide_unit_is_biased_and_rejected(tmp_path):
     assert ratio / ideal - 1 == pytest.approx(lecture_ratio(W2, W1) / ideal - 1)
     assert ratio > ideal
 
-    ok, message = checks.replication(found)
+    ok, message = checks.replication(found, "VSS")
     assert not ok
     assert "units differ" in message
 
@@ -74,12 +74,12 @@ def test_lecture_replicated_units_give_exact_ratio(tmp_path):
     found = checks.units(path, "mim")
     numerator, denominator = sizes_um(found, "C2"), sizes_um(found, "C1")
     assert checks.biased_ratio(numerator, denominator, BIAS) == len(numerator) / len(denominator)
-    assert checks.replication(found)[0]
+    assert checks.replication(found, "VSS")[0]
 
 
 def test_equal_units_pass(tmp_path):
     path = mim_cell(tmp_path / "equal.gds", [(UNIT, UNIT)] * 4, ["A", "B", "B", "A"])
-    ok, message = checks.replication(checks.units(path, "mim"))
+    ok, message = checks.replication(checks.units(path, "mim"), "VSS")
     assert ok, message
 
 
@@ -95,7 +95,7 @@ def test_unit_off_by_one_grid_step_fails(tmp_path, step, place):
     rest = [u for u in found if u is not odd[0]]
     ordered = odd + rest if place == "first" else rest + odd
 
-    ok, message = checks.replication(ordered)
+    ok, message = checks.replication(ordered, "VSS")
     assert not ok
     assert f"({odd[0].centre[0] / 1000:.3f}, {odd[0].centre[1] / 1000:.3f})" in message
 
@@ -106,7 +106,7 @@ def test_altered_periphery_with_same_area_fails(tmp_path):
     found = checks.units(path, "mim")
     assert len({u.area for u in found}) == 1
     assert len({u.perimeter for u in found}) == 2
-    ok, message = checks.replication(found)
+    ok, message = checks.replication(found, "VSS")
     assert not ok
     assert "perimeters" in message
 
@@ -120,7 +120,7 @@ ROWS = with_ring(["AA", "BB", "BB", "AA"])
 
 
 def test_common_centroid_array_passes():
-    ok, message = checks.matching(cells.grid(COLUMNS))
+    ok, message = checks.matching(cells.grid(COLUMNS), "VSS")
     assert ok, message
 
 
@@ -133,20 +133,20 @@ def test_centroid_offset_limit(axis, offset, passes):
         found = cells.grid(COLUMNS, column_shift={1: 2 * offset})
     else:
         found = cells.grid(ROWS, row_shift={1: 2 * offset})
-    ok, message = checks.matching(found)
+    ok, message = checks.matching(found, "VSS")
     assert ok == passes, message
     if not passes:
         assert f"in {axis} differ by {offset:.1f} nm" in message
 
 
 def test_common_centroid_in_x_only_fails():
-    ok, message = checks.matching(cells.grid(with_ring(["AAAA", "BBBB"])))
+    ok, message = checks.matching(cells.grid(with_ring(["AAAA", "BBBB"])), "VSS")
     assert not ok
     assert "in y differ" in message
 
 
 def test_common_centroid_in_y_only_fails():
-    ok, message = checks.matching(cells.grid(with_ring(["AB", "AB"])))
+    ok, message = checks.matching(cells.grid(with_ring(["AB", "AB"])), "VSS")
     assert not ok
     assert "in x differ" in message
 
@@ -155,7 +155,7 @@ def test_common_centroid_in_y_only_fails():
 def test_missing_dummy_ring_unit_fails(row, column):
     pattern = list(COLUMNS)
     pattern[row] = pattern[row][:column] + "." + pattern[row][column + 1:]
-    ok, message = checks.matching(cells.grid(pattern))
+    ok, message = checks.matching(cells.grid(pattern), "VSS")
     assert not ok
     assert "rectangular array" in message
 
@@ -165,13 +165,13 @@ def test_active_unit_on_outer_ring_fails():
     pattern = list(COLUMNS)
     pattern[0] = "A" + pattern[0][1:]
     pattern[-1] = pattern[-1][:-1] + "A"
-    ok, message = checks.matching(cells.grid(pattern))
+    ok, message = checks.matching(cells.grid(pattern), "VSS")
     assert not ok
     assert "2 active units on the outer ring" in message
 
 
 def test_array_without_dummy_ring_fails():
-    ok, message = checks.matching(cells.grid(["ABBA", "BAAB"]))
+    ok, message = checks.matching(cells.grid(["ABBA", "BAAB"]), "VSS")
     assert not ok
     assert "dummy ring" in message
 
@@ -194,7 +194,7 @@ def test_worst_centroid_offset_is_reported(offsets, worst, order):
     found = placed(offsets)
     if order == "reversed":
         found.reverse()
-    ok, message = checks.matching(found)
+    ok, message = checks.matching(found, "VSS")
     assert not ok
     assert message.endswith(f"differ by {worst}")
 
@@ -282,7 +282,7 @@ def test_equal_transistors_pass(tmp_path):
     found = checks.units(mos_cell(tmp_path / "pair.gds", PAIR), "mos")
     assert [u.net for u in by_x(found)] == ["INP:OUTN", "INN:OUTP"]
     assert [u.size for u in found] == [MOS_SIZE] * 2
-    ok, message = checks.replication(found)
+    ok, message = checks.replication(found, "VSS")
     assert ok, message
     assert message.startswith("2 active units in 2 groups")
 
@@ -300,7 +300,7 @@ def test_transistor_off_by_one_grid_step_fails(tmp_path, dimension, place):
     rest = [u for u in found if u is not odd[0]]
     ordered = odd + rest if place == "first" else rest + odd
 
-    ok, message = checks.replication(ordered)
+    ok, message = checks.replication(ordered, "VSS")
     assert not ok
     assert f"({odd[0].centre[0] / 1000:.3f}, {odd[0].centre[1] / 1000:.3f})" in message
     assert message.count(" at (") == 1
@@ -318,10 +318,10 @@ def test_transistor_on_one_net_is_a_dummy(tmp_path, tie):
             cells.mos_unit(sketch, x, 0, cells.MOS_W, cells.MOS_L, None, None, "VSS",
                            straps=[("g", "s"), ("s", "d")])
     found = by_x(checks.units(sketch.write(tmp_path / "dummies.gds"), "mos"))
-    assert [u.dummy for u in found] == [True, False, False, True]
+    assert [u.tied for u in found] == [True, False, False, True]
     assert found[0].terminals == ("VSS", "VSS", "VSS")
     assert [u.net for u in found[1:3]] == ["INP:OUTN", "INN:OUTP"]
-    ok, message = checks.replication(found)
+    ok, message = checks.replication(found, "VSS")
     assert ok, message
     assert message.startswith("2 active units in 2 groups")
 
@@ -334,10 +334,10 @@ def test_diode_connected_transistor_is_active(tmp_path, tie):
     cells.mos_unit(sketch, 0, 0, cells.MOS_W, cells.MOS_L, gate, "IN", "VSS", straps=straps)
     cells.mos_unit(sketch, cells.MOS_PITCH, 0, cells.MOS_W, cells.MOS_L, "IN", "OUT", "VSS")
     diode, output = by_x(checks.units(sketch.write(tmp_path / "diode.gds"), "mos"))
-    assert not diode.dummy
+    assert not diode.tied
     assert diode.terminals == ("IN", "VSS", "IN")
     assert diode.net != output.net
-    ok, message = checks.replication([diode, output])
+    ok, message = checks.replication([diode, output], "VSS")
     assert ok, message
     assert message.startswith("2 active units")
 
@@ -346,7 +346,7 @@ def test_mirror_groups_told_apart(tmp_path):
     output, reference = ("IN", "OUT", "VSS"), ("IN", "IN", "VSS")
     terminals = [("VSS",) * 3, output, reference, reference, output, ("VSS",) * 3]
     found = by_x(checks.units(mos_cell(tmp_path / "mirror.gds", terminals), "mos"))
-    assert [u.dummy for u in found] == [True, False, False, False, False, True]
+    assert [u.tied for u in found] == [True, False, False, False, False, True]
     assert {u.terminals[0] for u in found[1:5]} == {"IN"}
     groups = [u.net for u in found[1:5]]
     assert groups[0] == groups[3]
@@ -359,7 +359,7 @@ def test_cross_coupled_groups_told_apart(tmp_path):
     terminals = [("VDD",) * 3, first, second, second, first, ("VDD",) * 3]
     path = mos_cell(tmp_path / "cross.gds", terminals, implant="psdm")
     found = by_x(checks.units(path, "mos"))
-    assert [u.dummy for u in found] == [True, False, False, False, False, True]
+    assert [u.tied for u in found] == [True, False, False, False, False, True]
     groups = [u.net for u in found[1:5]]
     assert groups[0] == groups[3]
     assert groups[1] == groups[2]
@@ -391,7 +391,7 @@ def test_floating_source_gets_own_net(tmp_path, contacts, both):
     assert floating.isdisjoint(first.terminals)
     assert floating.isdisjoint({"INP", "OUTN", "TAIL", "INN", "OUTP"})
     assert first.net != second.net
-    assert not second.dummy
+    assert not second.tied
 
 
 # Parameter sets name nets with identifiers only, so an unlabelled net
@@ -421,7 +421,7 @@ def test_built_transistors_agree_with_netlist(path):
     unit = cell_params["unit"]
     assert {u.size for u in found} == {(tech.um(unit["l"]), tech.um(unit["w"]))}
     labels = set("".join(cell_params["pattern"])) - {"D"}
-    assert len({u.net for u in found if not u.dummy}) == len(labels)
+    assert len({u.net for u in found if not u.tied}) == len(labels)
 
 
 # ============================================================================
@@ -498,7 +498,7 @@ def test_met3_missing_under_capm_fails(tmp_path, remapped):
         found = checks.units(path, "mim")
     except checks.CheckError:
         return
-    ok, message = checks.replication(found)
+    ok, message = checks.replication(found, "VSS")
     assert not ok, message
 
 

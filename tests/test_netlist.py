@@ -98,7 +98,8 @@ PORT_SETS = MOS_SETS + [
 
 def test_transistor_sets_present():
     assert [pathlib.Path(path).stem for path in MOS_SETS] == [
-        "tincap_cross_p", "tincap_mirror_n", "tincap_pair_n", "tincap_pair_nvt"]
+        "tincap_cross_p", "tincap_delay_loads", "tincap_delay_pair", "tincap_delay_tail",
+        "tincap_mirror_n", "tincap_pair_n", "tincap_pair_nvt"]
 
 
 @pytest.mark.parametrize("path", PORT_SETS)

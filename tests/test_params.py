@@ -195,7 +195,7 @@ def test_inside_mos_units_agree_with_netlist(mos_inside, cell):
 
     unit = cell_params["unit"]
     assert {u.size for u in found} == {(tech.um(unit["l"]), tech.um(unit["w"]))}
-    ok, message = checks.replication(found)
+    ok, message = checks.replication(found, checks.dummy_net(cell_params))
     assert ok, message
     ok, message = checks.rings(gds, tech.um(cell_params["tap_pitch"]))
     assert ok, message

@@ -5,62 +5,7 @@
 
 from . import devices, tech
 from .layout import Box, Cell, placement_grid, routing_grid
-
-# ============================================================================
-# Shared
-# ============================================================================
-
-
-def full_pattern(params):
-    """Pattern rows, bottom row first, padded with dummy rings."""
-    ring = params["dummy_ring"]
-    rows = list(reversed(params["pattern"]))
-    width = len(rows[0]) + 2 * ring
-    padded = ["D" * width for _ in range(ring)]
-    padded += ["D" * ring + row + "D" * ring for row in rows]
-    padded += ["D" * width for _ in range(ring)]
-    return padded
-
-
-def active_labels(params):
-    return sorted({label for row in params["pattern"] for label in row if label != "D"})
-
-
-def ring_net(params):
-    return "VSS" if params["guard_ring"]["type"] == "ptap" else "VDD"
-
-
-def _add_ring(cell, params, inner, clearance):
-    ring = params["guard_ring"]
-    drawn = devices.guard_ring({
-        "inner": inner.grow(clearance), "type": ring["type"],
-        "width": tech.um(ring["width"]), "tap_pitch": tech.um(params["tap_pitch"]),
-    })
-    for layer, box, _ in drawn.shapes:
-        cell.rect(layer, box)
-    bottom = [box for layer, box, _ in drawn.shapes if layer == "met1"][0]
-    cell.label(ring_net(params), "met1", bottom)
-    taps = [box for layer, box, _ in drawn.shapes if layer == "tap"]
-    outer = taps[0]
-    for box in taps[1:]:
-        outer = outer.union(box)
-    return outer
-
-
-def _bbox(cell):
-    shapes = cell.shapes()
-    return Box(min(s[2] for s in shapes), min(s[3] for s in shapes),
-               max(s[4] for s in shapes), max(s[5] for s in shapes))
-
-
-def _via_stack(cell, cut, x, y):
-    """One cut at a point with its pads on both layers."""
-    below, above, size, _, enc_below, enc_above = tech.CUTS[cut]
-    box = Box.centred(x, y, size, size)
-    cell.rect(cut, box)
-    cell.rect(below, box.grow(enc_below))
-    cell.rect(above, box.grow(enc_above))
-
+from .params import active_labels, full_pattern, ring_net
 
 # ============================================================================
 # Varactor bank
@@ -151,11 +96,11 @@ def varactor_bank(params):
     for row in range(len(rows)):
         y_mid = row * pitch_y + width / 2
         for k in range(ncols + 1):
-            _via_stack(cell, "via", tap_centres[k], y_mid)
+            cell.cut_at("via", tap_centres[k], y_mid)
         strap = Box(vctrl_left, y_mid - pad / 2, vctrl_right, y_mid + pad / 2)
         cell.rect("met2", strap)
         for x_line in (vctrl_left, vctrl_right):
-            _via_stack(cell, "via2", x_line, y_mid)
+            cell.cut_at("via2", x_line, y_mid)
         spans_y.append(y_mid)
 
     # gate buses in the head gaps of active rows
@@ -174,7 +119,7 @@ def varactor_bank(params):
                 x0 = min(x_line, -SEGMENT)
                 x1 = max(x_line, ncols * pitch_x)
                 cell.rect("met2", Box(x0, y_bus - pad / 2, x1, y_bus + pad / 2))
-                _via_stack(cell, "via2", x_line, y_bus)
+                cell.cut_at("via2", x_line, y_bus)
                 spans_y.append(y_bus)
             for col in active:
                 label = pattern_row[col]
@@ -182,7 +127,7 @@ def varactor_bank(params):
                 y_bus = y_head + sense * TRACK * track_of[label]
                 cell.rect("met1", Box(x_gate - met1_pad / 2, min(y_head, y_bus) - met1_pad / 2,
                                       x_gate + met1_pad / 2, max(y_head, y_bus) + met1_pad / 2))
-                _via_stack(cell, "via", x_gate, y_bus)
+                cell.cut_at("via", x_gate, y_bus)
 
         # dummy gates: li1 bar from the nearest end tap column to their heads
         dummies = [col for col, label in enumerate(pattern_row) if label == "D"]
@@ -219,7 +164,8 @@ def varactor_bank(params):
                                       vctrl_left + LINE_WIDTH / 2, y1))
 
     clearance = 600 if params["guard_ring"]["type"] == "ptap" else 1270 + 600
-    _add_ring(cell, params, _bbox(cell).union(well), clearance)
+    devices.add_guard_ring(cell, cell.bbox().union(well), clearance,
+                           params["guard_ring"], params["tap_pitch"])
     return cell
 
 
@@ -307,8 +253,9 @@ def mim_array(params):
     strap_x1 = strap_x0 + 600
     cell.rect("met4", Box(ax0, ay1 - 600, strap_x1, ay1))
 
-    inner = _bbox(cell)
-    ring_box = _add_ring(cell, params, Box(inner.x0, inner.y0, inner.x1, top_y + 1000), 500)
+    inner = cell.bbox()
+    ring_box = devices.add_guard_ring(cell, Box(inner.x0, inner.y0, inner.x1, top_y + 1000), 500,
+                                      params["guard_ring"], params["tap_pitch"])
     ring_width = tech.um(params["guard_ring"]["width"])
 
     # dummy bus out to the ring's met1 on both sides, when the dummies are on its net
@@ -318,25 +265,9 @@ def mim_array(params):
         cell.rect("met2", Box(ring_left - pad / 2, bus_y["D"] - pad / 2,
                               ring_right + pad / 2, bus_y["D"] + pad / 2))
         for x_end in (ring_left, ring_right):
-            _via_stack(cell, "via", x_end, bus_y["D"])
+            cell.cut_at("via", x_end, bus_y["D"])
 
     strap = Box(strap_x0, ay1 - 600, strap_x1, ring_box.y1)
     cell.rect("met4", strap)
     cell.label(nets.get("TOP", "TOP"), "met4", Box(strap_x0, ring_box.y1 - 600, strap_x1, ring_box.y1))
-    return cell, ring_box
-
-
-def _mos(params):
-    from . import mos
-    return mos.mos_array(params)
-
-
-GENERATORS = {
-    "varactor_bank": varactor_bank,
-    "mim_array": lambda params: mim_array(params)[0],
-    "mirror": _mos,
-    "mos_pair": _mos,
-    "cross_pair": _mos,
-    "mos_array": _mos,
-    "delay_cell": lambda params: __import__("tincap.delay", fromlist=["delay_cell"]).delay_cell(params),
-}
+    return cell

@@ -7,7 +7,7 @@ import argparse
 import pathlib
 import sys
 
-from . import arrays, lef, netlist, params, symbol
+from . import generators, lef, netlist, params, symbol
 
 
 def main(argv=None):
@@ -33,26 +33,26 @@ def main(argv=None):
             print(f"{path}: cell: '{p['cell']}' is built twice", file=sys.stderr)
             return 1
 
-    by_cell = {p["cell"]: p for _, p in sets}
-    for path, p in sets:
-        if p["generator"] in params.BLOCKS:
-            bank = by_cell.get(p["varactor"])
-            if bank is None or bank["generator"] != "varactor_bank":
-                print(f"{path}: varactor: '{p['varactor']}' is not a varactor_bank set of this build",
-                      file=sys.stderr)
-                return 1
-            p["varactor_params"] = bank
+    try:
+        sets = params.ordered(sets)
+    except params.ParamError as error:
+        print(error, file=sys.stderr)
+        return 1
 
     out = pathlib.Path(args.out)
     for folder in ("gds", "spice", "lef", "symbols"):
         (out / folder).mkdir(parents=True, exist_ok=True)
+    by_cell = {p["cell"]: p for _, p in sets}
+    drawn = {}
     for path, p in sets:
         cell = p["cell"]
-        layout = arrays.GENERATORS[p["generator"]](p)
+        layout = generators.draw(p, drawn)
+        drawn[cell] = layout
         gds = out / "gds" / f"{cell}.gds"
         layout.write_gds(gds)
         ports = netlist.ports(p)
-        (out / "spice" / f"{cell}.spice").write_text(netlist.subcircuit(p, source=path))
+        text = netlist.subcircuit(p, source=path, subcells=params.grouped(p, by_cell))
+        (out / "spice" / f"{cell}.spice").write_text(text)
         lef.write(gds, out / "lef" / f"{cell}.lef", ports)
         (out / "symbols" / f"{cell}.sym").write_text(symbol.text(cell, ports))
         print(f"built {cell}")

@@ -27,15 +27,17 @@ class CheckError(Exception):
 class Unit:
     """One capacitor or transistor unit: its group net, its terminals and its shape."""
 
-    __slots__ = ("net", "other", "box", "area", "perimeter", "terminals")
+    __slots__ = ("net", "other", "box", "area", "perimeter", "terminals", "kind")
 
-    def __init__(self, net, other, box, area, perimeter, terminals=None):
+    def __init__(self, net, other, box, area, perimeter, terminals=None, kind=None):
         self.net, self.other, self.box = net, other, box
         self.area, self.perimeter = area, perimeter
         self.terminals = (net, other) if terminals is None else tuple(terminals)
+        self.kind = kind
 
     @property
-    def dummy(self):
+    def tied(self):
+        """Every terminal on one net: a dummy when that is the dummy net, else a short."""
         return len(set(self.terminals)) == 1
 
     @property
@@ -45,6 +47,13 @@ class Unit:
     @property
     def size(self):
         return (self.box[2] - self.box[0], self.box[3] - self.box[1])
+
+    @property
+    def shape(self):
+        return (self.area, self.perimeter, self.size)
+
+    def where(self):
+        return f"({self.centre[0] / 1000:.3f}, {self.centre[1] / 1000:.3f})"
 
 
 # ============================================================================
@@ -164,7 +173,7 @@ def units(gds_path, kind):
                              f"{probe[1] / 1000:.3f}) has no {missing} under it")
         found.append(Unit(net, opposite,
                           (box.left, box.bottom, box.right, box.top),
-                          polygon.area(), polygon.perimeter()))
+                          polygon.area(), polygon.perimeter(), kind=kind))
     if not found:
         raise CheckError(f"{gds_path}: no {kind} units drawn")
     return found
@@ -175,6 +184,7 @@ def _mos_units(gds_path, nets):
     source/drain nets that not every active unit shares; a dummy has every terminal on one net."""
     shapes = nets.region("poly") & nets.region("diff")
     shapes.merge()
+    pfets = shapes.interacting(nets.region("psdm"))
     raw = []
     for polygon in shapes.each():
         box = polygon.bbox()
@@ -187,16 +197,17 @@ def _mos_units(gds_path, nets):
         if gate is None or None in sides:
             raise CheckError(f"{gds_path}: transistor at ({cx / 1000:.3f}, {cy / 1000:.3f}) "
                              f"has no {'gate' if gate is None else 'source or drain'} net")
-        raw.append((gate, sides, box, polygon.area(), polygon.perimeter()))
+        kind = "pfet" if pfets.interacting(kdb.Region(polygon)).count() else "nfet"
+        raw.append((gate, sides, box, polygon.area(), polygon.perimeter(), kind))
     if not raw:
         raise CheckError(f"{gds_path}: no mos units drawn")
     active = [set(sides) for gate, sides, *_ in raw if len({gate, *sides}) > 1]
     common = set.intersection(*active) if active else set()
     found = []
-    for gate, sides, box, area, perimeter in raw:
+    for gate, sides, box, area, perimeter, kind in raw:
         own = "/".join(sorted(set(sides) - common))
         found.append(Unit(f"{gate}:{own}", None, (box.left, box.bottom, box.right, box.top),
-                          area, perimeter, terminals=(gate, *sides)))
+                          area, perimeter, terminals=(gate, *sides), kind=kind))
     return found
 
 
@@ -232,29 +243,64 @@ def biased_ratio(numerator, denominator, dx):
     return total(numerator) / bottom
 
 
-def replication(found):
-    """Every active unit has the same drawn area and perimeter. Returns (ok, message)."""
-    active = [u for u in found if not u.dummy]
+def split(found, dummy_net):
+    """(active, dummies, shorts): a unit with every terminal on the dummy net is a
+    dummy; one with every terminal on any other net is a short."""
+    active = [u for u in found if not u.tied]
+    dummies = [u for u in found if u.tied and u.terminals[0] == dummy_net]
+    shorts = [u for u in found if u.tied and u.terminals[0] != dummy_net]
+    return active, dummies, shorts
+
+
+def _shorts(shorts, dummy_net):
+    nets = sorted({u.terminals[0] for u in shorts})
+    where = ", ".join(f"{u.terminals[0]} at {u.where()}" for u in shorts[:3])
+    return (f"short: {len(shorts)} units have every terminal on {'/'.join(nets)}, "
+            f"not on the dummy net {dummy_net}; {where}")
+
+
+def replication(found, dummy_net):
+    """Every unit, active or dummy, has the same drawn area, perimeter and outline.
+    Returns (ok, message)."""
+    active, dummies, shorts = split(found, dummy_net)
+    if shorts:
+        return False, _shorts(shorts, dummy_net)
     if not active:
-        return False, "no active unit (every unit has both plates on one net)"
+        return False, f"no active unit (every unit has its terminals on {dummy_net})"
     groups = sorted({u.net for u in active})
-    areas = sorted({u.area for u in active})
-    perimeters = sorted({u.perimeter for u in active})
-    if len(areas) > 1 or len(perimeters) > 1:
+    shapes = {u.shape for u in active}
+    if len(shapes) > 1:
         odd = _odd_ones(active)
-        where = ", ".join(f"{u.net} at ({u.centre[0] / 1000:.3f}, {u.centre[1] / 1000:.3f})" for u in odd[:3])
-        return False, (f"units differ: areas {_um2(areas)} um2, perimeters {_um(perimeters)} um; "
-                       f"odd units {where}")
-    return True, (f"{len(active)} active units in {len(groups)} groups, each "
-                  f"{areas[0] / 1e6:.4g} um2 and {perimeters[0] / 1000:.4g} um")
+        return False, f"units differ: {_describe(active)}; odd units {_places(odd)}"
+    shape = shapes.pop()
+    odd = [u for u in dummies if u.shape != shape]
+    if odd:
+        return False, (f"dummy units differ from the active units: {_describe(active + odd)}; "
+                       f"odd dummies {_places(odd)}")
+    return True, (f"{len(active)} active units in {len(groups)} groups and {len(dummies)} dummies, "
+                  f"each {shape[0] / 1e6:.4g} um2 and {shape[1] / 1000:.4g} um")
+
+
+def _describe(units):
+    areas = sorted({u.area for u in units})
+    perimeters = sorted({u.perimeter for u in units})
+    sizes = sorted({u.size for u in units})
+    text = f"areas {_um2(areas)} um2, perimeters {_um(perimeters)} um"
+    if len(sizes) > 1:
+        text += ", outlines " + "/".join(f"{w / 1000:.4g}x{h / 1000:.4g}" for w, h in sizes) + " um"
+    return text
+
+
+def _places(units):
+    return ", ".join(f"{u.net} at {u.where()}" for u in units[:3])
 
 
 def _odd_ones(active):
     counts = {}
     for u in active:
-        counts[(u.area, u.perimeter)] = counts.get((u.area, u.perimeter), 0) + 1
+        counts[u.shape] = counts.get(u.shape, 0) + 1
     common = max(counts, key=lambda key: (counts[key], key))
-    return [u for u in active if (u.area, u.perimeter) != common]
+    return [u for u in active if u.shape != common]
 
 
 def _um2(values):
@@ -269,9 +315,11 @@ def _um(values):
 # Matching
 # ============================================================================
 
-def matching(found):
+def matching(found, dummy_net):
     """Group centroids agree within 1 nm in x and y; a full ring of dummies surrounds the actives."""
-    active = [u for u in found if not u.dummy]
+    active, _, shorts = split(found, dummy_net)
+    if shorts:
+        return False, _shorts(shorts, dummy_net)
     groups = {}
     for u in active:
         groups.setdefault(u.net, []).append(u.centre)
@@ -299,7 +347,7 @@ def matching(found):
     if missing:
         return False, f"units do not fill a rectangular array ({len(missing)} places empty)"
     outer = [at[(x, y)] for x in xs for y in ys if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])]
-    live = [u for u in outer if not u.dummy]
+    live = [u for u in outer if not u.tied]
     if live or len(xs) < 3 or len(ys) < 3:
         return False, f"the dummy ring is incomplete ({len(live)} active units on the outer ring)"
     return True, (f"{len(groups)} groups, centroids within {worst[0]:.1f} nm, "
@@ -410,15 +458,39 @@ def _largest_gap(outer, hole, points):
 # Command line
 # ============================================================================
 
+CHECKS = ("replication", "matching", "rings")
+
 KINDS = {"varactor_bank": "varactor", "mim_array": "mim", "mirror": "mos",
          "mos_pair": "mos", "cross_pair": "mos", "mos_array": "mos"}
 
 
-BLOCK_ARRAYS = {"delay_cell": 5}
+def unit_kind(cell_params):
+    """Kind of unit a primitive draws, as units() reports it per unit."""
+    kind = KINDS[cell_params["generator"]]
+    if kind == "mos":
+        return "pfet" if cell_params["device"].startswith("pfet") else "nfet"
+    return kind
 
 
-def _block(gds, arrays_expected):
-    """Units of a block, grouped into arrays by the guard ring around them."""
+def dummy_net(cell_params):
+    return cell_params["nets"]["D"]
+
+
+def primitives(cell_params, table):
+    """Parameter sets of every array a cell is made of, through nested blocks."""
+    if cell_params["generator"] not in paramsets.BLOCKS:
+        return [cell_params]
+    found = []
+    for key, name in paramsets.subcells(cell_params):
+        if name not in table:
+            raise CheckError(f"{cell_params['cell']}: {key}: no parameter set of sub-cell {name}")
+        found += primitives(table[name], table)
+    return found
+
+
+def _block(gds, parts):
+    """Units of a block grouped into arrays by the guard ring around them, each
+    with the dummy net of the sub-cell it is drawn from."""
     found = units(gds, "varactor") + units(gds, "mos")
     holes = ring_holes(gds)
     groups = []
@@ -430,50 +502,80 @@ def _block(gds, arrays_expected):
     loose = len(found) - sum(len(g) for g in groups)
     if loose:
         raise CheckError(f"{gds}: {loose} units lie in no guard ring")
-    if len(groups) != arrays_expected:
-        raise CheckError(f"{gds}: {len(groups)} arrays found, {arrays_expected} expected")
-    return groups
+    if len(groups) != len(parts):
+        raise CheckError(f"{gds}: {len(groups)} arrays found, {len(parts)} expected")
+    return [(group, _source(gds, group, parts)) for group in groups]
+
+
+def _source(gds, group, parts):
+    """Dummy net of the sub-cell whose unit kind, and if need be unit size, the group shows."""
+    kinds = {u.kind for u in group}
+    box = (min(u.box[0] for u in group), min(u.box[1] for u in group))
+    where = f"array at ({box[0] / 1000:.3f}, {box[1] / 1000:.3f})"
+    if len(kinds) != 1:
+        raise CheckError(f"{gds}: {where} mixes units of kinds {'/'.join(sorted(kinds))}")
+    kind = kinds.pop()
+    candidates = [p for p in parts if unit_kind(p) == kind]
+    if len({dummy_net(p) for p in candidates}) > 1:
+        sizes = {}
+        for u in group:
+            if not u.tied:
+                sizes[u.size] = sizes.get(u.size, 0) + 1
+        size = max(sizes, key=lambda key: (sizes[key], key)) if sizes else None
+        candidates = [p for p in candidates
+                      if size == (tech.um(p["unit"]["l"]), tech.um(p["unit"]["w"]))]
+    nets = {dummy_net(p) for p in candidates}
+    if len(nets) != 1:
+        what = "no sub-cell" if not nets else f"sub-cells with dummy nets {'/'.join(sorted(nets))}"
+        raise CheckError(f"{gds}: {where} of {kind} units matches {what}")
+    return nets.pop()
+
+
+def ring_pitch(parts):
+    """Contact pitch the rings of a cell are held to: the least of its arrays', in nm."""
+    return min(tech.um(p["tap_pitch"]) for p in parts)
 
 
 def _each(groups, check):
     messages = []
-    for group in groups:
-        ok, message = check(group)
+    for group, net in groups:
+        ok, message = check(group, net)
         if not ok:
             return False, message
         messages.append(message)
+    if len(groups) == 1:
+        return True, messages[0]
     return True, f"{len(groups)} arrays; " + "; ".join(messages)
 
 
-def check_cell(param_path, gds_dir):
-    """Returns [(check, ok, message)] for one cell."""
+def check_cell(param_path, gds_dir, table=None):
+    """Returns (cell, [(check, ok, message)]) for one cell. A block's sub-cells are
+    looked up in table ({cell: parameter set}), else beside its parameter set."""
     cell_params = paramsets.load(param_path)
     gds = pathlib.Path(gds_dir) / f"{cell_params['cell']}.gds"
-    results = []
-    if cell_params["generator"] in BLOCK_ARRAYS:
-        expected = BLOCK_ARRAYS[cell_params["generator"]]
-        try:
-            groups = _block(gds, expected)
-            results.append(("replication",) + _each(groups, replication))
-            results.append(("matching",) + _each(groups, matching))
-        except CheckError as error:
-            results.append(("replication", False, str(error)))
-            results.append(("matching", False, str(error)))
-        try:
-            results.append(("rings",) + rings(gds, tech.um(cell_params["tap_pitch"]), expected))
-        except CheckError as error:
-            results.append(("rings", False, str(error)))
-        return cell_params["cell"], results
-    kind = KINDS[cell_params["generator"]]
+    table = dict(table or {})
+    for _, name in paramsets.subcells(cell_params):
+        if name not in table:
+            beside = pathlib.Path(param_path).parent / f"{name}.yaml"
+            if beside.is_file():
+                table[name] = paramsets.load(beside)
     try:
-        found = units(gds, kind)
-        results.append(("replication",) + replication(found))
-        results.append(("matching",) + matching(found))
+        parts = primitives(cell_params, table)
+    except CheckError as error:
+        return cell_params["cell"], [(name, False, str(error)) for name in CHECKS]
+    results = []
+    try:
+        if cell_params["generator"] in paramsets.BLOCKS:
+            groups = _block(gds, parts)
+        else:
+            groups = [(units(gds, KINDS[cell_params["generator"]]), dummy_net(cell_params))]
+        results.append(("replication",) + _each(groups, replication))
+        results.append(("matching",) + _each(groups, matching))
     except CheckError as error:
         results.append(("replication", False, str(error)))
         results.append(("matching", False, str(error)))
     try:
-        results.append(("rings",) + rings(gds, tech.um(cell_params["tap_pitch"])))
+        results.append(("rings",) + rings(gds, ring_pitch(parts), len(parts)))
     except CheckError as error:
         results.append(("rings", False, str(error)))
     return cell_params["cell"], results
@@ -486,9 +588,16 @@ def main(argv=None):
         return 1
     gds_dir, paths = args[0], args[1:]
     failed = False
+    table = {}
     for path in paths:
         try:
-            cell, results = check_cell(path, gds_dir)
+            cell_params = paramsets.load(path)
+        except paramsets.ParamError:
+            continue
+        table[cell_params["cell"]] = cell_params
+    for path in paths:
+        try:
+            cell, results = check_cell(path, gds_dir, table)
         except paramsets.ParamError as error:
             print(f"FAIL {error}")
             failed = True

@@ -4,14 +4,13 @@
 """tincap_delay_cell: native input pair, lvt tail, lvt diode and cross-coupled
 loads, and two varactor banks, each array in its own guard ring.
 
-The arrays are drawn by their own generators and joined on met4 straps to
-vertical met3 spines, one per net, between the two banks (stacked on the
-left) and the column of transistor arrays.
+The arrays are the sub-cells that the parameter set names, built before the
+block. They are joined on met4 straps to vertical met3 spines, one per net,
+between the two banks (stacked on the left) and the column of transistor
+arrays.
 """
 
-import copy
-
-from . import arrays, mos, tech
+from . import tech
 from .layout import Box, Cell
 
 SPINE_WIDTH = 400
@@ -29,35 +28,18 @@ SPINE_ORDER = ["TAIL", "VCTRL", "OUTP", "VDD", "OUTN", "VSS", "INP", "VBN", "INN
 
 
 # ============================================================================
-# Sub-array parameter sets
-# ============================================================================
-
-def parts(params):
-    """Parameter sets of the arrays the cell is made of, bottom of the column first."""
-    made = [("column", params[name]) for name in ("tail", "pair", "loads")]
-    bank = copy.deepcopy(params["varactor_params"])
-    made.append(("left", bank))
-    made.append(("right", copy.deepcopy(bank)))
-    return made
-
-
-def _build(part):
-    if part["generator"] == "varactor_bank":
-        return arrays.varactor_bank(part)
-    return mos.mos_array(part)
-
-
-# ============================================================================
 # Cell
 # ============================================================================
 
-def delay_cell(params):
+def delay_cell(params, subcells):
+    """subcells maps each sub-cell key of the parameter set to its built cells."""
     cell = Cell(params["cell"])
-    built = [(side, _build(part)) for side, part in parts(params)]
+    built = [("column", subcells[key][0]) for key in ("tail", "pair", "loads")]
+    built += list(zip(("left", "right"), subcells["banks"]))
 
     # floorplan: column stacked bottom up, banks left and right of it
     column = [c for side, c in built if side == "column"]
-    boxes = {id(c): arrays._bbox(c) for _, c in built}
+    boxes = {id(c): c.bbox() for _, c in built}
     width = max(boxes[id(c)].width for c in column)
     placed = []
     y = 0
@@ -132,12 +114,12 @@ def _strap(cell, straps, layer, piece, x_spine):
         cell.rect("met3", Box(piece.x0, min(piece.y0, y - 200), piece.x1, max(piece.y1, y + 200)))
     straps.append((y, x0, x1))
     cell.rect("met4", Box(x0 - STRAP_WIDTH / 2, y - STRAP_WIDTH / 2, x1 + STRAP_WIDTH / 2, y + STRAP_WIDTH / 2))
-    arrays._via_stack(cell, "via3", x_spine, y)
+    cell.cut_at("via3", x_spine, y)
     if layer == "met1":
         # ring side: via1 and via2 on the ring, a met3 riser up into the ring's clearance
         for cut in ("via", "via2"):
-            arrays._via_stack(cell, cut, x_piece, centre)
+            cell.cut_at(cut, x_piece, centre)
         cell.rect("met3", Box(x_piece - 200, centre - 200, x_piece + 200, max(y, centre + 400) + 200))
     lower = {"met1": ["via3"], "met2": ["via2", "via3"], "met3": ["via3"]}[layer]
     for cut in lower:
-        arrays._via_stack(cell, cut, x_piece, y)
+        cell.cut_at(cut, x_piece, y)

@@ -223,6 +223,24 @@ def guard_ring(params):
     return drawn
 
 
+def add_guard_ring(cell, inner, clearance, ring, tap_pitch):
+    """Draw a guard ring into cell around inner grown by clearance and label its
+    bottom met1 with the ring's supply; ring is a parameter set's guard_ring and
+    tap_pitch is in um. Returns the ring's outer tap box."""
+    kind = ring["type"]
+    drawn = guard_ring({"inner": inner.grow(clearance), "type": kind,
+                        "width": tech.um(ring["width"]), "tap_pitch": tech.um(tap_pitch)})
+    for layer, box, _ in drawn.shapes:
+        cell.rect(layer, box)
+    bottom = [box for layer, box, _ in drawn.shapes if layer == "met1"][0]
+    cell.label(tech.RING_SUPPLY[kind], "met1", bottom)
+    taps = [box for layer, box, _ in drawn.shapes if layer == "tap"]
+    outer = taps[0]
+    for box in taps[1:]:
+        outer = outer.union(box)
+    return outer
+
+
 def ring_width_min():
     """Narrowest ring tap: one licon with its tap enclosure on both sides."""
     return tech.CUTS["licon"][2] + 2 * tech.CUTS["licon"][4]

@@ -257,6 +257,15 @@ class Cell:
             self.rect(above, field.grow(enc_above))
         return field
 
+    def cut_at(self, cut, x, y):
+        """One cut centred at a point, with its pads on the layers below and above."""
+        below, above, size, _, enc_below, enc_above = tech.CUTS[cut]
+        box = Box.centred(x, y, size, size)
+        self.rect(cut, box)
+        self.rect(below, box.grow(enc_below))
+        self.rect(above, box.grow(enc_above))
+        return box
+
     def stack(self, lower, upper, box):
         """Cut stack from one routing layer up to another over a box."""
         for cut in _stack_between(lower, upper):
@@ -270,6 +279,12 @@ class Cell:
     # ------------------------------------------------------------------------
     # Flattening
     # ------------------------------------------------------------------------
+
+    def bbox(self):
+        """Box around every drawn rectangle."""
+        shapes = self.shapes()
+        return Box(min(s[2] for s in shapes), min(s[3] for s in shapes),
+                   max(s[4] for s in shapes), max(s[5] for s in shapes))
 
     def shapes(self):
         """Every drawn rectangle as (layer, purpose, x0, y0, x1, y1)."""

@@ -10,8 +10,9 @@ alike wherever they sit. Dummy units have gate, source and drain on the
 supply.
 """
 
-from . import arrays, tech
+from . import devices, tech
 from .layout import Box, Cell, Shapes, cut_positions, device_template, placement_grid
+from .params import full_pattern
 
 # ============================================================================
 # Devices
@@ -140,7 +141,7 @@ def mos_geometry(params):
     length = tech.um(params["unit"]["l"])
     fingers = params["fingers"]
     terminals = terminal_nets(params)
-    rows = arrays.full_pattern(params)
+    rows = full_pattern(params)
     gate_nets = sorted({g for d, g, s in terminals.values()})
     sd_nets = sorted({d for d, g, s in terminals.values()} | {s for d, g, s in terminals.values()}
                      | {supply(params)})
@@ -156,7 +157,7 @@ def mos_geometry(params):
 
 def mos_array(params):
     cell = Cell(params["cell"])
-    rows = arrays.full_pattern(params)
+    rows = full_pattern(params)
     device = params["device"]
     terminals = terminal_nets(params)
     power = supply(params)
@@ -199,13 +200,13 @@ def mos_array(params):
             track = gate_track(row, gate)
             cell.rect("met1", Box(centre - met1 / 2, min(track, y + head_y()) - met1 / 2,
                                   centre + met1 / 2, max(track, y + head_y()) + met1 / 2))
-            arrays._via_stack(cell, "via", centre, track)
+            cell.cut_at("via", centre, track)
             used.setdefault(("g", row, gate), track)
         for index, net in enumerate(columns):
             cx = x + column_x(length, fingers, index)
             track = sd_track(row, net)
             cell.rect("met1", Box(cx - met1 / 2, y + width / 2, cx + met1 / 2, track + met1 / 2))
-            arrays._via_stack(cell, "via", cx, track)
+            cell.cut_at("via", cx, track)
             used.setdefault(("sd", row, net), track)
 
     # markers over the whole array
@@ -232,7 +233,7 @@ def mos_array(params):
         x0 = min(x_line, 0)
         x1 = max(x_line, (ncols - 1) * pitch_x + total)
         cell.rect("met2", Box(x0 - pad / 2, y - pad / 2, x1 + pad / 2, y + pad / 2))
-        arrays._via_stack(cell, "via2", x_line, y)
+        cell.cut_at("via2", x_line, y)
         bus_y.append(y)
     for net, x_line in lines.items():
         ys = [y for (kind, row, n), y in used.items() if n == net]
@@ -244,12 +245,9 @@ def mos_array(params):
         cell.label(net, "met3", box)
 
     # guard ring, then the supply buses out to it
-    ring_params = dict(params)
-    ring_params["guard_ring"] = dict(params["guard_ring"])
-    ring_params["guard_ring"]["type"] = "ptap" if power == "VSS" else "ntap"
-    inner = arrays._bbox(cell)
+    ring = dict(params["guard_ring"], type="ptap" if power == "VSS" else "ntap")
     clearance = 700 if power == "VSS" else 1000
-    ring_box = arrays._add_ring(cell, ring_params, inner, clearance)
+    ring_box = devices.add_guard_ring(cell, cell.bbox(), clearance, ring, params["tap_pitch"])
     ring_width = tech.um(params["guard_ring"]["width"])
     ring_left = ring_box.x0 + ring_width / 2
     ring_right = ring_box.x1 - ring_width / 2
@@ -258,7 +256,7 @@ def mos_array(params):
             continue
         cell.rect("met2", Box(ring_left - pad / 2, y - pad / 2, ring_right + pad / 2, y + pad / 2))
         for x_end in (ring_left, ring_right):
-            arrays._via_stack(cell, "via", x_end, y)
+            cell.cut_at("via", x_end, y)
     if power == "VDD":
         cell.rect("nwell", ring_box.grow(max(tech.NWELL_NTAP_ENC, (tech.WIDTH["nwell"] - ring_width) / 2)))
     return cell

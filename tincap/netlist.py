@@ -122,14 +122,14 @@ def _mos_ports(params):
 DELAY_PORTS = ["INP", "INN", "OUTP", "OUTN", "VCTRL", "VBN", "VDD", "VSS"]
 
 
-def delay_cell(params):
+def delay_cell(params, subcells):
+    # Transistor arrays are written in place, so that benches can name their
+    # devices (the headroom bench reads Xtail_16); the banks stay sub-circuits.
     lines = []
     for name in ("tail", "pair", "loads"):
-        part = params[name]
-        for line in mos_array(part):
+        for line in mos_array(subcells[name][0]):
             lines.append(line.replace("X", f"X{name}_", 1))
-    bank = params["varactor_params"]
-    for index in range(2):
+    for index, bank in enumerate(subcells["banks"]):
         lines.append(f"Xbank{index} {' '.join(ports(bank))} {bank['cell']}")
     return lines
 
@@ -139,9 +139,11 @@ WRITERS = {"varactor_bank": varactor_bank, "mim_array": mim_array, "mirror": mos
            "delay_cell": delay_cell}
 
 
-def subcircuit(params, source="params"):
+def subcircuit(params, source="params", subcells=None):
+    """Subcircuit text; a block also takes {key: [sub-cell parameter sets]}."""
     cell = params["cell"]
-    body = WRITERS[params["generator"]](params)
+    writer = WRITERS[params["generator"]]
+    body = writer(params, subcells) if subcells else writer(params)
     text = [f"* {cell}: written by tincap.netlist from {source}",
             f".subckt {cell} {' '.join(ports(params))}"]
     text += body

@@ -106,18 +106,12 @@ def load(path):
     return check(raw, path)
 
 
-BLOCKS = ("delay_cell",)
-DELAY_PARTS = {"tail": "mos_array", "pair": "mos_pair", "loads": "mos_array"}
-DELAY_KNOWN = ("cell", "generator", "tail", "pair", "loads", "varactor", "guard_ring", "tap_pitch")
-PART_KNOWN = ("device", "unit", "fingers", "pattern", "nets")
-
-
 def check(raw, path="<params>"):
     for key in REQUIRED:
         if key not in raw:
             raise ParamError(path, key, "required key is missing")
-    if raw["generator"] in BLOCKS:
-        return _check_delay(raw, path)
+    if isinstance(raw["generator"], str) and raw["generator"] in BLOCKS:
+        return _check_block(raw, path)
     for key in raw:
         if key not in KNOWN:
             raise ParamError(path, key, "unknown key")
@@ -260,44 +254,115 @@ def _check_ring(params, generator, path):
 
 
 # ============================================================================
-# Blocks
+# Patterns
 # ============================================================================
 
-def _check_delay(raw, path):
-    """A delay cell names its three transistor arrays and the varactor bank cell it uses."""
+def full_pattern(params):
+    """Pattern rows, bottom row first, padded with dummy rings."""
+    ring = params["dummy_ring"]
+    rows = list(reversed(params["pattern"]))
+    width = len(rows[0]) + 2 * ring
+    padded = ["D" * width for _ in range(ring)]
+    padded += ["D" * ring + row + "D" * ring for row in rows]
+    padded += ["D" * width for _ in range(ring)]
+    return padded
+
+
+def active_labels(params):
+    return sorted({label for row in params["pattern"] for label in row if label != "D"})
+
+
+def ring_net(params):
+    return tech.RING_SUPPLY[params["guard_ring"]["type"]]
+
+
+# ============================================================================
+# Blocks
+# ============================================================================
+# A block names its sub-cells by cell name. Each key takes the generators
+# listed and either one name or a list of exactly the count given.
+
+BLOCKS = {
+    "delay_cell": {
+        "tail":  (MOS_GENERATORS, 1),
+        "pair":  (("mos_pair",), 1),
+        "loads": (MOS_GENERATORS, 1),
+        "banks": (("varactor_bank",), 2),
+    },
+}
+
+
+def _check_block(raw, path):
+    generator = raw["generator"]
+    keys = BLOCKS[generator]
     for key in raw:
-        if key not in DELAY_KNOWN:
+        if key not in REQUIRED and key not in keys:
             raise ParamError(path, key, "unknown key")
-    for key in DELAY_KNOWN:
-        if key not in raw:
-            raise ParamError(path, key, "required key is missing")
     cell = raw["cell"]
     if not isinstance(cell, str) or not cell.startswith("tincap_") or not cell.isidentifier():
         raise ParamError(path, "cell", f"'{cell}' is not a tincap_* cell name")
-    bank = raw["varactor"]
-    if not isinstance(bank, str) or not bank.startswith("tincap_"):
-        raise ParamError(path, "varactor", f"'{bank}' does not name a varactor bank cell")
-    params = {"cell": cell, "generator": raw["generator"], "varactor": bank}
-    for name, generator in DELAY_PARTS.items():
-        part = raw[name]
-        if not isinstance(part, dict):
-            raise ParamError(path, name, "must be a mapping")
-        for key in part:
-            if key not in PART_KNOWN:
-                raise ParamError(path, f"{name}.{key}", "unknown key")
-        device = part.get("device")
-        power = "VSS" if isinstance(device, str) and device.startswith("nfet") else "VDD"
-        nets = part.get("nets")
-        if not isinstance(nets, dict):
-            raise ParamError(path, f"{name}.nets", "must map labels to d, g and s nets")
-        sub = dict(part, cell=f"{cell}_{name}", generator=generator, nets=dict(nets, D=power),
-                   guard_ring=dict(raw["guard_ring"], type="ptap" if power == "VSS" else "ntap")
-                   if isinstance(raw["guard_ring"], dict) else raw["guard_ring"],
-                   tap_pitch=raw["tap_pitch"], dummy_ring=1)
-        try:
-            params[name] = check(sub, path)
-        except ParamError as error:
-            raise ParamError(path, f"{name}.{error.key}", str(error).split(": ", 2)[-1]) from None
-    params["guard_ring"] = params["tail"]["guard_ring"]
-    params["tap_pitch"] = params["tail"]["tap_pitch"]
+    params = {"cell": cell, "generator": generator}
+    for key, (_, count) in keys.items():
+        if key not in raw:
+            raise ParamError(path, key, "required key is missing")
+        names = raw[key] if count > 1 else [raw[key]]
+        if not isinstance(names, list) or len(names) != count:
+            raise ParamError(path, key, f"must name {count} cells in a list" if count > 1
+                             else "must name one cell")
+        for name in names:
+            if not isinstance(name, str) or not name.startswith("tincap_") or not name.isidentifier():
+                raise ParamError(path, key, f"'{name}' is not a tincap_* cell name")
+            if name == cell:
+                raise ParamError(path, key, f"'{name}' is the block itself")
+        params[key] = raw[key] if count == 1 else list(names)
     return params
+
+
+def subcells(params):
+    """[(key, cell name)] of a block in key order, one entry per placed sub-cell; [] for a primitive."""
+    keys = BLOCKS.get(params["generator"], {})
+    found = []
+    for key, (_, count) in keys.items():
+        names = params[key] if count > 1 else [params[key]]
+        found += [(key, name) for name in names]
+    return found
+
+
+def grouped(params, table):
+    """{key: [table[name], ...]} over a block's sub-cells, in the order they are named."""
+    found = {}
+    for key, name in subcells(params):
+        found.setdefault(key, []).append(table[name])
+    return found
+
+
+def ordered(sets):
+    """Sort [(path, params)] so that every sub-cell comes before the blocks that place it.
+
+    A sub-cell missing from the sets, of a generator its key does not take, or
+    a block that places itself through other blocks is refused."""
+    by_cell = {p["cell"]: (path, p) for path, p in sets}
+    for path, p in sets:
+        for key, name in subcells(p):
+            if name not in by_cell:
+                raise ParamError(path, key, f"'{name}' is not a parameter set of this build")
+            allowed = BLOCKS[p["generator"]][key][0]
+            if by_cell[name][1]["generator"] not in allowed:
+                raise ParamError(path, key, f"'{name}' is a {by_cell[name][1]['generator']}, "
+                                 f"not a {' or '.join(allowed)}")
+    done, result = set(), []
+
+    def visit(path, p, trail):
+        if p["cell"] in done:
+            return
+        if p["cell"] in trail:
+            cycle = " -> ".join(trail[trail.index(p["cell"]):] + [p["cell"]])
+            raise ParamError(path, "cell", f"places itself ({cycle})")
+        for _, name in subcells(p):
+            visit(*by_cell[name], trail + [p["cell"]])
+        done.add(p["cell"])
+        result.append((path, p))
+
+    for path, p in sets:
+        visit(path, p, [])
+    return result

@@ -60,6 +60,9 @@ PIN = {
 
 METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
 
+# supply that each guard-ring tap ties
+RING_SUPPLY = {"ptap": "VSS", "ntap": "VDD"}
+
 # ============================================================================
 # Cuts: size, spacing, enclosure by the layer below and above
 # ============================================================================

@@ -1,0 +1,312 @@
+# ----------------------------------------------------------------------------
+# test_dummies.py   dummies drawn like the active units, shorted units refused
+# ----------------------------------------------------------------------------
+import pathlib
+import shutil
+
+import klayout.db as kdb
+import pytest
+
+from tincap import checks, tech
+from tincap import params as paramsets
+
+from cases import check_cells as cells
+from cases import dummy_cases
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PARAMS = ROOT / "params"
+BUILT = ROOT / "build" / "gds"
+UNIT = 5000
+
+
+def unit(net, x, y, width=UNIT, length=UNIT, dummy="VSS", other="TOP"):
+    """A synthetic unit; net == dummy makes both plates the dummy net."""
+    terminals = (net, net) if net == dummy else (net, other)
+    return checks.Unit(terminals[0], terminals[1], (x, y, x + width, y + length),
+                       width * length, 2 * (width + length))
+
+
+def ringed(rows, dummy_size=None, pitch=10000):
+    """Units of a pattern with a dummy ring; the first dummy may take another size."""
+    found = []
+    padded = ["D" * (len(rows[0]) + 2)] + [f"D{row}D" for row in rows] + ["D" * (len(rows[0]) + 2)]
+    odd = dummy_size
+    for row, text in enumerate(padded):
+        for column, letter in enumerate(text):
+            width, length = UNIT, UNIT
+            if letter == "D" and odd is not None:
+                width, length = odd
+                odd = None
+            x = column * pitch + (UNIT - width) // 2
+            y = -row * pitch + (UNIT - length) // 2
+            found.append(unit("VSS" if letter == "D" else letter, x, y, width, length))
+    return found
+
+
+def run_cell(tmp_path, cell, make=None):
+    """check_cell on a copy of the built GDS of cell, redrawn by make when given."""
+    source = BUILT / f"{cell}.gds"
+    assert source.is_file(), "no built GDS; run make first"
+    target = tmp_path / f"{cell}.gds"
+    if make is None:
+        shutil.copy(source, target)
+    else:
+        make(source, target)
+    name, results = checks.check_cell(PARAMS / f"{cell}.yaml", tmp_path)
+    assert name == cell
+    return {check: (ok, message) for check, ok, message in results}
+
+
+# ============================================================================
+# Dummy shape, synthetic units
+# ============================================================================
+
+@pytest.mark.parametrize("step", [5, -5], ids=["larger", "smaller"])
+@pytest.mark.parametrize("order", ["dummy_first", "dummy_last"])
+def test_dummy_one_grid_step_off_fails(step, order):
+    found = ringed(["AB", "BA"], dummy_size=(UNIT + step, UNIT))
+    odd = [u for u in found if u.size != (UNIT, UNIT)]
+    assert len(odd) == 1 and odd[0].tied
+    rest = [u for u in found if u is not odd[0]]
+    found = odd + rest if order == "dummy_first" else rest + odd
+    ok, message = checks.replication(found, "VSS")
+    assert not ok
+    assert message.startswith("dummy units differ from the active units")
+    assert f"odd dummies VSS at {odd[0].where()}" in message
+
+
+def test_dummy_of_the_same_area_and_another_outline_fails():
+    found = ringed(["AB", "BA"], dummy_size=(4000, 6250))
+    assert len({u.area for u in found}) == 1
+    ok, message = checks.replication(found, "VSS")
+    assert not ok
+    assert "perimeters 20/20.5 um" in message
+
+
+def test_dummy_turned_on_its_side_fails():
+    # same area and perimeter, so only the outline tells it apart
+    found = [unit("VSS", 0, 0, 2500, 10000)]
+    found += [unit(net, 20000 * (index + 1), 0, 10000, 2500)
+              for index, net in enumerate(["VSS", "A", "B", "VSS"])]
+    ok, message = checks.replication(found, "VSS")
+    assert not ok
+    assert "outlines 2.5x10/10x2.5 um" in message
+    assert "odd dummies VSS at (1.250, 5.000)" in message
+
+
+def test_dummies_drawn_like_the_actives_pass():
+    ok, message = checks.replication(ringed(["AB", "BA"]), "VSS")
+    assert ok, message
+    assert message == "4 active units in 2 groups and 12 dummies, each 25 um2 and 20 um"
+
+
+# ============================================================================
+# Shorts, synthetic units
+# ============================================================================
+
+def test_unit_tied_to_a_signal_net_is_a_short():
+    found = ringed(["AB", "BA"])
+    found = [unit("TOP", u.box[0], u.box[1], dummy="TOP") if u.net == "A" else u for u in found]
+    for check in (checks.replication, checks.matching):
+        ok, message = check(found, "VSS")
+        assert not ok
+        assert message.startswith("short: 2 units have every terminal on TOP, not on the dummy net VSS")
+
+
+@pytest.mark.parametrize("dummy_net", ["VDD", "vss", ""])
+def test_dummies_on_another_net_than_named_are_shorts(dummy_net):
+    ok, message = checks.replication(ringed(["AB", "BA"]), dummy_net)
+    assert not ok
+    assert message.startswith("short: 12 units have every terminal on VSS")
+
+
+def test_transistor_tied_to_a_signal_net_is_a_short(tmp_path):
+    sketch = cells.Sketch()
+    terminals = [("VSS",) * 3, ("INP", "OUTN", "TAIL"), ("TAIL",) * 3, ("VSS",) * 3]
+    cells.mos_row(sketch, terminals)
+    found = checks.units(sketch.write(tmp_path / "short.gds"), "mos")
+    ok, message = checks.replication(found, "VSS")
+    assert not ok
+    assert message.startswith("short: 1 units have every terminal on TAIL, not on the dummy net VSS")
+    assert f"TAIL at ({2 * cells.MOS_PITCH / 1000 + 0.75:.3f}, 0.500)" in message
+
+
+def test_transistor_dummies_of_a_pfet_array_sit_on_vdd(tmp_path):
+    sketch = cells.Sketch()
+    terminals = [("VDD",) * 3, ("OUTP", "OUTN", "VDD"), ("OUTN", "OUTP", "VDD"), ("VDD",) * 3]
+    cells.mos_row(sketch, terminals, implant="psdm")
+    found = checks.units(sketch.write(tmp_path / "pfet.gds"), "mos")
+    assert {u.kind for u in found} == {"pfet"}
+    assert checks.replication(found, "VDD")[0]
+    assert not checks.replication(found, "VSS")[0]
+
+
+# ============================================================================
+# Built cells, redrawn
+# ============================================================================
+# The cases of the finding: each passed make check before the dummies were
+# compared and the dummy net was read from the parameter set.
+
+@pytest.mark.parametrize("name", ["varbank_dummy_gate_20nm_longer", "delay_cell_dummy_gate_20nm_longer",
+                                  "mim_cc_dummy_reshaped", "pair_n_dummy_gate_step_longer",
+                                  "pair_n_dummy_gate_step_shorter"])
+def test_built_cell_with_a_misdrawn_dummy_fails(tmp_path, name):
+    cell, make = dummy_cases.CASES[name]
+    results = run_cell(tmp_path, cell, make)
+    ok, message = results["replication"]
+    assert not ok
+    assert "dummy units differ from the active units" in message
+    assert results["matching"][0]
+    assert results["rings"][0]
+
+
+@pytest.mark.parametrize("name, net", [("mim_cc_plate_short", "BOTA"), ("pair_n_terminal_short", "INP")])
+def test_built_cell_with_a_shorted_unit_fails(tmp_path, name, net):
+    cell, make = dummy_cases.CASES[name]
+    results = run_cell(tmp_path, cell, make)
+    for check in ("replication", "matching"):
+        ok, message = results[check]
+        assert not ok
+        assert message.startswith("short: ")
+        assert "not on the dummy net" in message
+
+
+def test_case_files_say_they_were_generated(tmp_path):
+    path = dummy_cases.mim_reshaped(BUILT / "tincap_mim_cc.gds", tmp_path / "case.gds")
+    assert dummy_cases.GENERATED.encode() in path.read_bytes()
+
+
+def test_case_script_writes_every_case(tmp_path):
+    assert dummy_cases.main([str(BUILT), str(tmp_path)]) == 0
+    written = sorted(p.parent.name for p in tmp_path.glob("*/*.gds"))
+    assert written == sorted(dummy_cases.CASES)
+    assert dummy_cases.main([]) == 1
+
+
+@pytest.mark.parametrize("cell", ["tincap_varbank", "tincap_mim_cc", "tincap_pair_n", "tincap_delay_cell"])
+def test_built_cell_unchanged_passes(tmp_path, cell):
+    results = run_cell(tmp_path, cell)
+    assert all(ok for ok, _ in results.values()), results
+
+
+# ============================================================================
+# Blocks
+# ============================================================================
+
+def part(generator, device=None, net="VSS", width=2.0, length=0.5, pitch=0.5):
+    found = {"cell": f"tincap_{generator}", "generator": generator, "nets": {"D": net},
+             "unit": {"w": width, "l": length}, "tap_pitch": pitch}
+    if device:
+        found["device"] = device
+    return found
+
+
+def group(kind, width, length, count=4):
+    found = []
+    for index in range(count):
+        u = unit("A" if index % 2 else "B", index * 10000, 0, length, width)
+        u.kind = kind
+        found.append(u)
+    return found
+
+
+def test_block_group_takes_the_dummy_net_of_its_kind():
+    parts = [part("varactor_bank", net="VCTRL"), part("mos_array", "nfet_01v8_lvt", "VSS"),
+             part("mos_array", "pfet_01v8_lvt", "VDD")]
+    assert checks._source("x.gds", group("varactor", 2000, 500), parts) == "VCTRL"
+    assert checks._source("x.gds", group("nfet", 2000, 500), parts) == "VSS"
+    assert checks._source("x.gds", group("pfet", 2000, 500), parts) == "VDD"
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_block_group_told_apart_by_unit_size(order):
+    parts = [part("varactor_bank", net="VCTRL1", width=5.0), part("varactor_bank", net="VCTRL2", width=3.0)]
+    if order == "reversed":
+        parts.reverse()
+    assert checks._source("x.gds", group("varactor", 5000, 500), parts) == "VCTRL1"
+    assert checks._source("x.gds", group("varactor", 3000, 500), parts) == "VCTRL2"
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_block_group_size_is_the_most_common_active_size(order):
+    # one active unit a step wider must not move the group to the other sub-cell
+    parts = [part("varactor_bank", net="VCTRL1", width=5.0), part("varactor_bank", net="VCTRL2", width=5.005)]
+    found = group("varactor", 5000, 500) + group("varactor", 5005, 500, count=1)
+    if order == "reversed":
+        found.reverse()
+    assert checks._source("x.gds", found, parts) == "VCTRL1"
+
+
+@pytest.mark.parametrize("found, why", [
+    (group("mim", 5000, 5000), "matches no sub-cell"),
+    (group("nfet", 2000, 500) + group("pfet", 2000, 500), "mixes units"),
+], ids=["no_part", "mixed"])
+def test_block_group_without_one_source_cannot_run(found, why):
+    parts = [part("varactor_bank", net="VCTRL"), part("mos_array", "nfet_01v8_lvt")]
+    with pytest.raises(checks.CheckError, match=why):
+        checks._source("x.gds", found, parts)
+
+
+def test_block_group_between_equal_sub_cells_cannot_run():
+    parts = [part("varactor_bank", net="VCTRL1"), part("varactor_bank", net="VCTRL2")]
+    with pytest.raises(checks.CheckError, match="dummy nets VCTRL1/VCTRL2"):
+        checks._source("x.gds", group("varactor", 2000, 500), parts)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_block_rings_held_to_the_least_tap_pitch(order):
+    parts = [part("mos_array", pitch=0.5), part("mos_array", pitch=0.45)]
+    if order == "reversed":
+        parts.reverse()
+    assert checks.ring_pitch(parts) == 450
+
+
+def test_block_with_a_missing_sub_cell_fails(tmp_path):
+    folder = tmp_path / "params"
+    folder.mkdir()
+    shutil.copy(PARAMS / "tincap_delay_cell.yaml", folder)
+    for name in ("tincap_delay_tail", "tincap_delay_pair", "tincap_varbank"):
+        shutil.copy(PARAMS / f"{name}.yaml", folder)
+    shutil.copy(BUILT / "tincap_delay_cell.gds", tmp_path)
+    cell, results = checks.check_cell(folder / "tincap_delay_cell.yaml", tmp_path)
+    assert len(results) == 3
+    assert all(not ok and "tincap_delay_loads" in message for _, ok, message in results)
+
+
+def test_block_with_a_garbled_gds_fails(tmp_path):
+    (tmp_path / "tincap_delay_cell.gds").write_bytes(b"\x00\x06\x00\x02nonsense")
+    _, results = checks.check_cell(PARAMS / "tincap_delay_cell.yaml", tmp_path)
+    assert all(not ok for _, ok, _ in results)
+
+
+def test_block_missing_gds_fails(tmp_path):
+    _, results = checks.check_cell(PARAMS / "tincap_delay_cell.yaml", tmp_path)
+    assert all(not ok and "no such GDS" in message for _, ok, message in results)
+
+
+def test_block_with_one_array_left_out_fails(tmp_path):
+    # the diffusion inside the lowest ring (the tail) is taken away
+    source = BUILT / "tincap_delay_cell.gds"
+    hole = min(checks.ring_holes(source), key=lambda box: box.bottom)
+    layout = kdb.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    shapes = top.shapes(layout.layer(*tech.LAYERS["diff"]))
+    kept = kdb.Region(shapes) - kdb.Region(hole)
+    shapes.clear()
+    shapes.insert(kept)
+    layout.write(str(tmp_path / "tincap_delay_cell.gds"))
+    _, results = checks.check_cell(PARAMS / "tincap_delay_cell.yaml", tmp_path)
+    ok, message = {name: (ok, message) for name, ok, message in results}["replication"]
+    assert not ok
+    assert "4 arrays found, 5 expected" in message
+
+
+def test_sub_cells_resolved_from_the_table_first(tmp_path):
+    table = {paramsets.load(p)["cell"]: paramsets.load(p) for p in PARAMS.glob("*.yaml")}
+    shutil.copy(BUILT / "tincap_delay_cell.gds", tmp_path)
+    lone = tmp_path / "params"
+    lone.mkdir()
+    shutil.copy(PARAMS / "tincap_delay_cell.yaml", lone)
+    _, results = checks.check_cell(lone / "tincap_delay_cell.yaml", tmp_path, table)
+    assert all(ok for _, ok, _ in results), results

@@ -1,0 +1,25 @@
+# ----------------------------------------------------------------------------
+# generators.py   generator table for the build
+# ----------------------------------------------------------------------------
+"""The one table from a parameter set's generator name to its layout generator."""
+
+from . import arrays, delay, mos
+from . import params as paramsets
+
+GENERATORS = {
+    "varactor_bank": arrays.varactor_bank,
+    "mim_array":     arrays.mim_array,
+    "mirror":        mos.mos_array,
+    "mos_pair":      mos.mos_array,
+    "cross_pair":    mos.mos_array,
+    "mos_array":     mos.mos_array,
+    "delay_cell":    delay.delay_cell,
+}
+
+
+def draw(params, built):
+    """Layout of one parameter set; built maps cell names to the cells drawn so far."""
+    generator = GENERATORS[params["generator"]]
+    if params["generator"] not in paramsets.BLOCKS:
+        return generator(params)
+    return generator(params, paramsets.grouped(params, built))
