@@ -62,6 +62,7 @@ NOISE_AT ?= tt=1.2 ss_1v14_85c=1.14
 CHAR     := $(PY) -m tincap.characterise
 EXTRACTED = build/extracted/tincap_delay_cell.spice
 SCHEMATIC = build/spice/tincap_delay_cell.spice build/spice/tincap_varbank.spice
+DELAY_SETS = $(addprefix params/tincap_,$(addsuffix .yaml,delay_cell delay_tail delay_pair delay_loads varbank))
 
 $(EXTRACTED): views
 	signoff extract signoff/tincap.toml tincap_delay_cell
@@ -83,8 +84,8 @@ tail-fault:
 	rm -rf build/fault/tail_width && mkdir -p build/fault/tail_width
 	git ls-files | grep -v '^tests/faults/' | rsync -a --files-from=- . build/fault/tail_width/
 	patch -p1 -d build/fault/tail_width < tests/faults/tail_width.patch
-	! cmp -s params/tincap_delay_cell.yaml build/fault/tail_width/params/tincap_delay_cell.yaml
-	cd build/fault/tail_width && $(CURDIR)/$(PY) -m tincap.build --out build params/tincap_delay_cell.yaml params/tincap_varbank.yaml
+	! cmp -s params/tincap_delay_tail.yaml build/fault/tail_width/params/tincap_delay_tail.yaml
+	cd build/fault/tail_width && $(CURDIR)/$(PY) -m tincap.build --out build $(DELAY_SETS)
 	$(CHAR) line build/fault/tail_width/build/spice/tincap_delay_cell.spice \
 	    build/fault/tail_width/build/spice/tincap_varbank.spice \
 	    --corners ff_1v26_m40c --out build/char/tail_fault --points $(POINTS) --jobs $(JOBS)

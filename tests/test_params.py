@@ -219,3 +219,76 @@ def test_inside_mos_metal_areas(mos_inside, cell):
         if areas:
             small[metal] = areas
     assert small == {}
+
+
+# ============================================================================
+# Blocks and their sub-cells
+# ============================================================================
+
+BLOCKS = CASES / "blocks"
+SUBCELLS = [ROOT / "params" / f"{name}.yaml"
+            for name in ("tincap_delay_tail", "tincap_delay_pair", "tincap_delay_loads", "tincap_varbank")]
+
+BLOCK_REFUSALS = [
+    ("tincap_block_unknown_key.yaml",      "varactor"),
+    ("tincap_block_missing_key.yaml",      "loads"),
+    ("tincap_block_one_bank.yaml",         "banks"),
+    ("tincap_block_three_banks.yaml",      "banks"),
+    ("tincap_block_itself.yaml",           "tail"),
+    ("tincap_block_absent.yaml",           "loads"),
+    ("tincap_block_wrong_generator.yaml",  "pair"),
+    ("tincap_block_name_number.yaml",      "banks"),
+]
+
+
+@pytest.mark.parametrize("name, key", BLOCK_REFUSALS, ids=[name for name, _ in BLOCK_REFUSALS])
+@pytest.mark.parametrize("block_first", [True, False], ids=["block_first", "block_last"])
+def test_block_refused(tmp_path, name, key, block_first):
+    path = BLOCKS / name
+    assert path.is_file()
+    out = tmp_path / "out"
+    paths = [path] + SUBCELLS if block_first else SUBCELLS + [path]
+    assert_refused(build(out, *paths), out, path, key)
+
+
+def test_block_without_its_sub_cells_refused(tmp_path):
+    path = ROOT / "params" / "tincap_delay_cell.yaml"
+    out = tmp_path / "out"
+    assert_refused(build(out, path, *SUBCELLS[1:]), out, path, "tail")
+
+
+def sets(*cells):
+    return [(f"{p['cell']}.yaml", p) for p in cells]
+
+
+def test_sub_cells_ordered_before_their_block():
+    block = params.load(ROOT / "params" / "tincap_delay_cell.yaml")
+    subs = [params.load(path) for path in SUBCELLS]
+    for given in (sets(block, *subs), sets(*subs, block), sets(subs[0], block, *subs[1:])):
+        order = [p["cell"] for _, p in params.ordered(given)]
+        assert order.index("tincap_delay_cell") == len(order) - 1
+        assert sorted(order) == sorted(p["cell"] for _, p in given)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_nested_blocks_ordered_and_circles_refused(monkeypatch, order):
+    # a made-up block generator that may place another of its kind
+    monkeypatch.setitem(params.BLOCKS, "nest", {"inner": (("nest", "mos_array"), 1)})
+    leaf = params.load(ROOT / "params" / "tincap_delay_tail.yaml")
+    outer = {"cell": "tincap_outer", "generator": "nest", "inner": "tincap_middle"}
+    middle = {"cell": "tincap_middle", "generator": "nest", "inner": "tincap_delay_tail"}
+    given = sets(outer, middle, leaf)
+    if order == "reversed":
+        given.reverse()
+    assert [p["cell"] for _, p in params.ordered(given)] == ["tincap_delay_tail", "tincap_middle", "tincap_outer"]
+
+    middle["inner"] = "tincap_outer"
+    with pytest.raises(params.ParamError, match="places itself"):
+        params.ordered(given)
+
+
+def test_grouped_keeps_the_named_order():
+    block = params.load(ROOT / "params" / "tincap_delay_cell.yaml")
+    table = {"tincap_delay_tail": 1, "tincap_delay_pair": 2, "tincap_delay_loads": 3, "tincap_varbank": 4}
+    assert params.grouped(block, table) == {"tail": [1], "pair": [2], "loads": [3], "banks": [4, 4]}
+    assert params.subcells(params.load(ROOT / "params" / "tincap_varbank.yaml")) == []

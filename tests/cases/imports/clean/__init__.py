@@ -1,0 +1,1 @@
+"""Case package: a imports b, nothing imports a."""

@@ -1,0 +1,3 @@
+import math
+
+from .c import value

@@ -1,0 +1,1 @@
+"""Case package: the circle is closed through __import__."""

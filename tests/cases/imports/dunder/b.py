@@ -1,0 +1,1 @@
+TABLE = {"a": lambda: __import__("caseroot.dunder.a", fromlist=["x"])}

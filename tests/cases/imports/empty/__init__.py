@@ -1,0 +1,1 @@
+"""Case package: no module besides this one."""

@@ -1,0 +1,1 @@
+"""Case package: one module does not parse."""

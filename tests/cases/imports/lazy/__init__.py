@@ -1,0 +1,1 @@
+"""Case package: the circle is closed by an import inside a function."""

@@ -1,0 +1,3 @@
+def late():
+    from . import a
+    return a

@@ -1,0 +1,1 @@
+"""Case package: a, b and c in a ring."""

@@ -1,0 +1,1 @@
+import caseroot.three_way.c

@@ -1,0 +1,1 @@
+"""Case package: a and b import each other."""
