@@ -46,15 +46,21 @@ parasitics = "c"
 """
 
 
+def edit(path, old, new):
+    text = path.read_text()
+    if old not in text:
+        raise SystemExit(f"delay_extraction: {path} holds no '{old.strip()}' to edit")
+    path.write_text(text.replace(old, new))
+
+
 def small_pair(root):
-    path = root / "params/tincap_delay_cell.yaml"
-    path.write_text(path.read_text().replace("pattern: [ABBA, BAAB]", "pattern: [AB, BA]"))
+    edit(root / "params/tincap_delay_pair.yaml", "pattern: [ABBA, BAAB]", "pattern: [AB, BA]")
 
 
 def small_bank(root):
     (root / "params/tincap_varbank_dl.yaml").write_text(BANK_DL)
-    path = root / "params/tincap_delay_cell.yaml"
-    path.write_text(path.read_text().replace("varactor: tincap_varbank\n", "varactor: tincap_varbank_dl\n"))
+    edit(root / "params/tincap_delay_cell.yaml", "banks: [tincap_varbank, tincap_varbank]\n",
+         "banks: [tincap_varbank_dl, tincap_varbank_dl]\n")
     path = root / "signoff/tincap.toml"
     path.write_text(path.read_text() + CELL_DL)
 

@@ -61,7 +61,6 @@ DEFAULTS["cross_pair"] = dict(MOS_DEFAULTS, device="pfet_01v8_lvt", pattern=["AB
 DEFAULTS["mos_array"] = dict(MOS_DEFAULTS, device="nfet_01v8_lvt", pattern=["T"], nets={
     "T": {"d": "DRAIN", "g": "GATE", "s": "VSS"}, "D": "VSS"})
 MOS_GENERATORS = ("mirror", "mos_pair", "cross_pair", "mos_array")
-DEFAULTS["delay_cell"] = {}
 
 REQUIRED = ("cell", "generator")
 KNOWN = ("cell", "generator", "device", "unit", "fingers", "pattern", "dummy_ring",

@@ -10,15 +10,18 @@ grid-and-template layer, and every view is made by `make`.
 The cells built so far are listed below. Ports are in the order of the
 netlist, the LEF and the symbol.
 
-| Cell                | Generator     | Ports                                 | Contents |
-|---------------------|---------------|---------------------------------------|----------|
-| `tincap_varbank`    | varactor_bank | OUTP OUTN VCTRL VSS                   | cap_var_lvt units W = 5 um, L = 0.5 um in two groups (ABBA over BAAB), one ring of dummy units, one nwell on VCTRL, ptap guard ring on VSS |
-| `tincap_mim_cc`     | mim_array     | TOP BOTA BOTB VSS                     | 16 cap_mim_m3_1 units of 5 um x 5 um, 12 on BOTA around 4 on BOTB, one ring of dummy units with both plates on VSS, common top plate, ptap guard ring on VSS |
-| `tincap_mirror_n`   | mirror        | IN OUT VSS                            | lvt nfet mirror 1:2, W = 2 um, L = 0.5 um units, dummy ring, ptap ring |
-| `tincap_pair_n`     | mos_pair      | INP OUTN TAIL INN OUTP VSS            | lvt nfet differential pair, ABBA over BAAB, dummy ring, ptap ring |
-| `tincap_pair_nvt`   | mos_pair      | INP OUTN TAIL INN OUTP VSS            | native nfet_03v3_nvt pair, two fingers per unit, thick-oxide, native and lvid markers over the whole array |
-| `tincap_cross_p`    | cross_pair    | OUTP OUTN VDD                         | lvt pfet cross-coupled pair, dummy ring, ntap ring in its nwell |
-| `tincap_delay_cell` | delay_cell    | INP INN OUTP OUTN VCTRL VBN VDD VSS   | native input pair, lvt tail, lvt diode and cross-coupled loads, two `tincap_varbank` loads, each array in its own ring |
+| Cell                 | Generator     | Ports                               | Contents |
+|----------------------|---------------|-------------------------------------|----------|
+| `tincap_varbank`     | varactor_bank | OUTP OUTN VCTRL VSS                 | cap_var_lvt units W = 5 um, L = 0.5 um in two groups (ABBA over BAAB), one ring of dummy units, one nwell on VCTRL, ptap guard ring on VSS |
+| `tincap_mim_cc`      | mim_array     | TOP BOTA BOTB VSS                   | 16 cap_mim_m3_1 units of 5 um x 5 um, 12 on BOTA around 4 on BOTB, one ring of dummy units with both plates on VSS, common top plate, ptap guard ring on VSS |
+| `tincap_mirror_n`    | mirror        | IN OUT VSS                          | lvt nfet mirror 1:2, W = 2 um, L = 0.5 um units, dummy ring, ptap ring |
+| `tincap_pair_n`      | mos_pair      | INP OUTN TAIL INN OUTP VSS          | lvt nfet differential pair, ABBA over BAAB, dummy ring, ptap ring |
+| `tincap_pair_nvt`    | mos_pair      | INP OUTN TAIL INN OUTP VSS          | native nfet_03v3_nvt pair, two fingers per unit, thick-oxide, native and lvid markers over the whole array |
+| `tincap_cross_p`     | cross_pair    | OUTP OUTN VDD                       | lvt pfet cross-coupled pair, dummy ring, ntap ring in its nwell |
+| `tincap_delay_tail`  | mos_array     | VBN TAIL VSS                        | delay-cell tail, five lvt nfet units W = 2 um, L = 0.5 um in a row, dummy ring, ptap ring |
+| `tincap_delay_pair`  | mos_pair      | INP OUTN TAIL INN OUTP VSS          | delay-cell native pair, nfet_03v3_nvt W = 3.9 um, L = 0.9 um, ABBA over BAAB, dummy ring, ptap ring |
+| `tincap_delay_loads` | mos_array     | OUTN OUTP VDD                       | delay-cell loads, lvt pfet W = 0.75 um, L = 0.35 um, six diode and four cross-coupled units per side, dummy ring, ntap ring |
+| `tincap_delay_cell`  | delay_cell    | INP INN OUTP OUTN VCTRL VBN VDD VSS | block of `tincap_delay_tail`, `tincap_delay_pair`, `tincap_delay_loads` and two `tincap_varbank`, each array in its own ring |
 
 In the varactor bank the gates (c0) carry OUTP and OUTN, the well contacts
 (c1) carry VCTRL, and the dummy gates are tied to VCTRL. In the MiM array each
@@ -41,12 +44,22 @@ Each cell has one file in `params/`, named after the cell. The keys are
 the dummies). The capacitor arrays take a ptap ring only, because it is what
 ties their substrate. A transistor array also names its `device` (nfet_01v8_lvt,
 pfet_01v8_lvt or nfet_03v3_nvt), and each of its labels maps to the d, g and s
-nets of its units. A delay cell gives its `tail`, `pair` and `loads` arrays in
-that form and names the varactor bank cell it carries in `varactor`. Absent keys take the generator's defaults. A set with
-a missing required key, an unknown key, generator or label, a pattern that is
-not rectangular, or a size below the kit's rules (for example a MiM unit under
-1 um) is refused with one line naming the file and the key, and nothing is
-written.
+nets of its units. Absent keys take the generator's defaults.
+
+A block names its sub-cells by cell name and has no other keys. The delay
+cell names a transistor array in each of `tail`, `pair` (a mos_pair) and
+`loads`, and a list of two varactor banks in `banks`. `tincap.build`
+resolves the sub-cells of every block in one way, from the sets it is given,
+and builds them before the blocks that place them. The block's generator
+receives the drawn sub-cells and places their shapes. Its netlist writes the
+transistor arrays in place (the headroom bench names `Xtail_16`) and the
+banks as sub-circuits.
+
+A set with a missing required key, an unknown key, generator or label, a
+pattern that is not rectangular, or a size below the kit's rules (for example
+a MiM unit under 1 um) is refused with one line naming the file and the key,
+and nothing is written. So is a block whose sub-cell is not among the sets
+built, is of a generator its key does not take, or places the block itself.
 
 ## 2 Set-up
 
@@ -75,6 +88,15 @@ buses, via1 where a route turns). laygo2 ships no SKY130 technology and its own
 GDS writer needs gdspy, so the design is flattened and written through
 klayout.db.
 
+The drawing helpers that every generator shares are public parts of this
+layer: `Cell.bbox`, `Cell.cut_at` (one cut with its pads) and
+`tincap.devices.add_guard_ring`. Pattern helpers (`full_pattern`,
+`active_labels`, `ring_net`) live with the parameter sets in `tincap.params`.
+The one table from generator name to generator is `tincap.generators`, which
+no generator imports, so the modules of `tincap/` form no import circle
+(`tests/test_imports.py` fails on one, including an import inside a function
+or through `__import__`).
+
 laygo2 was kept as the backend because it gave DRC-clean SKY130 cells. In the
 run `signoff run signoff/tincap.toml --only drc,lvs,pex,lef` of 2026-12-25,
 `tincap_mim_cc` was clean in the kit's KLayout deck and in Magic's full rules,
@@ -91,31 +113,50 @@ hold a licon.
 
 `make check` reads every built GDS before any simulation and prints one line
 per cell and check. Units and nets are found in the layout itself (through
-klayout.db's LayoutToNetlist), never in the parameter set.
+klayout.db's LayoutToNetlist). The parameter set gives only the kind of unit,
+the dummy net (D in `nets`), the contact pitch and, for a block, its
+sub-cells.
+
+A dummy is a unit with every terminal on the dummy net: both plates of a MiM
+unit, gate and well of a varactor, or gate, source and drain of a transistor
+on the net that the parameter set names for D. It must be drawn exactly like
+the active units of its array, with the same area, perimeter and outline, so
+that the edge units see the same surroundings as the inner ones. A unit with
+every terminal on any other net is a short, and fails replication and
+matching with the unit and the net named. In a block the units are grouped
+into arrays by the guard ring around them, and each array takes the dummy net
+of the sub-cell of the same unit kind (and, where two such sub-cells differ in
+dummy net, the same unit size).
 
 | Check       | Fails when |
 |-------------|------------|
-| replication | an active unit (capm, or varactor gate over tap) differs from the others in drawn area or perimeter |
-| matching    | two groups' centroids differ by more than 1 nm in x or y, or the active units lack a full ring of dummy units |
+| replication | a unit is shorted, or an active unit (capm, varactor gate over tap, or transistor gate over diffusion) or a dummy differs from the active units in drawn area, perimeter or outline |
+| matching    | a unit is shorted, two groups' centroids differ by more than 1 nm in x or y, or the active units lack a full ring of dummy units |
 | rings       | a guard ring is not one closed loop of tap around the units, its contacts lie further apart than `tap_pitch`, or it is not on VSS (ptap) or VDD (ntap) |
 | taps        | a piece of tap outside poly holds no licon |
 
 A check that cannot run (no GDS, no units, an unreadable layer) fails. The
 replication check also gives the ratio of two groups under an edge bias dx,
-C2/C1 = sum over C2 of (L - 2dx)(W - 2dx) over the same sum for C1. Three
+C2/C1 = sum over C2 of (L - 2dx)(W - 2dx) over the same sum for C1. Five
 planted faults under `tests/faults/` are listed in the sign-off configuration
-and show that these checks and the sign-off DRC catch what they guard.
+and show that these checks and the sign-off DRC catch what they guard: MiM
+spacing (drc), an active MiM unit with altered periphery, MiM dummies drawn
+wider than the active units, an active MiM unit with a dummy's plate tie
+(each `make check`), and a ring segment left out (`make check`).
+`tests/cases/dummy_cases.py` redraws one dummy or one unit of the built
+varactor bank, MiM array, nfet pair and delay cell, and `tests/test_dummies.py`
+runs the checks on them.
 
 ## 5 Views
 
 `make` writes these views under `build/`, none of which is committed.
 
-| View                 | Written by        | Notes |
-|----------------------|-------------------|-------|
-| `gds/CELL.gds`       | `tincap.arrays`   | flat, lower-left corner at the origin, ports labelled on metal |
-| `spice/CELL.spice`   | `tincap.netlist`  | from the parameter set alone, sharing no code with the layout generators |
-| `lef/CELL.lef`       | `tincap.lef`      | size, each pin on its own metal, obstructions over all other metal |
-| `symbols/CELL.sym`   | `tincap.symbol`   | xschem box symbol, pins in the netlist's port order |
+| View                 | Written by          | Notes |
+|----------------------|---------------------|-------|
+| `gds/CELL.gds`       | `tincap.generators` | flat, lower-left corner at the origin, ports labelled on metal |
+| `spice/CELL.spice`   | `tincap.netlist`    | from the parameter set alone, sharing no code with the layout generators |
+| `lef/CELL.lef`       | `tincap.lef`        | size, each pin on its own metal, obstructions over all other metal |
+| `symbols/CELL.sym`   | `tincap.symbol`     | xschem box symbol, pins in the netlist's port order |
 
 ## 6 Sign-off
 
