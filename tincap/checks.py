@@ -4,8 +4,9 @@
 """Invariant checks that read the drawn geometry of a built cell.
 
 Units and nets come from the GDS through klayout.db's LayoutToNetlist. The
-parameter set only says which kind of unit a cell holds and the contact
-pitch its rings must keep.
+parameter set only says which kind of unit a cell holds, the net its dummies
+must sit on, the contact pitch its rings must keep and, for a block, the
+sub-cells it is made of.
 """
 
 import math
@@ -181,7 +182,7 @@ def units(gds_path, kind):
 
 def _mos_units(gds_path, nets):
     """Transistor units: poly over diffusion. A unit's group is its gate net with the
-    source/drain nets that not every active unit shares; a dummy has every terminal on one net."""
+    source/drain nets that not every active unit shares; a tied unit has every terminal on one net."""
     shapes = nets.region("poly") & nets.region("diff")
     shapes.merge()
     pfets = shapes.interacting(nets.region("psdm"))
