@@ -302,6 +302,14 @@ def test_block_with_one_array_left_out_fails(tmp_path):
     assert "4 arrays found, 5 expected" in message
 
 
+def test_block_reads_only_the_unit_kinds_of_its_sub_cells():
+    # a block of transistor arrays alone draws no varactor, and must not need one
+    tail = paramsets.load(PARAMS / "tincap_delay_tail.yaml")
+    groups = checks._block(BUILT / "tincap_delay_tail.gds", [tail])
+    assert [net for _, net in groups] == ["VSS"]
+    assert {u.kind for u in groups[0][0]} == {"nfet"}
+
+
 def test_sub_cells_resolved_from_the_table_first(tmp_path):
     table = {paramsets.load(p)["cell"]: paramsets.load(p) for p in PARAMS.glob("*.yaml")}
     shutil.copy(BUILT / "tincap_delay_cell.gds", tmp_path)

@@ -492,7 +492,9 @@ def primitives(cell_params, table):
 def _block(gds, parts):
     """Units of a block grouped into arrays by the guard ring around them, each
     with the dummy net of the sub-cell it is drawn from."""
-    found = units(gds, "varactor") + units(gds, "mos")
+    found = []
+    for kind in sorted({KINDS[p["generator"]] for p in parts}):
+        found += units(gds, kind)
     holes = ring_holes(gds)
     groups = []
     for hole in holes:

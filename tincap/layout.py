@@ -259,12 +259,8 @@ class Cell:
 
     def cut_at(self, cut, x, y):
         """One cut centred at a point, with its pads on the layers below and above."""
-        below, above, size, _, enc_below, enc_above = tech.CUTS[cut]
-        box = Box.centred(x, y, size, size)
-        self.rect(cut, box)
-        self.rect(below, box.grow(enc_below))
-        self.rect(above, box.grow(enc_above))
-        return box
+        size = tech.CUTS[cut][2]
+        return self.cuts(cut, Box.centred(x, y, size, size))
 
     def stack(self, lower, upper, box):
         """Cut stack from one routing layer up to another over a box."""
