@@ -86,6 +86,62 @@ def test_mirror_ports_follow_lef_pins():
 
 
 # ============================================================================
+# Pfet pair and mirror
+# ============================================================================
+# Both sit in the nwell of their ntap ring, so every bulk and every dummy
+# terminal is on VDD. The pair is ABBA over BAAB in one ring of dummies:
+# 4 rows of 6 units, 4 A, 4 B, 16 D.
+
+PFET = "sky130_fd_pr__pfet_01v8_lvt"
+PFET_SETS = ["params/tincap_pair_p.yaml", "params/tincap_mirror_p.yaml"]
+
+
+@pytest.mark.parametrize("path", PFET_SETS)
+def test_pfet_view_is_the_netlist_of_its_set(path):
+    cell = pathlib.Path(path).stem
+    built = (BUILD / "spice" / f"{cell}.spice").read_text()
+    written = netlist.subcircuit(params.load(ROOT / path), source=path)
+    assert built.splitlines()[1:] == written.splitlines()[1:]
+
+
+def test_pfet_pair_bulk_and_dummies_on_vdd():
+    lines = instances((BUILD / "spice" / "tincap_pair_p.spice").read_text())
+    assert len(lines) == 24
+    for line in lines:
+        assert len(line) == 8, line
+        assert line[4] == "VDD", line
+        assert line[5] == PFET
+        assert line[6:] == ["w=4", "l=0.35"]
+    terminals = collections.Counter(tuple(line[1:5]) for line in lines)
+    assert terminals == {
+        ("OUTN", "INP", "TAIL", "VDD"): 4,
+        ("OUTP", "INN", "TAIL", "VDD"): 4,
+        ("VDD", "VDD", "VDD", "VDD"):   16,
+    }
+
+
+def test_pfet_mirror_terminals():
+    lines = instances((BUILD / "spice" / "tincap_mirror_p.spice").read_text())
+    assert {line[5] for line in lines} == {PFET}
+    terminals = collections.Counter(tuple(line[1:5]) for line in lines)
+    assert terminals == {
+        ("IN", "IN", "VDD", "VDD"):   2,
+        ("OUT", "IN", "VDD", "VDD"):  4,
+        ("VDD", "VDD", "VDD", "VDD"): 14,
+    }
+
+
+@pytest.mark.parametrize("cell, ports", [
+    ("tincap_pair_p",   ["INP", "OUTN", "TAIL", "INN", "OUTP", "VDD"]),
+    ("tincap_mirror_p", ["IN", "OUT", "VDD"]),
+])
+def test_pfet_ports_follow_lef_pins(cell, ports):
+    text = (BUILD / "spice" / f"{cell}.spice").read_text()
+    assert subckt_ports(text) == ports
+    assert lef_pins(cell) == ports
+
+
+# ============================================================================
 # Every transistor array
 # ============================================================================
 # The arrays hold no inner node, so every net an instance touches is a port.
@@ -99,7 +155,7 @@ PORT_SETS = MOS_SETS + [
 def test_transistor_sets_present():
     assert [pathlib.Path(path).stem for path in MOS_SETS] == [
         "tincap_cross_p", "tincap_delay_loads", "tincap_delay_pair", "tincap_delay_tail",
-        "tincap_mirror_n", "tincap_pair_n", "tincap_pair_nvt"]
+        "tincap_mirror_n", "tincap_mirror_p", "tincap_pair_n", "tincap_pair_nvt", "tincap_pair_p"]
 
 
 @pytest.mark.parametrize("path", PORT_SETS)
