@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 PARAMS  := $(wildcard params/*.yaml)
 SOURCES := $(wildcard tincap/*.py)
 
-.PHONY: all views check test signoff lock clean line line-schematic noise stack tail-fault
+.PHONY: all views check test signoff lock clean line line-schematic mc bias tail-fault
 
 all: views
 
@@ -54,41 +54,53 @@ signoff: views
 # Delay-cell characterisation
 # ============================================================================
 
-# Line sweeps run on the extracted cell; the headroom deck reads schematic
-# device names, so it runs on the schematic. JOBS ngspice runs at a time.
+# Line sweeps: every corner, POINTS VCTRL levels from the pump floor
+# (VFLOOR) to VDD, each at the nominal reference and at 45 % and 55 % duty
+# with 2 fF more on every P output. RATIO is the tail-fault delay ratio r at
+# ff_1v26_m40c (make tail-fault), which sets the fast corner's ceiling.
+# JOBS ngspice runs at a time.
 JOBS     ?= 7
 POINTS   ?= 9
-NOISE_AT ?= tt=1.2 ss_1v14_85c=1.14
+VFLOOR   ?= 0.2
+RATIO    ?= 0.508
+VLOCK    ?= 0.45
 CHAR     := $(PY) -m tincap.characterise
-EXTRACTED = build/extracted/tincap_delay_cell.spice
-SCHEMATIC = build/spice/tincap_delay_cell.spice build/spice/tincap_varbank.spice
-DELAY_SETS = $(addprefix params/tincap_,$(addsuffix .yaml,delay_cell delay_tail delay_pair delay_loads varbank))
+EXTRACTED = build/extracted/tincap_delay_cell.spice build/extracted/tincap_bias.spice
+SCHEMATIC = build/spice/tincap_delay_cell.spice build/spice/tincap_varbank.spice \
+            $(addprefix build/spice/tincap_bias,$(addsuffix .spice,_ncap _pcap)) build/spice/tincap_bias.spice
+DELAY_SETS = $(wildcard params/tincap_delay_*.yaml params/tincap_bias*.yaml) params/tincap_varbank.yaml
+LINE_ARGS = --points $(POINTS) --vfloor $(VFLOOR) --ratio $(RATIO) --jobs $(JOBS)
 
-$(EXTRACTED): views
-	signoff extract signoff/tincap.toml tincap_delay_cell
+build/extracted/%.spice: views
+	signoff extract signoff/tincap.toml $*
 
 line: $(EXTRACTED)
-	$(CHAR) line $(EXTRACTED) --out build/char/line --points $(POINTS) --jobs $(JOBS)
+	$(CHAR) line $(EXTRACTED) --out build/char/line $(LINE_ARGS)
 
 line-schematic: views
-	$(CHAR) line $(SCHEMATIC) --out build/char/line_schematic --points $(POINTS) --jobs $(JOBS)
+	$(CHAR) line $(SCHEMATIC) --out build/char/line_schematic $(LINE_ARGS)
 
-noise: $(EXTRACTED)
-	$(CHAR) noise $(EXTRACTED) --out build/char/noise --at $(NOISE_AT)
+mc: views
+	$(CHAR) mc $(SCHEMATIC) --out build/char/mc --vctrl $(VLOCK) --jobs $(JOBS)
+	$(CHAR) mc $(SCHEMATIC) --out build/char/mc_off --vctrl $(VLOCK) --samples 3 --off --jobs $(JOBS)
 
-stack: views
-	$(CHAR) stack $(SCHEMATIC) --out build/char/stack --jobs $(JOBS)
+bias: views
+	$(CHAR) bias $(SCHEMATIC) --out build/char/bias --jobs $(JOBS)
 
-# tail at twice its width, on a copy of the sources, swept on the schematic
+# both tails at twice their width, on a copy of the sources, swept on the
+# schematic at the fast corner; FAULT picks the patch
+FAULT ?= tail_width
 tail-fault:
-	rm -rf build/fault/tail_width && mkdir -p build/fault/tail_width
-	git ls-files | grep -v '^tests/faults/' | rsync -a --files-from=- . build/fault/tail_width/
-	patch -p1 -d build/fault/tail_width < tests/faults/tail_width.patch
-	! cmp -s params/tincap_delay_tail.yaml build/fault/tail_width/params/tincap_delay_tail.yaml
-	cd build/fault/tail_width && $(CURDIR)/$(PY) -m tincap.build --out build $(DELAY_SETS)
-	$(CHAR) line build/fault/tail_width/build/spice/tincap_delay_cell.spice \
-	    build/fault/tail_width/build/spice/tincap_varbank.spice \
-	    --corners ff_1v26_m40c --out build/char/tail_fault --points $(POINTS) --jobs $(JOBS)
+	rm -rf build/fault/$(FAULT) && mkdir -p build/fault/$(FAULT)
+	git ls-files | grep -v '^tests/faults/' | rsync -a --files-from=- . build/fault/$(FAULT)/
+	patch -p1 -d build/fault/$(FAULT) < tests/faults/$(FAULT).patch
+	cd build/fault/$(FAULT) && $(CURDIR)/$(PY) -m tincap.build --out build $(DELAY_SETS)
+	$(CHAR) line $(addprefix build/fault/$(FAULT)/,$(SCHEMATIC)) --corners ff_1v26_m40c \
+	    --conditions nominal --out build/char/fault_$(FAULT) $(LINE_ARGS)
+	$(CHAR) line $(SCHEMATIC) --corners ff_1v26_m40c --conditions nominal \
+	    --out build/char/fault_reference $(LINE_ARGS)
+	$(CHAR) ratio build/char/fault_$(FAULT)/corners.csv build/char/fault_reference/corners.csv \
+	    --out build/char/fault_$(FAULT)
 
 # the locked specification is copied, never edited
 lock:

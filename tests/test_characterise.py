@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_characterise.py   delay-line summary, budgets, noise and log parsing
+# test_characterise.py   line summary, rules, budgets, mismatch and log parsing
 # ----------------------------------------------------------------------------
 import math
 
@@ -11,13 +11,15 @@ from tincap.characterise import SweepError
 T = ch.PERIOD
 
 
-def point(vctrl, delay, swing=0.6, current=50.0):
-    return {"vctrl_v": vctrl, "line_delay_ns": delay, "swing_v": swing, "cell_ua": current,
-            "first_stage_ns": delay / 8, "last_stage_ns": delay / 8}
+def point(vctrl, delay, current=25.0, odd_even=1.0, level=0.0, gap=0.0, lost=0, extra=0,
+          margin=(100.0, 100.0)):
+    return {"vctrl_v": vctrl, "line_delay_ns": delay, "cell_ua": current, "odd_even_ps": odd_even,
+            "cross_level": level, "rail_gap": gap, "lost_edges": lost, "extra_edges": extra,
+            "stalled": int(math.isnan(delay)), "tail_n_mv": margin[0], "tail_p_mv": margin[1]}
 
 
-def falling(delays, start=0.0, step=0.2):
-    return [point(start + k * step, d) for k, d in enumerate(delays)]
+def falling(delays, start=0.0, step=0.2, **kw):
+    return [point(start + k * step, d, **kw) for k, d in enumerate(delays)]
 
 
 # ============================================================================
@@ -27,57 +29,43 @@ def falling(delays, start=0.0, step=0.2):
 GOOD = """
 vdd_v = 1.2
 vctrl_v = 6.000000e-01
-line_delay_ns = 1.000000e+01
-stage_delay_ns = 1.250000e+00
-swing_v = 5.0e-01
-cell_ua = 4.9e+01
-first_stage_ns = 1.2e+00
-last_stage_ns = 1.3e+00
+sim_ns = 6.1e+01
 Note: Simulation executed from .control section
 """
 
 
 def test_figures_read_a_good_log():
-    found = ch.figures(GOOD)
-    assert found["line_delay_ns"] == 10.0
-    assert found["cell_ua"] == 49.0
+    found = ch.figures(GOOD, ch.LINE_FIGURES)
+    assert found["sim_ns"] == 61.0
 
 
 @pytest.mark.parametrize("line", [
     "Error: 1.5e+09 out of range for cosh",
-    "Error: measure  t_tap8  when(WHEN) : out of interval",
     "ngspice: error: no such vector",
 ])
 def test_an_error_line_fails(line):
     with pytest.raises(SweepError):
-        ch.figures(GOOD + line + "\n")
+        ch.figures(GOOD + line + "\n", ch.LINE_FIGURES)
 
 
 def test_a_log_cut_short_fails():
     with pytest.raises(SweepError):
-        ch.figures(GOOD.replace("Note: Simulation executed from .control section\n", ""))
-
-
-def test_the_line_reader_adds_the_longest_stage():
-    text = GOOD + taps([1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7])
-    assert math.isclose(ch.read_line(text)["max_stage_ns"], 1.7)
-    with pytest.raises(SweepError, match="tap crossings missing"):
-        ch.read_line(GOOD)
+        ch.figures(GOOD.replace("Note: Simulation executed from .control section\n", ""), ch.LINE_FIGURES)
 
 
 def test_a_missing_figure_fails():
     with pytest.raises(SweepError):
-        ch.figures(GOOD.replace("swing_v = 5.0e-01\n", ""))
+        ch.figures(GOOD.replace("sim_ns", "sim"), ch.LINE_FIGURES)
 
 
 def test_a_garbled_figure_fails():
     with pytest.raises(SweepError):
-        ch.figures(GOOD.replace("swing_v = 5.0e-01", "swing_v = five"))
+        ch.figures(GOOD.replace("6.1e+01", "six"), ch.LINE_FIGURES)
 
 
-def test_a_figure_printed_twice_fails():
+def test_a_line_run_without_its_waveforms_fails(tmp_path):
     with pytest.raises(SweepError):
-        ch.figures(GOOD + "cell_ua = 5.0e+01\n")
+        ch.read_line(GOOD, tmp_path)
 
 
 def test_a_log_without_analysis_time_fails(tmp_path):
@@ -96,12 +84,48 @@ def test_a_missing_netlist_fails(tmp_path):
         ch.sweep([tmp_path / "none.spice"], tmp_path, [("tt", "x", {})], 1)
 
 
-def test_levels_start_at_zero_then_floor_to_vdd():
-    values = ch.levels(1.2, 0.2, 7)
-    assert values[0] == 0.0 and values[1] == 0.2
-    assert math.isclose(values[-1], 1.2)
+def test_a_missing_probe_marker_fails(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("title\n.param vctrl = 1\n.control\n* probes: save\n.endc\n")
     with pytest.raises(SweepError):
-        ch.levels(1.2, 1.3, 7)
+        ch.deck(bench, ch.corners()["tt"], [], {}, probes=("save all", "wrdata x"))
+
+
+def test_the_mismatch_switch_is_set_only_when_asked(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("title\n.param vctrl = 1\n")
+    assert "MC_MM_SWITCH=0" in ch.deck(bench, ch.corners()["tt"], [], {})
+    assert "MC_MM_SWITCH=1" in ch.deck(bench, ch.corners()["tt"], [], {}, mismatch=True)
+
+
+def test_levels_start_at_zero_then_floor_to_vdd():
+    values = ch.levels(1.2, 0.2, 6)
+    assert values[0] == 0.0 and values[1] == 0.2 and math.isclose(values[-1], 1.2)
+    with pytest.raises(SweepError):
+        ch.levels(1.2, 1.3, 6)
+
+
+# ============================================================================
+# Tail probes
+# ============================================================================
+
+def test_tail_devices_from_the_schematic(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt tincap_delay_cell a\nXntail_0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2\n"
+                       "Xntail_3 TN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2\n"
+                       "Xptail_9 TP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2\n.ends\n")
+    devices = ch.tail_devices(netlist)
+    assert devices == {"n": ("xntail_3", "sky130_fd_pr__nfet_01v8_lvt"),
+                       "p": ("xptail_9", "sky130_fd_pr__pfet_01v8_lvt")}
+    save, write = ch.probes(devices)
+    assert "@m.xd4.xntail_3.msky130_fd_pr__nfet_01v8_lvt[vdsat]" in save and write.startswith("wrdata tails.dat")
+
+
+def test_an_extracted_netlist_has_no_tail_probes(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt tincap_delay_cell a\nX0 a b c d sky130_fd_pr__nfet_01v8_lvt\n.ends\n")
+    assert ch.tail_devices(netlist) is None
+    assert ch.tail_devices(tmp_path / "missing.spice") is None
 
 
 # ============================================================================
@@ -109,45 +133,39 @@ def test_levels_start_at_zero_then_floor_to_vdd():
 # ============================================================================
 
 def test_summary_takes_d_max_at_the_floor_and_d_min_at_vdd():
-    rows = ch.summary(falling([30.0, 14.0, 11.0, 8.0, 7.0]), vfloor=0.2)
-    assert rows["d_max_ns"] == 14.0          # the point below the floor is left out
-    assert rows["d_min_ns"] == 7.0
-    assert rows["monotonic"] == 1
+    rows = ch.summary(falling([16.0, 14.0, 11.0, 8.0], start=0.0), vfloor=0.2)
+    assert rows["d_max_ns"] == 14.0 and rows["d_min_ns"] == 8.0 and rows["monotonic"] == 1
 
 
 def test_summary_does_not_depend_on_point_order():
-    points = falling([30.0, 14.0, 11.0, 8.0, 7.0])
+    points = falling([16.0, 14.0, 11.0, 8.0])
     assert ch.summary(points, 0.2) == ch.summary(list(reversed(points)), 0.2)
 
 
 def test_summary_finds_a_rise_in_delay_with_vctrl():
-    rows = ch.summary(falling([20.0, 14.0, 11.0, 11.5, 7.0]), vfloor=0.2)
-    assert rows["monotonic"] == 0
+    assert ch.summary(falling([16.0, 14.0, 14.5, 8.0]), 0.2)["monotonic"] == 0
 
 
-def test_lock_point_and_gain_by_interpolation():
-    rows = ch.summary(falling([20.0, 14.0, 12.0, 8.0, 7.0]), vfloor=0.2)
-    # 12 ns at 0.4 V, 8 ns at 0.6 V: 10 ns halfway, slope -20 ns/V
+def test_lock_point_gain_and_current_by_interpolation():
+    points = falling([16.0, 12.0, 8.0], start=0.2)
+    points[1]["cell_ua"], points[2]["cell_ua"] = 30.0, 20.0
+    rows = ch.summary(points, 0.2)
     assert math.isclose(rows["vctrl_lock_v"], 0.5)
     assert math.isclose(rows["kdl_ns_per_v"], -20.0)
+    assert math.isclose(rows["cell_ua_lock"], 25.0)
 
 
-def test_swing_and_current_pick_least_and_greatest_in_both_orders():
-    points = falling([14.0, 12.0, 8.0], start=0.2)
-    points[0]["swing_v"], points[2]["swing_v"] = 0.4, 0.7
-    points[0]["cell_ua"], points[2]["cell_ua"] = 52.0, 48.0
-    for order in (points, list(reversed(points))):
-        rows = ch.summary(order, 0.2)
-        assert (rows["swing_min_v"], rows["swing_max_v"]) == (0.4, 0.7)
-        assert (rows["cell_ua_min"], rows["cell_ua_max"]) == (48.0, 52.0)
+def test_a_stall_at_the_floor_leaves_d_max_undefined():
+    rows = ch.summary(falling([math.nan, math.nan, 9.0, 7.0], start=0.0), vfloor=0.2)
+    assert math.isnan(rows["d_max_ns"])
+    assert rows["d_max_live_ns"] == 9.0
+    assert rows["monotonic"] == 0
+    assert rows["stalled_up_to_v"] == 0.2
 
 
-def test_swing_decay_reads_the_worst_last_to_first_ratio_in_both_orders():
-    points = falling([14.0, 12.0, 8.0], start=0.2)
-    points[0]["last_stage_ns"] = 2 * points[0]["first_stage_ns"]
-    points[2]["last_stage_ns"] = 1.1 * points[2]["first_stage_ns"]
-    for order in (points, list(reversed(points))):
-        assert math.isclose(ch.summary(order, 0.2)["last_to_first_max"], 2.0)
+def test_a_stall_below_the_floor_is_not_counted():
+    rows = ch.summary(falling([math.nan, 14.0, 9.0, 7.0], start=0.0), vfloor=0.2)
+    assert rows["d_max_ns"] == 14.0 and rows["monotonic"] == 1
 
 
 def test_summary_needs_two_points():
@@ -155,25 +173,47 @@ def test_summary_needs_two_points():
         ch.summary(falling([10.0]), 0.0)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_rules_pick_the_worst_in_both_orders(order):
+    points = falling([14.0, 12.0, 10.0], start=0.2)
+    points[0].update(cross_level=-0.03, rail_gap=0.02, tail_n_mv=50.0, tail_p_mv=80.0, lost_edges=1)
+    points[2].update(cross_level=0.02, rail_gap=0.04, tail_n_mv=70.0, tail_p_mv=30.0, extra_edges=2)
+    found = ch.rules(points[::order], 0.2)
+    assert found["cross_level"] == -0.03 and found["rail_gap"] == 0.04
+    assert found["tail_n_mv"] == 50.0 and found["tail_p_mv"] == 30.0
+    assert found["lost_edges"] == 1 and found["extra_edges"] == 2
+
+
+def test_rules_below_the_floor_are_not_judged():
+    points = falling([18.0, 12.0, 10.0], start=0.0)
+    points[0].update(rail_gap=0.5, lost_edges=3)
+    found = ch.rules(points, 0.2)
+    assert found["rail_gap"] == 0.0 and found["lost_edges"] == 0
+
+
 # ============================================================================
-# Line range budget
+# Budgets and rules
 # ============================================================================
 
-def corner_row(name, d_min, d_max, monotonic=1):
-    return {"corner": name, "d_min_ns": d_min, "d_max_ns": d_max, "monotonic": monotonic}
+def corner_row(name, d_min, d_max, **kw):
+    row = {"corner": name, "d_min_ns": d_min, "d_max_ns": d_max, "monotonic": 1, "rail_gap": 0.01,
+           "cross_level": 0.01, "odd_even_ps": 2.0, "lost_edges": 0, "extra_edges": 0,
+           "tail_n_mv": 50.0, "tail_p_mv": 50.0, "cell_ua_lock": 25.0}
+    row.update(kw)
+    return row
 
 
 def good_rows():
     return [
         corner_row("tt", 7.0, 14.0),
-        corner_row("ss_1v14_85c", 8.0, 15.0),
-        corner_row("ss_1v14_m40c", 8.0, 15.0),
-        corner_row("ff_1v26_m40c", 6.0, 12.0),
+        corner_row("ss_1v14_85c", 8.0, 12.0),
+        corner_row("ss_1v14_m40c", 8.0, 13.0),
+        corner_row("ff_1v26_m40c", 6.0, 14.0),
     ]
 
 
-def unmet(rows):
-    return {(b, c) for b, c, _, _, met in ch.budgets(rows) if not met}
+def unmet(rows, ratio=0.5):
+    return {(b, c) for b, c, _, _, met in ch.budgets(rows, ratio=ratio) if not met}
 
 
 def test_good_rows_meet_every_budget():
@@ -184,10 +224,20 @@ def test_good_rows_meet_every_budget():
     ("ss_1v14_85c", "d_min_ns", 0.85 * T + 0.01, "d_min_slow"),
     ("ss_1v14_m40c", "d_min_ns", 0.85 * T + 0.01, "d_min_slow"),
     ("ff_1v26_m40c", "d_max_ns", 1.15 * T - 0.01, "d_max_fast"),
-    ("ff_1v26_m40c", "d_max_ns", 1.25 * T + 0.01, "d_max_fast"),
+    ("ff_1v26_m40c", "d_max_ns", 1.6 * T + 0.01, "d_max_fast"),
     ("tt", "d_max_ns", 1.8 * T, "d_max_all"),
+    ("tt", "d_max_ns", 1.1 * T - 0.01, "d_max_all"),
     ("tt", "d_min_ns", T, "lock_range"),
     ("tt", "monotonic", 0, "monotonic"),
+    ("tt", "rail_gap", 0.0501, "settling"),
+    ("tt", "cross_level", 0.0251, "crossing"),
+    ("tt", "cross_level", -0.0251, "crossing"),
+    ("tt", "odd_even_ps", 5.01, "odd_even"),
+    ("tt", "lost_edges", 1, "edges"),
+    ("tt", "extra_edges", 1, "edges"),
+    ("tt", "tail_n_mv", -0.1, "tails"),
+    ("tt", "tail_p_mv", -0.1, "tails"),
+    ("tt", "cell_ua_lock", 40.01, "cell_current"),
 ])
 def test_just_past_each_budget_fails(corner, field, value, budget):
     rows = good_rows()
@@ -198,8 +248,12 @@ def test_just_past_each_budget_fails(corner, field, value, budget):
 @pytest.mark.parametrize("corner,field,value", [
     ("ss_1v14_85c", "d_min_ns", 0.85 * T - 0.01),
     ("ff_1v26_m40c", "d_max_ns", 1.15 * T + 0.01),
-    ("ff_1v26_m40c", "d_max_ns", 1.25 * T - 0.01),
+    ("ff_1v26_m40c", "d_max_ns", 1.6 * T - 0.01),
     ("tt", "d_max_ns", 1.8 * T - 0.01),
+    ("tt", "rail_gap", 0.0499),
+    ("tt", "cross_level", -0.0249),
+    ("tt", "odd_even_ps", 4.99),
+    ("tt", "cell_ua_lock", 39.99),
 ])
 def test_just_inside_each_budget_passes(corner, field, value):
     rows = good_rows()
@@ -207,125 +261,86 @@ def test_just_inside_each_budget_passes(corner, field, value):
     assert unmet(rows) == set()
 
 
-def test_a_missing_slow_or_fast_corner_fails():
-    rows = [r for r in good_rows() if r["corner"] not in ("ss_1v14_m40c", "ff_1v26_m40c")]
-    assert {("d_min_slow", "ss_1v14_m40c"), ("d_max_fast", "ff_1v26_m40c")} <= unmet(rows)
+def test_the_tail_fault_ratio_lowers_the_fast_ceiling():
+    rows = good_rows()
+    rows[3]["d_max_ns"] = 15.0
+    assert ("d_max_fast", "ff_1v26_m40c") not in unmet(rows, ratio=0.5)
+    assert ("d_max_fast", "ff_1v26_m40c") in unmet(rows, ratio=0.61)
+
+
+def test_a_missing_slow_fast_or_tt_corner_fails():
+    rows = [r for r in good_rows() if r["corner"] not in ("ss_1v14_m40c", "ff_1v26_m40c", "tt")]
+    assert {("d_min_slow", "ss_1v14_m40c"), ("d_max_fast", "ff_1v26_m40c"),
+            ("cell_current", "tt")} <= unmet(rows)
+
+
+def test_an_undefined_d_max_or_margin_fails_its_budgets():
+    rows = good_rows()
+    rows[0]["d_max_ns"] = math.nan
+    rows[1]["tail_n_mv"] = math.nan
+    assert {("d_max_all", "tt"), ("lock_range", "tt"), ("tails", "ss_1v14_85c")} <= unmet(rows)
 
 
 # ============================================================================
-# Noise figures
+# Hand checks and mismatch
 # ============================================================================
 
-def noise_point(r_k=20.0, f_mhz=100.0, vn_uv=500.0, cell_ua=50.0):
-    return {"rdiff_k": r_k, "fpole_mhz": f_mhz, "vn_uv": vn_uv, "cell_ua": cell_ua}
-
-
-def test_noise_factor_from_its_definition():
-    found = ch.noise_summary(noise_point(), 27.0)
-    c_l = 2 / (2 * math.pi * 20e3 * 100e6)
-    kt = 1.380649e-23 * 300.15
-    assert math.isclose(found["cl_ff"], c_l * 1e15)
-    assert math.isclose(found["f_noise"], (500e-6) ** 2 / (2 * kt / c_l))
-    stage = math.sqrt(2 * kt * c_l * found["f_noise"]) / 50e-6
-    assert math.isclose(found["jitter_stage_ps"], stage * 1e12)
-    assert math.isclose(found["jitter_line_ps"], 3 * stage * 1e12)
-
-
-def test_twice_the_resistance_halves_the_load():
-    one = ch.noise_summary(noise_point(r_k=10.0), 27.0)
-    two = ch.noise_summary(noise_point(r_k=20.0), 27.0)
-    assert math.isclose(one["cl_ff"], 2 * two["cl_ff"])
-
-
-def test_share_is_met_just_inside_and_not_just_past():
-    base = ch.noise_summary(noise_point(), 27.0)["jitter_line_ps"]
-    for vn, fits in ((500.0 * 3.29 / base, 1), (500.0 * 3.31 / base, 0)):
-        found = ch.noise_summary(noise_point(vn_uv=vn), 27.0)
-        assert found["fits_share"] == fits
-    past = ch.noise_summary(noise_point(vn_uv=1000.0 * 3.3 / base), 27.0)
-    assert math.isclose(past["cell_ua_needed"], 50.0 * 4)
-
-
-@pytest.mark.parametrize("name", ["rdiff_k", "fpole_mhz", "vn_uv", "cell_ua"])
-def test_a_missing_noise_figure_fails(name):
-    found = noise_point()
-    del found[name]
-    with pytest.raises(SweepError):
-        ch.noise_summary(found, 27.0)
-
-
-def test_hand_delay_is_0_69_rc():
-    assert math.isclose(ch.hand_stage_delay_ns(100.0, 0.5, 50.0), math.log(2) * 1.0)
+def test_hand_delay_is_half_swing_over_slew():
+    assert math.isclose(ch.hand_stage_delay_ns(100.0, 1.2, 60.0), 1.0)
     with pytest.raises(SweepError):
         ch.hand_stage_delay_ns(100.0, 0.0, 50.0)
 
 
-# ============================================================================
-# Stalled lines
-# ============================================================================
-
-STALL = "run: ngspice error: Error: measure  t_tap7  when(WHEN) : out of interval"
-
-
-def test_a_missing_tap_crossing_is_a_stall_and_other_errors_are_not():
-    assert ch.Failure("tt", "vctrl_0.200", STALL).stalled
-    assert not ch.Failure("tt", "vctrl_0.200", "run: ngspice exit 1").stalled
-    assert not ch.Failure("tt", "vctrl_0.200", "run: Error: 1.5e+09 out of range for cosh").stalled
-
-
-def test_a_stall_at_the_floor_leaves_d_max_undefined():
-    rows = ch.summary(falling([12.0, 9.0, 7.0], start=0.4), vfloor=0.2, stalled=[0.0, 0.2])
-    assert math.isnan(rows["d_max_ns"])
-    assert rows["d_max_live_ns"] == 12.0
-    assert rows["monotonic"] == 0
-    assert rows["stalled_up_to_v"] == 0.2
-
-
-def test_a_stall_below_the_floor_is_not_counted():
-    rows = ch.summary(falling([14.0, 9.0, 7.0], start=0.2), vfloor=0.2, stalled=[0.0])
-    assert rows["d_max_ns"] == 14.0 and rows["monotonic"] == 1
-
-
-def test_an_undefined_d_max_fails_its_budgets():
-    rows = good_rows()
-    rows[0]["d_max_ns"] = math.nan
-    assert {("d_max_all", "tt"), ("lock_range", "tt")} <= unmet(rows)
-
-
-# ============================================================================
-# Stage delays from the tap crossings
-# ============================================================================
-
-def taps(delays, start=23.0):
-    times, lines = [start], []
-    for delay in delays:
-        times.append(times[-1] + delay)
-    for tap, value in enumerate(times):
-        lines.append(f"t_tap{tap}              =  {value * 1e-9:.6e}")
-    return "\n".join(lines) + "\n"
-
-
-def test_stage_delays_from_the_tap_crossings():
-    delays = ch.stage_delays(taps([1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7]))
-    assert [round(d, 6) for d in delays] == [1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7]
-
-
-@pytest.mark.parametrize("slow", [0, 7])
-def test_a_stage_over_half_a_period_is_a_lost_edge(slow):
-    delays = [1.5] * 8
-    delays[slow] = T / 2 + 0.01
-    with pytest.raises(SweepError, match="edge lost") as caught:
-        ch.stage_delays(taps(delays))
-    assert ch.Failure("tt", "vctrl_1.200", str(caught.value)).stalled
-
-
-def test_a_stage_just_inside_half_a_period_passes():
-    assert max(ch.stage_delays(taps([1.5] * 7 + [T / 2 - 0.01]))) < T / 2
-
-
-def test_missing_or_repeated_tap_crossings_fail():
-    text = taps([1.5] * 8)
+def test_hand_current_charges_each_output_once():
+    assert math.isclose(ch.hand_cell_current_ua(100.0, 1.2, 10.0, static_ua=5.0), 29.0)
     with pytest.raises(SweepError):
-        ch.stage_delays(text.replace("t_tap4", "t_tapx"))
+        ch.hand_cell_current_ua(0.0, 1.2)
+
+
+def test_worst_spacing_scales_with_sigma_and_is_zero_without_it():
+    assert ch.worst_spacing(0.0) == 0.0
+    one = ch.worst_spacing(10.0)
+    assert math.isclose(ch.worst_spacing(20.0), 2 * one, rel_tol=1e-9)
+    # eight stages, mean removed: the worst of eight is near 1.9 sigma, its spread near 0.5 sigma
+    assert 30.0 < one < 40.0
+
+
+def sample(seed, errors, line=10.0, sense="rise"):
+    row = {"seed": seed, "sense": sense, "line_ns": line}
+    row.update({f"error{k + 1}_ps": e for k, e in enumerate(errors)})
+    row.update({f"stage{k + 1}_ps": 1250.0 + e for k, e in enumerate(errors)})
+    return row
+
+
+def test_mc_summary_of_known_samples():
+    samples = [sample("a", [0, 10, -10, 10, -10, 10, -10, 0]),
+               sample("b", [0, -10, 10, -10, 10, -10, 10, 0], line=10.02)]
+    found = ch.mc_summary(samples)
+    assert found["samples"] == 2
+    assert math.isclose(found["sigma_stage_ps"], math.sqrt(sum(e * e for e in [10, 10, 10, 10, 10, 10, 0]) / 7))
+    assert math.isclose(found["worst_mean_ps"], 10.0) and math.isclose(found["worst_3sigma_ps"], 10.0)
+    assert math.isclose(found["sigma_line_ps"], 10.0)
+
+
+def test_ratio_of_two_corner_tables(tmp_path):
+    fault, good = tmp_path / "fault.csv", tmp_path / "good.csv"
+    ch.write_csv(fault, [{"corner": "ff_1v26_m40c", "d_max_ns": 7.0, "d_min_ns": 3.0}])
+    ch.write_csv(good, [{"corner": "ff_1v26_m40c", "d_max_ns": 14.0, "d_min_ns": 5.0}])
+    args = type("Args", (), {"netlists": [fault, good], "out": tmp_path})()
+    ch.ratio(args, None)
+    rows = ch.read_csv(tmp_path / "ratio.csv")
+    assert math.isclose(float(rows[0]["d_max_ratio"]), 0.5) and math.isclose(float(rows[0]["d_min_ratio"]), 0.6)
+
+
+def test_ratio_of_an_undefined_delay_fails(tmp_path):
+    fault, good = tmp_path / "fault.csv", tmp_path / "good.csv"
+    ch.write_csv(fault, [{"corner": "ff_1v26_m40c", "d_max_ns": math.nan, "d_min_ns": 3.0}])
+    ch.write_csv(good, [{"corner": "ff_1v26_m40c", "d_max_ns": 14.0, "d_min_ns": 5.0}])
+    args = type("Args", (), {"netlists": [fault, good], "out": tmp_path})()
     with pytest.raises(SweepError):
-        ch.stage_delays(text + "t_tap4 = 3.0e-08\n")
+        ch.ratio(args, None)
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(SweepError):
+        ch.read_csv(tmp_path / "none.csv")

@@ -253,8 +253,10 @@ def mim_array(params):
     strap_x1 = strap_x0 + 600
     cell.rect("met4", Box(ax0, ay1 - 600, strap_x1, ay1))
 
+    # a top plate tied down to the ring needs the ring clear of the bottom plates' met3
+    tied_top = nets.get("TOP") == ring_net(params)
     inner = cell.bbox()
-    ring_box = devices.add_guard_ring(cell, Box(inner.x0, inner.y0, inner.x1, top_y + 1000), 500,
+    ring_box = devices.add_guard_ring(cell, Box(inner.x0, inner.y0, inner.x1, top_y + (1600 if tied_top else 1000)), 500,
                                       params["guard_ring"], params["tap_pitch"])
     ring_width = tech.um(params["guard_ring"]["width"])
 
@@ -269,5 +271,12 @@ def mim_array(params):
 
     strap = Box(strap_x0, ay1 - 600, strap_x1, ring_box.y1)
     cell.rect("met4", strap)
+    if tied_top:
+        ring_y = ring_box.y1 - ring_width / 2
+        x_tie = (strap_x0 + strap_x1) / 2
+        for cut in ("via", "via2", "via3"):
+            cell.cut_at(cut, x_tie, ring_y)
+        for layer in ("met2", "met3"):
+            cell.rect(layer, Box.centred(x_tie, ring_y, 600, 600))
     cell.label(nets.get("TOP", "TOP"), "met4", Box(strap_x0, ring_box.y1 - 600, strap_x1, ring_box.y1))
     return cell

@@ -1,38 +1,40 @@
 # ----------------------------------------------------------------------------
-# characterise.py   delay-line sweeps over corners and VCTRL
+# characterise.py   delay-line, bias and mismatch runs over corners
 # ----------------------------------------------------------------------------
-"""Delay-cell benches over corners: line sweep, noise and tail headroom.
+"""Delay-cell and bias benches over corners.
 
-    python -m tincap.characterise line  NETLIST... --out DIR [--corners a,b]
-        [--points N] [--vfloor V] [--jobs N] [--ctap F]
-    python -m tincap.characterise noise NETLIST... --out DIR --at CORNER=VCTRL...
-    python -m tincap.characterise stack NETLIST... --out DIR [--corners a,b]
+    python -m tincap.characterise line NETLIST... --out DIR [--corners a,b]
+        [--points N] [--vfloor V] [--jobs N] [--ctap F] [--ratio R] [--reuse]
+    python -m tincap.characterise mc   NETLIST... --out DIR --vctrl V [--samples N]
+    python -m tincap.characterise bias NETLIST... --out DIR [--corners a,b]
+    python -m tincap.characterise ratio FAULT/corners.csv GOOD/corners.csv
 
 Each run is one ngspice process with one thread in its own folder under DIR.
-line writes DIR/points.csv (every point) and DIR/corners.csv (each corner's
-summary); noise writes DIR/noise.csv and stack DIR/stack.csv. A run that
-fails, prints an error or leaves a figure out fails the command.
+line writes DIR/points.csv (every point and condition), DIR/corners.csv
+(each corner's summary) and DIR/budgets.csv; mc writes DIR/samples.csv and
+DIR/mc.csv; bias writes DIR/bias.csv. A run that fails, prints an error or
+leaves a figure out fails the command.
 """
 
 import argparse
 import concurrent.futures
 import csv
-import functools
 import math
 import os
 import pathlib
+import random
 import re
+import statistics
 import subprocess
 import sys
 import time
 import tomllib
 
-from . import cvcalc
+from . import cvcalc, waves
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
 BENCH  = ROOT / "benches/delay_line.sp"
-NOISE  = ROOT / "benches/delay_noise.sp"
-STACK  = ROOT / "benches/delay_stack.sp"
+BIAS   = ROOT / "benches/bias.sp"
 LIMITS = ROOT / "signoff/tincap.limits.toml"
 PERIOD = 10.0
 
@@ -43,33 +45,27 @@ CROSSINGS = [
     {"name": "ss_1v14_85c_rclow", "process": "ss", "vdd": 1.14, "temp": 85, "res": "low", "cap": "low"},
 ]
 
-FIGURES = ("vdd_v", "vctrl_v", "line_delay_ns", "stage_delay_ns", "swing_v", "cell_ua",
-           "first_stage_ns", "last_stage_ns")
-NOISE_FIGURES = ("vcm_v", "voff_mv", "cell_ua", "vn_uv", "sv_nv", "rdiff_k", "fpole_mhz")
-STACK_FIGURES = ("in_high_v", "in_low_v", "vcm_v", "sw_margin_mv", "bal_margin_mv")
-BOLTZMANN = 1.380649e-23
-LINE_SHARE_PS = 3.3
-NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE_FIGURES = ("vdd_v", "vctrl_v", "sim_ns")
+BIAS_FIGURES = ("vbn_v", "vsg_p_v", "bias_ua", "fc_n_hz", "fc_p_hz")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Conditions of every line point: reference duty cycle and extra load on
+# every P output (DR-17). The nominal run gives the delays.
+CONDITIONS = {
+    "nominal": {"duty": "0.5",  "dcap": "0"},
+    "duty45":  {"duty": "0.45", "dcap": "2f"},
+    "duty55":  {"duty": "0.55", "dcap": "2f"},
+}
+PERIODS = 6
+START   = 1.0
+
+# Device of the DUT cell whose headroom is probed, by schematic name
+PROBED_CELL = "xd4"
 
 
 class SweepError(Exception):
     """A run, log or figure that the sweep cannot accept."""
 
-
-class Failure(str):
-    """One failed run: its corner, its label and the message."""
-
-    def __new__(cls, corner, label, message):
-        self = super().__new__(cls, message)
-        self.corner, self.label = corner, label
-        return self
-
-    @property
-    def stalled(self):
-        """No edge reached a tap before the run ended (the line delay is above
-        the window of about 2.5 periods, or the line stopped passing edges),
-        or one stage took over half a period, so the edge traced was lost."""
-        return ("out of interval" in self and "measure  t_tap" in self) or "edge lost" in self
 
 # ============================================================================
 # Corners
@@ -127,7 +123,14 @@ def header(corner, pdk_root=None):
 # One run
 # ============================================================================
 
-def deck(bench, corner, netlists, overrides):
+# ============================================================================
+# One run
+# ============================================================================
+
+def deck(bench, corner, netlists, overrides, probes=None, mismatch=False):
+    """Deck text: the corner header, the netlists and the bench with its
+    .param values replaced. PROBES are (save, write) control lines put in
+    place of the bench's probe markers."""
     text = pathlib.Path(bench).read_text().splitlines()
     title, body = text[0], text[1:]
     for name, value in overrides.items():
@@ -136,11 +139,20 @@ def deck(bench, corner, netlists, overrides):
         if len(hits) != 1:
             raise SweepError(f"{bench}: .param {name} found {len(hits)} times")
         body[hits[0]] = f".param {name} = {value}"
+    if probes:
+        for marker, lines in zip(("* probes: save", "* probes: write"), probes):
+            hits = [i for i, line in enumerate(body) if line.strip() == marker]
+            if len(hits) != 1:
+                raise SweepError(f"{bench}: marker '{marker}' found {len(hits)} times")
+            body[hits[0]] = lines
+    head = header(corner)
+    if mismatch:
+        head = head.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
     includes = "".join(f".include {pathlib.Path(n).resolve()}\n" for n in netlists)
-    return title + "\n" + header(corner) + includes + "\n".join(body) + "\n"
+    return title + "\n" + head + includes + "\n".join(body) + "\n"
 
 
-def figures(text, names=FIGURES):
+def figures(text, names):
     """The figures NAMES of a finished ngspice log that printed no error."""
     try:
         cvcalc.check_text(text, "log")
@@ -149,18 +161,25 @@ def figures(text, names=FIGURES):
         raise SweepError(str(error)) from None
 
 
-def read_line(text):
-    """Figures of the line bench, with the longest stage delay."""
-    found = figures(text, FIGURES)
-    found["max_stage_ns"] = max(stage_delays(text))
+def read_line(text, folder):
+    """Figures of one line run: the log's, then the waveform table's."""
+    found = figures(text, LINE_FIGURES)
+    try:
+        time_s, outputs, current = waves.read(folder / "line.dat")
+        found.update(waves.figures(time_s, outputs, current, found["vdd_v"], PERIOD * 1e-9,
+                                   START * 1e-9, PERIODS))
+    except waves.WaveError as error:
+        raise SweepError(str(error)) from None
+    if (folder / "tails.dat").exists():
+        found.update(tail_margins(folder, time_s, outputs, found["vdd_v"]))
     return found
 
 
-read_noise = functools.partial(figures, names=NOISE_FIGURES)
-read_stack = functools.partial(figures, names=STACK_FIGURES)
+def read_bias(text, folder):
+    return figures(text, BIAS_FIGURES)
 
 
-def run(folder, text, read=read_line, reuse=False):
+def run(folder, text, read=read_line, reuse=False, seed=None):
     """Run TEXT in FOLDER, or with REUSE read the log of an earlier run of
     the same deck there."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -173,8 +192,13 @@ def run(folder, text, read=read_line, reuse=False):
         if not same:
             raise SweepError(f"{folder}: no earlier run of this deck to reuse")
         return parse(folder, log, read)
+    for stale in ("line.dat", "tails.dat"):
+        (folder / stale).unlink(missing_ok=True)
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    init = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    if seed is not None:
+        init += f"set rndseed={seed}\n"
+    (folder / ".spiceinit").write_text(init)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
@@ -185,27 +209,9 @@ def run(folder, text, read=read_line, reuse=False):
 
 def parse(folder, log, read):
     try:
-        return read(log)
+        return read(log, folder)
     except SweepError as error:
         raise SweepError(f"{folder}: {error}") from None
-
-
-def stage_delays(text, period=PERIOD):
-    """Stage delays (ns) from the nine tap crossings of the line bench. A stage
-    over half a period means that its edge was lost and the next one traced."""
-    times = {}
-    for tap, value in re.findall(rf"^t_tap(\d)\s*=\s*({NUMBER})", text, re.MULTILINE):
-        if tap in times:
-            raise SweepError(f"t_tap{tap} printed twice")
-        times[tap] = float(value) * 1e9
-    if sorted(times) != [str(k) for k in range(9)]:
-        raise SweepError(f"tap crossings missing: found {sorted(times)}")
-    delays = [times[str(k + 1)] - times[str(k)] for k in range(8)]
-    worst = max(delays)
-    if worst > period / 2:
-        stage = delays.index(worst) + 1
-        raise SweepError(f"edge lost: stage {stage} took {worst:.2f} ns")
-    return delays
 
 
 def cpu_seconds(folder):
@@ -217,15 +223,72 @@ def cpu_seconds(folder):
 
 
 # ============================================================================
+# Tail headroom
+# ============================================================================
+
+def tail_devices(netlist):
+    """Schematic names of one active n tail and one active p tail unit of the
+    delay cell, or None when the netlist does not name them (extracted)."""
+    try:
+        lines = pathlib.Path(netlist).read_text().lower().splitlines()
+    except OSError:
+        return None
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) < 6:
+            continue
+        if fields[0].startswith("xntail_") and fields[1] == "tn" and "n" not in found:
+            found["n"] = (fields[0], fields[5])
+        if fields[0].startswith("xptail_") and fields[1] == "tp" and "p" not in found:
+            found["p"] = (fields[0], fields[5])
+    return found if len(found) == 2 else None
+
+
+def probes(devices):
+    """Control lines that save and write Vds and Vdsat of the probed tails."""
+    vectors = []
+    for side in ("n", "p"):
+        name, model = devices[side]
+        path = f"@m.{PROBED_CELL}.{name}.m{model}"
+        vectors += [f"{path}[vds]", f"{path}[vdsat]"]
+    save = "save all " + " ".join(vectors)
+    write = "wrdata tails.dat " + " ".join(vectors)
+    return save, write
+
+
+def tail_margins(folder, time_s, outputs, vdd):
+    """Least Vds - Vdsat (mV) of the probed n and p tails at the output
+    crossings of the probed cell within the judged window."""
+    try:
+        import numpy as np
+        table = np.loadtxt(folder / "tails.dat", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SweepError(f"tails.dat: cannot be read ({error})") from None
+    if table.shape[1] < 5:
+        raise SweepError(f"tails.dat: {table.shape[1]} columns, expected time and four vectors")
+    tap = int(PROBED_CELL[2:])
+    start = (START + (PERIODS - waves.WINDOW) * PERIOD) * 1e-9
+    edges = [t for t, _, _ in waves.crossings(time_s, waves.differential(outputs, tap)) if t >= start]
+    if not edges:
+        raise SweepError("no crossing of the probed cell in the window")
+    margins = {}
+    for side, column in (("n", 1), ("p", 3)):
+        vds = np.abs(np.interp(edges, table[:, 0], table[:, column]))
+        vdsat = np.abs(np.interp(edges, table[:, 0], table[:, column + 1]))
+        margins[f"tail_{side}_mv"] = float(np.min(vds - vdsat) * 1e3)
+    return margins
+
+
+# ============================================================================
 # Summary
 # ============================================================================
 
-def summary(points, vfloor, period=PERIOD, stalled=()):
-    """Figures of one corner from its points, sorted by VCTRL.
+def summary(points, vfloor, period=PERIOD):
+    """Figures of one corner from its nominal points, sorted by VCTRL.
 
-    STALLED lists the VCTRL levels where no edge reached TAP8 within the run.
-    One at or above the pump floor leaves d_max undefined (NaN) and the
-    corner not monotonic.
+    A point at or above the pump floor whose edge did not pass the line
+    leaves d_max undefined (NaN) and the corner not monotonic.
     """
     if len(points) < 2:
         raise SweepError("a corner needs at least two points")
@@ -233,12 +296,14 @@ def summary(points, vfloor, period=PERIOD, stalled=()):
     reach = [p for p in points if p["vctrl_v"] >= vfloor - 1e-9]
     if not reach:
         raise SweepError(f"no point at or above the pump floor {vfloor} V")
-    stalls = [v for v in stalled if v >= vfloor - 1e-9]
     delays = [p["line_delay_ns"] for p in reach]
+    stalled = [p["vctrl_v"] for p in points if math.isnan(p["line_delay_ns"])]
     d_min, d_max = delays[-1], delays[0]
-    if stalls or reach[0]["vctrl_v"] > vfloor + 1e-9:
+    live = [d for d in delays if not math.isnan(d)]
+    if reach[0]["vctrl_v"] > vfloor + 1e-9:
         d_max = math.nan
-    rising = sum(1 for a, b in zip(delays, delays[1:]) if b >= a) + len(stalls)
+    pairs = list(zip(delays, delays[1:]))
+    rising = sum(1 for a, b in pairs if math.isnan(a) or math.isnan(b) or b >= a)
     lock_v, kdl = math.nan, math.nan
     for a, b in zip(reach, reach[1:]):
         da, db = a["line_delay_ns"], b["line_delay_ns"]
@@ -246,39 +311,69 @@ def summary(points, vfloor, period=PERIOD, stalled=()):
             lock_v = a["vctrl_v"] + (period - da) * (b["vctrl_v"] - a["vctrl_v"]) / (db - da)
             kdl = (db - da) / (b["vctrl_v"] - a["vctrl_v"])
             break
+    current = math.nan
+    if not math.isnan(lock_v):
+        volts = [p["vctrl_v"] for p in reach]
+        amps = [p["cell_ua"] for p in reach]
+        current = float(_interp(lock_v, volts, amps))
     return {
         "d_min_ns": d_min,
         "d_max_ns": d_max,
-        "d_max_live_ns": delays[0],
+        "d_max_live_ns": max(live) if live else math.nan,
         "stalled_up_to_v": max(stalled) if stalled else math.nan,
         "vctrl_lock_v": lock_v,
         "kdl_ns_per_v": kdl,
         "monotonic": int(rising == 0),
-        "swing_min_v": min(p["swing_v"] for p in reach),
-        "swing_max_v": max(p["swing_v"] for p in reach),
-        "cell_ua_min": min(p["cell_ua"] for p in reach),
-        "cell_ua_max": max(p["cell_ua"] for p in reach),
-        "last_to_first_max": max(p["last_stage_ns"] / p["first_stage_ns"] for p in reach),
+        "cell_ua_lock": current,
+        "odd_even_ps": max(p["odd_even_ps"] for p in reach),
     }
 
 
-# Line range budget of the plan (section 1.4), in periods
+def _interp(x, xs, ys):
+    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
+        if x0 <= x <= x1:
+            return y0 + (x - x0) * (y1 - y0) / (x1 - x0) if x1 != x0 else y0
+    raise SweepError(f"{x} outside {xs[0]} to {xs[-1]}")
+
+
+def rules(points, vfloor):
+    """Worst figures of the cell's rules over every condition from the pump
+    floor up: rail gap, crossing level, lost and extra edges, tail margins."""
+    reach = [p for p in points if p["vctrl_v"] >= vfloor - 1e-9]
+    if not reach:
+        raise SweepError(f"no point at or above the pump floor {vfloor} V")
+    worst_level = max((p["cross_level"] for p in reach), key=abs)
+    found = {
+        "rail_gap": max(p["rail_gap"] if not math.isnan(p["rail_gap"]) else 1.0 for p in reach),
+        "cross_level": worst_level,
+        "lost_edges": sum(p["lost_edges"] + p["stalled"] for p in reach),
+        "extra_edges": sum(p["extra_edges"] for p in reach),
+    }
+    for side in ("n", "p"):
+        values = [p[f"tail_{side}_mv"] for p in reach if f"tail_{side}_mv" in p]
+        found[f"tail_{side}_mv"] = min(values) if values else math.nan
+    return found
+
+
+# Line range budget (plan 1.4) and cell rules (plan 1.3)
 SLOW_CORNERS  = ("ss_1v14_85c", "ss_1v14_m40c")
 FAST_CORNER   = "ff_1v26_m40c"
+TT_CORNER     = "tt"
 D_MIN_SLOW    = 0.85
-D_MAX_FAST    = (1.15, 1.25)
+D_MAX_LEAST   = 1.1
+D_MAX_FAST    = (1.15, 1.6, 0.9)     # least, greatest, and 0.9 / r
 D_MAX_ALL     = 1.8
+RAIL_GAP      = 0.05
+CROSS_LEVEL   = 0.025
+ODD_EVEN_PS   = 5.0
+CELL_UA       = 40.0
 
 
-def budgets(rows, period=PERIOD):
-    """Check each corner summary against the line range budget.
-
-    Returns (budget, corner, figure_ns, limit, met) tuples: d_min at both slow
-    corners at most 0.85 T, d_max at ff_1v26_m40c within 1.15 T to 1.25 T,
-    and at every corner d_max below 1.8 T, d_min < T < d_max and delay
-    monotonic in VCTRL from the pump floor up. A slow or fast corner missing
-    from ROWS fails.
-    """
+def budgets(rows, period=PERIOD, ratio=None):
+    """Check each corner summary against the line range budget and the cell
+    rules. Returns (budget, corner, figure, limit, met) tuples. A slow, fast
+    or tt corner missing from ROWS fails; without the tail-fault ratio R the
+    fast-corner ceiling is 1.6 T and says so."""
     by_name = {row["corner"]: row for row in rows}
     results = []
     for name in SLOW_CORNERS:
@@ -288,56 +383,73 @@ def budgets(rows, period=PERIOD):
                         bool(row) and value <= D_MIN_SLOW * period))
     row = by_name.get(FAST_CORNER)
     value = row["d_max_ns"] if row else math.nan
-    low, high = (k * period for k in D_MAX_FAST)
-    results.append(("d_max_fast", FAST_CORNER, value, f"{low:g} to {high:g}",
+    low = D_MAX_FAST[0] * period
+    high = D_MAX_FAST[1] * period
+    note = ""
+    if ratio:
+        high = min(high, D_MAX_FAST[2] * period / ratio)
+        note = f" (r = {ratio:.3g})"
+    else:
+        note = " (no tail-fault ratio given)"
+    results.append(("d_max_fast", FAST_CORNER, value, f"{low:g} to {high:.3g}{note}",
                     bool(row) and low <= value <= high))
+    row = by_name.get(TT_CORNER)
+    value = row["cell_ua_lock"] if row else math.nan
+    results.append(("cell_current", TT_CORNER, value, f"<= {CELL_UA:g} uA at the lock point",
+                    bool(row) and value <= CELL_UA))
     for row in rows:
         name = row["corner"]
-        results.append(("d_max_all", name, row["d_max_ns"], f"< {D_MAX_ALL * period:g}",
-                        row["d_max_ns"] < D_MAX_ALL * period))
-        results.append(("lock_range", name, row["d_max_ns"], f"d_min < {period:g} < d_max",
-                        row["d_min_ns"] < period < row["d_max_ns"]))
+        d_max = row["d_max_ns"]
+        results.append(("d_max_all", name, d_max, f"{D_MAX_LEAST * period:g} to {D_MAX_ALL * period:g}",
+                        D_MAX_LEAST * period <= d_max < D_MAX_ALL * period))
+        results.append(("lock_range", name, d_max, f"d_min < {period:g} < d_max",
+                        row["d_min_ns"] < period < d_max))
         results.append(("monotonic", name, row["monotonic"], "1", row["monotonic"] == 1))
+        results.append(("settling", name, row["rail_gap"], f"<= {RAIL_GAP:g} of VDD",
+                        row["rail_gap"] <= RAIL_GAP))
+        results.append(("crossing", name, row["cross_level"], f"within {CROSS_LEVEL:g} of VDD/2 (as VDD)",
+                        abs(row["cross_level"]) <= CROSS_LEVEL))
+        results.append(("odd_even", name, row["odd_even_ps"], f"<= {ODD_EVEN_PS:g} ps",
+                        row["odd_even_ps"] <= ODD_EVEN_PS))
+        results.append(("edges", name, row["lost_edges"], "0 lost", row["lost_edges"] == 0
+                        and row["extra_edges"] == 0))
+        margin = min(row["tail_n_mv"], row["tail_p_mv"])
+        results.append(("tails", name, margin, "> 0 mV (schematic only)",
+                        not math.isnan(margin) and margin > 0))
     return results
 
 
-def noise_summary(found, temp_c, share_ps=LINE_SHARE_PS, stages=9):
-    """C_L per side, noise factor and jitter from the noise bench figures.
+# ============================================================================
+# Hand checks
+# ============================================================================
 
-    The differential output pole gives C_diff = 1 / (2 pi R_diff f_pole) and
-    C_L per side is 2 C_diff. F is the integrated differential output noise
-    over 2kT/C_L, the per-stage jitter sqrt(2 k T C_L F) / I, and the line's
-    share adds STAGES stages in quadrature. Scaling every width and capacitor
-    by k at constant delay scales jitter by 1/sqrt(k), which gives the current
-    the line needs to meet SHARE_PS.
-    """
-    for name in ("rdiff_k", "fpole_mhz", "vn_uv", "cell_ua"):
-        if not found.get(name, 0) > 0:
-            raise SweepError(f"noise figure {name} missing or not positive")
-    kelvin = temp_c + 273.15
-    c_diff = 1 / (2 * math.pi * found["rdiff_k"] * 1e3 * found["fpole_mhz"] * 1e6)
-    c_l = 2 * c_diff
-    ktc = 2 * BOLTZMANN * kelvin / c_l
-    f_noise = (found["vn_uv"] * 1e-6) ** 2 / ktc
-    current = found["cell_ua"] * 1e-6
-    stage = math.sqrt(2 * BOLTZMANN * kelvin * c_l * f_noise) / current * 1e12
-    line = stage * math.sqrt(stages)
-    need = found["cell_ua"] * max(1.0, (line / share_ps) ** 2)
-    return {
-        "cl_ff": c_l * 1e15,
-        "f_noise": f_noise,
-        "jitter_stage_ps": stage,
-        "jitter_line_ps": line,
-        "fits_share": int(line <= share_ps),
-        "cell_ua_needed": need,
-    }
+def hand_stage_delay_ns(cl_ff, vdd, tail_ua):
+    """Slewing stage: the output moves half the supply at I / C_L."""
+    if min(cl_ff, vdd, tail_ua) <= 0:
+        raise SweepError("hand delay needs positive C_L, supply and tail current")
+    return cl_ff * 1e-15 * vdd / 2 / (tail_ua * 1e-6) * 1e9
 
 
-def hand_stage_delay_ns(cl_ff, swing_v, cell_ua):
-    """RC step to half swing: 0.69 C_L R with R = swing / tail current."""
-    if min(cl_ff, swing_v, cell_ua) <= 0:
-        raise SweepError("hand delay needs positive C_L, swing and current")
-    return math.log(2) * cl_ff * 1e-15 * swing_v / (cell_ua * 1e-6) * 1e9
+def hand_cell_current_ua(cl_ff, vdd, period_ns=PERIOD, static_ua=0.0):
+    """Each output is charged once a period, plus the keeper's static current."""
+    if min(cl_ff, vdd, period_ns) <= 0:
+        raise SweepError("hand current needs positive C_L, supply and period")
+    return 2 * cl_ff * 1e-15 * vdd / (period_ns * 1e-9) * 1e6 + static_ua
+
+
+def worst_spacing(sigma_ps, stages=8, draws=20000, seed=7):
+    """Expected mean + 3 sigma of the worst |stage error| over the line when
+    every stage delay has an independent error of SIGMA_PS and lock removes
+    their mean."""
+    if sigma_ps < 0 or stages < 2:
+        raise SweepError("needs a sigma of at least zero and two stages")
+    rng = random.Random(seed)
+    worst = []
+    for _ in range(draws):
+        errors = [rng.gauss(0.0, sigma_ps) for _ in range(stages)]
+        mean = sum(errors) / stages
+        worst.append(max(abs(e - mean) for e in errors))
+    return statistics.fmean(worst) + 3 * statistics.pstdev(worst)
 
 
 # ============================================================================
@@ -345,22 +457,27 @@ def hand_stage_delay_ns(cl_ff, swing_v, cell_ua):
 # ============================================================================
 
 def sweep(netlists, out, tasks, jobs, bench=BENCH, read=read_line, reuse=False):
-    """Run TASKS, a list of (corner, label, overrides), JOBS at a time."""
+    """Run TASKS, a list of (corner, label, overrides) or (corner, label,
+    overrides, options), JOBS at a time."""
     table = corners()
-    unknown = sorted({c for c, _, _ in tasks if c not in table})
+    unknown = sorted({task[0] for task in tasks if task[0] not in table})
     if unknown:
         raise SweepError(f"unknown corner {', '.join(unknown)}")
     for netlist in netlists:
         if not pathlib.Path(netlist).is_file():
             raise SweepError(f"{netlist}: missing netlist")
+    devices = tail_devices(netlists[0]) if bench == BENCH else None
     out = pathlib.Path(out)
     results, errors = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {}
-        for name, label, overrides in tasks:
-            text = deck(bench, table[name], netlists, overrides)
+        for task in tasks:
+            name, label, overrides = task[:3]
+            options = task[3] if len(task) > 3 else {}
+            text = deck(bench, table[name], netlists, overrides,
+                        probes(devices) if devices else None, options.get("mismatch", False))
             folder = out / name / label
-            futures[pool.submit(run, folder, text, read, reuse)] = (name, label, folder)
+            futures[pool.submit(run, folder, text, read, reuse, options.get("seed"))] = (name, label, folder)
         for future in concurrent.futures.as_completed(futures):
             name, label, folder = futures[future]
             try:
@@ -368,7 +485,7 @@ def sweep(netlists, out, tasks, jobs, bench=BENCH, read=read_line, reuse=False):
                 found["cpu_s"] = cpu_seconds(folder)
                 found["label"] = label
             except SweepError as error:
-                errors.append(Failure(name, label, str(error)))
+                errors.append(f"{name}/{label}: {error}")
                 continue
             results.setdefault(name, []).append(found)
     return results, errors
@@ -385,15 +502,28 @@ def levels(vdd, vfloor, points):
 def write_csv(path, rows):
     with open(path, "w", newline="") as handle:
         if rows:
-            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+            fields = list(dict.fromkeys(k for row in rows for k in row))
+            writer = csv.DictWriter(handle, fieldnames=fields)
             writer.writeheader()
             for row in rows:
                 writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in row.items()})
 
 
+def read_csv(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise SweepError(f"{path}: cannot be read ({error.strerror})") from None
+    if not rows:
+        raise SweepError(f"{path}: holds no row")
+    return rows
+
+
 def show(rows):
     for row in rows:
-        print("  ".join(f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}" for k, v in row.items()))
+        print("  ".join(f"{k}={v:.4g}" if isinstance(v, float) else f"{k}={v}" for k, v in row.items()
+                        if not isinstance(v, list)))
 
 
 # ============================================================================
@@ -401,76 +531,134 @@ def show(rows):
 # ============================================================================
 
 def line(args, table):
-    overrides = {"ctap": args.ctap} if args.ctap else {}
+    base = {"ctap": args.ctap} if args.ctap else {}
+    conditions = {name: CONDITIONS[name] for name in args.condition_list}
     tasks = []
     for name in args.corner_list:
         for value in levels(table[name]["vdd"], args.vfloor, args.points):
-            tasks.append((name, f"vctrl_{value:.3f}", dict(overrides, vctrl=f"{value:.4f}")))
+            for condition, settings in conditions.items():
+                tasks.append((name, f"vctrl_{value:.3f}_{condition}",
+                              dict(base, vctrl=f"{value:.4f}", **settings)))
     found, errors = sweep(args.netlists, args.out, tasks, args.jobs, reuse=args.reuse)
     points, rows = [], []
     for name in args.corner_list:
-        mine = sorted(found.get(name, []), key=lambda p: p["vctrl_v"])
-        stalled = [float(e.label.split("_")[1]) for e in errors if e.corner == name and e.stalled]
-        points += [dict(corner=name, **p) for p in mine]
+        mine = sorted(found.get(name, []), key=lambda p: (p["vctrl_v"], p["label"]))
+        for p in mine:
+            p["condition"] = p["label"].rsplit("_", 1)[1]
+            p["cpu_s_per_ns"] = p["cpu_s"] / p["sim_ns"]
+        points += [dict(corner=name, **{k: v for k, v in p.items() if not isinstance(v, list)})
+                   for p in mine]
+        nominal = [p for p in mine if p["condition"] == "nominal"]
         try:
-            rows.append(dict(corner=name, **summary(mine, args.vfloor, stalled=stalled),
-                             cpu_s=sum(p["cpu_s"] for p in mine)))
+            row = dict(corner=name, **summary(nominal, args.vfloor), **rules(mine, args.vfloor))
+            row["cpu_s"] = sum(p["cpu_s"] for p in mine)
+            rows.append(row)
         except SweepError as error:
-            errors.append(Failure(name, "summary", str(error)))
+            errors.append(f"{name}/summary: {error}")
     write_csv(args.out / "points.csv", points)
     write_csv(args.out / "corners.csv", rows)
     show(rows)
-    checked = budgets(rows)
-    write_csv(args.out / "budgets.csv", [dict(zip(("budget", "corner", "figure", "limit", "met"), b)) for b in checked])
+    checked = budgets(rows, ratio=args.ratio)
+    write_csv(args.out / "budgets.csv",
+              [dict(zip(("budget", "corner", "figure", "limit", "met"), b)) for b in checked])
     for budget, name, value, limit, met in checked:
-        print(f"{'met  ' if met else 'UNMET'} {budget:11s} {name:18s} {value:.4g}  ({limit})")
+        print(f"{'met  ' if met else 'UNMET'} {budget:12s} {name:18s} {value:.4g}  ({limit})")
     return errors
 
 
-def noise(args, table):
+def mc(args, table):
+    """Stage delays of the line under the kit's mismatch, one fixed seed per
+    sample; with --off the same seeds with the mismatch switch off."""
     tasks = []
-    for item in args.at:
-        name, _, value = item.partition("=")
-        try:
-            tasks.append((name, f"vctrl_{float(value):.3f}", {"vctrl": f"{float(value):.4f}"}))
-        except ValueError:
-            raise SweepError(f"--at {item}: expected CORNER=VCTRL") from None
-    found, errors = sweep(args.netlists, args.out, tasks, args.jobs, NOISE, read_noise)
-    rows = []
-    for name, label, overrides in tasks:
-        for point in found.get(name, []):
-            if point["label"] != label:
+    for index in range(args.samples):
+        seed = args.seed + index
+        overrides = {"vctrl": f"{args.vctrl:.4f}"}
+        tasks.append(("tt", f"seed_{seed}", overrides, {"seed": seed, "mismatch": not args.off}))
+    found, errors = sweep(args.netlists, args.out, tasks, args.jobs)
+    samples = []
+    for p in sorted(found.get("tt", []), key=lambda p: p["label"]):
+        for sense in ("rise", "fall"):
+            stages = p.get(f"{sense}_stages_ps")
+            if not stages:
+                errors.append(f"tt/{p['label']}: no {sense} edge through the line")
                 continue
-            row = dict(corner=name, vctrl_v=float(overrides["vctrl"]), **point)
-            row.update(noise_summary(point, table[name]["temp"]))
-            rows.append(row)
-    write_csv(args.out / "noise.csv", rows)
-    show(rows)
+            mean = sum(stages) / len(stages)
+            samples.append(dict(seed=p["label"], sense=sense, line_ns=p[f"{sense}_line_ns"],
+                                **{f"error{k + 1}_ps": s - mean for k, s in enumerate(stages)},
+                                **{f"stage{k + 1}_ps": s for k, s in enumerate(stages)}))
+    write_csv(args.out / "samples.csv", samples)
+    if errors or len(samples) < 2:
+        return errors or ["mc: fewer than two samples"]
+    result = mc_summary(samples)
+    write_csv(args.out / "mc.csv", [result])
+    show([result])
     return errors
 
 
-def stack(args, table):
+def mc_summary(samples):
+    """Sigma of a stage delay with each sample's mean removed (lock holds the
+    mean), over stages 2 to 8 (stage 1 follows the ideal reference), and the
+    worst-spacing statistic over the samples."""
+    errors = [s[f"error{k}_ps"] for s in samples for k in range(2, 9)]
+    raw = [s[f"stage{k}_ps"] for s in samples for k in range(2, 9)]
+    worst = [max(abs(s[f"error{k}_ps"]) for k in range(1, 9)) for s in samples]
+    sigma = statistics.pstdev(errors)
+    return {
+        "samples": len({s["seed"] for s in samples}),
+        "sigma_stage_ps": sigma,
+        "sigma_stage_raw_ps": statistics.pstdev(raw),
+        "sigma_line_ps": statistics.pstdev([s["line_ns"] * 1e3 for s in samples]),
+        "worst_mean_ps": statistics.fmean(worst),
+        "worst_3sigma_ps": statistics.fmean(worst) + 3 * statistics.pstdev(worst),
+        "expected_3sigma_ps": worst_spacing(sigma),
+    }
+
+
+def bias(args, table):
     tasks = [(name, "op", {}) for name in args.corner_list]
-    found, errors = sweep(args.netlists, args.out, tasks, args.jobs, STACK, read_stack)
+    found, errors = sweep(args.netlists, args.out, tasks, args.jobs, BIAS, read_bias)
     rows = [dict(corner=name, **p) for name in args.corner_list for p in found.get(name, [])]
-    for row in rows:
-        row["margin_mv"] = min(row["sw_margin_mv"], row["bal_margin_mv"])
-    write_csv(args.out / "stack.csv", rows)
+    write_csv(args.out / "bias.csv", rows)
     show(rows)
     return errors
+
+
+def ratio(args, table):
+    """Tail-fault delay ratio r at the pump floor and at VDD, from two corners.csv."""
+    fault, good = (read_csv(path) for path in args.netlists[:2])
+    rows = []
+    for row in fault:
+        match = [g for g in good if g["corner"] == row["corner"]]
+        if not match:
+            raise SweepError(f"corner {row['corner']} missing from {args.netlists[1]}")
+        pair = {}
+        for key in ("d_max_ns", "d_min_ns"):
+            a, b = float(row[key]), float(match[0][key])
+            if not (a > 0 and b > 0):
+                raise SweepError(f"{row['corner']}: {key} is {row[key]} and {match[0][key]}")
+            pair[key.replace("_ns", "_ratio")] = a / b
+        rows.append(dict(corner=row["corner"], **pair))
+    show(rows)
+    write_csv(pathlib.Path(args.out) / "ratio.csv", rows)
+    return []
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tincap.characterise")
-    parser.add_argument("command", choices=("line", "noise", "stack"))
+    parser.add_argument("command", choices=("line", "mc", "bias", "ratio"))
     parser.add_argument("netlists", nargs="+")
     parser.add_argument("--out", required=True, type=pathlib.Path)
     parser.add_argument("--corners", default=None)
-    parser.add_argument("--points", type=int, default=12)
+    parser.add_argument("--conditions", default=",".join(CONDITIONS))
+    parser.add_argument("--points", type=int, default=9)
     parser.add_argument("--vfloor", type=float, default=0.2)
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--ctap", default=None)
-    parser.add_argument("--at", nargs="*", default=[])
+    parser.add_argument("--ratio", type=float, default=None, help="tail-fault delay ratio r")
+    parser.add_argument("--vctrl", type=float, default=0.45)
+    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--seed", type=int, default=1000)
+    parser.add_argument("--off", action="store_true", help="mismatch switch off (mc)")
     parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier line sweep")
     args = parser.parse_args(argv)
 
@@ -478,18 +666,20 @@ def main(argv=None):
     try:
         table = corners()
         args.corner_list = [n for n in (args.corners or ",".join(table)).split(",") if n]
+        args.condition_list = [n for n in args.conditions.split(",") if n]
         unknown = [n for n in args.corner_list if n not in table]
+        unknown += [n for n in args.condition_list if n not in CONDITIONS]
         if unknown:
-            raise SweepError(f"unknown corner {', '.join(unknown)}")
+            raise SweepError(f"unknown corner or condition {', '.join(unknown)}")
         args.out.mkdir(parents=True, exist_ok=True)
-        errors = {"line": line, "noise": noise, "stack": stack}[args.command](args, table)
+        commands = {"line": line, "mc": mc, "bias": bias, "ratio": ratio}
+        errors = commands[args.command](args, table)
     except SweepError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"wall {(time.time() - started) / 60:.1f} min")
     for error in errors:
-        kind = "no edge in the window, " if error.stalled else ""
-        print(f"characterise: {error.corner}/{error.label}: {kind}{error}", file=sys.stderr)
+        print(f"characterise: {error}", file=sys.stderr)
     return 1 if errors else 0
 
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """The one table from a parameter set's generator name to its layout generator."""
 
-from . import arrays, delay, mos
+from . import arrays, bias, delay, mos
 from . import params as paramsets
 
 GENERATORS = {
@@ -14,6 +14,7 @@ GENERATORS = {
     "cross_pair":    mos.mos_array,
     "mos_array":     mos.mos_array,
     "delay_cell":    delay.delay_cell,
+    "bias":          bias.bias,
 }
 
 

@@ -35,8 +35,8 @@ def _um(value):
 
 
 def ports(params):
-    if params["generator"] == "delay_cell":
-        return list(DELAY_PORTS)
+    if params["generator"] in BLOCK_PORTS:
+        return list(BLOCK_PORTS[params["generator"]])
     if "device" in params:
         return _mos_ports(params)
     nets = params["nets"]
@@ -119,24 +119,30 @@ def _mos_ports(params):
     return names + [_mos_supply(params)]
 
 
-DELAY_PORTS = ["INP", "INN", "OUTP", "OUTN", "VCTRL", "VBN", "VDD", "VSS"]
+BLOCK_PORTS = {
+    "delay_cell": ["INP", "INN", "OUTP", "OUTN", "VCTRL", "VBN", "VBP", "VDD", "VSS"],
+    "bias":       ["IBIAS", "VBN", "VBP", "VDD", "VSS"],
+}
+INLINE = ("mirror", "mos_pair", "cross_pair", "mos_array")
 
 
-def delay_cell(params, subcells):
+def block(params, subcells):
     # Transistor arrays are written in place, so that benches can name their
-    # devices (the headroom bench reads Xtail_16); the banks stay sub-circuits.
+    # devices (Xntail_3); the capacitor arrays stay sub-circuits.
     lines = []
-    for name in ("tail", "pair", "loads"):
-        for line in mos_array(subcells[name][0]):
-            lines.append(line.replace("X", f"X{name}_", 1))
-    for index, bank in enumerate(subcells["banks"]):
-        lines.append(f"Xbank{index} {' '.join(ports(bank))} {bank['cell']}")
+    for key, cells in subcells.items():
+        for index, sub in enumerate(cells):
+            name = f"X{key}" if len(cells) == 1 else f"X{key}{index}"
+            if sub["generator"] in INLINE:
+                lines += [line.replace("X", f"{name}_", 1) for line in mos_array(sub)]
+            else:
+                lines.append(f"{name} {' '.join(ports(sub))} {sub['cell']}")
     return lines
 
 
 WRITERS = {"varactor_bank": varactor_bank, "mim_array": mim_array, "mirror": mos_array,
            "mos_pair": mos_array, "cross_pair": mos_array, "mos_array": mos_array,
-           "delay_cell": delay_cell}
+           "delay_cell": block, "bias": block}
 
 
 def subcircuit(params, source="params", subcells=None):

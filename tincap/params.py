@@ -224,8 +224,10 @@ def _check_pattern(params, path, mos=False):
         raise ParamError(path, "dummy_ring", f"'{ring}' must be a whole number of at least 1")
     if mos:
         return
+    # A filter capacitor may take its top plate on the dummy net (its rail).
     owner = {}
-    for label in active + [key for key in ("D", "TOP") if key in nets]:
+    shared_top = "TOP" in nets and "D" in nets and nets["TOP"] == nets["D"]
+    for label in active + [key for key in ("D", "TOP") if key in nets and not (key == "TOP" and shared_top)]:
         net = nets[label]
         if net in owner:
             raise ParamError(path, f"nets.{label}", f"'{net}' is already the net of {owner[net]}")
@@ -283,10 +285,21 @@ def ring_net(params):
 
 BLOCKS = {
     "delay_cell": {
-        "tail":  (MOS_GENERATORS, 1),
-        "pair":  (("mos_pair",), 1),
-        "loads": (MOS_GENERATORS, 1),
-        "banks": (("varactor_bank",), 2),
+        "ntail":  (MOS_GENERATORS, 1),
+        "npair":  (("mos_pair",), 1),
+        "nkeeper": (("cross_pair",), 1),
+        "pkeeper": (("cross_pair",), 1),
+        "ppair":  (("mos_pair",), 1),
+        "ptail":  (MOS_GENERATORS, 1),
+        "banks":  (("varactor_bank",), 2),
+    },
+    "bias": {
+        "nref":    (("mirror",), 1),
+        "pref":    (MOS_GENERATORS, 1),
+        "nfilter": (MOS_GENERATORS, 1),
+        "pfilter": (MOS_GENERATORS, 1),
+        "ncap":    (("mim_array",), 1),
+        "pcap":    (("mim_array",), 1),
     },
 }
 
