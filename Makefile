@@ -8,7 +8,7 @@ PY      := $(VENV)/bin/python
 PARAMS  := $(wildcard params/*.yaml)
 SOURCES := $(wildcard tincap/*.py)
 
-.PHONY: all views check test signoff lock clean line line-schematic mc bias tail-fault
+.PHONY: all views check test signoff lock clean line line-schematic mc bias wiring tail-fault
 
 all: views
 
@@ -86,6 +86,9 @@ mc: views
 
 bias: views
 	$(CHAR) bias $(SCHEMATIC) --out build/char/bias --jobs $(JOBS)
+
+wiring: build/extracted/tincap_delay_cell.spice
+	$(CHAR) wiring $< --out build/char/wiring
 
 # both tails at twice their width, on a copy of the sources, swept on the
 # schematic at the fast corner; FAULT picks the patch

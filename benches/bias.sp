@@ -35,6 +35,12 @@ xd7 a6n a6p a7p a7n vctrl vbn vbp vdd 0 tincap_delay_cell
 xd8 a7n a7p a8p a8n vctrl vbn vbp vdd 0 tincap_delay_cell
 xd9 a8n a8p a9p a9n vctrl vbn vbp vdd 0 tincap_delay_cell
 
+* Every output starts at the level its input sets (DR-1, as in the line bench)
+.nodeset v(a0p)={vdd} v(a0n)=0 v(a1p)=0 v(a1n)={vdd} v(a2p)={vdd} v(a2n)=0
++ v(a3p)=0 v(a3n)={vdd} v(a4p)={vdd} v(a4n)=0 v(a5p)=0 v(a5n)={vdd}
++ v(a6p)={vdd} v(a6n)=0 v(a7p)=0 v(a7n)={vdd} v(a8p)={vdd} v(a8n)=0
++ v(a9p)=0 v(a9n)={vdd}
+
 * ============================================================================
 * Measurement
 * ============================================================================
@@ -46,7 +52,9 @@ let vbn_v   = v(vbn)
 let vbp_v   = v(vbp)
 let vsg_p_v = v(bsup) - v(vbp)
 let bias_ua = -i(vbsup) * 1e6
-print vbn_v vsg_p_v bias_ua
+let dvn_mv  = (v(vbn) - v(ibias)) * 1e3
+let dvp_mv  = (v(vbp) - v(xbias.pref)) * 1e3
+print vbn_v vsg_p_v bias_ua dvn_mv dvp_mv
 ac dec 20 0.01 1g
 let hn = vdb(vbn) - vdb(ibias)
 let hp = vdb(vbp) - vdb(ibias)

@@ -30,12 +30,18 @@ Nine-cell complementary delay line at one VCTRL
 * ============================================================================
 
 * D1 to D8 draw from their own source, so the per-cell current excludes D0,
-* D9 and the bias cell.
+* D9 and the bias cell. The cells take VBN and VBP from sources set to the
+* bias cell's own levels at this corner (its operating point, found first).
+* Its filtered lines settle over microseconds after the line starts to
+* switch, far longer than a run, so driving the cells from them would
+* measure a line that is still settling.
 vdd    vdd    0 {vdd}
 vline  vline  0 {vdd}
 vvctrl vctrl  0 {vctrl}
 ibias  vdd    ibias {ibias}
-xbias  ibias vbn vbp vdd 0 tincap_bias
+xbias  ibias bias_n bias_p vdd 0 tincap_bias
+vvbn   vbn    0 0.6
+vvbp   vbp    0 {vdd - 0.75}
 
 * ============================================================================
 * Reference
@@ -82,6 +88,15 @@ ct8n tap8n 0 {ctap}
 ce9p end9p 0 {ctap + dcap}
 ce9n end9n 0 {ctap}
 
+* Starting point of the operating point (DR-1). From a wrong start, the
+* first Newton steps and gmin stepping drive a varactor's gate-to-well
+* voltage far outside its range and its charge expression overflows cosh.
+* Every tap starts at the level that the reference (low at time zero) sets.
+.nodeset v(tap0p)=0 v(tap0n)={vdd} v(tap1p)={vdd} v(tap1n)=0 v(tap2p)=0 v(tap2n)={vdd}
++ v(tap3p)={vdd} v(tap3n)=0 v(tap4p)=0 v(tap4n)={vdd} v(tap5p)={vdd} v(tap5n)=0
++ v(tap6p)=0 v(tap6n)={vdd} v(tap7p)={vdd} v(tap7n)=0 v(tap8p)=0 v(tap8n)={vdd}
++ v(end9p)={vdd} v(end9n)=0
+
 * ============================================================================
 * Measurement
 * ============================================================================
@@ -90,9 +105,16 @@ ce9n end9n 0 {ctap}
 * The step is held to tmax so that the crossings stay sharp.
 .control
 set num_threads=1
-* probes: save
 let tfinal = begin + count * period
 let tmax   = 20e-12
+op
+let level_n = v(bias_n)
+let level_p = v(bias_p)
+set held_n = "$&level_n"
+set held_p = "$&level_p"
+alter vvbn dc = $held_n
+alter vvbp dc = $held_p
+* probes: save
 tran 5p $&tfinal 0 $&tmax
 set wr_singlescale
 set wr_vecnames
@@ -102,7 +124,9 @@ wrdata line.dat v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v
 let vctrl_v = vstop
 let vdd_v   = vsup
 let sim_ns  = tfinal * 1e9
-print vdd_v vctrl_v sim_ns
+let vbn_v   = $held_n
+let vbp_v   = $held_p
+print vdd_v vctrl_v sim_ns vbn_v vbp_v
 rusage all
 .endc
 

@@ -29,15 +29,23 @@ names the part of the work that will cover it.
      - Every deck gives the varactor nodes a starting point, or the
        configuration sets noopiter.
      - ``tests/test_varactor_cv.py`` fails on any "Error:" line in the
-       varactor bench logs, and ``tests/test_delay_benches.py`` runs the
-       delay line, noise and headroom decks at tt and fails on any error
-       line. Miss: on the line at ff_1v14_85c (schematic and extracted),
-       gmin stepping still drives one varactor out of range at two VCTRL
-       points; those
-       points are dropped as failed runs (delay-cell datasheet, section
-       4.1). Source stepping avoids the error but slowed every transient
-       about threefold, so it was not kept. DLL decks are open until they
-       exist.
+       varactor bench logs. The node that runs away is the varactor's
+       internal well node: its series resistance falls steeply with the
+       gate-to-well voltage, so in the first gmin step from all nodes at
+       zero Newton's step on it overshoots by about 2 kV (a probed copy of
+       the model on the first cell at ff_1v14_85c). For the complementary
+       cell the line and bias benches set every output at the level the
+       reference (or the static input) gives it at time zero, with
+       ``.nodeset`` and without noopiter, so plain Newton starts from the
+       logic state and no gmin stepping is needed. Ramping the supplies,
+       IBIAS and VCTRL from zero with noopiter also removed the error on
+       the first cell (0 of 91 start-up runs against 6 of 91), at the
+       cost of one more period; it is not used. ``tests/test_delay_benches.py`` runs the operating point of
+       the line deck at all six corners and five VCTRL values from 0 V to
+       VDD and fails on any line holding "error"; every line sweep fails a
+       run that prints one (delay-cell datasheet, section 4). With
+       noopiter added to the same start, gmin stepping brought the error
+       back at ss_1v14_85c and ff_1v26_m40c, so it is not used.
    * - DR-2
      - At 40 uA per cell and a 0.4 V swing the line jitter is 4.1 ps to
        4.5 ps at F = 2, over its share.

@@ -25,6 +25,8 @@ def read(path):
     curves = {}
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
+            if row.get("condition", "nominal") != "nominal":
+                continue
             curves.setdefault(row["corner"], []).append(
                 (float(row["vctrl_v"]), float(row["line_delay_ns"])))
     if not curves:
@@ -46,7 +48,8 @@ def main(argv=None):
     axes.axhline(PERIOD, color="black", linewidth=0.8)
     axes.axhline(0.85 * PERIOD, color="grey", linestyle=":", linewidth=0.8)
     axes.axhline(1.8 * PERIOD, color="grey", linestyle=":", linewidth=0.8)
-    axes.axhspan(1.15 * PERIOD, 1.25 * PERIOD, color="grey", alpha=0.15)
+    axes.axhline(1.1 * PERIOD, color="grey", linestyle=":", linewidth=0.8)
+    axes.axhspan(1.15 * PERIOD, 1.6 * PERIOD, color="grey", alpha=0.15)
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("TAP8 - TAP0 (ns)")
     axes.set_title(args.title, fontsize=10)

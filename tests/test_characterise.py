@@ -344,3 +344,38 @@ def test_ratio_of_an_undefined_delay_fails(tmp_path):
 def test_a_missing_table_fails(tmp_path):
     with pytest.raises(SweepError):
         ch.read_csv(tmp_path / "none.csv")
+
+
+# ============================================================================
+# Dummies left out of the simulated netlists
+# ============================================================================
+
+@pytest.mark.parametrize("line, dummy", [
+    ("Xntail_0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2", True),
+    ("X3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=0.67 w=2 l=0.35", True),
+    ("X1 VCTRL VCTRL VSS sky130_fd_pr__cap_var_lvt w=7.5 l=0.5", True),
+    ("Xntail_34 TN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2", False),
+    ("Xnpair_0 OUTN INP TN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5", False),
+    ("X9 VSS VSS TN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2", False),
+    ("X2 OUTP VCTRL VSS sky130_fd_pr__cap_var_lvt w=7.5 l=0.5", False),
+    ("Xbanks0 OUTP OUTN VCTRL VSS tincap_varbank", False),
+    ("Cw0 VSS VSS 1f", False),
+    ("X4 VSS VSS sky130_fd_pr__res_xhigh_po w=1 l=2", False),
+])
+def test_only_a_device_with_all_its_terminals_on_one_net_is_a_dummy(line, dummy):
+    assert ch.inert(line.split()) is dummy
+
+
+def test_the_simulated_netlist_keeps_every_live_device(tmp_path):
+    source = tmp_path / "cell.spice"
+    source.write_text(".subckt cell A B VSS\nX0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt\n+ w=2 l=2\n"
+                      "X1 A B VSS VSS sky130_fd_pr__nfet_01v8_lvt\n+ w=2 l=2\nC0 A VSS 1f\n.ends cell\n")
+    copy = ch.simulation_netlist(source, tmp_path / "sim")
+    text = copy.read_text()
+    assert "X0" not in text and "X1 A B VSS VSS" in text and text.count("+ w=2 l=2") == 1
+    assert "C0 A VSS 1f" in text and "without its 1 dummy devices" in text
+
+
+def test_a_missing_netlist_cannot_be_copied(tmp_path):
+    with pytest.raises(SweepError):
+        ch.simulation_netlist(tmp_path / "none.spice", tmp_path / "sim")

@@ -113,3 +113,54 @@ def test_band_catches_a_factor_of_two(point):
 def test_the_line_passes_its_edges_and_settles(point):
     assert point["lost_edges"] == 0 and point["stalled"] == 0
     assert point["tail_n_mv"] == point["tail_n_mv"] and point["tail_p_mv"] == point["tail_p_mv"]
+
+
+# ============================================================================
+# Bias cell at tt against hand figures
+# ============================================================================
+
+@pytest.fixture(scope="module")
+def bias(tmp_path_factory):
+    out = tmp_path_factory.mktemp("bias")
+    found, errors = ch.sweep(SCHEMATIC, out, [("tt", "op", {})], 1, ch.BIAS, ch.read_bias)
+    assert not errors, errors
+    return found["tt"][0]
+
+
+def test_bias_current_is_ibias_and_its_copy(bias):
+    # IBIAS into the n diode plus its copy through the p diode
+    assert math.isclose(bias["bias_ua"], 2 * 10.0, rel_tol=0.05)
+
+
+def test_bias_lines_sit_on_their_references(bias):
+    assert abs(bias["dvn_mv"]) < 1.0 and abs(bias["dvp_mv"]) < 1.0
+
+
+def test_bias_line_corners_lie_below_the_loop_bandwidth(bias):
+    # the loop's bandwidth is g / (2 pi T) with g at least 0.05: about 0.8 MHz
+    assert 0 < bias["fc_n_hz"] < 0.8e6 and 0 < bias["fc_p_hz"] < 0.8e6
+
+
+def active_device(netlist, prefix, drain):
+    for line in netlist.read_text().lower().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith(prefix) and fields[1] == drain:
+            return fields[0], fields[5]
+    raise AssertionError(f"{netlist}: no {prefix} device on {drain}")
+
+
+def test_n_line_corner_against_its_resistor_and_gate_load(tmp_path, bias):
+    # second figure: 1 / (2 pi R C) from the filter's gds and the gates it drives
+    rname, rmodel = active_device(SPICE / "tincap_bias.spice", "xnfilter_", "vbn")
+    tname, tmodel = active_device(SPICE / "tincap_delay_cell.spice", "xntail_", "tn")
+    text = ch.deck(ch.BIAS, ch.corners()["tt"], SCHEMATIC, {})
+    probe = (f"let gds_r = @m.xbias.{rname}.m{rmodel}[gds]\n"
+             f"let cgg_t = @m.xd0.{tname}.m{tmodel}[cgg]\nprint gds_r cgg_t\n")
+    text = text.replace("ac dec 20", probe + "ac dec 20", 1)
+    found = ch.run(tmp_path, text, lambda log, folder: ch.figures(log, ("gds_r", "cgg_t", "fc_n_hz")))
+    units = len([k for k in "".join(params.load(ROOT / "params/tincap_delay_ntail.yaml")["pattern"])])
+    load = 10 * units * abs(found["cgg_t"])
+    hand = found["gds_r"] / (2 * math.pi * load)
+    ratio = found["fc_n_hz"] / hand
+    print(f"n-line corner {found['fc_n_hz']:.4g} Hz against {hand:.4g} Hz by hand, ratio {ratio:.3f}")
+    assert 0.6 <= ratio <= 1.15, (ratio, found, load)

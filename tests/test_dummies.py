@@ -265,12 +265,13 @@ def test_block_with_a_missing_sub_cell_fails(tmp_path):
     folder = tmp_path / "params"
     folder.mkdir()
     shutil.copy(PARAMS / "tincap_delay_cell.yaml", folder)
-    for name in ("tincap_delay_tail", "tincap_delay_pair", "tincap_varbank"):
+    for name in ("tincap_delay_ntail", "tincap_delay_npair", "tincap_delay_nkeeper",
+                 "tincap_delay_pkeeper", "tincap_delay_ppair", "tincap_varbank"):
         shutil.copy(PARAMS / f"{name}.yaml", folder)
     shutil.copy(BUILT / "tincap_delay_cell.gds", tmp_path)
     cell, results = checks.check_cell(folder / "tincap_delay_cell.yaml", tmp_path)
     assert len(results) == 3
-    assert all(not ok and "tincap_delay_loads" in message for _, ok, message in results)
+    assert all(not ok and "tincap_delay_ptail" in message for _, ok, message in results)
 
 
 def test_block_with_a_garbled_gds_fails(tmp_path):
@@ -285,7 +286,7 @@ def test_block_missing_gds_fails(tmp_path):
 
 
 def test_block_with_one_array_left_out_fails(tmp_path):
-    # the diffusion inside the lowest ring (the tail) is taken away
+    # the diffusion inside the lowest ring (the n tail) is taken away
     source = BUILT / "tincap_delay_cell.gds"
     hole = min(checks.ring_holes(source), key=lambda box: box.bottom)
     layout = kdb.Layout()
@@ -299,13 +300,13 @@ def test_block_with_one_array_left_out_fails(tmp_path):
     _, results = checks.check_cell(PARAMS / "tincap_delay_cell.yaml", tmp_path)
     ok, message = {name: (ok, message) for name, ok, message in results}["replication"]
     assert not ok
-    assert "4 arrays found, 5 expected" in message
+    assert "7 arrays found, 8 expected" in message
 
 
 def test_block_reads_only_the_unit_kinds_of_its_sub_cells():
     # a block of transistor arrays alone draws no varactor, and must not need one
-    tail = paramsets.load(PARAMS / "tincap_delay_tail.yaml")
-    groups = checks._block(BUILT / "tincap_delay_tail.gds", [tail])
+    tail = paramsets.load(PARAMS / "tincap_delay_ntail.yaml")
+    groups = checks._block(BUILT / "tincap_delay_ntail.gds", [tail])
     assert [net for _, net in groups] == ["VSS"]
     assert {u.kind for u in groups[0][0]} == {"nfet"}
 

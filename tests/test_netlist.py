@@ -154,7 +154,9 @@ PORT_SETS = MOS_SETS + [
 
 def test_transistor_sets_present():
     assert [pathlib.Path(path).stem for path in MOS_SETS] == [
-        "tincap_cross_p", "tincap_delay_loads", "tincap_delay_pair", "tincap_delay_tail",
+        "tincap_bias_nfilter", "tincap_bias_nref", "tincap_bias_pfilter", "tincap_bias_pref",
+        "tincap_cross_p", "tincap_delay_nkeeper", "tincap_delay_npair", "tincap_delay_ntail",
+        "tincap_delay_pkeeper", "tincap_delay_ppair", "tincap_delay_ptail",
         "tincap_mirror_n", "tincap_mirror_p", "tincap_pair_n", "tincap_pair_nvt", "tincap_pair_p"]
 
 

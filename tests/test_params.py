@@ -227,16 +227,17 @@ def test_inside_mos_metal_areas(mos_inside, cell):
 
 BLOCKS = CASES / "blocks"
 SUBCELLS = [ROOT / "params" / f"{name}.yaml"
-            for name in ("tincap_delay_tail", "tincap_delay_pair", "tincap_delay_loads", "tincap_varbank")]
+            for name in ("tincap_delay_ntail", "tincap_delay_npair", "tincap_delay_nkeeper",
+                         "tincap_delay_pkeeper", "tincap_delay_ppair", "tincap_delay_ptail", "tincap_varbank")]
 
 BLOCK_REFUSALS = [
     ("tincap_block_unknown_key.yaml",      "varactor"),
-    ("tincap_block_missing_key.yaml",      "loads"),
+    ("tincap_block_missing_key.yaml",      "ptail"),
     ("tincap_block_one_bank.yaml",         "banks"),
     ("tincap_block_three_banks.yaml",      "banks"),
-    ("tincap_block_itself.yaml",           "tail"),
-    ("tincap_block_absent.yaml",           "loads"),
-    ("tincap_block_wrong_generator.yaml",  "pair"),
+    ("tincap_block_itself.yaml",           "ntail"),
+    ("tincap_block_absent.yaml",           "ptail"),
+    ("tincap_block_wrong_generator.yaml",  "npair"),
     ("tincap_block_name_number.yaml",      "banks"),
 ]
 
@@ -254,7 +255,7 @@ def test_block_refused(tmp_path, name, key, block_first):
 def test_block_without_its_sub_cells_refused(tmp_path):
     path = ROOT / "params" / "tincap_delay_cell.yaml"
     out = tmp_path / "out"
-    assert_refused(build(out, path, *SUBCELLS[1:]), out, path, "tail")
+    assert_refused(build(out, path, *SUBCELLS[1:]), out, path, "ntail")
 
 
 def sets(*cells):
@@ -274,13 +275,13 @@ def test_sub_cells_ordered_before_their_block():
 def test_nested_blocks_ordered_and_circles_refused(monkeypatch, order):
     # a made-up block generator that may place another of its kind
     monkeypatch.setitem(params.BLOCKS, "nest", {"inner": (("nest", "mos_array"), 1)})
-    leaf = params.load(ROOT / "params" / "tincap_delay_tail.yaml")
+    leaf = params.load(ROOT / "params" / "tincap_delay_ntail.yaml")
     outer = {"cell": "tincap_outer", "generator": "nest", "inner": "tincap_middle"}
-    middle = {"cell": "tincap_middle", "generator": "nest", "inner": "tincap_delay_tail"}
+    middle = {"cell": "tincap_middle", "generator": "nest", "inner": "tincap_delay_ntail"}
     given = sets(outer, middle, leaf)
     if order == "reversed":
         given.reverse()
-    assert [p["cell"] for _, p in params.ordered(given)] == ["tincap_delay_tail", "tincap_middle", "tincap_outer"]
+    assert [p["cell"] for _, p in params.ordered(given)] == ["tincap_delay_ntail", "tincap_middle", "tincap_outer"]
 
     middle["inner"] = "tincap_outer"
     with pytest.raises(params.ParamError, match="places itself"):
@@ -289,6 +290,8 @@ def test_nested_blocks_ordered_and_circles_refused(monkeypatch, order):
 
 def test_grouped_keeps_the_named_order():
     block = params.load(ROOT / "params" / "tincap_delay_cell.yaml")
-    table = {"tincap_delay_tail": 1, "tincap_delay_pair": 2, "tincap_delay_loads": 3, "tincap_varbank": 4}
-    assert params.grouped(block, table) == {"tail": [1], "pair": [2], "loads": [3], "banks": [4, 4]}
+    table = {"tincap_delay_ntail": 1, "tincap_delay_npair": 2, "tincap_delay_nkeeper": 3,
+             "tincap_delay_pkeeper": 4, "tincap_delay_ppair": 5, "tincap_delay_ptail": 6, "tincap_varbank": 7}
+    assert params.grouped(block, table) == {"ntail": [1], "npair": [2], "nkeeper": [3], "pkeeper": [4],
+                                            "ppair": [5], "ptail": [6], "banks": [7, 7]}
     assert params.subcells(params.load(ROOT / "params" / "tincap_varbank.yaml")) == []

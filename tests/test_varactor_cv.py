@@ -197,3 +197,22 @@ def test_netlist_without_cell_or_values_fails(tmp_path):
     netlist.write_text(f".subckt {CELL} OUTP OUTN VCTRL VSS\nCw0 OUTP VSS\n.ends {CELL}\n")
     with pytest.raises(cvcalc.CheckError):
         cvcalc.wiring_on(netlist, CELL, "OUTP")
+
+
+def test_wiring_by_neighbour_splits_the_total(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt tincap_delay_cell OUTP OUTN VSS\nCw0 OUTP VSS 2f\nCw1 OUTN OUTP 3e-15\n"
+                       "Cw2 VSS OUTP 1f\nCw3 OUTN VSS 7f\n.ends tincap_delay_cell\n")
+    found = cvcalc.wiring_by_neighbour(netlist, "tincap_delay_cell", "OUTP")
+    assert found == pytest.approx({"vss": 3e-15, "outn": 3e-15})
+    total = cvcalc.wiring_on(netlist, "tincap_delay_cell", "OUTP")
+    assert sum(found.values()) == pytest.approx(total)
+
+
+def test_wiring_by_neighbour_refuses_a_capacitor_without_value(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt tincap_delay_cell OUTP VSS\nCw0 OUTP VSS\n.ends tincap_delay_cell\n")
+    with pytest.raises(cvcalc.CheckError):
+        cvcalc.wiring_by_neighbour(netlist, "tincap_delay_cell", "OUTP")
+    with pytest.raises(cvcalc.CheckError):
+        cvcalc.wiring_by_neighbour(netlist, "tincap_other", "OUTP")

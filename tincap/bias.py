@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 """tincap_bias: IBIAS into an lvt nfet diode gives the n tail reference, an n
 mirror output into an lvt pfet diode gives the p reference, and each line
-reaches its port through a MOS held off (gate on its reference side) with a
-MiM capacitor to its own rail behind it.
+reaches its port through a long MOS in triode (gate on the far rail), which
+with the tails' gate capacitance and a MiM capacitor to the line's own rail
+filters the reference's noise.
 """
 
 from .floorplan import assemble

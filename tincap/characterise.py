@@ -7,7 +7,8 @@
         [--points N] [--vfloor V] [--jobs N] [--ctap F] [--ratio R] [--reuse]
     python -m tincap.characterise mc   NETLIST... --out DIR --vctrl V [--samples N]
     python -m tincap.characterise bias NETLIST... --out DIR [--corners a,b]
-    python -m tincap.characterise ratio FAULT/corners.csv GOOD/corners.csv
+    python -m tincap.characterise ratio FAULT/corners.csv GOOD/corners.csv --out DIR
+    python -m tincap.characterise wiring EXTRACTED --out DIR
 
 Each run is one ngspice process with one thread in its own folder under DIR.
 line writes DIR/points.csv (every point and condition), DIR/corners.csv
@@ -45,8 +46,8 @@ CROSSINGS = [
     {"name": "ss_1v14_85c_rclow", "process": "ss", "vdd": 1.14, "temp": 85, "res": "low", "cap": "low"},
 ]
 
-LINE_FIGURES = ("vdd_v", "vctrl_v", "sim_ns")
-BIAS_FIGURES = ("vbn_v", "vsg_p_v", "bias_ua", "fc_n_hz", "fc_p_hz")
+LINE_FIGURES = ("vdd_v", "vctrl_v", "sim_ns", "vbn_v", "vbp_v")
+BIAS_FIGURES = ("vbn_v", "vsg_p_v", "bias_ua", "dvn_mv", "dvp_mv", "fc_n_hz", "fc_p_hz")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # Conditions of every line point: reference duty cycle and extra load on
@@ -120,8 +121,51 @@ def header(corner, pdk_root=None):
 
 
 # ============================================================================
-# One run
+# Netlists for simulation
 # ============================================================================
+
+DEVICE_TERMINALS = {"sky130_fd_pr__cap_var_lvt": 2}
+
+
+def inert(fields):
+    """True for a kit device whose terminals other than its bulk all sit on
+    one net (a dummy): it passes no current and no charge between two nets,
+    only to its bulk, and in every bench both of those are supplies."""
+    models = [k for k, word in enumerate(fields) if word.lower().startswith("sky130_fd_pr__")]
+    if not fields or not fields[0].lower().startswith("x") or len(models) != 1:
+        return False
+    model = fields[models[0]].lower()
+    nodes = fields[1:models[0]]
+    count = DEVICE_TERMINALS.get(model, 3)
+    if not (model.startswith("sky130_fd_pr__nfet") or model.startswith("sky130_fd_pr__pfet")
+            or model in DEVICE_TERMINALS) or len(nodes) < count + 1:
+        return False
+    return len({node.lower() for node in nodes[:count]}) == 1
+
+
+def simulation_netlist(path, folder):
+    """Copy of a netlist without its dummies, for the benches; returns its path.
+    Continuation lines belong to the element before them."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SweepError(f"{path}: cannot be read ({error.strerror})") from None
+    kept, dropping, dropped = [], False, 0
+    for line in lines:
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = inert(line.split())
+        dropped += dropping
+        if not dropping:
+            kept.append(line)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / pathlib.Path(path).name
+    kept.insert(0, f"* {pathlib.Path(path).resolve()} without its {dropped} dummy devices (tincap.characterise)")
+    copy.write_text("\n".join(kept) + "\n")
+    return copy
+
 
 # ============================================================================
 # One run
@@ -468,6 +512,7 @@ def sweep(netlists, out, tasks, jobs, bench=BENCH, read=read_line, reuse=False):
             raise SweepError(f"{netlist}: missing netlist")
     devices = tail_devices(netlists[0]) if bench == BENCH else None
     out = pathlib.Path(out)
+    netlists = [simulation_netlist(n, out / "netlists") for n in netlists]
     results, errors = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {}
@@ -643,9 +688,27 @@ def ratio(args, table):
     return []
 
 
+def wiring(args, table):
+    """Extracted wiring of each output to each neighbour net, in fF."""
+    rows = []
+    for net in ("OUTP", "OUTN"):
+        try:
+            found = cvcalc.wiring_by_neighbour(args.netlists[0], "tincap_delay_cell", net)
+        except cvcalc.CheckError as error:
+            raise SweepError(str(error)) from None
+        if not found:
+            raise SweepError(f"{args.netlists[0]}: no capacitor on {net}")
+        for other, value in sorted(found.items(), key=lambda item: -item[1]):
+            rows.append({"net": net, "neighbour": other.upper(), "ff": value * 1e15})
+        rows.append({"net": net, "neighbour": "total", "ff": sum(found.values()) * 1e15})
+    write_csv(args.out / "wiring.csv", rows)
+    show(rows)
+    return []
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tincap.characterise")
-    parser.add_argument("command", choices=("line", "mc", "bias", "ratio"))
+    parser.add_argument("command", choices=("line", "mc", "bias", "ratio", "wiring"))
     parser.add_argument("netlists", nargs="+")
     parser.add_argument("--out", required=True, type=pathlib.Path)
     parser.add_argument("--corners", default=None)
@@ -672,7 +735,7 @@ def main(argv=None):
         if unknown:
             raise SweepError(f"unknown corner or condition {', '.join(unknown)}")
         args.out.mkdir(parents=True, exist_ok=True)
-        commands = {"line": line, "mc": mc, "bias": bias, "ratio": ratio}
+        commands = {"line": line, "mc": mc, "bias": bias, "ratio": ratio, "wiring": wiring}
         errors = commands[args.command](args, table)
     except SweepError as error:
         print(f"characterise: {error}", file=sys.stderr)

@@ -248,6 +248,19 @@ def wiring_on(path, cell, net):
     return total
 
 
+def wiring_by_neighbour(path, cell, net):
+    """{other net: capacitance (F)} of the capacitors in CELL with one plate on NET."""
+    found = {}
+    for line in subckt(path, cell):
+        words = line.split()
+        if words[0].startswith("c") and net.lower() in words[1:3]:
+            if len(words) < 4:
+                raise CheckError(f"{path}: '{line}' has no value")
+            other = words[2] if words[1] == net.lower() else words[1]
+            found[other] = found.get(other, 0.0) + number(words[3])
+    return found
+
+
 def bank(path, cell, net, v, process="tt", root=None):
     """Hand capacitance of the varactors on NET at gate-to-well bias v (F)."""
     units = units_on(path, cell, net)

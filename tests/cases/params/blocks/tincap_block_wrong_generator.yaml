@@ -1,7 +1,10 @@
-# tincap_block_wrong_generator: delay cell with a varactor bank as its pair
+# tincap_block_wrong_generator: delay cell with a varactor bank as its n pair
 cell: tincap_block_wrong_generator
 generator: delay_cell
-tail: tincap_delay_tail
-pair: tincap_varbank
-loads: tincap_delay_loads
+ntail: tincap_delay_ntail
+npair: tincap_varbank
+nkeeper: tincap_delay_nkeeper
+pkeeper: tincap_delay_pkeeper
+ppair: tincap_delay_ppair
+ptail: tincap_delay_ptail
 banks: [tincap_varbank, tincap_varbank]

@@ -1,9 +1,17 @@
 ..
-   delay_cell.rst   datasheet of the DLL delay cell
+   delay_cell_first.rst   datasheet of the first delay cell
 
-========================================
-tincap_delay_cell: DLL delay stage
-========================================
+==========================================================
+First tincap_delay_cell: current-mode stage (first attempt)
+==========================================================
+
+This datasheet describes the first drawn delay cell, the first recorded
+attempt at the line budget, which the complementary stage of the delay-cell
+datasheet replaced. Its parameter sets, benches (``delay_line.sp``,
+``delay_noise.sp``, ``delay_stack.sp``) and studies
+(``studies/delay_sizing.py``, ``studies/delay_extraction.py``) are those of
+commit 8e9bf7a, where every figure below was made. They are not in the
+current tree, and the make targets named below are those of that commit.
 
 1. Circuit
 ==========
@@ -310,9 +318,9 @@ The plots below show delay against VCTRL per corner, with T, the slow-corner
 d_min limit, the fast-corner d_max window (shaded) and the 1.8 T limit. They
 are drawn by ``doc/plot_delay.py`` from the ``points.csv`` of each sweep.
 
-.. image:: delay_vctrl_schematic.png
+.. image:: delay_first_vctrl_schematic.png
 
-.. image:: delay_vctrl_extracted.png
+.. image:: delay_first_vctrl_extracted.png
 
 4.3 Tail headroom
 -----------------

@@ -10,18 +10,30 @@ grid-and-template layer, and every view is made by `make`.
 The cells built so far are listed below. Ports are in the order of the
 netlist, the LEF and the symbol.
 
-| Cell                 | Generator     | Ports                               | Contents |
-|----------------------|---------------|-------------------------------------|----------|
-| `tincap_varbank`     | varactor_bank | OUTP OUTN VCTRL VSS                 | cap_var_lvt units W = 5 um, L = 0.5 um in two groups (ABBA over BAAB), one ring of dummy units, one nwell on VCTRL, ptap guard ring on VSS |
-| `tincap_mim_cc`      | mim_array     | TOP BOTA BOTB VSS                   | 16 cap_mim_m3_1 units of 5 um x 5 um, 12 on BOTA around 4 on BOTB, one ring of dummy units with both plates on VSS, common top plate, ptap guard ring on VSS |
-| `tincap_mirror_n`    | mirror        | IN OUT VSS                          | lvt nfet mirror 1:2, W = 2 um, L = 0.5 um units, dummy ring, ptap ring |
-| `tincap_pair_n`      | mos_pair      | INP OUTN TAIL INN OUTP VSS          | lvt nfet differential pair, ABBA over BAAB, dummy ring, ptap ring |
-| `tincap_pair_nvt`    | mos_pair      | INP OUTN TAIL INN OUTP VSS          | native nfet_03v3_nvt pair, two fingers per unit, thick-oxide, native and lvid markers over the whole array |
-| `tincap_cross_p`     | cross_pair    | OUTP OUTN VDD                       | lvt pfet cross-coupled pair, dummy ring, ntap ring in its nwell |
-| `tincap_delay_tail`  | mos_array     | VBN TAIL VSS                        | delay-cell tail, five lvt nfet units W = 2 um, L = 0.5 um in a row, dummy ring, ptap ring |
-| `tincap_delay_pair`  | mos_pair      | INP OUTN TAIL INN OUTP VSS          | delay-cell native pair, nfet_03v3_nvt W = 3.9 um, L = 0.9 um, ABBA over BAAB, dummy ring, ptap ring |
-| `tincap_delay_loads` | mos_array     | OUTN OUTP VDD                       | delay-cell loads, lvt pfet W = 0.75 um, L = 0.35 um, six diode and four cross-coupled units per side, dummy ring, ntap ring |
-| `tincap_delay_cell`  | delay_cell    | INP INN OUTP OUTN VCTRL VBN VDD VSS | block of `tincap_delay_tail`, `tincap_delay_pair`, `tincap_delay_loads` and two `tincap_varbank`, each array in its own ring |
+| Cell                   | Generator     | Ports                                   | Contents |
+|------------------------|---------------|-----------------------------------------|----------|
+| `tincap_varbank`       | varactor_bank | OUTP OUTN VCTRL VSS                     | cap_var_lvt units W = 7.5 um, L = 0.5 um in two groups (AB over BA), one ring of dummy units, one nwell on VCTRL, ptap guard ring on VSS |
+| `tincap_mim_cc`        | mim_array     | TOP BOTA BOTB VSS                       | 16 cap_mim_m3_1 units of 5 um x 5 um, 12 on BOTA around 4 on BOTB, one ring of dummy units with both plates on VSS, common top plate, ptap guard ring on VSS |
+| `tincap_mirror_n`      | mirror        | IN OUT VSS                              | lvt nfet mirror 1:2, W = 2 um, L = 0.5 um units, dummy ring, ptap ring |
+| `tincap_mirror_p`      | mirror        | IN OUT VDD                              | lvt pfet mirror 1:2, W = 2 um, L = 0.5 um units, dummy ring, ntap ring in its nwell |
+| `tincap_pair_n`        | mos_pair      | INP OUTN TAIL INN OUTP VSS              | lvt nfet differential pair, ABBA over BAAB, dummy ring, ptap ring |
+| `tincap_pair_p`        | mos_pair      | INP OUTN TAIL INN OUTP VDD              | lvt pfet differential pair W = 4 um, L = 0.35 um, ABBA over BAAB, dummy ring, ntap ring in its nwell |
+| `tincap_pair_nvt`      | mos_pair      | INP OUTN TAIL INN OUTP VSS              | native nfet_03v3_nvt pair, two fingers per unit, thick-oxide, native and lvid markers over the whole array |
+| `tincap_cross_p`       | cross_pair    | OUTP OUTN VDD                           | lvt pfet cross-coupled pair, dummy ring, ntap ring in its nwell |
+| `tincap_delay_ntail`   | mos_array     | VBN KN TN VSS                           | delay-cell n tail (11 units) and keeper tail (2 units), lvt nfet W = 2 um, L = 2 um in one row, dummy ring, ptap ring |
+| `tincap_delay_npair`   | mos_pair      | INP OUTN TN INN OUTP VSS                | delay-cell lvt nfet pair, W = 2 um, L = 0.5 um, AB over BA, dummy ring, ptap ring |
+| `tincap_delay_nkeeper` | cross_pair    | OUTP OUTN KN VSS                        | delay-cell n keeper, lvt nfet W = 0.5 um, L = 0.35 um, sources on the keeper tail KN |
+| `tincap_delay_pkeeper` | cross_pair    | OUTP OUTN VDD                           | delay-cell p keeper, lvt pfet W = 0.7 um, L = 0.35 um, ntap ring in its nwell |
+| `tincap_delay_ppair`   | mos_pair      | INP OUTN TP INN OUTP VDD                | delay-cell lvt pfet pair, W = 2 um, L = 0.35 um, AB over BA, dummy ring, ntap ring in its nwell |
+| `tincap_delay_ptail`   | mos_array     | VBP TP VDD                              | delay-cell p tail, 11 lvt pfet units W = 4 um, L = 2 um in one row, dummy ring, ntap ring in its nwell |
+| `tincap_delay_cell`    | delay_cell    | INP INN OUTP OUTN VCTRL VBN VBP VDD VSS | complementary current-steering stage: the six arrays above and two `tincap_varbank`, each array in its own ring |
+| `tincap_bias_nref`     | mirror        | IBIAS PREF VSS                          | n tail reference: two diode units on IBIAS and two units sinking the p reference, lvt nfet W = 2 um, L = 2 um |
+| `tincap_bias_pref`     | mos_array     | PREF VDD                                | p tail reference: two lvt pfet diode units W = 4 um, L = 2 um |
+| `tincap_bias_nfilter`  | mos_array     | VSS VBN IBIAS VDD                       | n bias line series resistor, lvt pfet W = 0.42 um, L = 4 um in triode (gate on VSS), ntap ring in its nwell |
+| `tincap_bias_pfilter`  | mos_array     | VDD VBP PREF VSS                        | p bias line series resistor, lvt nfet W = 0.42 um, L = 4 um in triode (gate on VDD), ptap ring |
+| `tincap_bias_ncap`     | mim_array     | VSS VBN                                 | n bias line capacitor, four cap_mim_m3_1 units of 4 um x 4 um, top plate on VSS |
+| `tincap_bias_pcap`     | mim_array     | VDD VBP VSS                             | p bias line capacitor, four cap_mim_m3_1 units of 4 um x 4 um, top plate on VDD |
+| `tincap_bias`          | bias          | IBIAS VBN VBP VDD VSS                   | the six bias arrays above, each in its own ring |
 
 In the varactor bank the gates (c0) carry OUTP and OUTN, the well contacts
 (c1) carry VCTRL, and the dummy gates are tied to VCTRL. In the MiM array each
@@ -32,8 +44,9 @@ plates are joined on met4 and leave through the top edge.
 Every transistor unit is its own diffusion island with its gate head below
 and its source and drain columns reaching up to met2 buses, so every unit is
 drawn alike wherever it sits. Dummy transistors have gate, source and drain on
-the supply. The delay cell joins its arrays on met4 straps to one met3 spine
-per net.
+the supply. A block (the delay cell, the bias cell) stacks its transistor
+arrays in a column and its capacitor arrays beside it (`tincap.floorplan`),
+and joins every labelled net on met4 straps to one met3 spine per net.
 
 ### 1.1 Parameter sets
 
@@ -47,13 +60,17 @@ pfet_01v8_lvt or nfet_03v3_nvt), and each of its labels maps to the d, g and s
 nets of its units. Absent keys take the generator's defaults.
 
 A block names its sub-cells by cell name and has no other keys. The delay
-cell names a transistor array in each of `tail`, `pair` (a mos_pair) and
-`loads`, and a list of two varactor banks in `banks`. `tincap.build`
+cell names transistor arrays in `ntail`, `npair` and `ppair` (mos_pair),
+`nkeeper` and `pkeeper` (cross_pair) and `ptail`, and a list of two varactor
+banks in `banks`. The bias cell names `nref` (a mirror), `pref`, `nfilter`
+and `pfilter`, and the MiM arrays `ncap` and `pcap`. A MiM filter capacitor
+may put its top plate on its dummy net (the ring's rail), which the array
+then ties to the ring. `tincap.build`
 resolves the sub-cells of every block in one way, from the sets it is given,
 and builds them before the blocks that place them. The block's generator
 receives the drawn sub-cells and places their shapes. Its netlist writes the
-transistor arrays in place (the headroom bench names `Xtail_16`) and the
-banks as sub-circuits.
+transistor arrays in place (the line bench probes the tails by their names,
+`Xntail_N` and `Xptail_N`) and the capacitor arrays as sub-circuits.
 
 A set with a missing required key, an unknown key, generator or label, a
 pattern that is not rectangular, or a size below the kit's rules (for example
@@ -168,31 +185,42 @@ every corner of the specification.
 
 ## 7 Delay-cell characterisation
 
-The delay cell has three decks of its own in `benches/`, run by
-`tincap.characterise` with one ngspice thread per run and one run folder per
-point under `build/char/`. Corners are the specification's four and two
-crossings (ff at 1.14 V and 85 C with low passives, ss at 1.14 V and 85 C with
-low passives).
+The delay cell and the bias cell have two decks of their own in `benches/`,
+run by `tincap.characterise` with one ngspice thread per run and one run
+folder per point under `build/char/`. Corners are the specification's four
+and two crossings (ff at 1.14 V and 85 C with low passives, ss at 1.14 V and
+85 C with low passives).
 
 | Target                | Deck            | Netlist    | What it gives |
 |-----------------------|-----------------|------------|---------------|
-| `make line`           | `delay_line.sp` | extracted  | TAP8 - TAP0 of an eight-cell line with D0 and a dummy D9, swing, current per cell, over VCTRL at every corner |
-| `make line-schematic` | `delay_line.sp` | schematic  | the same before layout |
-| `make noise`          | `delay_noise.sp`| extracted  | output noise, output impedance, C_L, noise factor and jitter per stage at the balanced point, at each CORNER=VCTRL of `NOISE_AT` (default tt at 1.2 V and ss_1v14_85c at 1.14 V) |
-| `make stack`          | `delay_stack.sp`| schematic  | Vds - Vdsat of the tail, switched and balanced |
-| `make tail-fault`     | `delay_line.sp` | schematic  | the line at ff_1v26_m40c on a copy with `tests/faults/tail_width.patch` applied |
+| `make line`           | `delay_line.sp` | extracted  | a ten-cell line (D0 to D9) on the bias cell, over VCTRL at every corner, each point at a 50 % reference and at 45 % and 55 % with 2 fF more on every P output |
+| `make line-schematic` | `delay_line.sp` | schematic  | the same before layout, with the n and p tail headroom of D4 at its output crossings |
+| `make mc`             | `delay_line.sp` | schematic  | 40 fixed-seed samples at tt and `VLOCK` with the kit's mismatch switch on, and three with it off |
+| `make bias`           | `bias.sp`       | schematic  | VBN, VSG of the p tails, the bias cell's current with IBIAS, and each bias line's corner frequency under ten cells |
+| `make tail-fault`     | `delay_line.sp` | schematic  | the line at ff_1v26_m40c on a copy with `tests/faults/$(FAULT).patch` applied, and the ratio r of its delays to the unchanged line's |
 
-Each tap side carries 10 fF, the stated load of one detector-input copy. The
-line sweep writes `points.csv`, `corners.csv` (d_min at VDD, d_max at the pump
-floor of 0.2 V, the lock point and K_DL there, monotonicity, swing and
-current) and `budgets.csv` (the line range budget). A point where no edge
-reaches TAP8 within about 2.5 periods, or where one stage takes over half a
-period so that its edge is lost, is reported as stalled and leaves d_max
-undefined. `--reuse` summarises the logs of an earlier sweep again. The
-datasheet is `doc/delay_cell.rst`. After extraction the cell does not yet
-meet the line range budget: the drawn wiring roughly doubles its load (the
-datasheet, sections 5 and 6, and the budget rows of `signoff/pending`).
-`doc/plot_delay.py` draws the datasheet's plots from
-`points.csv`. `studies/delay_sizing.py` sweeps sizing variants on the
-schematic, and `studies/delay_extraction.py` extracts layout variants and
-reads their load.
+The line bench writes its waveforms, and `tincap.waves` reads them: the
+delay of an edge launched at TAP0 after two periods through all eight
+stages (rising and falling), the stage delays at odd and even taps, the
+crossing level of P and N, how close each output comes to its rail between
+edges, the edges counted at every tap over the last three periods (lost or
+extra), and the current per cell. Each tap side carries 10 fF, the stated
+load of one detector-input copy. The sweep writes `points.csv`, `corners.csv`
+(d_min at VDD, d_max at the pump floor `VFLOOR` = 0.2 V, the lock point, K_DL
+and the current there, monotonicity, and the worst rule figures over every
+condition from the floor up) and `budgets.csv` (the line range budget and the
+cell's rules). The fast corner's ceiling is the lesser of 1.6 T and 0.9 T / r,
+with r passed as `RATIO`. `--reuse` summarises the logs of an earlier sweep
+again.
+
+The benches simulate copies of the netlists without their dummy devices
+(every kit device whose terminals other than its bulk sit on one net). Such a
+device passes no current between two nets, and both of its nets are supplies
+in every bench, so the copies behave as the full netlists. At tt one line
+run took about 28 s of analysis time without the dummies, against about
+170 s with them, both with seven or eight runs sharing the eight cores. `make wiring` lists the extracted capacitance of each output to
+each neighbour net.
+
+The datasheet is `doc/delay_cell.rst`, and the first, current-mode cell's
+datasheet is kept as `doc/delay_cell_first.rst`. `doc/plot_delay.py` draws
+the datasheet's plots from `points.csv`.
