@@ -167,7 +167,100 @@ row and will become a case of the project's own configuration with its part.
        project check holds its 3-sigma magnitude, mean included, to 40 ps.
        Not built yet (``tincap-scope:case:phase_error_mc``).
 
-3. Checks on the drawn arrays
+3. Findings of the third review
+===============================
+
+The table below carries one row per finding of the third review (DR-12 to
+DR-21), made when the complementary stage was chosen. Each row names the
+run or test that covers it, with the delay-cell datasheet's section, or the
+issue that will. The runs are the make targets of the delay-cell datasheet,
+section 4, made on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - A current-mode line cannot meet the jitter row inside the current row
+       (F = 8 to 9.6 on the first cell).
+     - high
+     - The complementary current-steering stage.
+     - The stage is drawn and characterised (datasheet, sections 1 to 6).
+       Its jitter by the transient method is not measured yet: that is the
+       jitter-method issue (order of work, step 6), and the line's share
+       stands in ``signoff/pending`` (``tincap-scope:budget:line_jitter``).
+   * - DR-13
+     - One output-referred noise source misses the tail's noise.
+     - high
+     - trnoise sources at the tails, switches and bias lines.
+     - open: the jitter-method issue (static test and open-line jitter).
+   * - DR-14
+     - Unbiased dummy inputs unbalance the taps.
+     - high
+     - D9 a live cell, detector copies biased and switching.
+     - The line bench drives D9 as a live cell, and its outputs carry a
+       tap's load. The detector copies and the taps bench are open with the
+       DLL top.
+   * - DR-15
+     - A replica's swing is not the line's swing.
+     - medium
+     - Outputs reach the rails.
+     - ``make line-schematic`` and ``make line``: the rail gap of every
+       output between edges at every corner and condition (datasheet,
+       sections 5 and 6).
+   * - DR-16
+     - The fast-corner window left no lock at ss_1v14_85c.
+     - medium
+     - Fast window 1.15 T to 1.6 T, d_max at least 1.1 T everywhere.
+     - ``make line-schematic`` at all six corners (datasheet, section 5),
+       ``make line`` after extraction (section 6), and ``make tail-fault``
+       (section 8).
+   * - DR-17
+     - Pulse width shrinks along the line and edges are lost with a 47 %
+       reference.
+     - high
+     - Outputs settle within 5 % of the rail before the next edge, with a
+       45 % to 55 % reference and 2 fF of imbalance.
+     - Every point of ``make line-schematic`` and ``make line`` runs at
+       50 %, and at 45 % and 55 % with 2 fF more on every P output; the
+       sweep counts lost and extra edges at every tap (datasheet,
+       sections 4 to 6).
+   * - DR-18
+     - Odd and even taps alternate without a keeper.
+     - high
+     - A keeper; crossing within 5 % of VDD/2, odd-even at most 5 ps.
+     - The line sweeps print the crossing level and the odd-even difference
+       at every corner (datasheet, section 5).
+   * - DR-19
+     - Tails in triode let the tail fault escape.
+     - high
+     - Tails saturated through the crossing; r measured; d_max(ff) under
+       0.9 T / r.
+     - ``make line-schematic`` reads Vds - Vdsat of D4's n and p tails at
+       its output crossings; ``make tail-fault`` gives r with both tails and
+       with the n tail alone doubled (datasheet, sections 5 and 8). The
+       [[fault]] entry comes with the DLL top.
+   * - DR-20
+     - Bias-line noise exceeds its share once the tails saturate.
+     - medium
+     - Each bias line filtered behind a large series resistance.
+     - ``tincap_bias`` filters both lines (datasheet, section 2), and
+       ``make bias`` gives each line's corner at every corner;
+       ``tests/test_delay_benches.py`` holds the n line's corner to the
+       hand figure 1 / (2 pi R C). The bias sources of the jitter runs are
+       open with the jitter-method issue.
+   * - DR-21
+     - The supply coefficient changes sign between corners.
+     - medium
+     - The supply-step study at all four corners first.
+     - open: the supply-step study (order of work, step 10).
+
+4. Checks on the drawn arrays
 =============================
 
 The replication, matching and ring checks of ``make check`` read every built

@@ -40,11 +40,12 @@ def edit(path, old, new):
 
 
 def tails(units):
-    """Both tails with an even number of UNITS (5 uA a unit), the keeper tail kept."""
+    """Both tails with an even number of UNITS n units (5 uA a unit; the p tail
+    has two 2.5 uA units for each), the keeper tail kept."""
     def change(root):
         half = "T" * (units // 2)
         edit(root / "tincap_delay_ntail.yaml", "pattern: [TTTTTKTKTTTTT]", f"pattern: [{half}KK{half}]")
-        edit(root / "tincap_delay_ptail.yaml", "pattern: [TTTTTTTTTTT]", f"pattern: [{'T' * units}]")
+        edit(root / "tincap_delay_ptail.yaml", "pattern: [TTTTTTTTTTTTTTTTTTTTTT]", f"pattern: [{'T' * 2 * units}]")
     return change
 
 
@@ -65,7 +66,7 @@ def long_tails(root):
     for name in ("tincap_delay_ntail", "tincap_bias_nref"):
         edit(root / f"{name}.yaml", "unit: {w: 4.0, l: 1.0}", "unit: {w: 2.0, l: 2.0}")
     for name in ("tincap_delay_ptail", "tincap_bias_pref"):
-        edit(root / f"{name}.yaml", "unit: {w: 8.0, l: 1.0}", "unit: {w: 4.0, l: 2.0}")
+        edit(root / f"{name}.yaml", "unit: {w: 4.0, l: 1.0}", "unit: {w: 2.0, l: 2.0}")
 
 
 def banks(width):

@@ -26,7 +26,8 @@ def ramp(time, edges, rise, high=VDD, low=0.0, first=0.0):
     return value
 
 
-def line(stage=1.0e-9, odd_extra=0.0, rise=0.4e-9, top=VDD, skew=0.0, drop=None, duty=0.5):
+def line(stage=1.0e-9, odd_extra=0.0, rise=0.4e-9, top=VDD, skew=0.0, drop=None, duty=0.5,
+         skews=None, tops=None):
     """Taps of an ideal line: tap k starts its edges k stages after TAP0.
     ODD_EXTRA adds to odd stages, SKEW delays N against P (moves the
     crossing level), TOP is the high level, DROP = tap from which edges stop."""
@@ -42,12 +43,14 @@ def line(stage=1.0e-9, odd_extra=0.0, rise=0.4e-9, top=VDD, skew=0.0, drop=None,
             edges += [base, base + duty * T]
         if drop is not None and tap >= drop:
             edges = []
+        high = (tops or {}).get(tap, top)
+        shift = (skews or {}).get(tap, skew)
         rising_first = tap % 2 == 0
-        p_first = 0.0 if rising_first else top
-        n_first = top if rising_first else 0.0
-        # P centred on its edge, N moved by skew
-        p = ramp(time, [e - rise / 2 for e in edges], rise, high=top, first=p_first)
-        n = ramp(time, [e - rise / 2 + skew for e in edges], rise, high=top, first=n_first)
+        p_first = 0.0 if rising_first else high
+        n_first = high if rising_first else 0.0
+        # P centred on its edge, N moved by the skew
+        p = ramp(time, [e - rise / 2 for e in edges], rise, high=high, first=p_first)
+        n = ramp(time, [e - rise / 2 + shift for e in edges], rise, high=high, first=n_first)
         outputs[:, 2 * tap], outputs[:, 2 * tap + 1] = p, n
     current = np.full_like(time, -8 * 20e-6)
     return time, outputs, current
@@ -93,6 +96,18 @@ def test_a_late_output_moves_the_crossing(skew, sign):
     # the N edge 40 ps late against a 400 ps ramp: P and N meet 0.05 of VDD off centre
     assert math.isclose(abs(level), 0.05, abs_tol=0.005)
     assert level * sign != 0
+
+
+@pytest.mark.parametrize("first, last", [(20e-12, 40e-12), (40e-12, 20e-12)])
+def test_the_worst_crossing_is_taken_in_both_orders(first, last):
+    level = figures(line(skews={2: first, 6: last}))["cross_level"]
+    assert math.isclose(abs(level), 0.05, abs_tol=0.005)
+
+
+@pytest.mark.parametrize("first, last", [(0.97, 0.94), (0.94, 0.97)])
+def test_the_worst_rail_gap_is_taken_in_both_orders(first, last):
+    found = figures(line(tops={3: first * VDD, 7: last * VDD}))
+    assert math.isclose(found["rail_gap"], 0.06, abs_tol=0.002)
 
 
 def test_rail_gap_of_a_line_that_stops_short():

@@ -20,15 +20,15 @@ netlist, the LEF and the symbol.
 | `tincap_pair_p`        | mos_pair      | INP OUTN TAIL INN OUTP VDD              | lvt pfet differential pair W = 4 um, L = 0.35 um, ABBA over BAAB, dummy ring, ntap ring in its nwell |
 | `tincap_pair_nvt`      | mos_pair      | INP OUTN TAIL INN OUTP VSS              | native nfet_03v3_nvt pair, two fingers per unit, thick-oxide, native and lvid markers over the whole array |
 | `tincap_cross_p`       | cross_pair    | OUTP OUTN VDD                           | lvt pfet cross-coupled pair, dummy ring, ntap ring in its nwell |
-| `tincap_delay_ntail`   | mos_array     | VBN KN TN VSS                           | delay-cell n tail (11 units) and keeper tail (2 units), lvt nfet W = 2 um, L = 2 um in one row, dummy ring, ptap ring |
+| `tincap_delay_ntail`   | mos_array     | VBN KN TN VSS                           | delay-cell n tail (11 units) and keeper tail (2 units), lvt nfet W = 4 um, L = 1 um in one row, dummy ring, ptap ring |
 | `tincap_delay_npair`   | mos_pair      | INP OUTN TN INN OUTP VSS                | delay-cell lvt nfet pair, W = 2 um, L = 0.5 um, AB over BA, dummy ring, ptap ring |
 | `tincap_delay_nkeeper` | cross_pair    | OUTP OUTN KN VSS                        | delay-cell n keeper, lvt nfet W = 0.5 um, L = 0.35 um, sources on the keeper tail KN |
-| `tincap_delay_pkeeper` | cross_pair    | OUTP OUTN VDD                           | delay-cell p keeper, lvt pfet W = 0.7 um, L = 0.35 um, ntap ring in its nwell |
+| `tincap_delay_pkeeper` | cross_pair    | OUTP OUTN VDD                           | delay-cell p keeper, lvt pfet W = 0.42 um, L = 0.35 um, ntap ring in its nwell |
 | `tincap_delay_ppair`   | mos_pair      | INP OUTN TP INN OUTP VDD                | delay-cell lvt pfet pair, W = 2 um, L = 0.35 um, AB over BA, dummy ring, ntap ring in its nwell |
-| `tincap_delay_ptail`   | mos_array     | VBP TP VDD                              | delay-cell p tail, 11 lvt pfet units W = 4 um, L = 2 um in one row, dummy ring, ntap ring in its nwell |
+| `tincap_delay_ptail`   | mos_array     | VBP TP VDD                              | delay-cell p tail, 22 lvt pfet units W = 4 um, L = 1 um in one row, dummy ring, ntap ring in its nwell |
 | `tincap_delay_cell`    | delay_cell    | INP INN OUTP OUTN VCTRL VBN VBP VDD VSS | complementary current-steering stage: the six arrays above and two `tincap_varbank`, each array in its own ring |
-| `tincap_bias_nref`     | mirror        | IBIAS PREF VSS                          | n tail reference: two diode units on IBIAS and two units sinking the p reference, lvt nfet W = 2 um, L = 2 um |
-| `tincap_bias_pref`     | mos_array     | PREF VDD                                | p tail reference: two lvt pfet diode units W = 4 um, L = 2 um |
+| `tincap_bias_nref`     | mirror        | IBIAS PREF VSS                          | n tail reference: two diode units on IBIAS and two units sinking the p reference, lvt nfet W = 4 um, L = 1 um |
+| `tincap_bias_pref`     | mos_array     | PREF VDD                                | p tail reference: four lvt pfet diode units W = 4 um, L = 1 um |
 | `tincap_bias_nfilter`  | mos_array     | VSS VBN IBIAS VDD                       | n bias line series resistor, lvt pfet W = 0.42 um, L = 4 um in triode (gate on VSS), ntap ring in its nwell |
 | `tincap_bias_pfilter`  | mos_array     | VDD VBP PREF VSS                        | p bias line series resistor, lvt nfet W = 0.42 um, L = 4 um in triode (gate on VDD), ptap ring |
 | `tincap_bias_ncap`     | mim_array     | VSS VBN                                 | n bias line capacitor, four cap_mim_m3_1 units of 4 um x 4 um, top plate on VSS |
