@@ -57,13 +57,15 @@ signoff: views
 # Line sweeps: every corner, POINTS VCTRL levels from the pump floor
 # (VFLOOR) to VDD, each at the nominal reference and at 45 % and 55 % duty
 # with 2 fF more on every P output. RATIO is the tail-fault delay ratio r at
-# ff_1v26_m40c (make tail-fault), which sets the fast corner's ceiling.
+# ff_1v26_m40c at the pump floor, which sets the fast corner's ceiling; 0.527
+# is the figure of make tail-fault on the schematic of 2026-12-25.
 # JOBS ngspice runs at a time.
 JOBS     ?= 7
 POINTS   ?= 9
 VFLOOR   ?= 0.2
-RATIO    ?= 0.508
-VLOCK    ?= 0.45
+RATIO    ?= 0.527
+VLOCK    ?= 0.524
+# VLOCK is the tt lock point of make line-schematic of 2026-12-25
 CHAR     := $(PY) -m tincap.characterise
 EXTRACTED = build/extracted/tincap_delay_cell.spice build/extracted/tincap_bias.spice
 SCHEMATIC = build/spice/tincap_delay_cell.spice build/spice/tincap_varbank.spice \
@@ -83,6 +85,7 @@ line-schematic: views
 mc: views
 	$(CHAR) mc $(SCHEMATIC) --out build/char/mc --vctrl $(VLOCK) --jobs $(JOBS)
 	$(CHAR) mc $(SCHEMATIC) --out build/char/mc_off --vctrl $(VLOCK) --samples 3 --off --jobs $(JOBS)
+	$(CHAR) mc $(SCHEMATIC) --out build/char/mc_varactors --vctrl $(VLOCK) --varactors --jobs $(JOBS)
 
 bias: views
 	$(CHAR) bias $(SCHEMATIC) --out build/char/bias --jobs $(JOBS)

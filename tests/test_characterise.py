@@ -30,6 +30,8 @@ GOOD = """
 vdd_v = 1.2
 vctrl_v = 6.000000e-01
 sim_ns = 6.1e+01
+vbn_v = 6.5e-01
+vbp_v = 4.3e-01
 Note: Simulation executed from .control section
 """
 
@@ -96,6 +98,9 @@ def test_the_mismatch_switch_is_set_only_when_asked(tmp_path):
     bench.write_text("title\n.param vctrl = 1\n")
     assert "MC_MM_SWITCH=0" in ch.deck(bench, ch.corners()["tt"], [], {})
     assert "MC_MM_SWITCH=1" in ch.deck(bench, ch.corners()["tt"], [], {}, mismatch=True)
+    alone = ch.deck(bench, ch.corners()["tt"], [], {}, mismatch="varactors")
+    assert "MC_MM_SWITCH=1" in alone and "mismatch_factor=0" in alone
+    assert "mismatch_factor=1" in ch.deck(bench, ch.corners()["tt"], [], {}, mismatch=True)
 
 
 def test_levels_start_at_zero_then_floor_to_vdd():
@@ -379,3 +384,12 @@ def test_the_simulated_netlist_keeps_every_live_device(tmp_path):
 def test_a_missing_netlist_cannot_be_copied(tmp_path):
     with pytest.raises(SweepError):
         ch.simulation_netlist(tmp_path / "none.spice", tmp_path / "sim")
+
+
+def test_a_stalled_point_leaves_no_tail_margin():
+    points = falling([14.0, 12.0, 10.0], start=0.2)
+    points[0].update(tail_n_mv=math.nan, tail_p_mv=math.nan)
+    points[1].update(tail_n_mv=40.0, tail_p_mv=60.0)
+    for order in (1, -1):
+        found = ch.rules(points[::order], 0.2)
+        assert found["tail_n_mv"] == 40.0 and found["tail_p_mv"] == 60.0

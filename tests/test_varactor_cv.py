@@ -100,7 +100,8 @@ def test_compare_fails_on_missing_or_garbled_figure(text):
 
 def test_hand_value_passes_and_scaled_values_fail():
     expected = hand(0.3) * 1e15
-    assert cvcalc.compare(f"c_check_ff = {expected:.10e}", "c_check_ff", expected, TOLERANCE) == pytest.approx(0)
+    # the printed figure keeps ten digits, so it differs from the hand value by about 1e-11
+    assert cvcalc.compare(f"c_check_ff = {expected:.10e}", "c_check_ff", expected, TOLERANCE) == pytest.approx(0, abs=1e-9)
     for scale in (2.0, 0.5):
         with pytest.raises(cvcalc.CheckError):
             cvcalc.compare(f"c_check_ff = {expected * scale:.10e}", "c_check_ff", expected, TOLERANCE)

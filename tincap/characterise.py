@@ -174,7 +174,8 @@ def simulation_netlist(path, folder):
 def deck(bench, corner, netlists, overrides, probes=None, mismatch=False):
     """Deck text: the corner header, the netlists and the bench with its
     .param values replaced. PROBES are (save, write) control lines put in
-    place of the bench's probe markers."""
+    place of the bench's probe markers. MISMATCH turns the kit's mismatch
+    on, or on for the varactors alone with "varactors"."""
     text = pathlib.Path(bench).read_text().splitlines()
     title, body = text[0], text[1:]
     for name, value in overrides.items():
@@ -192,6 +193,10 @@ def deck(bench, corner, netlists, overrides, probes=None, mismatch=False):
     head = header(corner)
     if mismatch:
         head = head.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    if mismatch == "varactors":
+        # the transistor models scale their mismatch by mismatch_factor, the
+        # varactor model does not
+        head = head.replace(".param mismatch_factor=1", ".param mismatch_factor=0")
     includes = "".join(f".include {pathlib.Path(n).resolve()}\n" for n in netlists)
     return title + "\n" + head + includes + "\n".join(body) + "\n"
 
@@ -303,7 +308,8 @@ def probes(devices):
 
 def tail_margins(folder, time_s, outputs, vdd):
     """Least Vds - Vdsat (mV) of the probed n and p tails at the output
-    crossings of the probed cell within the judged window."""
+    crossings of the probed cell within the judged window; NaN where the
+    cell did not switch there (a stalled line)."""
     try:
         import numpy as np
         table = np.loadtxt(folder / "tails.dat", skiprows=1, ndmin=2)
@@ -315,7 +321,7 @@ def tail_margins(folder, time_s, outputs, vdd):
     start = (START + (PERIODS - waves.WINDOW) * PERIOD) * 1e-9
     edges = [t for t, _, _ in waves.crossings(time_s, waves.differential(outputs, tap)) if t >= start]
     if not edges:
-        raise SweepError("no crossing of the probed cell in the window")
+        return {"tail_n_mv": math.nan, "tail_p_mv": math.nan}
     margins = {}
     for side, column in (("n", 1), ("p", 3)):
         vds = np.abs(np.interp(edges, table[:, 0], table[:, column]))
@@ -394,7 +400,8 @@ def rules(points, vfloor):
         "extra_edges": sum(p["extra_edges"] for p in reach),
     }
     for side in ("n", "p"):
-        values = [p[f"tail_{side}_mv"] for p in reach if f"tail_{side}_mv" in p]
+        values = [p[f"tail_{side}_mv"] for p in reach
+                  if f"tail_{side}_mv" in p and not math.isnan(p[f"tail_{side}_mv"])]
         found[f"tail_{side}_mv"] = min(values) if values else math.nan
     return found
 
@@ -618,7 +625,8 @@ def mc(args, table):
     for index in range(args.samples):
         seed = args.seed + index
         overrides = {"vctrl": f"{args.vctrl:.4f}"}
-        tasks.append(("tt", f"seed_{seed}", overrides, {"seed": seed, "mismatch": not args.off}))
+        mismatch = False if args.off else ("varactors" if args.varactors else True)
+        tasks.append(("tt", f"seed_{seed}", overrides, {"seed": seed, "mismatch": mismatch}))
     found, errors = sweep(args.netlists, args.out, tasks, args.jobs)
     samples = []
     for p in sorted(found.get("tt", []), key=lambda p: p["label"]):
@@ -722,6 +730,7 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--seed", type=int, default=1000)
     parser.add_argument("--off", action="store_true", help="mismatch switch off (mc)")
+    parser.add_argument("--varactors", action="store_true", help="mismatch of the varactors alone (mc)")
     parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier line sweep")
     args = parser.parse_args(argv)
 
