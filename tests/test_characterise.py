@@ -393,3 +393,37 @@ def test_a_stalled_point_leaves_no_tail_margin():
     for order in (1, -1):
         found = ch.rules(points[::order], 0.2)
         assert found["tail_n_mv"] == 40.0 and found["tail_p_mv"] == 60.0
+
+
+# ============================================================================
+# Tail headroom at the probed cell's crossings
+# ============================================================================
+
+def crossing_line(tmp_path, tails):
+    """Waveforms whose tap 4 crosses once a period in the judged window, and a
+    tails.dat table of the given rows."""
+    time = ch.np.linspace(0, (ch.START + ch.PERIODS * ch.PERIOD) * 1e-9, 6101)
+    outputs = ch.np.zeros((len(time), 18))
+    wave = ch.np.sin(2 * ch.np.pi * time / (ch.PERIOD * 1e-9))
+    outputs[:, 8], outputs[:, 9] = wave, -wave
+    (tmp_path / "tails.dat").write_text(tails)
+    return time, outputs
+
+
+def test_tail_margins_read_at_the_crossings(tmp_path):
+    table = "time vds vdsat vds vdsat\n0 0.30 0.10 -0.40 -0.15\n1e-7 0.30 0.10 -0.40 -0.15\n"
+    found = ch.tail_margins(tmp_path, *crossing_line(tmp_path, table))
+    assert math.isclose(found["tail_n_mv"], 200.0) and math.isclose(found["tail_p_mv"], 250.0)
+
+
+@pytest.mark.parametrize("table", ["time a b\n0 1 2\n1e-7 1 2\n", "time vds vdsat vds vdsat\n0 x y z w\n"])
+def test_a_short_or_garbled_tail_table_fails(tmp_path, table):
+    with pytest.raises(SweepError):
+        ch.tail_margins(tmp_path, *crossing_line(tmp_path, table))
+
+
+def test_a_missing_tail_table_fails(tmp_path):
+    time, outputs = crossing_line(tmp_path, "")
+    (tmp_path / "tails.dat").unlink()
+    with pytest.raises(SweepError):
+        ch.tail_margins(tmp_path, time, outputs)

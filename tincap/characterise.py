@@ -31,6 +31,8 @@ import sys
 import time
 import tomllib
 
+import numpy as np
+
 from . import cvcalc, waves
 
 ROOT   = pathlib.Path(__file__).resolve().parents[1]
@@ -220,7 +222,7 @@ def read_line(text, folder):
     except waves.WaveError as error:
         raise SweepError(str(error)) from None
     if (folder / "tails.dat").exists():
-        found.update(tail_margins(folder, time_s, outputs, found["vdd_v"]))
+        found.update(tail_margins(folder, time_s, outputs))
     return found
 
 
@@ -306,12 +308,11 @@ def probes(devices):
     return save, write
 
 
-def tail_margins(folder, time_s, outputs, vdd):
+def tail_margins(folder, time_s, outputs):
     """Least Vds - Vdsat (mV) of the probed n and p tails at the output
     crossings of the probed cell within the judged window; NaN where the
     cell did not switch there (a stalled line)."""
     try:
-        import numpy as np
         table = np.loadtxt(folder / "tails.dat", skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise SweepError(f"tails.dat: cannot be read ({error})") from None
@@ -365,7 +366,7 @@ def summary(points, vfloor, period=PERIOD):
     if not math.isnan(lock_v):
         volts = [p["vctrl_v"] for p in reach]
         amps = [p["cell_ua"] for p in reach]
-        current = float(_interp(lock_v, volts, amps))
+        current = float(np.interp(lock_v, volts, amps))
     return {
         "d_min_ns": d_min,
         "d_max_ns": d_max,
@@ -377,13 +378,6 @@ def summary(points, vfloor, period=PERIOD):
         "cell_ua_lock": current,
         "odd_even_ps": max(p["odd_even_ps"] for p in reach),
     }
-
-
-def _interp(x, xs, ys):
-    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
-        if x0 <= x <= x1:
-            return y0 + (x - x0) * (y1 - y0) / (x1 - x0) if x1 != x0 else y0
-    raise SweepError(f"{x} outside {xs[0]} to {xs[-1]}")
 
 
 def rules(points, vfloor):
