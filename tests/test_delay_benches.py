@@ -58,14 +58,20 @@ def run_op(folder, text):
 def test_no_corner_and_no_vctrl_prints_an_error(tmp_path):
     table = ch.corners()
     cases = [(name, v) for name in table for v in (0.0, 0.2, VLOCK, 0.7, table[name]["vdd"])]
+    decks = {(name, v): op_deck(name, v) for name, v in cases}
+    # the bias deck's operating point at every corner too
+    for name in table:
+        bias = ch.deck(ch.BIAS, table[name], SCHEMATIC, {})
+        head, _, _ = bias.partition(".control")
+        decks[(name, "bias")] = head + ".control\nset num_threads=1\nop\nprint v(a4p) v(vbn) v(vbp)\n.endc\n.end\n"
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        futures = {pool.submit(run_op, tmp_path / f"{name}_{v:.2f}", op_deck(name, v)): (name, v)
-                   for name, v in cases}
+        futures = {pool.submit(run_op, tmp_path / f"{name}_{v}", text): (name, v)
+                   for (name, v), text in decks.items()}
         bad = []
         for future in concurrent.futures.as_completed(futures):
             code, log = future.result()
             errors = [line for line in log.splitlines() if re.search(r"error", line, re.IGNORECASE)]
-            if code != 0 or errors or "v(tap4p)" not in log.lower():
+            if code != 0 or errors or not ("v(tap4p)" in log.lower() or "v(a4p)" in log.lower()):
                 bad.append((futures[future], code, errors[:2]))
     assert not bad, bad
 
