@@ -40,21 +40,25 @@ names the part of the work that will cover it.
        logic state and no gmin stepping is needed. Ramping the supplies,
        IBIAS and VCTRL from zero with noopiter also removed the error on
        the first cell (0 of 91 start-up runs against 6 of 91), at the
-       cost of one more period; it is not used. ``tests/test_delay_benches.py`` runs the operating point of
-       the line deck at all six corners and five VCTRL values from 0 V to
-       VDD and fails on any line holding "error"; every line sweep fails a
-       run that prints one (delay-cell datasheet, section 4). With
-       noopiter added to the same start, gmin stepping brought the error
-       back at ss_1v14_85c and ff_1v26_m40c, so it is not used.
+       cost of one more period; it is not used. With noopiter added to the
+       logic-level start, gmin stepping brought the error back at
+       ss_1v14_85c and ff_1v26_m40c, so noopiter is not used.
+       ``tests/test_delay_benches.py`` runs the operating point of the line
+       deck at all six corners and five VCTRL values from 0 V to VDD, and
+       of the bias deck at all six corners, and fails on any line holding
+       "error"; every line sweep fails a run that prints one (delay-cell
+       datasheet, section 4). No run of the final sweeps printed one.
    * - DR-2
      - At 40 uA per cell and a 0.4 V swing the line jitter is 4.1 ps to
        4.5 ps at F = 2, over its share.
      - high
      - About 50 uA per cell, swing of at least 0.45 V, line share 3.3 ps.
-     - ``make noise`` (delay-cell datasheet, section 4.4): F is about 8 to
-       9.6, not 1.5, and the nine-stage line gives 6.1 ps on the schematic
-       and 8.4 ps to 8.7 ps extracted, over its 3.3 ps share (pending row
-       ``tincap-scope:budget:line_jitter``). The jitter bench is open.
+     - On the first cell (first delay-cell datasheet, section 4.4, commit
+       8e9bf7a) F was about 8 to 9.6, not 1.5, and the nine-stage line gave
+       6.1 ps on the schematic and 8.4 ps to 8.7 ps extracted; that cell was
+       replaced (DR-12). The complementary cell's jitter by the transient
+       method is the jitter-method issue (pending row
+       ``tincap-scope:budget:line_jitter``).
    * - DR-3
      - A plain pump mirror gives DN/UP from 1.17 to 3.40 over VCTRL, far over
        the 40 ps row with a 0.4 ns reset overlap.
@@ -88,19 +92,21 @@ names the part of the work that will cover it.
      - high
      - ss_1v14_m40c is a locked corner; native input pairs or replica-biased
        loads.
-     - ``make stack`` (delay-cell datasheet, section 4.3): the tail keeps
-       Vds - Vdsat of at least 125 mV at every corner and crossing, least at
-       ss_1v14_m40c in the balanced state (schematic only, since the
-       extracted netlist does not keep the tail device's name).
+     - ``make line-schematic`` reads Vds - Vdsat of the complementary
+       cell's n and p tails at the output crossings: at least 48 mV at
+       every corner and crossing from the pump floor up (delay-cell
+       datasheet, section 5.2; schematic only, since the extracted netlist
+       does not keep the tail devices' names).
    * - DR-8
      - With d_max(ff) up to 1.8 T a doubled tail still locks, so the tail
        fault escapes.
      - medium
      - d_max(ff_1v26_m40c) held to 1.15 T to 1.25 T; faults rebuild with make.
-     - ``make tail-fault`` (delay-cell datasheet, section 4.6) on the
-       schematic at ff_1v26_m40c: with the tail at twice its width d_max
-       falls to 9.56 ns, below T, so the fault stops lock. The fault entry
-       waits for the DLL top (pending row ``tincap-scope:fault:tail_width``).
+     - ``make tail-fault`` (delay-cell datasheet, section 8) on the
+       schematic at ff_1v26_m40c: with both tails at twice their width
+       d_max falls to 8.76 ns, below T, so the fault stops lock (r = 0.527).
+       The fault entry waits for the DLL top (pending row
+       ``tincap-scope:fault:tail_width``).
    * - DR-9
      - The model check read the worst corner, an emptied file, and a tap
        delay that every model gives in lock.
@@ -114,10 +120,10 @@ names the part of the work that will cover it.
      - medium
      - Delay monotonic over the pump's whole range; pump floor above the
        turn.
-     - ``make line`` reports monotonicity per corner from the pump floor of
-       0.2 V (delay-cell datasheet, section 4.1). The extracted line fails it
-       at every corner because the line stops passing edges below some VCTRL
-       (pending row ``tincap-scope:budget:monotonic``).
+     - ``make line-schematic`` reports monotonicity per corner: the
+       schematic line is monotonic from 0 V to VDD at every corner (delay-cell
+       datasheet, section 5.1). The extracted line passes no edge yet
+       (pending row ``tincap-scope:budget:extracted_line``).
    * - DR-11
      - The native threshold is near -0.1 V only at L = 0.5 um and positive at
        L = 0.9 um.
