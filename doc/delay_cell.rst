@@ -464,7 +464,9 @@ the least Vds - Vdsat of D4's tails at its output crossings.
 The tails stay saturated through the crossing at every corner and VCTRL,
 with at least 48 mV of margin (p tail, ss_1v14_85c). No edge is lost or added
 at any point from the floor up, except at ff_1v26_m40c and VCTRL = 0.2 V with
-the 45 % and 55 % references, where the line stops passing edges. The rail
+the 45 % and 55 % references, where the line stops passing edges (the
+table counts a stalled run as a 100 % rail gap, and its 14 is six missing
+crossings and one stall for each of the two runs). The rail
 gap holds within 5 % from VCTRL = 0.47 V up at every corner, and fails only
 near the floor, where the outputs spend the most time in the varactors'
 high-capacitance region: ff_1v26_m40c (stalled at 0.2 V, 0.36 at 0.35 V),
