@@ -160,6 +160,9 @@ and show that these checks and the sign-off DRC catch what they guard: MiM
 spacing (drc), an active MiM unit with altered periphery, MiM dummies drawn
 wider than the active units, an active MiM unit with a dummy's plate tie
 (each `make check`), and a ring segment left out (`make check`).
+Two more patches, `tail_width.patch` (both delay-cell tails at twice their
+width) and `tail_width_n.patch` (the n tail alone), are applied by
+`make tail-fault`; their [[fault]] entry waits for the DLL top.
 `tests/cases/dummy_cases.py` redraws one dummy or one unit of the built
 varactor bank, MiM array, nfet pair and delay cell, and `tests/test_dummies.py`
 runs the checks on them.
