@@ -28,6 +28,21 @@ the varactors are in accumulation and the tail alone settles slowly. An
 unlimited n keeper was tried first and slowed the fast corner most, so it
 widened the spread of the longest delay between corners (section 9).
 
+The schematic, one line per group of identical devices (drain, gate,
+source, bulk for a transistor; gate, well, substrate for a varactor), is
+given below; ``build/spice/tincap_delay_cell.spice`` holds every device,
+dummies included.
+
+.. code-block:: text
+
+   ntail    13 x nfet_01v8_lvt 4/1     11 on TN VBN VSS VSS, 2 on KN VBN VSS VSS
+   npair     4 x nfet_01v8_lvt 2/0.5    OUTN INP TN VSS (2), OUTP INN TN VSS (2)
+   nkeeper   4 x nfet_01v8_lvt 0.5/0.35 OUTN OUTP KN VSS (2), OUTP OUTN KN VSS (2)
+   pkeeper   4 x pfet_01v8_lvt 0.42/0.35 OUTN OUTP VDD VDD (2), OUTP OUTN VDD VDD (2)
+   ppair     4 x pfet_01v8_lvt 2/0.35   OUTN INP TP VDD (2), OUTP INN TP VDD (2)
+   ptail    22 x pfet_01v8_lvt 4/1      TP VBP VDD VDD
+   banks     8 x cap_var_lvt 7.5/0.5    OUTP VCTRL VSS (4), OUTN VCTRL VSS (4)
+
 The ports are listed below, in the order of the netlist, LEF and symbol.
 
 .. list-table::

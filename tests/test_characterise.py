@@ -173,6 +173,14 @@ def test_a_stall_below_the_floor_is_not_counted():
     assert rows["d_max_ns"] == 14.0 and rows["monotonic"] == 1
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_odd_even_skips_a_stalled_point_in_both_orders(order):
+    points = falling([math.nan, 12.0, 10.0], start=0.2)
+    points[0]["odd_even_ps"] = math.nan
+    points[1]["odd_even_ps"], points[2]["odd_even_ps"] = 3.0, 6.0
+    assert ch.summary(points[::order], 0.2)["odd_even_ps"] == 6.0
+
+
 def test_summary_needs_two_points():
     with pytest.raises(SweepError):
         ch.summary(falling([10.0]), 0.0)

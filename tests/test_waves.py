@@ -178,3 +178,20 @@ def test_a_table_read_back(tmp_path):
     np.savetxt(path, table, header=" ".join(["time"] + [f"v{k}" for k in range(18)] + ["i"]), comments="")
     found = waves.figures(*waves.read(path), VDD, T, START, PERIODS)
     assert math.isclose(found["line_delay_ns"], 8.0, abs_tol=0.02)
+
+
+# ============================================================================
+# Listed misses
+# ============================================================================
+
+@pytest.mark.xfail(strict=True, reason="listed miss: edges are counted in a fixed window of three "
+                   "periods, so a line whose delay still drifts can push one crossing out of the window "
+                   "at a tap and read as a lost edge")
+def test_a_drifting_tap_loses_no_edge():
+    time, outputs, current = line()
+    # tap 5 keeps toggling, every 5.1 ns instead of 5 ns, one crossing just before the window
+    edges = [30.95e-9 + 5.1e-9 * m for m in range(-5, 7)]
+    rise = 0.4e-9
+    outputs[:, 10] = ramp(time, [e - rise / 2 for e in edges], rise, first=VDD)
+    outputs[:, 11] = ramp(time, [e - rise / 2 for e in edges], rise, first=0.0)
+    assert figures((time, outputs, current))["lost_edges"] == 0

@@ -376,8 +376,14 @@ def summary(points, vfloor, period=PERIOD):
         "kdl_ns_per_v": kdl,
         "monotonic": int(rising == 0),
         "cell_ua_lock": current,
-        "odd_even_ps": max(p["odd_even_ps"] for p in reach),
+        "odd_even_ps": _greatest(p["odd_even_ps"] for p in reach),
     }
+
+
+def _greatest(values):
+    """Greatest of the numbers that are not NaN (a stalled point has none); NaN if none is."""
+    numbers = [v for v in values if not math.isnan(v)]
+    return max(numbers) if numbers else math.nan
 
 
 def rules(points, vfloor):

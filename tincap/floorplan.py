@@ -68,14 +68,15 @@ def assemble(name, column, side, ports, order=()):
     # A ring (met1) is strapped only where its net has no other labelled piece.
     straps = []
     for sub, dx, dy in placed:
-        levels = sorted((box.y0 for _, layer, box in sub.labels if layer == "met2"), reverse=True)
-        for net, layer, box in sub.labels:
+        bus_order = sorted((k for k, (_, layer, _) in enumerate(sub.labels) if layer == "met2"),
+                           key=lambda k: -sub.labels[k][2].y0)
+        for k, (net, layer, box) in enumerate(sub.labels):
             if layer == "met1" and any(n == net and l != "met1" for n, l, _ in sub.labels):
                 continue
             piece = box.moved(dx, dy)
             if layer == "met2":
                 piece = _bus_end(cell, piece, boxes[id(sub)].moved(dx, dy), spine_x[net],
-                                 levels.index(box.y0))
+                                 bus_order.index(k))
             _strap(cell, straps, layer, piece, spine_x[net])
     for net, x in spine_x.items():
         spine = Box(x - SPINE_WIDTH / 2, y_low, x + SPINE_WIDTH / 2, y_high)
@@ -89,7 +90,8 @@ def _bus_end(cell, piece, outline, x_spine, index):
     """A met2 bus (a capacitor array's plate bus) carried out past its
     sub-cell's edge on the spine side, so that its vias keep clear of the
     plates; returns the new end as the piece to strap. Lower buses reach
-    further, so that each riser passes only the ends of the buses above."""
+    further, so that each riser passes only the ends of the buses above.
+    Room for the ends is left beside the side stack only."""
     reach = BUS_STEP * (index + 1)
     if x_spine > piece.x1:
         end = Box(piece.x1, piece.y0, outline.x1 + reach, piece.y1)
