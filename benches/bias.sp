@@ -60,6 +60,8 @@ let hn = vdb(vbn) - vdb(ibias)
 let hp = vdb(vbp) - vdb(ibias)
 meas ac fc_n_hz when hn=-3 fall=1
 meas ac fc_p_hz when hp=-3 fall=1
+* probes: save
+* probes: write
 rusage all
 .endc
 

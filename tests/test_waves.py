@@ -195,3 +195,16 @@ def test_a_drifting_tap_loses_no_edge():
     outputs[:, 10] = ramp(time, [e - rise / 2 for e in edges], rise, first=VDD)
     outputs[:, 11] = ramp(time, [e - rise / 2 for e in edges], rise, first=0.0)
     assert figures((time, outputs, current))["lost_edges"] == 0
+
+
+@pytest.mark.parametrize("signal, expected", [
+    ([-1.0, 0.0, 1.0], [(1e-12, 1)]),
+    ([1.0, 0.0, -1.0], [(1e-12, -1)]),
+    ([-1.0, -0.5, 1.0], [(1.25e-12, 1)]),
+])
+def test_crossing_through_a_sample_at_zero_is_found_once(signal, expected):
+    time = np.array([0.0, 1e-12, 2e-12])
+    found = [(t, s) for t, s, _ in waves.crossings(time, np.array(signal))]
+    assert len(found) == len(expected)
+    for (t, s), (te, se) in zip(found, expected):
+        assert t == pytest.approx(te) and s == se

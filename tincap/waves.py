@@ -48,8 +48,10 @@ def differential(outputs, tap):
 
 
 def crossings(time, signal):
-    """[(time, +1 rising or -1 falling, index before)] of the zero crossings."""
-    sign = np.sign(signal)
+    """[(time, +1 rising or -1 falling, index before)] of the zero crossings.
+    A sample at exactly zero counts as above zero, so that a crossing through
+    it is found once, at that sample's time."""
+    sign = np.where(np.asarray(signal) >= 0, 1, -1)
     found = []
     for i in np.nonzero(sign[:-1] * sign[1:] < 0)[0]:
         t = time[i] - signal[i] * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])

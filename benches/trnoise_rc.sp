@@ -1,0 +1,52 @@
+trnoise current into a resistor and capacitor
+* ----------------------------------------------------------------------------
+* trnoise_rc.sp   voltage variance of a known trnoise current on an RC
+* ----------------------------------------------------------------------------
+
+* ============================================================================
+* Settings
+* ============================================================================
+
+* A white trnoise current of rms na and step nt has a one-sided density of
+* 2 na^2 nt; on r parallel to c its voltage variance is that density times
+* r^2 over the RC's noise bandwidth 1 / (4 r c). The RC's corner (160 MHz)
+* lies far inside 1/(2 nt), and the run spans 2000 time constants.
+.param na  = 1u
+.param nt  = 10p
+.param r   = 1k
+.param c   = 1p
+.param run = 2u
+
+.csparam span = {run}
+.csparam step = {nt}
+.csparam expected = {2 * na * na * nt * r / (4 * c)}
+
+* ============================================================================
+* Circuit
+* ============================================================================
+
+inz  0 n trnoise({na} {nt} 0 0)
+rl   n 0 {r} noisy=0
+cl   n 0 {c}
+
+* ============================================================================
+* Measurement
+* ============================================================================
+
+* The run stops between two trnoise breakpoints; tincap.jitter reads the
+* variance from rc.dat after the first 20 time constants.
+.control
+set num_threads=1
+let tfinal = span + step / 2
+tran $&step $&tfinal 0 $&step
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata rc.dat v(n)
+let sim_ns = tfinal * 1e9
+let expected_v2 = expected
+print sim_ns expected_v2
+rusage all
+.endc
+
+.end

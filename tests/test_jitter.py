@@ -1,0 +1,341 @@
+# ----------------------------------------------------------------------------
+# test_jitter.py   trnoise sizing, netlist sources and jitter figures
+# ----------------------------------------------------------------------------
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from tincap import characterise as ch
+from tincap import jitter as j
+from tincap.jitter import JitterError
+
+CASES = pathlib.Path(__file__).parent / "cases/jitter"
+NT = j.NT
+
+
+def spectrum(levels, freq=None):
+    """Frequency grid from 100 kHz to 100 GHz and the density LEVELS(freq)."""
+    freq = np.logspace(5, 11, 121) if freq is None else freq
+    return freq, np.array([levels(f) for f in freq])
+
+
+def write_spectrum(path, freq, density):
+    rows = "\n".join(f"{f:.9e} {math.sqrt(d):.9e}" for f, d in zip(freq, density))
+    path.write_text("frequency onoise_spectrum\n" + rows + "\n")
+    return path
+
+
+# ============================================================================
+# Device groups
+# ============================================================================
+
+def test_groups_of_the_case_cell():
+    groups = {g["name"]: g for g in j.device_groups((CASES / "cell.spice").read_text())}
+    assert sorted(groups) == ["nkeeper_outp", "npair_inn", "npair_inp", "ntail", "ntail_kn",
+                              "ppair_inn", "ptail"]
+    assert len(groups["ntail"]["lines"]) == 3 and groups["ntail"]["kind"] == "tail"
+    assert len(groups["ntail_kn"]["lines"]) == 1
+    assert len(groups["npair_inp"]["lines"]) == 2 and groups["npair_inp"]["kind"] == "switch"
+    assert groups["nkeeper_outp"]["kind"] == "switch"
+
+
+def test_tail_names_follow_unit_count_in_both_orders():
+    text = (CASES / "cell.spice").read_text()
+    lines = text.splitlines()
+    # keeper tail listed before the main tail gives the same names
+    swapped = lines[:2] + [lines[5]] + lines[2:5] + lines[6:]
+    names = sorted(g["name"] for g in j.device_groups("\n".join(swapped)))
+    assert names == sorted(g["name"] for g in j.device_groups(text))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("cell_stray_gate.spice", "neither a bias line nor a signal port"),
+    ("cell_open.spice", "not found or not closed"),
+    ("cell_ports.spice", "ports vbp missing"),
+])
+def test_groups_refuse_bad_cells(case, message):
+    with pytest.raises(JitterError, match=message):
+        j.device_groups((CASES / case).read_text())
+
+
+def test_built_cell_has_every_noisy_group():
+    path = pathlib.Path("build/spice/tincap_delay_cell.spice")
+    if not path.is_file():
+        pytest.fail("build/spice/tincap_delay_cell.spice missing: run make first")
+    names = sorted(g["name"] for g in j.device_groups(path.read_text()))
+    assert names == ["nkeeper_outn", "nkeeper_outp", "npair_inn", "npair_inp", "ntail", "ntail_kn",
+                     "pkeeper_outn", "pkeeper_outp", "ppair_inn", "ppair_inp", "ptail"]
+
+
+# ============================================================================
+# Sizing
+# ============================================================================
+
+def test_flat_density_gives_its_amplitude():
+    freq, density = spectrum(lambda f: 2e-23)
+    found = j.size_source(freq, density)
+    assert found["s_white"] == pytest.approx(2e-23)
+    assert found["na"] == pytest.approx(math.sqrt(2e-23 / (2 * NT)))
+    assert found["flicker"] == 0
+
+
+@pytest.mark.parametrize("ratio, carried", [(1.99, 0), (2.01, 1)])
+def test_flicker_carried_just_past_twice_the_white_level(ratio, carried):
+    white = 1e-23
+    k = (ratio - 1) * white * 1e6
+    freq, density = spectrum(lambda f: white + k / f)
+    found = j.size_source(freq, density)
+    assert found["flicker"] == carried
+    assert found["corner_hz"] == pytest.approx((ratio - 1) * 1e6, rel=1e-3)
+    assert found["k_flicker"] == pytest.approx(k, rel=1e-3)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_white_level_is_the_least_in_either_order(low_first):
+    # a dip at 10 MHz and at 10 GHz, the deeper one first or second
+    def level(f):
+        dips = {1e7: 0.7, 1e10: 0.8} if low_first else {1e7: 0.8, 1e10: 0.7}
+        return 1e-23 * next((v for c, v in dips.items() if abs(math.log10(f / c)) < 0.01), 1.0)
+    freq, density = spectrum(level)
+    assert j.white_level(freq, density) == pytest.approx(0.7e-23)
+
+
+def test_white_level_ignores_what_lies_outside_the_band():
+    freq, density = spectrum(lambda f: 1e-30 if f < 9e5 or f > 6e10 else 1e-23)
+    assert j.white_level(freq, density) == pytest.approx(1e-23)
+
+
+def test_spectrum_short_of_the_band_fails():
+    freq, density = spectrum(lambda f: 1e-23, np.logspace(6, 10, 41))
+    with pytest.raises(JitterError, match="does not span the band"):
+        j.white_level(freq, density)
+
+
+def test_bias_line_carries_its_band_mean():
+    freq, density = spectrum(lambda f: 3e-19)
+    assert j.size_line(freq, density)["s_white"] == pytest.approx(3e-19, rel=1e-6)
+    # a steep foot adds its integral over the band
+    freq, density = spectrum(lambda f: 3e-19 + 2.5e-18 * (1e6 / f) ** 2)
+    mean = j.size_line(freq, density)["s_white"]
+    expected = 3e-19 + 2.5e-18 * 1e6 * (1 - 1e-3) / (1e9 - 1e6)
+    assert mean == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("currents, edge", [
+    ({"rise": (52.0,), "fall": (1e-6,)}, "rise"),
+    ({"rise": (1e-6,), "fall": (52.0,)}, "fall"),
+    ({"rise": (-3.0,), "fall": (-50.0,)}, "fall"),
+    ({"rise": (4.0,), "fall": (4.0,)}, "rise"),
+])
+def test_conducting_edge_takes_the_greater_current(currents, edge):
+    assert j.conducting_edge(currents) == edge
+
+
+def test_conducting_edge_refuses_a_current_that_is_not_a_number():
+    with pytest.raises(JitterError, match="not a number"):
+        j.conducting_edge({"rise": (math.nan,), "fall": (3.0,)})
+
+
+def test_flicker_amplitude_matches_the_measured_law():
+    assert j.flicker_amplitude(2.0) == pytest.approx(math.sqrt(2 * math.pi))
+    with pytest.raises(JitterError):
+        j.flicker_amplitude(-1.0)
+
+
+# ============================================================================
+# Reading .noise and transient tables
+# ============================================================================
+
+def test_spectrum_reads_and_squares(tmp_path):
+    path = write_spectrum(tmp_path / "s.dat", [1e5, 1e6, 1e7], [4e-24, 4e-24, 4e-24])
+    freq, density = j.spectrum(path)
+    assert list(freq) == [1e5, 1e6, 1e7] and density[0] == pytest.approx(4e-24)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("noise_garbled.dat", "cannot be read"),
+    ("noise_falling.dat", "does not rise"),
+    ("missing.dat", "cannot be read"),
+])
+def test_spectrum_refuses_bad_tables(case, message):
+    with pytest.raises(JitterError, match=message):
+        j.spectrum(CASES / case)
+
+
+def test_band_variance_of_a_flat_density():
+    freq, density = spectrum(lambda f: 1e-20)
+    assert j.band_variance(freq, density) == pytest.approx(1e-20 * (j.BAND[1] - j.BAND[0]), rel=1e-3)
+
+
+def test_wave_variance_keeps_the_last_row_of_a_repeated_time(tmp_path):
+    time = np.arange(0, 200e-9, 10e-12)
+    value = np.where((time // 1e-9) % 2 == 0, 1.0, -1.0)
+    rows = [f"{t:.12e} {v:.6f}" for t, v in zip(time, value)]
+    rows.insert(1000, rows[1000].split()[0] + " 55.0")
+    (tmp_path / "w.dat").write_text("time v\n" + "\n".join(rows) + "\n")
+    assert j.wave_variance(tmp_path / "w.dat", skip_ns=5)[0] == pytest.approx(1.0, rel=0.02)
+
+
+def test_wave_variance_refuses_falling_time_and_short_tables(tmp_path):
+    (tmp_path / "f.dat").write_text("time v\n" + "\n".join(f"{200 - k}e-9 0.1" for k in range(200)) + "\n")
+    with pytest.raises(JitterError, match="time falls"):
+        j.wave_variance(tmp_path / "f.dat")
+    (tmp_path / "s.dat").write_text("time v\n0 1\n1e-9 2\n")
+    with pytest.raises(JitterError, match="rows"):
+        j.wave_variance(tmp_path / "s.dat")
+
+
+# ============================================================================
+# Verdicts
+# ============================================================================
+
+@pytest.mark.parametrize("ratio, met", [(0.79, False), (0.81, True), (1.19, True), (1.21, False),
+                                        (math.nan, False)])
+def test_static_verdict_just_past_each_limit(ratio, met):
+    assert j.static_verdict(ratio) is met
+
+
+@pytest.mark.parametrize("ratio, met", [(0.89, False), (0.91, True), (1.09, True), (1.11, False),
+                                        (math.inf, False)])
+def test_density_verdict_just_past_each_limit(ratio, met):
+    assert j.density_verdict(ratio) is met
+
+
+# ============================================================================
+# Netlist with sources
+# ============================================================================
+
+def case_rows(scale=1.0):
+    rows = []
+    for g in j.device_groups((CASES / "cell.spice").read_text()):
+        rows.append({"source": g["name"], "kind": g["kind"], "na": "1e-6", "flicker": "0",
+                     "k_flicker": "0", "id_ua": "50" if g["name"][0] == "n" else "-50"})
+    return rows
+
+
+def test_noisy_netlist_places_one_source_per_group():
+    text = j.noisy_netlist((CASES / "cell.spice").read_text(), case_rows())
+    assert text.count("inz_") == 3
+    starts = [line.split("_")[0] for line in text.splitlines()]
+    assert starts.count("bnz") == 4 and starts.count("vsz") == 4
+    assert "Xa_0 nzd_npair_inp INP TN VSS" in text
+    assert "Xt_0 TN VBN VSS VSS" in text
+    assert "i(vsz_ppair_inn) / (-5e-05)" in text
+
+
+def test_noisy_netlist_at_scale_zero_is_silent():
+    text = j.noisy_netlist((CASES / "cell.spice").read_text(), case_rows(), scale=0.0)
+    assert "trnoise(0 1e-11 0 0)" in text
+    assert "i = 0 * v(" in text
+
+
+def test_noisy_netlist_refuses_a_missing_or_extra_row():
+    rows = case_rows()
+    with pytest.raises(JitterError, match="differ: ptail"):
+        j.noisy_netlist((CASES / "cell.spice").read_text(), [r for r in rows if r["source"] != "ptail"])
+    with pytest.raises(JitterError, match="differ: pkeeper_x"):
+        j.noisy_netlist((CASES / "cell.spice").read_text(),
+                        rows + [dict(rows[0], source="pkeeper_x", kind="switch")])
+
+
+def test_trnoise_carries_the_flicker_part():
+    row = {"source": "x", "na": "2e-6", "flicker": "1", "k_flicker": "1e-18"}
+    amp = math.sqrt(math.pi * 1e-18)
+    assert j.trnoise(row) == f"trnoise(2e-06 1e-11 1 {amp:.6g})"
+    assert j.trnoise(row, unit=True) == f"trnoise(1 1e-11 1 {amp / 2e-6:.6g})"
+    with pytest.raises(JitterError, match="not a number"):
+        j.trnoise(dict(row, na="-1"))
+
+
+# ============================================================================
+# Edges and figures
+# ============================================================================
+
+def tap8_table(path, edges):
+    """TAP8 P and N crossing at the given rising edge times (and falling half
+    a period later)."""
+    time = np.arange(0, 101.01e-9, 5e-12)
+    diff = -np.ones_like(time)
+    for t in edges:
+        diff = np.where((time >= t) & (time < t + 5e-9), 1.0, diff)
+        ramp = (time >= t - 50e-12) & (time < t + 50e-12)
+        diff = np.where(ramp, (time - t) / 50e-12, diff)
+    p, n = 0.6 + diff / 2, 0.6 - diff / 2
+    rows = "\n".join(f"{t:.12e} {a:.9f} {b:.9f}" for t, a, b in zip(time, p, n))
+    path.write_text("time p n\n" + rows + "\n")
+    return path
+
+
+def test_tap8_edges_one_per_judged_period(tmp_path):
+    begin = j.TSTART + j.WARMUP * j.PERIOD
+    edges = [begin + k * j.PERIOD + 1.3e-9 for k in range(j.EDGES)]
+    found = j.tap8_edges(tap8_table(tmp_path / "t.dat", [begin - 8.7e-9] + edges))
+    assert found == pytest.approx(edges, abs=1e-15)
+
+
+def test_tap8_edges_refuse_a_lost_or_doubled_edge(tmp_path):
+    begin = j.TSTART + j.WARMUP * j.PERIOD
+    edges = [begin + k * j.PERIOD + 1.3e-9 for k in range(j.EDGES)]
+    with pytest.raises(JitterError, match="expected 8"):
+        j.tap8_edges(tap8_table(tmp_path / "a.dat", edges[:-1]))
+    doubled = edges[:3] + [edges[3] - 6e-9 + 1e-9] + edges[4:]
+    with pytest.raises(JitterError, match="one in each"):
+        j.tap8_edges(tap8_table(tmp_path / "b.dat", sorted(doubled)))
+
+
+def test_jitter_figure_and_interval():
+    rng = np.random.default_rng(3)
+    runs = [[k * j.PERIOD + 11e-9 + e for k, e in enumerate(rng.normal(0, 2e-12, 8))] for _ in range(8)]
+    found = j.jitter_figure(runs)
+    errors = np.array([t - k * j.PERIOD for r in runs for k, t in enumerate(r)])
+    assert found["jitter_ps"] == pytest.approx(errors.std() * 1e12)
+    assert found["low_ps"] < found["jitter_ps"] < found["high_ps"]
+    assert found["edges"] == 64
+    with pytest.raises(JitterError, match="more than 30"):
+        j.jitter_figure(runs[:3])
+
+
+def test_chi2_quantiles_match_tables():
+    assert j.chi2_quantile(0.975, 63) == pytest.approx(86.83, abs=0.05)
+    assert j.chi2_quantile(0.025, 63) == pytest.approx(42.95, abs=0.05)
+    with pytest.raises(JitterError):
+        j.chi2_quantile(0.5, 10)
+
+
+# ============================================================================
+# Output-referred estimate and commands
+# ============================================================================
+
+def test_output_referred_by_hand():
+    found = {"rdiff_k": 34.24, "fpole_mhz": 135.3, "vn_uv": 1006.0}
+    got = j.output_referred(found, 27.0, 53.6)
+    c_l = 2 / (2 * math.pi * 34.24e3 * 135.3e6)
+    assert got["cl_ff"] == pytest.approx(c_l * 1e15)
+    # sqrt(2 k T C_L F) / I is the rms output noise times C_L over I
+    assert got["stage_ps"] == pytest.approx(1006e-6 * c_l / 53.6e-6 * 1e12)
+    assert got["line_ps"] == pytest.approx(3 * got["stage_ps"])
+    with pytest.raises(JitterError, match="vn_uv"):
+        j.output_referred(dict(found, vn_uv=0.0), 27.0, 53.6)
+
+
+def test_seed_must_be_a_process_id():
+    assert j.command(None) == ["ngspice", "-b", "run.sp"]
+    assert "echo 100 > /proc/sys/kernel/ns_last_pid" in j.command(101)[-1]
+    with pytest.raises(JitterError, match="process id"):
+        j.command(1)
+
+
+def test_lock_points_are_refused_when_garbled():
+    table = ch.corners()
+    assert j.parse_locks("tt=0.524,ss_1v14_85c=0.324", table) == {"tt": 0.524, "ss_1v14_85c": 0.324}
+    for bad in ("tt=abc", "nokit=0.5", ""):
+        with pytest.raises(JitterError):
+            j.parse_locks(bad, table)
+
+
+def test_source_table_needs_its_columns(tmp_path):
+    (tmp_path / "s.csv").write_text("corner,source,na\ntt,ntail,1e-6\n")
+    with pytest.raises(JitterError, match="missing"):
+        j.read_rows(tmp_path / "s.csv")
