@@ -8,7 +8,8 @@ PY      := $(VENV)/bin/python
 PARAMS  := $(wildcard params/*.yaml)
 SOURCES := $(wildcard tincap/*.py)
 
-.PHONY: all views check test signoff lock clean line line-schematic mc bias wiring tail-fault
+.PHONY: all views check test signoff lock clean line line-schematic mc bias wiring tail-fault \
+        jitter-size jitter-static jitter-density jitter jitter-extracted noise
 
 all: views
 
@@ -107,6 +108,44 @@ tail-fault:
 	    --out build/char/fault_reference $(LINE_ARGS)
 	$(CHAR) ratio build/char/fault_$(FAULT)/corners.csv build/char/fault_reference/corners.csv \
 	    --out build/char/fault_$(FAULT)
+
+# ============================================================================
+# Jitter method (plan 1.7)
+# ============================================================================
+
+# Sources sized from .noise of every noisy device at the crossing of each
+# locked corner's lock point (LOCKS: the lock points of make line-schematic
+# of 2026-12-25), the static test and the trnoise density at tt and
+# ss_1v14_85c, the open line's TAP8 jitter over SEEDS fixed seeds of eight
+# edges each, and the output-referred estimate. The extracted line takes the
+# schematic's sources at tt (the devices are the same).
+JITTER  := $(PY) -m tincap.jitter
+LOCKS   ?= tt=0.524,ss_1v14_85c=0.324,ss_1v14_m40c=0.446,ff_1v26_m40c=0.770
+SEEDS   ?= 8
+SOURCES  = build/char/jitter/size/sources.csv
+
+$(SOURCES): build/views.stamp
+	$(JITTER) size $(SCHEMATIC) --out build/char/jitter/size --locks $(LOCKS) --jobs $(JOBS)
+
+jitter-size: $(SOURCES)
+
+jitter-static: $(SOURCES)
+	$(JITTER) static $(SCHEMATIC) --out build/char/jitter/static --sources $(SOURCES) \
+	    --locks $(LOCKS) --corners tt,ss_1v14_85c --jobs $(JOBS)
+
+jitter-density:
+	$(JITTER) density --out build/char/jitter/density --corners tt,ss_1v14_85c --seeds 8 --jobs $(JOBS)
+
+jitter: $(SOURCES)
+	$(JITTER) line $(SCHEMATIC) --out build/char/jitter/line --sources $(SOURCES) \
+	    --locks $(LOCKS) --seeds $(SEEDS) --jobs $(JOBS)
+
+jitter-extracted: $(EXTRACTED) $(SOURCES)
+	$(JITTER) line $(EXTRACTED) --out build/char/jitter/line_extracted --sources $(SOURCES) \
+	    --locks tt=0.524 --seeds $(SEEDS) --jobs $(JOBS)
+
+noise: $(SOURCES)
+	$(JITTER) noise $(SCHEMATIC) --out build/char/noise --sources $(SOURCES) --locks $(LOCKS) --jobs $(JOBS)
 
 # the locked specification is copied, never edited
 lock:

@@ -102,10 +102,11 @@ ce9n end9n 0 {ctap}
 
 * TAP8's outputs go to tap8.dat; tincap.jitter reads its rising edges. The
 * step is held to the trnoise step, and the run stops between two of its
-* breakpoints (a stop on one can shrink the last step too far).
+* breakpoints, as the reference's start does (a stop on one can shrink the
+* last step too far).
 .control
 set num_threads=1
-let tfinal = begin + count * period + step / 2
+let tfinal = begin + count * period
 let tmax   = step
 op
 let level_n = v(bias_n)

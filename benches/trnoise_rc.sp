@@ -10,12 +10,16 @@ trnoise current into a resistor and capacitor
 * A white trnoise current of rms na and step nt has a one-sided density of
 * 2 na^2 nt; on r parallel to c its voltage variance is that density times
 * r^2 over the RC's noise bandwidth 1 / (4 r c). The RC's corner (160 MHz)
-* lies far inside 1/(2 nt), and the run spans 2000 time constants.
-.param na  = 1u
-.param nt  = 10p
-.param r   = 1k
-.param c   = 1p
-.param run = 2u
+* lies far inside 1/(2 nt), and the run spans 2000 time constants. With
+* alpha 1 and amplitude namp the source's 1/f part has a density of
+* namp^2 / (pi f), read far below the corner.
+.param na    = 1u
+.param nt    = 10p
+.param alpha = 0
+.param namp  = 0
+.param r     = 1k
+.param c     = 1p
+.param run   = 2u
 
 .csparam span = {run}
 .csparam step = {nt}
@@ -25,7 +29,7 @@ trnoise current into a resistor and capacitor
 * Circuit
 * ============================================================================
 
-inz  0 n trnoise({na} {nt} 0 0)
+inz  0 n trnoise({na} {nt} {alpha} {namp})
 rl   n 0 {r} noisy=0
 cl   n 0 {c}
 

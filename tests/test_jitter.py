@@ -285,16 +285,27 @@ def test_tap8_edges_refuse_a_lost_or_doubled_edge(tmp_path):
         j.tap8_edges(tap8_table(tmp_path / "b.dat", sorted(doubled)))
 
 
-def test_jitter_figure_and_interval():
+def test_jitter_figure_removes_each_edge_mean_over_the_runs():
     rng = np.random.default_rng(3)
-    runs = [[k * j.PERIOD + 11e-9 + e for k, e in enumerate(rng.normal(0, 2e-12, 8))] for _ in range(8)]
+    settling = np.array([5, -1, 0.5, -2, 0, -1, -0.5, -0.5]) * 1e-12
+    noise = rng.normal(0, 2e-12, (8, 8))
+    runs = [[k * j.PERIOD + 11e-9 + settling[k] + noise[r, k] for k in range(8)] for r in range(8)]
     found = j.jitter_figure(runs)
-    errors = np.array([t - k * j.PERIOD for r in runs for k, t in enumerate(r)])
-    assert found["jitter_ps"] == pytest.approx(errors.std() * 1e12)
+    residual = noise - noise.mean(axis=0)
+    assert found["jitter_ps"] == pytest.approx(math.sqrt(np.sum(residual ** 2) / 56) * 1e12)
+    assert found["dof"] == 56 and found["edges"] == 64
     assert found["low_ps"] < found["jitter_ps"] < found["high_ps"]
-    assert found["edges"] == 64
-    with pytest.raises(JitterError, match="more than 30"):
-        j.jitter_figure(runs[:3])
+    everything = noise + settling
+    assert found["rms_all_ps"] == pytest.approx(everything.std() * 1e12)
+    assert found["rms_all_ps"] > found["jitter_ps"]
+
+
+def test_jitter_figure_refuses_short_or_ragged_sets():
+    runs = [[k * j.PERIOD for k in range(8)] for _ in range(4)]
+    with pytest.raises(JitterError, match="30 degrees"):
+        j.jitter_figure(runs)
+    with pytest.raises(JitterError, match="different numbers"):
+        j.jitter_figure(runs * 3 + [runs[0][:7]])
 
 
 def test_chi2_quantiles_match_tables():
@@ -339,3 +350,31 @@ def test_source_table_needs_its_columns(tmp_path):
     (tmp_path / "s.csv").write_text("corner,source,na\ntt,ntail,1e-6\n")
     with pytest.raises(JitterError, match="missing"):
         j.read_rows(tmp_path / "s.csv")
+
+
+def test_hand_line_jitter_by_hand():
+    rows = [{"source": "ntail", "s_white": "2.388e-23", "id_ua": "52.28"},
+            {"source": "ptail", "s_white": "6.814e-24", "id_ua": "-50.24"},
+            {"source": "npair_inp", "s_white": "1e-20", "id_ua": "52.28"}]
+    n = math.sqrt(2.388e-23 * 1.22e-9 / 2) / 52.28e-6
+    p = math.sqrt(6.814e-24 * 1.22e-9 / 2) / 50.24e-6
+    assert j.hand_line_jitter(rows, 1.22) == pytest.approx(0.5 * math.hypot(n, p) * 3 * 1e12)
+    # the rows' order does not matter
+    assert j.hand_line_jitter(rows[::-1], 1.22) == pytest.approx(j.hand_line_jitter(rows, 1.22))
+    with pytest.raises(JitterError, match="tails"):
+        j.hand_line_jitter(rows[:1], 1.22)
+
+
+def test_flicker_coefficient_reads_a_known_white_density(tmp_path):
+    rng = np.random.default_rng(5)
+    step, density = 10e-12, 1e-18
+    time = np.arange(0, 4e-6, step)
+    values = rng.normal(0, math.sqrt(density / (2 * step)), len(time))
+    rows = "\n".join(f"{t:.12e} {v:.9e}" for t, v in zip(time, values))
+    (tmp_path / "w.dat").write_text("time v\n" + rows + "\n")
+    freq = np.fft.rfftfreq(len(np.arange(20e-9, time[-1], step)), step)
+    inside = freq[(freq >= j.FLICKER_BAND[0]) & (freq <= j.FLICKER_BAND[1])]
+    assert j.flicker_coefficient(tmp_path / "w.dat") == pytest.approx(density * inside.mean(), rel=0.15)
+    # the RC's response is divided out
+    corrected = np.mean(inside * density * (1 + (inside / 100e6) ** 2))
+    assert j.flicker_coefficient(tmp_path / "w.dat", 100e6) == pytest.approx(corrected, rel=0.15)

@@ -684,11 +684,43 @@ def static_runs(name, corner, netlists, rows, levels, vctrl, out, pool, scale=1.
 DENSITY     = ROOT / "benches/trnoise_rc.sp"
 DENSITY_TOL = 0.10          # measured over expected variance within 1 +- this
 DENSITY_SKIP = 20.0         # ns left out at the start (20 time constants)
+DENSITY_RC   = 1e3 * 1e-12  # the deck's R C, s
 
 
 def read_density(text, folder):
     found = ch.figures(text, ("sim_ns", "expected_v2"))
     found["variance"] = wave_variance(folder / "rc.dat", skip_ns=DENSITY_SKIP)[0]
+    return found
+
+
+FLICKER_BAND = (4e6, 100e6)  # band of the 1/f check, Hz
+
+
+def flicker_coefficient(path, corner_hz=math.inf, band=FLICKER_BAND, step=NT, skip_ns=DENSITY_SKIP):
+    """K of a 1/f voltage density K / f read from a wrdata table: the mean of
+    f S(f) over BAND of a Hann-window periodogram on a uniform grid, each
+    bin divided by the response 1 / (1 + (f / CORNER_HZ)^2) of the RC that
+    carries it."""
+    table = read_table(path, 2)
+    grid = np.arange(skip_ns * 1e-9, table[-1, 0], step)
+    if len(grid) < 1000:
+        raise JitterError(f"{path}: too short for a periodogram")
+    values = np.interp(grid, table[:, 0], table[:, 1])
+    values = values - values.mean()
+    window = np.hanning(len(values))
+    spectrum_ = np.abs(np.fft.rfft(values * window)) ** 2
+    density = 2 * spectrum_ * step / np.sum(window ** 2)
+    freq = np.fft.rfftfreq(len(values), step)
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(inside) < 10:
+        raise JitterError(f"{path}: fewer than ten periodogram bins in the 1/f band")
+    response = 1 / (1 + (freq[inside] / corner_hz) ** 2)
+    return float(np.mean(freq[inside] * density[inside] / response))
+
+
+def read_flicker(text, folder):
+    found = ch.figures(text, ("sim_ns",))
+    found["k"] = flicker_coefficient(folder / "rc.dat", 1 / (2 * math.pi * DENSITY_RC))
     return found
 
 
@@ -698,29 +730,40 @@ def density_verdict(ratio, tol=DENSITY_TOL):
 
 
 def cmd_density(args, table):
-    names = args.corner_list
+    """White part: the RC's variance against 2 NA^2 NT R / (4 C). 1/f part
+    (alpha 1, NAMP 1 mA, NA 0): the density K / f read far below the RC's
+    corner, against R^2 NAMP^2 / pi. Both averaged over the seeds, at each
+    corner of --corners."""
     seeds = list(range(SEED, SEED + args.seeds))
+    namp, resistance = 1e-3, 1e3
     rows, errors = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {}
-        for name in names:
+        for name in args.corner_list:
             try:
-                text = ch.deck(DENSITY, table[name], [], {})
+                white = ch.deck(DENSITY, table[name], [], {})
+                flicker = ch.deck(DENSITY, table[name], [], {"na": "0", "alpha": "1", "namp": f"{namp:g}"})
             except ch.SweepError as error:
                 raise JitterError(str(error)) from None
             for seed in seeds:
-                folder = args.out / name / f"seed_{seed}"
-                futures[(name, seed)] = pool.submit(run, folder, text, read_density, seed)
-        for name in names:
-            found = [futures[(name, seed)].result() for seed in seeds]
+                futures[(name, "white", seed)] = pool.submit(
+                    run, args.out / name / f"white_{seed}", white, read_density, seed)
+                futures[(name, "flicker", seed)] = pool.submit(
+                    run, args.out / name / f"flicker_{seed}", flicker, read_flicker, seed)
+        for name in args.corner_list:
+            found = [futures[(name, "white", seed)].result() for seed in seeds]
             measured = float(np.mean([f["variance"] for f in found]))
             expected = found[0]["expected_v2"]
-            ratio = measured / expected
-            met = density_verdict(ratio)
-            rows.append({"corner": name, "runs": len(found), "variance_v2": measured,
-                         "expected_v2": expected, "ratio": ratio, "met": int(met)})
-            if not met:
-                errors.append(f"{name}: trnoise density {ratio:.3f} of 2 NA^2 NT, outside 1 +- {DENSITY_TOL:g}")
+            k = float(np.mean([futures[(name, "flicker", seed)].result()["k"] for seed in seeds]))
+            k_law = resistance ** 2 * namp ** 2 / math.pi
+            for part, value, law in (("white", measured, expected), ("flicker", k, k_law)):
+                ratio = value / law
+                met = density_verdict(ratio)
+                rows.append({"corner": name, "part": part, "runs": len(seeds), "measured": value,
+                             "expected": law, "ratio": ratio, "met": int(met)})
+                if not met:
+                    errors.append(f"{name}: trnoise {part} density {ratio:.3f} of its law, "
+                                  f"outside 1 +- {DENSITY_TOL:g}")
     ch.write_csv(args.out / "density.csv", rows)
     ch.show(rows)
     return errors
@@ -775,21 +818,32 @@ def _erfinv(y):
 
 
 def jitter_figure(times_by_run, period=PERIOD):
-    """RMS (ps) of the edge times less their mean over every edge of every
-    run, each edge taken against its own ideal reference edge (edge k of a
-    run less k periods), with its 95 % interval from the chi-square law."""
-    errors = []
-    for times in times_by_run:
-        errors += [t - k * period for k, t in enumerate(times)]
-    count = len(errors)
-    if count < 31:
-        raise JitterError(f"{count} edges, the figure needs more than 30")
-    values = np.array(errors)
-    rms = float(np.sqrt(np.mean((values - values.mean()) ** 2))) * 1e12
-    dof = count - 1
-    low = rms * math.sqrt(count / chi2_quantile(0.975, dof))
-    high = rms * math.sqrt(count / chi2_quantile(0.025, dof))
-    return {"jitter_ps": rms, "low_ps": low, "high_ps": high, "edges": count}
+    """TAP8 jitter (ps) over every edge of every run, each edge taken against
+    its own ideal reference edge (edge k of a run less k periods).
+
+    jitter_ps is the RMS of each edge time less the mean of the same edge
+    over the runs (every run is the same deck but for its seed, so that mean
+    is the line's own settling, which the silent deck's floor shows), with
+    its 95 % interval from the chi-square law on N - K degrees of freedom (N
+    edges, K edges per run). rms_all_ps is the RMS about the mean of all
+    edges, settling included."""
+    counts = {len(times) for times in times_by_run}
+    if len(counts) != 1:
+        raise JitterError(f"runs hold different numbers of edges ({sorted(counts)})")
+    values = np.array([[t - k * period for k, t in enumerate(times)] for times in times_by_run])
+    runs, per_run = values.shape
+    count = runs * per_run
+    dof = count - per_run
+    if runs < 2 or dof < 30:
+        raise JitterError(f"{runs} runs of {per_run} edges, the figure needs two runs and 30 degrees")
+    residual = values - values.mean(axis=0)
+    total = float(np.sum(residual ** 2))
+    rms = math.sqrt(total / dof) * 1e12
+    low = math.sqrt(total / chi2_quantile(0.975, dof)) * 1e12
+    high = math.sqrt(total / chi2_quantile(0.025, dof)) * 1e12
+    overall = float(np.sqrt(np.mean((values - values.mean()) ** 2))) * 1e12
+    return {"jitter_ps": rms, "low_ps": low, "high_ps": high, "rms_all_ps": overall,
+            "edges": count, "dof": dof, "line_ps": float(values.mean()) * 1e12}
 
 
 def read_jitter(text, folder):
@@ -807,14 +861,14 @@ def jitter_deck(corner, netlists, vctrl, na_vbn=0.0, na_vbp=0.0, periods=WARMUP 
         raise JitterError(str(error)) from None
 
 
-CONFIGS = ("devices", "bias", "floor")
+CONFIGS = ("devices", "bias", "lines", "floor")
 
 
 def line_runs(table, netlists, rows, locks, out, jobs, seeds, configs=CONFIGS):
     """Open-line runs of every corner of LOCKS and every configuration:
-    devices (the cells' sources), bias (the same and the bias lines'),
-    floor (the same deck with every amplitude zero, one run). Returns
-    (figure rows, errors)."""
+    devices (the cells' sources), bias (the same and the bias lines'), lines
+    (the bias lines' alone), floor (the same deck with every amplitude zero,
+    one run). Returns (figure rows, errors)."""
     out = pathlib.Path(out)
     tasks = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -834,9 +888,14 @@ def line_runs(table, netlists, rows, locks, out, jobs, seeds, configs=CONFIGS):
                 elif config == "devices":
                     text = jitter_deck(table[name], noisy, vctrl)
                     chosen = seeds
-                else:
+                elif config == "lines":
+                    text = jitter_deck(table[name], silent, vctrl, lines["line_vbn"], lines["line_vbp"])
+                    chosen = seeds
+                elif config == "bias":
                     text = jitter_deck(table[name], noisy, vctrl, lines["line_vbn"], lines["line_vbp"])
                     chosen = seeds
+                else:
+                    raise JitterError(f"unknown configuration {config}")
                 for seed in chosen:
                     folder = out / name / config / f"seed_{seed}"
                     tasks[pool.submit(run, folder, text, read_jitter, seed)] = (name, config, seed, folder)
@@ -850,19 +909,22 @@ def line_runs(table, netlists, rows, locks, out, jobs, seeds, configs=CONFIGS):
                 errors.append(f"{name}/{config}/seed_{seed}: {error}")
                 continue
             found.setdefault((name, config), []).append((seed, result))
-    figures = []
+    figures, more = summarise(found)
+    return figures, errors + more
+
+
+def summarise(found):
+    """Figure rows from {(corner, config): [(seed, run figures)]}."""
+    figures, errors = [], []
     for (name, config), results in sorted(found.items()):
-        results.sort()
+        results = sorted(results, key=lambda item: item[0])
         times = [r["edges"] for _, r in results]
         cpu = sum(r["cpu_s"] for _, r in results)
         sim = sum(r["sim_ns"] for _, r in results)
         row = {"corner": name, "config": config, "runs": len(results),
                "cpu_s": cpu, "cpu_s_per_ns": cpu / sim}
         try:
-            if config == "floor":
-                figure = jitter_floor(times)
-            else:
-                figure = jitter_figure(times)
+            figure = jitter_floor(times) if config == "floor" else jitter_figure(times)
         except JitterError as error:
             errors.append(f"{name}/{config}: {error}")
             continue
@@ -870,15 +932,35 @@ def line_runs(table, netlists, rows, locks, out, jobs, seeds, configs=CONFIGS):
     return figures, errors
 
 
+def read_folders(out):
+    """{(corner, config): [(seed, run figures)]} read back from the logs and
+    tables of an earlier line run under OUT; a folder whose run cannot be
+    read is an error."""
+    found, errors = {}, []
+    for folder in sorted(pathlib.Path(out).glob("*/*/seed_*")):
+        name, config, seed = folder.parent.parent.name, folder.parent.name, int(folder.name[5:])
+        try:
+            result = read_jitter((folder / "run.log").read_text(), folder)
+            result["cpu_s"] = ch.cpu_seconds(folder)
+        except (OSError, JitterError, ch.SweepError) as error:
+            errors.append(f"{name}/{config}/seed_{seed}: {error}")
+            continue
+        found.setdefault((name, config), []).append((seed, result))
+    if not found and not errors:
+        errors.append(f"{out}: no run folders")
+    return found, errors
+
+
 def jitter_floor(times_by_run, period=PERIOD):
     """RMS (ps) of the edge times of the silent deck less their mean: what
-    the deck's own time grid and settling leave without noise."""
+    the deck's own settling and time grid leave without noise."""
     errors = [t - k * period for times in times_by_run for k, t in enumerate(times)]
     if len(errors) < 2:
         raise JitterError("the floor needs at least two edges")
     values = np.array(errors)
-    return {"jitter_ps": float(np.sqrt(np.mean((values - values.mean()) ** 2))) * 1e12,
-            "low_ps": math.nan, "high_ps": math.nan, "edges": len(errors)}
+    return {"jitter_ps": math.nan, "low_ps": math.nan, "high_ps": math.nan,
+            "rms_all_ps": float(np.sqrt(np.mean((values - values.mean()) ** 2))) * 1e12,
+            "edges": len(errors), "dof": 0, "line_ps": float(values.mean()) * 1e12}
 
 
 # ============================================================================
@@ -903,12 +985,13 @@ def parse_locks(text, table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tincap.jitter")
-    parser.add_argument("command", choices=("size", "static", "density", "line", "noise"))
+    parser.add_argument("command", choices=("size", "static", "density", "line", "noise", "summary"))
     parser.add_argument("netlists", nargs="*")
     parser.add_argument("--out", required=True, type=pathlib.Path)
     parser.add_argument("--locks", default="", help="corner=VCTRL,... lock points")
     parser.add_argument("--sources", type=pathlib.Path, help="sources.csv of size")
     parser.add_argument("--seeds", type=int, default=8)
+    parser.add_argument("--configs", default=",".join(CONFIGS), help="open-line configurations (line)")
     parser.add_argument("--scale", type=float, default=1.0, help="amplitude factor (static)")
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--corners", default="tt,ss_1v14_85c", help="corners of static and density")
@@ -952,10 +1035,24 @@ def cmd_line(args, table):
     rows = read_rows(args.sources)
     netlists = netlists_for(args.netlists, args.out / "netlists")
     seeds = list(range(SEED, SEED + args.seeds))
-    figures, errors = line_runs(table, netlists, rows, locks, args.out, args.jobs, seeds)
+    configs = [c for c in args.configs.split(",") if c]
+    unknown = [c for c in configs if c not in CONFIGS]
+    if unknown or not configs:
+        raise JitterError(f"configurations must be among {', '.join(CONFIGS)}")
+    figures, errors = line_runs(table, netlists, rows, locks, args.out, args.jobs, seeds, configs)
     ch.write_csv(args.out / "jitter.csv", figures)
     ch.show(figures)
     return errors
+
+
+def cmd_summary(args, table):
+    """Figures of an earlier line run under --out, read back without
+    simulating."""
+    found, errors = read_folders(args.out)
+    figures, more = summarise(found)
+    ch.write_csv(args.out / "jitter.csv", figures)
+    ch.show(figures)
+    return errors + more
 
 
 def read_rows(path):
@@ -1032,6 +1129,27 @@ def cmd_noise(args, table):
     return errors
 
 
+def hand_line_jitter(rows, stage_ns, stages=STAGES):
+    """Line jitter (ps) by hand from the tails' white densities: each output
+    slews on its tail's current I for about one stage delay tau, so its
+    crossing moves by sqrt(S tau / 2) / I; the differential crossing takes
+    the mean of the two outputs' moves, and STAGES stages add in
+    quadrature. The switches (cascodes on their tails) and keepers are left
+    out."""
+    tails = {r["source"]: r for r in rows if r["source"] in ("ntail", "ptail")}
+    if set(tails) != {"ntail", "ptail"} or not stage_ns > 0:
+        raise JitterError("hand jitter needs the n and p tails' rows and a positive stage delay")
+    tau = stage_ns * 1e-9
+    moves = []
+    for row in tails.values():
+        current = abs(float(row["id_ua"])) * 1e-6
+        if not current > 0:
+            raise JitterError(f"{row['source']}: no current")
+        moves.append(math.sqrt(float(row["s_white"]) * tau / 2) / current)
+    stage = 0.5 * math.sqrt(sum(m * m for m in moves))
+    return stage * math.sqrt(stages) * 1e12
+
+
 def read_crossing(path):
     """{corner: {edge: (inp, inn, cross)}} from the crossing.csv of size."""
     found = {}
@@ -1080,7 +1198,7 @@ def cmd_static(args, table):
 
 
 COMMANDS = {"size": cmd_size, "line": cmd_line, "density": cmd_density, "static": cmd_static,
-            "noise": cmd_noise}
+            "noise": cmd_noise, "summary": cmd_summary}
 
 
 if __name__ == "__main__":
