@@ -266,7 +266,47 @@ section 4, made on 2026-12-25.
      - The supply-step study at all four corners first.
      - open: the supply-step study (order of work, step 10).
 
-4. Checks on the drawn arrays
+4. Findings of the jitter method
+================================
+
+Building the jitter method of the plan gave two findings of its own. Each
+row gives the failing case, the fix now in the tool, and the test that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-22
+     - A switch's or keeper's white noise source placed in series with its
+       gate drives the gate capacitance up to 1/(2 NT) = 50 GHz, past the
+       transition frequency of a weak keeper (near 1 GHz). On the held cell
+       the transient variance was 3.5 times the ``.noise`` variance at OUTP
+       and 1.5 times at OUTN, and 6 times for the p pair's source alone.
+     - high
+     - Every device's source lies across drain and source like the
+       channel's own noise. A switch's or keeper's source is scaled by the
+       group's drain current over its current at the crossing, so it acts
+       only while the device conducts and is exact at the crossing.
+     - The static test of ``make jitter-static`` and
+       ``tests/test_jitter_static.py``: 0.92 to 0.97 at tt and ss_1v14_85c
+       (jitter datasheet, section 4).
+   * - DR-23
+     - ngspice seeds ``trnoise`` from its process id, and ``set rndseed``
+       does not reach that generator, so no noise run repeats and a gate
+       on one would be a random draw.
+     - high
+     - Each noise run starts ngspice in a process-id namespace of its own
+       as process SEED.
+     - ``tests/test_jitter_static.py``: one seed gives the same waveform
+       twice and another seed a different one.
+
+5. Checks on the drawn arrays
 =============================
 
 The replication, matching and ring checks of ``make check`` read every built

@@ -378,3 +378,31 @@ def test_flicker_coefficient_reads_a_known_white_density(tmp_path):
     # the RC's response is divided out
     corrected = np.mean(inside * density * (1 + (inside / 100e6) ** 2))
     assert j.flicker_coefficient(tmp_path / "w.dat", 100e6) == pytest.approx(corrected, rel=0.15)
+
+
+def test_crossing_levels_read_the_cell_before_its_output(tmp_path):
+    time = np.arange(0, 60e-9, 10e-12)
+    outputs = np.full((len(time), 18), 0.3)
+    # tap 4 rises through its crossing at 20 ns and falls through it at 40 ns
+    rise = np.clip((time - 19.5e-9) / 1e-9, 0, 1) - np.clip((time - 39.5e-9) / 1e-9, 0, 1)
+    outputs[:, 8], outputs[:, 9] = 0.1 + rise, 1.1 - rise
+    # the tap before it: P low and N high while tap 4 rises, swapped later
+    outputs[:, 6] = np.where(time < 30e-9, 0.05, 1.1)
+    outputs[:, 7] = np.where(time < 30e-9, 1.1, 0.05)
+    table = np.column_stack([time, outputs, np.zeros(len(time))])
+    np.savetxt(tmp_path / "line.dat", table, header="time " + " ".join(f"v{k}" for k in range(19)),
+               comments="")
+    found = j.crossing_levels(tmp_path)
+    assert found["rise"] == pytest.approx((1.1, 0.05, 0.6))
+    assert found["fall"] == pytest.approx((0.05, 1.1, 0.6))
+
+
+def test_crossing_levels_refuse_a_line_without_edges(tmp_path):
+    time = np.arange(0, 60e-9, 10e-12)
+    table = np.column_stack([time, np.full((len(time), 18), 0.3), np.zeros(len(time))])
+    np.savetxt(tmp_path / "line.dat", table, header="time " + " ".join(f"v{k}" for k in range(19)),
+               comments="")
+    with pytest.raises(JitterError, match="no rise crossing"):
+        j.crossing_levels(tmp_path)
+    with pytest.raises(JitterError):
+        j.crossing_levels(tmp_path / "missing")

@@ -1,32 +1,27 @@
 # ----------------------------------------------------------------------------
 # jitter.py   trnoise sources of the delay cell and the line's jitter
 # ----------------------------------------------------------------------------
-"""Jitter by the transient method of the plan (section 1.7).
+"""Jitter of the delay line by trnoise sources at its noisy devices.
 
-    python -m tincap.jitter size    CELL BIAS... --out DIR [--corners a,b]
-    python -m tincap.jitter static  CELL BIAS... --out DIR [--corners a,b]
-    python -m tincap.jitter density --out DIR [--corners a,b]
-    python -m tincap.jitter line    CELL BIAS... --out DIR [--corners a,b]
-        [--seeds N] [--edges N] [--bias-lines]
+    python -m tincap.jitter size    CELL OTHERS... --out DIR --locks c=V,...
+    python -m tincap.jitter static  CELL OTHERS... --out DIR --sources CSV --locks ...
+        [--corners a,b] [--scale K]
+    python -m tincap.jitter density --out DIR [--corners a,b] [--seeds N]
+    python -m tincap.jitter line    CELL OTHERS... --out DIR --sources CSV --locks ...
+        [--seeds N] [--configs devices,bias,lines,floor]
+    python -m tincap.jitter noise   CELL OTHERS... --out DIR --sources CSV --locks ...
+    python -m tincap.jitter summary --out DIR
 
-CELL is the delay cell's netlist (schematic or extracted), BIAS the bias
-cell's netlists. size finds the cell's balanced point (a copy of the cell with
-each output fed back to the opposite input), holds every noisy device of the
-cell at its terminal voltages there and runs .noise on it: the drain current
-density of each tail, and of each switch and keeper referred to its gate. The
-bias lines' densities come from .noise of the bias cell under ten cells' tail
-load. Each density gives a trnoise amplitude NA = sqrt(S / (2 NT)) with NT =
-10 ps; where the density at the lowest frequency of the band (1 MHz) is more
-than twice its white level, the 1/f part is reported too. DIR/CORNER/sources.csv
-holds one row per source.
-
-static holds a cell at its balanced point with its sources and compares the
-variance of its output currents in a transient with the .noise variance of the
-same quantity over the band. density drives a trnoise current into a resistor
-and capacitor and compares the voltage variance with 2 NA^2 NT R^2 / (4 R C).
-line runs the open line (D0 to D9, 10 fF per tap side) at each corner's lock
-VCTRL with the sources of the cell in every cell, over several fixed seeds,
-and reports the RMS of the TAP8 rising edge time less its mean.
+CELL is the delay cell's netlist (schematic or extracted) and OTHERS the
+netlists it needs with the bias cell's. size reads D4's port levels at its
+output crossings in a noiseless line run at each lock point, holds a cell
+there for its internal levels, holds each noisy device group at its own
+terminal voltages for .noise of its drain current, and takes each bias
+line's density from .noise of the bias cell under ten cells. It writes
+DIR/sources.csv (one row per source and corner) and DIR/crossing.csv.
+static, density, line and noise are the static test, the second simulation
+of the trnoise density, the open-line jitter and the output-referred
+estimate; summary reads the figures of an earlier line run back.
 """
 
 import argparse
@@ -48,7 +43,7 @@ from . import waves
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NT = 10e-12                 # trnoise step, s
 BAND = (1e6, 1 / (2 * NT))  # band of the sizing and of the static test, Hz
-LINE_BAND = (1e6, 1e9)     # band in which a cell follows its tail bias, Hz
+LINE_BAND = (1e6, 1e9)      # band in which a cell follows its tail bias, Hz
 FLICKER = 2.0               # density at the band's foot over the white level
                             # above which the 1/f part is carried
 PORTS = ("inp", "inn", "outp", "outn", "vctrl", "vbn", "vbp", "vdd", "vss")
@@ -105,10 +100,9 @@ def device_groups(text, cell="tincap_delay_cell"):
     """Noisy device groups of the cell: units in parallel on the same four
     nets and model, dummies (every terminal but the bulk on one net) left out.
 
-    A group whose gate is a bias line is a tail (its source is a current
-    across drain and source); one whose gate is a signal port is a switch or
-    keeper (its source is a voltage in series with its gate). Any other gate
-    is refused, so that no noisy device goes without a source."""
+    A group whose gate is a bias line is a tail, one whose gate is a signal
+    port a switch or keeper. Any other gate is refused, so that no noisy
+    device goes without a source."""
     ports, body = cell_body(text, cell)
     missing = [p for p in PORTS if p not in ports]
     if missing:
@@ -159,10 +153,10 @@ def renamed(line, prefix, nets):
 
 def jig(group, volts):
     """Deck body that holds GROUP at the terminal voltages VOLTS (net -> V)
-    and runs .noise of its drain current, referred to its gate."""
+    and runs .noise of its drain current, written to jig.dat."""
     level = {t: volts[group[t]] for t in ("d", "g", "s", "b")}
     lines = [
-        f"* {group['name']}: {len(group['lines'])} units held at their balanced-point voltages",
+        f"* {group['name']}: {len(group['lines'])} units held at their crossing-point voltages",
         f"vjd  jdh 0 {level['d']:.6g}",
         "vsen jdh jd 0",
         f"vjg  jg  0 dc {level['g']:.6g} ac 1",
@@ -1076,7 +1070,7 @@ def read_noise(text, folder):
 
 
 def output_referred(found, temp_c, current_ua, stages=STAGES):
-    """Output-referred jitter of the plan (section 1.7): C_L per side is twice
+    """Output-referred jitter sqrt(2 k T C_L F) / I. C_L per side is twice
     the differential capacitance of the output pole, 1 / (2 pi R_diff
     f_pole); F is the integrated differential output noise over 2kT/C_L;
     the stage's jitter is sqrt(2 k T C_L F) / I with I the current that

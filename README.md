@@ -227,3 +227,30 @@ each neighbour net.
 The datasheet is `doc/delay_cell.rst`, and the first, current-mode cell's
 datasheet is kept as `doc/delay_cell_first.rst`. `doc/plot_delay.py` draws
 the datasheet's plots from `points.csv`.
+
+## 8 Jitter method
+
+`tincap.jitter` simulates the line's jitter with ngspice `trnoise` sources
+at the noisy devices of every delay cell and on both bias lines, each sized
+from `.noise` at the cell's crossing point. Every run takes one ngspice
+thread in its own folder under `build/char/jitter/`. ngspice seeds
+`trnoise` from its process id, so a noise run with seed N is started by
+`unshare` in a process-id namespace of its own as process N, which needs
+root or user namespaces (`.ci/run` installs `util-linux` and `patch` when
+they are missing).
+
+| Target                | Deck                          | What it gives |
+|-----------------------|-------------------------------|---------------|
+| `make jitter-size`    | `delay_line.sp`, `cell_hold.sp`, `bias.sp` | the crossing levels of D4 at each `LOCKS` point, and per corner one source per device group and bias line in `size/sources.csv` |
+| `make jitter-static`  | `cell_hold.sp`                | a cell held at its crossing through 5 kOhm loads: the transient variance of each output with its sources against `.noise` from 1 MHz to 50 GHz, within 20 %, at tt and ss_1v14_85c |
+| `make jitter-density` | `trnoise_rc.sp`               | a known `trnoise` current into 1 kOhm and 1 pF: the variance against 2 NA^2 NT R / (4 C), and the 1/f part against NAMP^2 / (pi f), within 10 % |
+| `make jitter`         | `jitter_line.sp`              | the open line (D0 to D9, 10 fF per tap side) at each lock point, `SEEDS` runs of eight TAP8 edges with the device sources, with the bias lines' added, with the bias lines' alone, and one silent run |
+| `make jitter-extracted` | `jitter_line.sp`            | the same at tt on the extracted cell, with the schematic's sources |
+| `make noise`          | `delay_noise.sp`              | the output-referred estimate sqrt(9) sqrt(2 k T C_L F) / I at the balanced point |
+
+`python -m tincap.jitter summary --out DIR` reads the figures of an earlier
+line run back from its folders. CI runs the sizing at tt and ss_1v14_85c,
+the static test, the density deck, the start of the line deck, and the
+planted bug `tests/faults/jitter_na_double.patch` (every source at twice its
+amplitude), which must fail the static test. The datasheet is
+`doc/jitter.rst`.
