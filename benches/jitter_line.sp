@@ -7,11 +7,12 @@ Open delay line with trnoise sources at one VCTRL
 * Settings
 * ============================================================================
 
-* vctrl is the corner's lock point. The reference starts 5 ps off the trnoise
-* grid, so that none of its breakpoints falls next to one of the sources'. The cells' netlist carries the device
-* sources (tincap.jitter writes it per corner); na_vbn and na_vbp size the
-* bias lines' sources, zero for the device-only runs. With every amplitude
-* zero the same deck gives the no-noise floor on the same time grid.
+* vctrl is the corner's lock point. The reference starts 5 ps off the
+* trnoise grid, so that none of its breakpoints falls next to one of the
+* sources'. The cells' netlist carries the device sources (tincap.jitter
+* writes it per corner); na_vbn and na_vbp size the bias lines' sources,
+* zero for the device-only runs. With the cells' plain netlist and both
+* amplitudes zero the deck gives the no-noise floor on the same time grid.
 .param vctrl   = 0.524
 .param tper    = 10n
 .param ibias   = 10u

@@ -145,8 +145,9 @@ leakage against an off-state resistance of tens of gigaohms pulled VBN
 The bias cell's levels and filter corners are listed below (``make bias``,
 run of 2026-12-25). Every corner lies below 0.4 MHz, under the loop's
 bandwidth (about 0.8 MHz at the least loop gain of plan 1.5), so the loop
-removes the bias noise that the filters pass; the lines' share of the jitter
-is measured by the jitter-method issue. Each line sits within 0.13 mV of
+removes the bias noise that the filters pass. The lines' noise above 1 MHz
+moves TAP8 of the open line by 0.29 ps to 0.33 ps (jitter datasheet,
+section 5). Each line sits within 0.13 mV of
 its reference node.
 
 .. list-table::
@@ -858,8 +859,8 @@ are those of section 9.
      - met (48 mV least margin)
      - not measured (the extracted netlist does not keep the tail's name)
    * - jitter of the line by the transient method
-     - not measured (jitter-method issue)
-     - not measured
+     - not met (4.09 ps to 4.82 ps against 2.5 ps, jitter datasheet)
+     - not measured (no edge passes)
    * - drawn cell at most 900 um2, wiring at most 30 fF per output
      - (layout only)
      - not met (section 3)

@@ -197,14 +197,21 @@ section 4, made on 2026-12-25.
      - high
      - The complementary current-steering stage.
      - The stage is drawn and characterised (datasheet, sections 1 to 6).
-       Its jitter by the transient method is not measured yet: that is the
-       jitter-method issue (order of work, step 6), and the line's share
-       stands in ``signoff/pending`` (``tincap-scope:budget:line_jitter``).
+       ``make jitter`` reads its open line by the transient method at 4.09
+       ps (tt) to 4.82 ps (ss_1v14_m40c) with the device sources, so the
+       complementary stage misses the 2.5 ps share too; the exploratory
+       1.73 ps did not hold. The share would need the cell scaled by 2.7 to
+       3.7 (jitter datasheet, sections 5 and 7), and stands in
+       ``signoff/pending`` (``tincap-scope:budget:line_jitter``).
    * - DR-13
      - One output-referred noise source misses the tail's noise.
      - high
      - trnoise sources at the tails, switches and bias lines.
-     - open: the jitter-method issue (static test and open-line jitter).
+     - ``make jitter-static`` holds the sources to ``.noise`` within 8 % at
+       tt and ss_1v14_85c, and the planted factor-of-two bug fails it in CI
+       (jitter datasheet, section 4). In the open line the tails make most
+       of the figure, while the output-referred estimate takes nothing from
+       them and agrees at tt only by coincidence (section 6).
    * - DR-14
      - Unbiased dummy inputs unbalance the taps.
      - high
@@ -258,8 +265,10 @@ section 4, made on 2026-12-25.
      - ``tincap_bias`` filters both lines (datasheet, section 2), and
        ``make bias`` gives each line's corner at every corner;
        ``tests/test_delay_benches.py`` holds the n line's corner to the
-       hand figure 1 / (2 pi R C). The bias sources of the jitter runs are
-       open with the jitter-method issue.
+       hand figure 1 / (2 pi R C). The lines' own trnoise sources, sized
+       from ``.noise`` of the bias cell under ten cells, move TAP8 by 0.29
+       ps to 0.33 ps in the open line, within the 1.5 ps share (jitter
+       datasheet, section 5).
    * - DR-21
      - The supply coefficient changes sign between corners.
      - medium

@@ -861,8 +861,8 @@ CONFIGS = ("devices", "bias", "lines", "floor")
 def line_runs(table, netlists, rows, locks, out, jobs, seeds, configs=CONFIGS):
     """Open-line runs of every corner of LOCKS and every configuration:
     devices (the cells' sources), bias (the same and the bias lines'), lines
-    (the bias lines' alone), floor (the same deck with every amplitude zero,
-    one run). Returns (figure rows, errors)."""
+    (the bias lines' alone), floor (the deck without the cells' sources and
+    with the bias lines' at zero, one run). Returns (figure rows, errors)."""
     out = pathlib.Path(out)
     tasks = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -877,7 +877,9 @@ def line_runs(table, netlists, rows, locks, out, jobs, seeds, configs=CONFIGS):
             silent = write_noisy(netlists, mine, out / name / "silent", 0.0)
             for config in configs:
                 if config == "floor":
-                    text = jitter_deck(table[name], silent, vctrl)
+                    # the cells without sources; the bias lines' silent
+                    # sources keep the time grid of the noise runs
+                    text = jitter_deck(table[name], netlists, vctrl)
                     chosen = seeds[:1]
                 elif config == "devices":
                     text = jitter_deck(table[name], noisy, vctrl)
