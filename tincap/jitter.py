@@ -392,13 +392,15 @@ def read_hold_op(nets):
     return read
 
 
-def bias_noise_lines():
+def noise_lines(nodes, reference):
+    """Control lines of a .noise run at each of NODES against the source
+    REFERENCE, each spectrum written to noise_NODE.dat."""
     lines = []
-    for line in ("vbn", "vbp"):
-        lines += [f"noise v({line}) ibias dec 20 {BAND[0] / 10:g} {2 * BAND[1]:g}",
+    for node in nodes:
+        lines += [f"noise v({node}) {reference} dec 20 {BAND[0] / 10:g} {2 * BAND[1]:g}",
                   "setplot previous", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                  f"wrdata noise_{line}.dat onoise_spectrum"]
-    return "\n".join(lines)
+                  f"wrdata noise_{node}.dat onoise_spectrum"]
+    return lines
 
 
 def read_bias_noise(text, folder):
@@ -450,7 +452,8 @@ def size_all(table, netlists, groups, locks, out, jobs):
                     jigs[(name, group["name"], edge)] = pool.submit(
                         run, out / name / "jig" / f"{group['name']}_{edge}", text, read_jig)
             try:
-                text = ch.deck(ch.BIAS, corner, netlists[1:] + netlists[:1], {}, ("", bias_noise_lines()))
+                control = "\n".join(noise_lines(("vbn", "vbp"), "ibias"))
+                text = ch.deck(ch.BIAS, corner, netlists, {}, ("", control))
             except ch.SweepError as error:
                 raise JitterError(str(error)) from None
             biases[name] = pool.submit(run, out / name / "bias_noise", text, read_bias_noise)
@@ -584,15 +587,6 @@ def write_noisy(netlists, rows, folder, scale=1.0):
     return [path] + list(netlists[1:])
 
 
-def static_noise_lines():
-    lines = []
-    for out in ("outp", "outn"):
-        lines += [f"noise v({out}) vinp dec 20 {BAND[0] / 10:g} {2 * BAND[1]:g}",
-                  "setplot previous", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                  f"wrdata noise_{out}.dat onoise_spectrum"]
-    return lines
-
-
 def static_tran_lines(ns=STATIC_NS):
     return ["save v(outp) v(outn)",
             # the stop lies between two trnoise breakpoints, which a stop on
@@ -665,7 +659,7 @@ def static_runs(name, corner, netlists, rows, levels, vctrl, out, pool, scale=1.
     sources) of the held cell at one corner."""
     out = pathlib.Path(out) / name
     noisy = write_noisy(netlists, rows, out / "noisy", scale)
-    noise = hold_deck(corner, netlists, vctrl, levels, static_noise_lines())
+    noise = hold_deck(corner, netlists, vctrl, levels, noise_lines(("outp", "outn"), "vinp"))
     tran = hold_deck(corner, noisy, vctrl, levels, static_tran_lines())
     return (pool.submit(run, out / "static_noise", noise, read_static_noise),
             pool.submit(run, out / "static_tran", tran, read_static_tran, seed))
