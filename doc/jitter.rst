@@ -294,8 +294,8 @@ within the transient's own spread of about 5 %. The parasitic resistances
 and 1/f parts that the sources leave out carry 0.8 % of the ``.noise``
 variance of OUTP at tt. With the planted bug ``tests/faults/jitter_na_double.patch``
 (every device source at twice its NA) applied to a copy, the same test at
-tt fails with both ratios near 4; CI runs it in
-``tests/test_jitter_static.py``.
+tt fails with ratios of 3.95 (OUTP) and 3.81 (OUTN) in the CI run of
+2026-12-25; CI runs it in ``tests/test_jitter_static.py``.
 
 5. Open-line jitter
 ===================
@@ -480,8 +480,11 @@ CPU seconds (1.6 h on eight cores, 6.2 h on two) before the pump and
 detector are added.
 
 CI runs the sizing at tt and ss_1v14_85c, the static test there, the planted
-bug at tt, the density deck and the first nanosecond of the line deck: about
-560 CPU seconds, some 2 minutes on eight cores and 5 minutes on two.
+bug at tt, the density deck and the first nanosecond of the line deck, about
+460 CPU seconds. Their longest runs are the 300 ns transients of about 80 s
+each, two at a time, so they add about 4.7 minutes to ``make test`` on eight
+cores (the tests took 552 s in the clean-clone CI run of 2026-12-25, against
+about 270 s before) and about 5 minutes on two.
 
 9. Runs
 =======
