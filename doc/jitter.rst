@@ -318,10 +318,11 @@ is given beside it. The floor is one run of the same deck with no sources
 in the cells and the bias lines' sources at zero, on the same 10 ps time
 grid; it shows how far the edges move without noise.
 
-The table below gives the runs of ``make jitter`` of 2026-12-25 (the
-device, bias and lines rows are ``tincap.jitter line`` with the sources of
-``make jitter-size``; the floors were run again after a change of the floor
-deck, described below).
+The table below gives the runs of 2026-12-25, made by ``tincap.jitter
+line`` with the sources of ``make jitter-size``, as ``make jitter`` runs it,
+in three parts: the device and bias rows first (their deck stopped 5 ps
+later, at 101.010 ns, than the deck now does), then the lines' rows, and
+the floors again after a change of the floor deck described below.
 
 .. list-table:: TAP8 jitter of the open line on the schematic, ps
    :header-rows: 1
