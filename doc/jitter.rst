@@ -288,9 +288,10 @@ keepers'.
      - 5.014e-7 V^2
      - 0.920
 
-Five seeds of the same transient at tt read 0.89 to 0.97 at OUTP and 0.94
-to 1.00 at OUTN, and one 1 us run 0.99 and 1.05, so the ratios above lie
-within the transient's own spread of about 5 %. The parasitic resistances
+Runs of the same deck at tt outside the make target, with seeds 101 to 104
+for 300 ns, read 0.89 to 0.97 at OUTP and 0.94 to 1.00 at OUTN, and one of
+1 us (seed 105) 0.99 and 1.05, so the ratios above lie within the
+transient's own spread of about 5 %. The parasitic resistances
 and 1/f parts that the sources leave out carry 0.8 % of the ``.noise``
 variance of OUTP at tt. With the planted bug ``tests/faults/jitter_na_double.patch``
 (every device source at twice its NA) applied to a copy, the same test at
