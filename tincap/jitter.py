@@ -26,11 +26,9 @@ estimate; summary reads the figures of an earlier line run back.
 
 import argparse
 import concurrent.futures
-import csv
 import math
 import os
 import pathlib
-import re
 import subprocess
 import sys
 import time
@@ -239,6 +237,14 @@ def netlists_for(paths, folder):
         raise JitterError(str(error)) from None
 
 
+def bench_deck(bench, corner, netlists, overrides, probes=None):
+    """ch.deck with its refusal as the jitter method's own error."""
+    try:
+        return ch.deck(bench, corner, netlists, overrides, probes)
+    except ch.SweepError as error:
+        raise JitterError(str(error)) from None
+
+
 def crossing_levels(folder, tap=int(DUT[2:])):
     """Port levels of cell TAP at the last rising and the last falling
     crossing of its outputs in a line run: {edge: (inp, inn, cross)}."""
@@ -275,10 +281,7 @@ def hold_deck(corner, netlists, vctrl, levels, analysis, nets=()):
         lines.append("print " + " ".join(f"net_{n}" for n in nets))
     overrides = {"vctrl": f"{vctrl:.4f}", "vinp": f"{inp:.5f}", "vinn": f"{inn:.5f}",
                  "vcross": f"{cross:.5f}"}
-    try:
-        return ch.deck(HOLD, corner, netlists, overrides, ("", "\n".join(lines + analysis)))
-    except ch.SweepError as error:
-        raise JitterError(str(error)) from None
+    return bench_deck(HOLD, corner, netlists, overrides, ("", "\n".join(lines + analysis)))
 
 
 # ============================================================================
@@ -427,10 +430,7 @@ def size_all(table, netlists, groups, locks, out, jobs):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         lines = {}
         for name, vctrl in locks.items():
-            try:
-                text = ch.deck(LINE, table[name], netlists, {"vctrl": f"{vctrl:.4f}"})
-            except ch.SweepError as error:
-                raise JitterError(str(error)) from None
+            text = bench_deck(LINE, table[name], netlists, {"vctrl": f"{vctrl:.4f}"})
             lines[name] = pool.submit(run, out / name / "line", text, read_nothing)
         levels = {}
         for name, future in lines.items():
@@ -451,11 +451,8 @@ def size_all(table, netlists, groups, locks, out, jobs):
                             + jig(group, volts))
                     jigs[(name, group["name"], edge)] = pool.submit(
                         run, out / name / "jig" / f"{group['name']}_{edge}", text, read_jig)
-            try:
-                control = "\n".join(noise_lines(("vbn", "vbp"), "ibias"))
-                text = ch.deck(ch.BIAS, corner, netlists, {}, ("", control))
-            except ch.SweepError as error:
-                raise JitterError(str(error)) from None
+            control = "\n".join(noise_lines(("vbn", "vbp"), "ibias"))
+            text = bench_deck(ch.BIAS, corner, netlists, {}, ("", control))
             biases[name] = pool.submit(run, out / name / "bias_noise", text, read_bias_noise)
         rows = []
         for name, found in levels.items():
@@ -728,11 +725,8 @@ def cmd_density(args, table):
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {}
         for name in args.corner_list:
-            try:
-                white = ch.deck(DENSITY, table[name], [], {})
-                flicker = ch.deck(DENSITY, table[name], [], {"na": "0", "alpha": "1", "namp": f"{namp:g}"})
-            except ch.SweepError as error:
-                raise JitterError(str(error)) from None
+            white = bench_deck(DENSITY, table[name], [], {})
+            flicker = bench_deck(DENSITY, table[name], [], {"na": "0", "alpha": "1", "namp": f"{namp:g}"})
             for seed in seeds:
                 futures[(name, "white", seed)] = pool.submit(
                     run, args.out / name / f"white_{seed}", white, read_density, seed)
@@ -843,10 +837,7 @@ def read_jitter(text, folder):
 def jitter_deck(corner, netlists, vctrl, na_vbn=0.0, na_vbp=0.0, periods=WARMUP + EDGES):
     overrides = {"vctrl": f"{vctrl:.4f}", "na_vbn": f"{na_vbn:.6g}", "na_vbp": f"{na_vbp:.6g}",
                  "periods": str(periods)}
-    try:
-        return ch.deck(JITTER, corner, netlists, overrides)
-    except ch.SweepError as error:
-        raise JitterError(str(error)) from None
+    return bench_deck(JITTER, corner, netlists, overrides)
 
 
 CONFIGS = ("devices", "bias", "lines", "floor")
@@ -1100,10 +1091,7 @@ def cmd_noise(args, table):
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {}
         for name, vctrl in locks.items():
-            try:
-                text = ch.deck(NOISE, table[name], netlists, {"vctrl": f"{vctrl:.4f}"})
-            except ch.SweepError as error:
-                raise JitterError(str(error)) from None
+            text = bench_deck(NOISE, table[name], netlists, {"vctrl": f"{vctrl:.4f}"})
             futures[name] = pool.submit(run, args.out / name, text, read_noise)
         for name, future in futures.items():
             held = [r for r in crossing if r["corner"] == name and r["edge"] == STATIC_EDGE]
