@@ -323,7 +323,10 @@ The table below gives the runs of 2026-12-25, made by ``tincap.jitter
 line`` with the sources of ``make jitter-size``, as ``make jitter`` runs it,
 in three parts: the device and bias rows first (their deck stopped 5 ps
 later, at 101.010 ns, than the deck now does), then the lines' rows, and
-the floors again after a change of the floor deck described below.
+the floors again after a change of the floor deck described below. The
+bias lines' sources of those runs took their band mean by a linear
+trapezoid sum, since replaced by the band integral that the static test
+uses; the two give NA within 0.13 % of each other at every corner.
 
 .. list-table:: TAP8 jitter of the open line on the schematic, ps
    :header-rows: 1

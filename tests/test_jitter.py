@@ -194,13 +194,13 @@ def test_wave_variance_refuses_falling_time_and_short_tables(tmp_path):
 @pytest.mark.parametrize("ratio, met", [(0.79, False), (0.81, True), (1.19, True), (1.21, False),
                                         (math.nan, False)])
 def test_static_verdict_just_past_each_limit(ratio, met):
-    assert j.static_verdict(ratio) is met
+    assert j.within(ratio, j.STATIC_TOL) is met
 
 
 @pytest.mark.parametrize("ratio, met", [(0.89, False), (0.91, True), (1.09, True), (1.11, False),
                                         (math.inf, False)])
 def test_density_verdict_just_past_each_limit(ratio, met):
-    assert j.density_verdict(ratio) is met
+    assert j.within(ratio, j.DENSITY_TOL) is met
 
 
 # ============================================================================

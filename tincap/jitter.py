@@ -350,14 +350,11 @@ def size_source(freq, current, nt=NT, band=BAND, flicker=FLICKER):
 def size_line(freq, density, nt=NT, band=LINE_BAND):
     """trnoise sizing of a bias line's source: the mean density over BAND,
     the band in which the cells follow their tail bias, so that the white
-    source carries the line's variance in that band (trapezoids in
-    frequency). The line's density falls steeply from the band's foot (its
-    filter's corner lies far below it) onto a plateau, and falls again above
-    the band, where the white source overstates it. NA = sqrt(S / (2 NT))."""
-    white_level(freq, density, band)
-    grid = np.concatenate(([band[0]], freq[(freq > band[0]) & (freq < band[1])], [band[1]]))
-    values = np.array([density_at(freq, density, f) for f in grid])
-    mean = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (band[1] - band[0]))
+    source carries the line's variance in that band. The line's density
+    falls steeply from the band's foot (its filter's corner lies far below
+    it) onto a plateau, and falls again above the band, where the white
+    source overstates it. NA = sqrt(S / (2 NT))."""
+    mean = band_variance(freq, density, band) / (band[1] - band[0])
     return {
         "s_white": mean,
         "s_foot": density_at(freq, density, band[0]),
@@ -631,11 +628,9 @@ def wave_variance(path, skip_ns=STATIC_SKIP, step=NT):
     return [float(np.var(np.interp(grid, time_s, table[:, k]))) for k in range(1, table.shape[1])]
 
 
-def static_verdict(ratio, tol=STATIC_TOL):
-    """True when the transient variance is within TOL of the .noise variance."""
-    if not math.isfinite(ratio):
-        return False
-    return abs(ratio - 1.0) <= tol
+def within(ratio, tol):
+    """True when RATIO is a number within TOL of one."""
+    return math.isfinite(ratio) and abs(ratio - 1.0) <= tol
 
 
 def read_static_noise(text, folder):
@@ -651,7 +646,7 @@ def read_static_tran(text, folder):
     return found
 
 
-def static_runs(name, corner, netlists, rows, levels, vctrl, out, pool, scale=1.0, seed=1):
+def static_runs(name, corner, netlists, rows, levels, vctrl, out, pool, scale, seed):
     """Futures of the .noise run (plain cell) and the transient (cell with
     sources) of the held cell at one corner."""
     out = pathlib.Path(out) / name
@@ -709,11 +704,6 @@ def read_flicker(text, folder):
     return found
 
 
-def density_verdict(ratio, tol=DENSITY_TOL):
-    """True when the RC's voltage variance is within TOL of 2 NA^2 NT R / (4 C)."""
-    return math.isfinite(ratio) and abs(ratio - 1.0) <= tol
-
-
 def cmd_density(args, table):
     """White part: the RC's variance against 2 NA^2 NT R / (4 C). 1/f part
     (alpha 1, NAMP 1 mA, NA 0): the density K / f read far below the RC's
@@ -740,7 +730,7 @@ def cmd_density(args, table):
             k_law = resistance ** 2 * namp ** 2 / math.pi
             for part, value, law in (("white", measured, expected), ("flicker", k, k_law)):
                 ratio = value / law
-                met = density_verdict(ratio)
+                met = within(ratio, DENSITY_TOL)
                 rows.append({"corner": name, "part": part, "runs": len(seeds), "measured": value,
                              "expected": law, "ratio": ratio, "met": int(met)})
                 if not met:
@@ -1162,7 +1152,7 @@ def cmd_static(args, table):
             noise, tran = noise.result(), tran.result()
             for out in ("outp", "outn"):
                 ratio = tran["variance"][out] / noise["variance"][out]
-                met = static_verdict(ratio)
+                met = within(ratio, STATIC_TOL)
                 results.append({"corner": name, "output": out, "noise_v2": noise["variance"][out],
                                 "tran_v2": tran["variance"][out], "ratio": ratio, "met": int(met),
                                 "cpu_s": ch.cpu_seconds(args.out / name / "static_tran"),
