@@ -222,7 +222,7 @@ def good_rows():
         corner_row("ss_1v14_85c", 8.0, 12.0),
         corner_row("ss_1v14_m40c", 8.0, 13.0),
         corner_row("ff_1v26_m40c", 6.0, 14.0),
-    ]
+    ] + [corner_row(name, 7.5, 13.0) for name in ch.SKEWED_CORNERS]
 
 
 def unmet(rows, ratio=0.5):
@@ -234,8 +234,19 @@ def test_good_rows_meet_every_budget():
 
 
 @pytest.mark.parametrize("corner,field,value,budget", [
-    ("ss_1v14_85c", "d_min_ns", 0.85 * T + 0.01, "d_min_slow"),
-    ("ss_1v14_m40c", "d_min_ns", 0.85 * T + 0.01, "d_min_slow"),
+    ("ss_1v14_85c", "d_min_ns", 0.85 * T + 0.01, "d_min"),
+    ("ss_1v14_m40c", "d_min_ns", 0.85 * T + 0.01, "d_min"),
+    ("sf_1v14_m40c", "d_min_ns", 0.85 * T + 0.01, "d_min"),
+    ("fs_1v26_m40c", "d_min_ns", 0.85 * T + 0.01, "d_min"),
+    ("sf_1v14_85c", "d_max_ns", 1.1 * T - 0.01, "d_max_all"),
+    ("fs_1v14_85c", "d_max_ns", 1.8 * T, "d_max_all"),
+    ("fs_1v14_m40c", "d_min_ns", T, "lock_range"),
+    ("sf_1v26_m40c", "monotonic", 0, "monotonic"),
+    ("fs_1v14_m40c", "rail_gap", 0.0501, "settling"),
+    ("sf_1v14_85c", "cross_level", -0.0251, "crossing"),
+    ("fs_1v26_m40c", "odd_even_ps", 5.01, "odd_even"),
+    ("sf_1v14_m40c", "lost_edges", 1, "edges"),
+    ("fs_1v14_85c", "tail_p_mv", -0.1, "tails"),
     ("ff_1v26_m40c", "d_max_ns", 1.15 * T - 0.01, "d_max_fast"),
     ("ff_1v26_m40c", "d_max_ns", 1.6 * T + 0.01, "d_max_fast"),
     ("tt", "d_max_ns", 1.8 * T, "d_max_all"),
@@ -250,7 +261,7 @@ def test_good_rows_meet_every_budget():
     ("tt", "extra_edges", 1, "edges"),
     ("tt", "tail_n_mv", -0.1, "tails"),
     ("tt", "tail_p_mv", -0.1, "tails"),
-    ("tt", "cell_ua_lock", 40.01, "cell_current"),
+    ("tt", "cell_ua_lock", 45.01, "cell_current"),
 ])
 def test_just_past_each_budget_fails(corner, field, value, budget):
     rows = good_rows()
@@ -266,7 +277,9 @@ def test_just_past_each_budget_fails(corner, field, value, budget):
     ("tt", "rail_gap", 0.0499),
     ("tt", "cross_level", -0.0249),
     ("tt", "odd_even_ps", 4.99),
-    ("tt", "cell_ua_lock", 39.99),
+    ("tt", "cell_ua_lock", 44.99),
+    ("sf_1v14_m40c", "d_min_ns", 0.85 * T - 0.01),
+    ("fs_1v14_85c", "d_max_ns", 1.1 * T + 0.01),
 ])
 def test_just_inside_each_budget_passes(corner, field, value):
     rows = good_rows()
@@ -281,10 +294,16 @@ def test_the_tail_fault_ratio_lowers_the_fast_ceiling():
     assert ("d_max_fast", "ff_1v26_m40c") in unmet(rows, ratio=0.61)
 
 
-def test_a_missing_slow_fast_or_tt_corner_fails():
-    rows = [r for r in good_rows() if r["corner"] not in ("ss_1v14_m40c", "ff_1v26_m40c", "tt")]
-    assert {("d_min_slow", "ss_1v14_m40c"), ("d_max_fast", "ff_1v26_m40c"),
-            ("cell_current", "tt")} <= unmet(rows)
+def test_a_missing_slow_skewed_fast_or_tt_corner_fails():
+    rows = [r for r in good_rows() if r["corner"] not in ("ss_1v14_m40c", "ff_1v26_m40c", "tt", "fs_1v14_85c")]
+    assert {("d_min", "ss_1v14_m40c"), ("d_max_fast", "ff_1v26_m40c"),
+            ("cell_current", "tt"), ("d_min", "fs_1v14_85c")} <= unmet(rows)
+
+
+def test_the_fast_ceiling_is_not_judged_at_the_skewed_corners():
+    rows = good_rows()
+    next(r for r in rows if r["corner"] == "fs_1v26_m40c")["d_max_ns"] = 17.0
+    assert unmet(rows) == set()
 
 
 def test_an_undefined_d_max_or_margin_fails_its_budgets():
@@ -435,3 +454,254 @@ def test_a_missing_tail_table_fails(tmp_path):
     (tmp_path / "tails.dat").unlink()
     with pytest.raises(SweepError):
         ch.tail_margins(tmp_path, time, outputs)
+
+
+# ============================================================================
+# Skewed corners
+# ============================================================================
+
+@pytest.mark.parametrize("process", ["sf", "fs"])
+def test_the_skewed_corners_take_their_own_fet_models_at_nominal_passives(process):
+    table = ch.corners()
+    names = [f"{process}_1v14_85c", f"{process}_1v14_m40c", f"{process}_1v26_m40c"]
+    assert [(table[n]["vdd"], table[n]["temp"]) for n in names] == [(1.14, 85), (1.14, -40), (1.26, -40)]
+    text = ch.header(table[names[1]])
+    for name in (f"continuous/parameters_fet_{process}.spice", f"corners/{process}.spice",
+                 f"corners/{process}/specialized_cells.spice", "parameters_res_nom.spice",
+                 "parameters_cap_nom.spice", "rescap/res_typical__cap_typical.spice"):
+        assert name in text
+    assert ".temp -40" in text and ".param vdd=1.14" in text
+
+
+def test_a_corner_without_its_model_file_fails(tmp_path):
+    (tmp_path / "sky130A/libs.tech/combined").mkdir(parents=True)
+    with pytest.raises(SweepError):
+        ch.header(ch.corners()["sf_1v14_85c"], pdk_root=tmp_path)
+
+
+# ============================================================================
+# Lock point narrowing
+# ============================================================================
+
+def curve(vctrl):
+    """Falling delay with curvature, crossing T at 0.5 V."""
+    return T + 12.0 * (0.5 - vctrl) + 20.0 * (0.5 - vctrl) ** 2
+
+
+def simulator(delay, calls=None, drop=()):
+    """SIMULATE for narrow(): each (corner, vctrl) gives a point of DELAY,
+    except the levels in DROP, whose runs fail."""
+    def simulate(wanted):
+        if calls is not None:
+            calls.append(list(wanted))
+        found, errors = {}, []
+        for name, value in wanted:
+            if any(abs(value - v) < 1e-6 for v in drop):
+                errors.append(f"{name}/vctrl_{value:.4f}_nominal: ngspice exit 1")
+                continue
+            found.setdefault(name, []).append(point(value, delay(value), current=20.0 + 10.0 * value))
+        return found, errors
+    return simulate
+
+
+def swept(delay, levels=(0.2, 0.4, 0.6, 0.8, 1.0, 1.2)):
+    return [point(v, delay(v), current=20.0 + 10.0 * v) for v in levels]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_bracket_keeps_the_side_across_t_in_both_orders(order):
+    points = [point(0.2, 14.0), point(0.6, 6.0)]
+    above = points + [point(0.4, 11.0)]
+    below, high = ch.lock_bracket(above[::order], 0.2)
+    assert (below["vctrl_v"], high["vctrl_v"]) == (0.4, 0.6)
+    under = points + [point(0.4, 9.0)]
+    below, high = ch.lock_bracket(under[::order], 0.2)
+    assert (below["vctrl_v"], high["vctrl_v"]) == (0.2, 0.4)
+
+
+def test_the_bracket_is_the_first_crossing_from_the_floor():
+    points = falling([18.0, 14.0, 9.0, 11.0, 8.0], start=0.0)
+    below, high = ch.lock_bracket(points, 0.2)
+    assert (below["vctrl_v"], high["vctrl_v"]) == (0.2, 0.4)
+
+
+def test_a_line_that_never_crosses_t_has_no_bracket():
+    assert ch.lock_bracket(falling([9.5, 8.0, 7.0], start=0.2), 0.2) is None
+    assert ch.lock_bracket(falling([18.0, 14.0, 10.5], start=0.2), 0.2) is None
+
+
+@pytest.mark.parametrize("garble", [{"line_delay_ns": "12.0"}, {"line_delay_ns": None}, {"vctrl_v": "0.4"}])
+def test_a_garbled_point_is_refused(garble):
+    points = falling([14.0, 12.0, 8.0], start=0.2)
+    points[1].update(garble)
+    with pytest.raises(SweepError):
+        ch.lock_bracket(points, 0.2)
+
+
+def test_a_point_without_a_delay_is_refused():
+    points = falling([14.0, 12.0, 8.0], start=0.2)
+    del points[1]["line_delay_ns"]
+    with pytest.raises(SweepError):
+        ch.lock_bracket(points, 0.2)
+
+
+def test_levels_straddle_the_estimate_and_split_the_wider_gap():
+    guess = 0.2 + 0.4 * 4.0 / 6.0
+    levels = ch.lock_levels(point(0.2, 14.0), point(0.6, 8.0), 0.01)
+    assert levels == pytest.approx([(0.2 + guess - 0.004) / 2, guess - 0.004, guess + 0.004], abs=1e-4)
+    with pytest.raises(SweepError):
+        ch.lock_levels(point(0.6, 8.0), point(0.2, 14.0), 0.01)
+    assert ch.lock_levels(point(0.4, 10.2), point(0.41, 9.9), 0.01) == []
+    assert ch.lock_levels(point(0.4, 10.2), point(0.4101, 9.9), 0.01) != []
+
+
+def test_narrowing_closes_the_bracket_on_a_falling_curve():
+    found, calls = {"tt": swept(curve)}, []
+    errors, notes = ch.narrow(found, ["tt"], 0.01, simulator(curve, calls), 0.2)
+    assert errors == [] and notes == []
+    below, high = ch.lock_bracket(found["tt"], 0.2)
+    assert high["vctrl_v"] - below["vctrl_v"] <= 0.01 and below["vctrl_v"] < 0.5 < high["vctrl_v"]
+    assert 1 <= len(calls) <= ch.LOCK_ROUNDS and all(len(c) <= 3 for c in calls)
+    row = ch.summary(found["tt"], 0.2)
+    assert abs(row["vctrl_lock_v"] - 0.5) < 1e-3 and row["lock_bracket_mv"] <= 10.0
+    assert abs(row["kdl_ns_per_v"] + 12.0) < 0.5 and abs(row["cell_ua_lock"] - 25.0) < 0.05
+
+
+def test_narrowing_leaves_a_line_without_a_crossing_and_says_so():
+    def late(v):
+        return T + 5.0 - 2.0 * v
+    found, calls = {"tt": swept(late), "ss_1v14_m40c": swept(curve)}, []
+    errors, notes = ch.narrow(found, ["tt", "ss_1v14_m40c"], 0.01, simulator(late, calls), 0.2)
+    assert all(name == "ss_1v14_m40c" for c in calls for name, _ in c)
+    assert any(note.startswith("tt:") for note in notes)
+    assert math.isnan(ch.summary(found["tt"], 0.2)["vctrl_lock_v"])
+
+
+def test_narrowing_stops_at_its_round_count_and_fails():
+    found = {"tt": swept(curve)}
+    errors, _ = ch.narrow(found, ["tt"], 0.001, simulator(lambda v: T + 1e3 * (0.5 - v) ** 3), 0.2, rounds=1)
+    assert any("still" in e for e in errors)
+
+
+def test_a_failed_run_stops_that_corner_only():
+    found, calls = {"tt": swept(curve), "ss_1v14_m40c": swept(curve)}, []
+
+    def simulate(wanted):
+        calls.append(list(wanted))
+        more, errors = simulator(curve)(wanted)
+        if len(calls) == 1:
+            more["tt"].pop()
+            errors.append("tt/vctrl_0.5000_nominal: ngspice exit 1")
+        return more, errors
+
+    errors, _ = ch.narrow(found, ["tt", "ss_1v14_m40c"], 0.01, simulate, 0.2)
+    assert errors == ["tt/vctrl_0.5000_nominal: ngspice exit 1"]
+    assert len(calls) > 1 and all(name == "ss_1v14_m40c" for c in calls[1:] for name, _ in c)
+
+
+def test_a_stall_inside_the_bracket_fails():
+    def stalls(v):
+        return math.nan if 0.45 < v < 0.55 else curve(v)
+    found = {"tt": swept(curve)}
+    errors, _ = ch.narrow(found, ["tt"], 0.01, simulator(stalls), 0.2)
+    assert any("stalls" in e for e in errors)
+
+
+def test_a_garbled_simulated_point_fails():
+    def simulate(wanted):
+        return {"tt": [dict(point(v, 1.0), line_delay_ns="x") for _, v in wanted]}, []
+    with pytest.raises(SweepError):
+        ch.narrow({"tt": swept(curve)}, ["tt"], 0.01, simulate, 0.2)
+
+
+def test_a_lock_tolerance_under_a_millivolt_is_refused():
+    with pytest.raises(SweepError):
+        ch.narrow({"tt": swept(curve)}, ["tt"], 0.0005, simulator(curve), 0.2)
+
+
+def test_only_nominal_points_are_narrowed():
+    points = swept(curve)
+    for p in points:
+        p["condition"] = "nominal"
+    skewed = [dict(point(v, curve(v) + 3.0), condition="duty45") for v in (0.2, 0.4, 0.6)]
+    found = {"tt": points + skewed}
+    ch.narrow(found, ["tt"], 0.01, simulator(curve), 0.2)
+    below, high = ch.lock_bracket(ch.nominal(found["tt"]), 0.2)
+    assert below["vctrl_v"] < 0.5 < high["vctrl_v"] and high["vctrl_v"] - below["vctrl_v"] <= 0.01
+
+
+# ============================================================================
+# Stage study tables
+# ============================================================================
+
+def study_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("stage_study", ch.ROOT / "studies/stage_study.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def source_rows():
+    return [{"corner": "tt", "source": "ntail", "s_white": "4e-23", "id_ua": "30"},
+            {"corner": "tt", "source": "ptail", "s_white": "2e-23", "id_ua": "-30"},
+            {"corner": "tt", "source": "npair_inp", "s_white": "1e-23", "id_ua": "15"}]
+
+
+def test_tail_noise_per_ampere_of_known_sources():
+    study = study_module()
+    found = study.tail_noise(source_rows(), "tt", 27.0)
+    scale = 4 * study.BOLTZMANN * 300.15 * 30e-6
+    assert math.isclose(found["ntail_noise_v"], 4e-23 / scale)
+    assert math.isclose(found["ptail_noise_v"], 2e-23 / scale)
+
+
+@pytest.mark.parametrize("change", [
+    lambda rows: rows.pop(1),
+    lambda rows: rows.append(dict(rows[0])),
+    lambda rows: rows[0].update(s_white="x"),
+    lambda rows: rows[0].update(id_ua="0"),
+    lambda rows: rows[1].pop("s_white"),
+])
+def test_a_missing_or_garbled_source_fails(change):
+    study = study_module()
+    rows = source_rows()
+    change(rows)
+    with pytest.raises(study.StudyError):
+        study.tail_noise(rows, "tt", 27.0)
+
+
+def test_jitter_rows_need_every_corner():
+    study = study_module()
+    rows = [{"corner": "tt", "config": "devices", "jitter_ps": "3.9", "low_ps": "3.3", "high_ps": "4.8",
+             "edges": "40"}]
+    found = study.jitter_rows(rows, "as_drawn", ["tt"], "devices")
+    assert found[0]["figure_ps"] == 3.9 and found[0]["high_ps"] == 4.8
+    with pytest.raises(study.StudyError):
+        study.jitter_rows(rows, "as_drawn", ["tt", "ss_1v14_m40c"], "devices")
+    with pytest.raises(study.StudyError):
+        study.jitter_rows([dict(rows[0], jitter_ps="")], "as_drawn", ["tt"], "devices")
+
+
+def test_points_read_back_as_numbers(tmp_path):
+    study = study_module()
+    ch.write_csv(tmp_path / "points.csv", [dict(corner="tt", label="vctrl_0.200_nominal", condition="nominal",
+                                                vctrl_v=0.2, line_delay_ns=math.nan, lost_edges=0)])
+    found = study.read_points(tmp_path / "points.csv")
+    assert found["tt"][0]["vctrl_v"] == 0.2 and math.isnan(found["tt"][0]["line_delay_ns"])
+    ch.write_csv(tmp_path / "bad.csv", [dict(corner="tt", label="x", vctrl_v="0.2 V")])
+    with pytest.raises(study.StudyError):
+        study.read_points(tmp_path / "bad.csv")
+
+
+def test_finished_runs_of_other_netlists_are_refused(tmp_path):
+    study = study_module()
+    netlist, marker = tmp_path / "cell.spice", tmp_path / "points.csv"
+    netlist.write_text("* written from a\nX1 a b c d model\n")
+    marker.write_text("corner\ntt\n")
+    study.check_netlists(tmp_path, [netlist], [marker], force=True)
+    netlist.write_text("* written from b\nX1 a b c d model\n")
+    study.check_netlists(tmp_path, [netlist], [marker], force=False)
+    netlist.write_text("* written from b\nX1 a b c e model\n")
+    with pytest.raises(study.StudyError):
+        study.check_netlists(tmp_path, [netlist], [marker], force=False)

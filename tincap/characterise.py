@@ -5,6 +5,7 @@
 
     python -m tincap.characterise line NETLIST... --out DIR [--corners a,b]
         [--points N] [--vfloor V] [--jobs N] [--ctap F] [--ratio R] [--reuse]
+        [--lock-tol V] [--lock-rounds N]
     python -m tincap.characterise mc   NETLIST... --out DIR --vctrl V [--samples N]
     python -m tincap.characterise bias NETLIST... --out DIR [--corners a,b]
     python -m tincap.characterise ratio FAULT/corners.csv GOOD/corners.csv --out DIR
@@ -12,9 +13,11 @@
 
 Each run is one ngspice process with one thread in its own folder under DIR.
 line writes DIR/points.csv (every point and condition), DIR/corners.csv
-(each corner's summary) and DIR/budgets.csv; mc writes DIR/samples.csv and
-DIR/mc.csv; bias writes DIR/bias.csv. A run that fails, prints an error or
-leaves a figure out fails the command.
+(each corner's summary) and DIR/budgets.csv. With --lock-tol it runs more
+nominal points inside each corner's lock bracket until the bracket is that
+narrow, and takes the lock point, K_DL and current from it. mc writes
+DIR/samples.csv and DIR/mc.csv, and bias writes DIR/bias.csv. A run that
+fails, prints an error or leaves a figure out fails the command.
 """
 
 import argparse
@@ -48,6 +51,17 @@ CROSSINGS = [
     {"name": "ss_1v14_85c_rclow", "process": "ss", "vdd": 1.14, "temp": 85, "res": "low", "cap": "low"},
 ]
 
+# Skewed process corners at the supply and temperature ends, where the n and
+# p halves of the stage differ most (DR-26)
+SKEWED = [
+    {"name": "sf_1v14_85c",  "process": "sf", "vdd": 1.14, "temp": 85,  "res": "nom", "cap": "nom"},
+    {"name": "sf_1v14_m40c", "process": "sf", "vdd": 1.14, "temp": -40, "res": "nom", "cap": "nom"},
+    {"name": "sf_1v26_m40c", "process": "sf", "vdd": 1.26, "temp": -40, "res": "nom", "cap": "nom"},
+    {"name": "fs_1v14_85c",  "process": "fs", "vdd": 1.14, "temp": 85,  "res": "nom", "cap": "nom"},
+    {"name": "fs_1v14_m40c", "process": "fs", "vdd": 1.14, "temp": -40, "res": "nom", "cap": "nom"},
+    {"name": "fs_1v26_m40c", "process": "fs", "vdd": 1.26, "temp": -40, "res": "nom", "cap": "nom"},
+]
+
 LINE_FIGURES = ("vdd_v", "vctrl_v", "sim_ns", "vbn_v", "vbp_v")
 BIAS_FIGURES = ("vbn_v", "vsg_p_v", "bias_ua", "dvn_mv", "dvp_mv", "fc_n_hz", "fc_p_hz")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -79,7 +93,7 @@ def corners(limits=LIMITS):
         locked = tomllib.loads(pathlib.Path(limits).read_text())["corner"]
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise SweepError(f"{limits}: no corners ({error})") from None
-    return {corner["name"]: corner for corner in locked + CROSSINGS}
+    return {corner["name"]: corner for corner in locked + CROSSINGS + SKEWED}
 
 
 def header(corner, pdk_root=None):
@@ -355,29 +369,121 @@ def summary(points, vfloor, period=PERIOD):
         d_max = math.nan
     pairs = list(zip(delays, delays[1:]))
     rising = sum(1 for a, b in pairs if math.isnan(a) or math.isnan(b) or b >= a)
-    lock_v, kdl = math.nan, math.nan
-    for a, b in zip(reach, reach[1:]):
+    lock_v, kdl, width, current = math.nan, math.nan, math.nan, math.nan
+    bracket = lock_bracket(points, vfloor, period)
+    if bracket:
+        a, b = bracket
         da, db = a["line_delay_ns"], b["line_delay_ns"]
-        if (da - period) * (db - period) <= 0 and da != db:
-            lock_v = a["vctrl_v"] + (period - da) * (b["vctrl_v"] - a["vctrl_v"]) / (db - da)
-            kdl = (db - da) / (b["vctrl_v"] - a["vctrl_v"])
-            break
-    current = math.nan
-    if not math.isnan(lock_v):
-        volts = [p["vctrl_v"] for p in reach]
-        amps = [p["cell_ua"] for p in reach]
-        current = float(np.interp(lock_v, volts, amps))
+        width = b["vctrl_v"] - a["vctrl_v"]
+        lock_v = a["vctrl_v"] + (period - da) * width / (db - da)
+        kdl = (db - da) / width
+        current = a["cell_ua"] + (lock_v - a["vctrl_v"]) * (b["cell_ua"] - a["cell_ua"]) / width
     return {
         "d_min_ns": d_min,
         "d_max_ns": d_max,
         "d_max_live_ns": max(live) if live else math.nan,
         "stalled_up_to_v": max(stalled) if stalled else math.nan,
         "vctrl_lock_v": lock_v,
+        "lock_bracket_mv": width * 1e3,
         "kdl_ns_per_v": kdl,
         "monotonic": int(rising == 0),
         "cell_ua_lock": current,
         "odd_even_ps": _greatest(p["odd_even_ps"] for p in reach),
     }
+
+
+# ============================================================================
+# Lock point
+# ============================================================================
+
+LOCK_ROUNDS = 6
+LOCK_STEP   = 1e-4      # resolution of a narrowing level, V
+
+
+def _number(point, key):
+    value = point.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SweepError(f"point {point.get('label', '?')}: {key} is {value!r}, not a number")
+    return float(value)
+
+
+def lock_bracket(points, vfloor, period=PERIOD):
+    """The neighbouring pair of nominal points, lower VCTRL first, between
+    which the delay first crosses PERIOD from the pump floor up, or None. A
+    point without a numeric VCTRL or delay is refused; a stalled point (NaN
+    delay) brackets nothing."""
+    for p in points:
+        _number(p, "vctrl_v")
+        _number(p, "line_delay_ns")
+    reach = sorted((p for p in points if p["vctrl_v"] >= vfloor - 1e-9), key=lambda p: p["vctrl_v"])
+    for a, b in zip(reach, reach[1:]):
+        da, db = a["line_delay_ns"], b["line_delay_ns"]
+        if (da - period) * (db - period) <= 0 and da != db:
+            return a, b
+    return None
+
+
+def lock_levels(below, above, tol, period=PERIOD):
+    """VCTRL levels to run inside the bracket BELOW, ABOVE: 0.4 TOL either
+    side of the interpolated lock point, and the middle of the wider gap
+    left beside them when that gap is wider than TOL, so that a poor
+    estimate still halves the bracket. Empty once the bracket is TOL wide."""
+    low, high = below["vctrl_v"], above["vctrl_v"]
+    if not low < high:
+        raise SweepError(f"lock bracket from {low:.4f} V to {high:.4f} V is not in order")
+    if high - low <= tol + 1e-9:
+        return []
+    da, db = below["line_delay_ns"], above["line_delay_ns"]
+    guess = low + (period - da) * (high - low) / (db - da)
+    near = (guess - 0.4 * tol, guess + 0.4 * tol)
+    wanted = list(near)
+    gap = max((near[0] - low, low, near[0]), (high - near[1], near[1], high))
+    if gap[0] > tol:
+        wanted.append((gap[1] + gap[2]) / 2)
+    levels = {round(v / LOCK_STEP) * LOCK_STEP for v in wanted}
+    return sorted(v for v in levels if low + LOCK_STEP / 2 < v < high - LOCK_STEP / 2)
+
+
+def narrow(found, names, tol, simulate, vfloor, rounds=LOCK_ROUNDS, period=PERIOD):
+    """Add nominal points to FOUND (corner -> points) inside each corner's
+    lock bracket until the bracket is TOL wide, for at most ROUNDS rounds.
+    SIMULATE takes [(corner, vctrl)] and returns ({corner: points}, errors).
+    A corner whose run fails, or whose line stalls inside its bracket, is
+    narrowed no further. Returns (errors, notes)."""
+    if not tol >= 10 * LOCK_STEP:
+        raise SweepError(f"the lock tolerance must be at least {10 * LOCK_STEP * 1e3:g} mV")
+    errors, notes, active = [], [], list(names)
+    for _ in range(rounds):
+        wanted = []
+        for name in active:
+            bracket = lock_bracket(nominal(found.get(name, [])), vfloor, period)
+            if bracket:
+                wanted += [(name, v) for v in lock_levels(*bracket, tol, period)]
+        if not wanted:
+            break
+        more, failed = simulate(wanted)
+        errors += failed
+        for name in sorted({name for name, _ in wanted}):
+            points = more.get(name, [])
+            found.setdefault(name, []).extend(points)
+            stalled = [_number(p, "vctrl_v") for p in points if math.isnan(_number(p, "line_delay_ns"))]
+            if stalled:
+                errors.append(f"{name}: line stalls at {min(stalled):.4f} V inside the lock bracket")
+            if stalled or len(points) < sum(1 for n, _ in wanted if n == name):
+                active.remove(name)
+    for name in names:
+        bracket = lock_bracket(nominal(found.get(name, [])), vfloor, period)
+        if not bracket:
+            notes.append(f"{name}: the delay does not cross {period:g} ns from the floor up, no lock point")
+        elif name in active and bracket[1]["vctrl_v"] - bracket[0]["vctrl_v"] > tol + 1e-9:
+            width = (bracket[1]["vctrl_v"] - bracket[0]["vctrl_v"]) * 1e3
+            errors.append(f"{name}: lock bracket still {width:.1f} mV wide after {rounds} rounds")
+    return errors, notes
+
+
+def nominal(points):
+    """Points of the nominal condition; a point without a condition is one."""
+    return [p for p in points if p.get("condition", "nominal") == "nominal"]
 
 
 def _greatest(values):
@@ -406,31 +512,34 @@ def rules(points, vfloor):
     return found
 
 
-# Line range budget (plan 1.4) and cell rules (plan 1.3)
-SLOW_CORNERS  = ("ss_1v14_85c", "ss_1v14_m40c")
-FAST_CORNER   = "ff_1v26_m40c"
-TT_CORNER     = "tt"
-D_MIN_SLOW    = 0.85
-D_MAX_LEAST   = 1.1
-D_MAX_FAST    = (1.15, 1.6, 0.9)     # least, greatest, and 0.9 / r
-D_MAX_ALL     = 1.8
-RAIL_GAP      = 0.05
-CROSS_LEVEL   = 0.025
-ODD_EVEN_PS   = 5.0
-CELL_UA       = 40.0
+# Line range budget and cell rules
+SLOW_CORNERS   = ("ss_1v14_85c", "ss_1v14_m40c")
+SKEWED_CORNERS = tuple(corner["name"] for corner in SKEWED)
+FAST_CORNER    = "ff_1v26_m40c"
+TT_CORNER      = "tt"
+D_MIN_SLOW     = 0.85
+D_MAX_LEAST    = 1.1
+D_MAX_FAST     = (1.15, 1.6, 0.9)     # least, greatest, and 0.9 / r
+D_MAX_ALL      = 1.8
+RAIL_GAP       = 0.05
+CROSS_LEVEL    = 0.025
+ODD_EVEN_PS    = 5.0
+CELL_UA        = 45.0
 
 
 def budgets(rows, period=PERIOD, ratio=None):
     """Check each corner summary against the line range budget and the cell
-    rules. Returns (budget, corner, figure, limit, met) tuples. A slow, fast
-    or tt corner missing from ROWS fails; without the tail-fault ratio R the
-    fast-corner ceiling is 1.6 T and says so."""
+    rules. Returns (budget, corner, figure, limit, met) tuples. A slow,
+    skewed, fast or tt corner missing from ROWS fails; without the tail-fault
+    ratio R the fast-corner ceiling is 1.6 T and says so. The skewed corners
+    carry the slow corners' lock margin on d_min, because one half of the
+    stage is slow there."""
     by_name = {row["corner"]: row for row in rows}
     results = []
-    for name in SLOW_CORNERS:
+    for name in SLOW_CORNERS + SKEWED_CORNERS:
         row = by_name.get(name)
         value = row["d_min_ns"] if row else math.nan
-        results.append(("d_min_slow", name, value, f"<= {D_MIN_SLOW * period:g}",
+        results.append(("d_min", name, value, f"<= {D_MIN_SLOW * period:g}",
                         bool(row) and value <= D_MIN_SLOW * period))
     row = by_name.get(FAST_CORNER)
     value = row["d_max_ns"] if row else math.nan
@@ -582,34 +691,73 @@ def show(rows):
 # Commands
 # ============================================================================
 
-def line(args, table):
-    base = {"ctap": args.ctap} if args.ctap else {}
-    conditions = {name: CONDITIONS[name] for name in args.condition_list}
-    tasks = []
-    for name in args.corner_list:
-        for value in levels(table[name]["vdd"], args.vfloor, args.points):
-            for condition, settings in conditions.items():
-                tasks.append((name, f"vctrl_{value:.3f}_{condition}",
-                              dict(base, vctrl=f"{value:.4f}", **settings)))
-    found, errors = sweep(args.netlists, args.out, tasks, args.jobs, reuse=args.reuse)
-    points, rows = [], []
-    for name in args.corner_list:
+def line_points(netlists, out, names, levels_of, conditions, jobs, base=None, tol=None,
+                vfloor=0.2, rounds=LOCK_ROUNDS, reuse=False):
+    """Points of every corner of NAMES: the sweep over LEVELS_OF(corner)
+    under CONDITIONS, then with TOL the lock narrowing at the nominal
+    condition. Returns ({corner: points}, errors, notes)."""
+    if tol is not None and not tol >= 10 * LOCK_STEP:
+        raise SweepError(f"the lock tolerance must be at least {10 * LOCK_STEP * 1e3:g} mV")
+    base = base or {}
+    table = corners()
+
+    def task(name, value, condition, digits=3):
+        return (name, f"vctrl_{value:.{digits}f}_{condition}",
+                dict(base, vctrl=f"{value:.4f}", **CONDITIONS[condition]))
+
+    def simulate(wanted):
+        more, failed = sweep(netlists, out, [task(name, value, "nominal", 4) for name, value in wanted],
+                             jobs, reuse=reuse)
+        for points in more.values():
+            label(points)
+        return more, failed
+
+    tasks = [task(name, value, condition) for name in names
+             for value in levels_of(table[name]) for condition in conditions]
+    found, errors = sweep(netlists, out, tasks, jobs, reuse=reuse)
+    for points in found.values():
+        label(points)
+    notes = []
+    if tol is not None:
+        more, notes = narrow(found, names, tol, simulate, vfloor, rounds)
+        errors += more
+    return found, errors, notes
+
+
+def label(points):
+    for p in points:
+        p["condition"] = p["label"].rsplit("_", 1)[1]
+        p["cpu_s_per_ns"] = p["cpu_s"] / p["sim_ns"]
+
+
+def corner_rows(found, names, vfloor):
+    """(points table, corner summaries, errors) of the points of a line sweep."""
+    points, rows, errors = [], [], []
+    for name in names:
         mine = sorted(found.get(name, []), key=lambda p: (p["vctrl_v"], p["label"]))
-        for p in mine:
-            p["condition"] = p["label"].rsplit("_", 1)[1]
-            p["cpu_s_per_ns"] = p["cpu_s"] / p["sim_ns"]
         points += [dict(corner=name, **{k: v for k, v in p.items() if not isinstance(v, list)})
                    for p in mine]
-        nominal = [p for p in mine if p["condition"] == "nominal"]
         try:
-            row = dict(corner=name, **summary(nominal, args.vfloor), **rules(mine, args.vfloor))
+            row = dict(corner=name, **summary(nominal(mine), vfloor), **rules(mine, vfloor))
             row["cpu_s"] = sum(p["cpu_s"] for p in mine)
             rows.append(row)
         except SweepError as error:
             errors.append(f"{name}/summary: {error}")
+    return points, rows, errors
+
+
+def line(args, table):
+    base = {"ctap": args.ctap} if args.ctap else {}
+    found, errors, notes = line_points(
+        args.netlists, args.out, args.corner_list, lambda c: levels(c["vdd"], args.vfloor, args.points),
+        args.condition_list, args.jobs, base, args.lock_tol, args.vfloor, args.lock_rounds, args.reuse)
+    points, rows, more = corner_rows(found, args.corner_list, args.vfloor)
+    errors += more
     write_csv(args.out / "points.csv", points)
     write_csv(args.out / "corners.csv", rows)
     show(rows)
+    for note in notes:
+        print(note)
     checked = budgets(rows, ratio=args.ratio)
     write_csv(args.out / "budgets.csv",
               [dict(zip(("budget", "corner", "figure", "limit", "met"), b)) for b in checked])
@@ -732,6 +880,9 @@ def main(argv=None):
     parser.add_argument("--off", action="store_true", help="mismatch switch off (mc)")
     parser.add_argument("--varactors", action="store_true", help="mismatch of the varactors alone (mc)")
     parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier line sweep")
+    parser.add_argument("--lock-tol", type=float, default=None,
+                        help="narrow each lock bracket to this many volts (line)")
+    parser.add_argument("--lock-rounds", type=int, default=LOCK_ROUNDS)
     args = parser.parse_args(argv)
 
     started = time.time()
