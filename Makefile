@@ -55,15 +55,18 @@ signoff: views
 # Delay-cell characterisation
 # ============================================================================
 
-# Line sweeps: every corner, POINTS VCTRL levels from the pump floor
-# (VFLOOR) to VDD, each at the nominal reference and at 45 % and 55 % duty
-# with 2 fF more on every P output. RATIO is the tail-fault delay ratio r at
-# ff_1v26_m40c at the pump floor, which sets the fast corner's ceiling; 0.527
-# is the figure of make tail-fault on the schematic of 2026-12-25.
-# JOBS ngspice runs at a time.
+# Line sweeps: every corner (the specification's four, two crossings and
+# the sf and fs corners at the supply and temperature ends), POINTS VCTRL
+# levels from the pump floor (VFLOOR) to VDD, each at the nominal reference
+# and at 45 % and 55 % duty with 2 fF more on every P output, then nominal
+# points inside each lock bracket until it is LOCK_TOL volts wide. RATIO is
+# the tail-fault delay ratio r at ff_1v26_m40c at the pump floor, which sets
+# the fast corner's ceiling; 0.527 is the figure of make tail-fault on the
+# schematic of 2026-12-25. JOBS ngspice runs at a time.
 JOBS     ?= 7
 POINTS   ?= 9
 VFLOOR   ?= 0.2
+LOCK_TOL ?= 0.01
 RATIO    ?= 0.527
 VLOCK    ?= 0.524
 # VLOCK is the tt lock point of make line-schematic of 2026-12-25
@@ -72,7 +75,7 @@ EXTRACTED = build/extracted/tincap_delay_cell.spice build/extracted/tincap_bias.
 SCHEMATIC = build/spice/tincap_delay_cell.spice build/spice/tincap_varbank.spice \
             $(addprefix build/spice/tincap_bias,$(addsuffix .spice,_ncap _pcap)) build/spice/tincap_bias.spice
 DELAY_SETS = $(wildcard params/tincap_delay_*.yaml params/tincap_bias*.yaml) params/tincap_varbank.yaml
-LINE_ARGS = --points $(POINTS) --vfloor $(VFLOOR) --ratio $(RATIO) --jobs $(JOBS)
+LINE_ARGS = --points $(POINTS) --vfloor $(VFLOOR) --ratio $(RATIO) --lock-tol $(LOCK_TOL) --jobs $(JOBS)
 
 build/extracted/%.spice: views
 	signoff extract signoff/tincap.toml $*
@@ -108,6 +111,16 @@ tail-fault:
 	    --out build/char/fault_reference $(LINE_ARGS)
 	$(CHAR) ratio build/char/fault_$(FAULT)/corners.csv build/char/fault_reference/corners.csv \
 	    --out build/char/fault_$(FAULT)
+
+# Stage variants of studies/stage_variants.py on the schematic: the line at
+# every corner, the lock points, and the sources and open-line jitter at tt
+# and ss_1v14_m40c over SEEDS_STUDY seeds. A finished step is read back.
+VARIANTS    ?= as_drawn
+SEEDS_STUDY ?= 5
+.PHONY: stage-study
+stage-study:
+	$(PY) studies/stage_study.py --out build/char/stage_study --variants $(VARIANTS) \
+	    --seeds $(SEEDS_STUDY) --jobs $(JOBS)
 
 # ============================================================================
 # Jitter method (plan 1.7)
