@@ -60,3 +60,113 @@ VARIANTS = {
     "long_tails":     [long_tails, pkeeper(0.7)],
     "banks_w5":       [banks(5.0)],
 }
+
+
+# ============================================================================
+# Second sizing
+# ============================================================================
+
+def unit(name, w, l):
+    """Unit size of parameter set NAME set to W x L um."""
+    def change(root):
+        path = root / f"{name}.yaml"
+        lines = path.read_text().splitlines()
+        found = [k for k, line in enumerate(lines) if line.startswith("unit:")]
+        if len(found) != 1:
+            raise SystemExit(f"stage_variants: {path} holds no single unit line")
+        lines[found[0]] = f"unit: {{w: {w}, l: {l}}}"
+        path.write_text("\n".join(lines) + "\n")
+    change.__name__ = f"unit_{name}"
+    return change
+
+
+def pattern(name, rows):
+    """Pattern of parameter set NAME set to ROWS, given on one line."""
+    def change(root):
+        path = root / f"{name}.yaml"
+        lines = path.read_text().splitlines()
+        found = [k for k, line in enumerate(lines) if line.startswith("pattern:")]
+        if len(found) != 1 or lines[found[0]].strip() == "pattern:":
+            raise SystemExit(f"stage_variants: {path} holds no one-line pattern")
+        lines[found[0]] = f"pattern: [{', '.join(rows)}]"
+        path.write_text("\n".join(lines) + "\n")
+    change.__name__ = f"pattern_{name}"
+    return change
+
+
+def tail_row(tails, keepers=0):
+    """One row of TAILS tail units with KEEPERS keeper-tail units spread
+    through its middle, symmetric about its centre."""
+    if keepers == 0:
+        return "T" * tails
+    gaps = keepers - 1
+    inner = "K" + "TK" * gaps
+    side = tails - gaps
+    if side < 0 or side % 2:
+        raise SystemExit(f"stage_variants: {tails} tail and {keepers} keeper units make no symmetric row")
+    return "T" * (side // 2) + inner + "T" * (side // 2)
+
+
+# Tails of 1 um x 1.5 um n units and 2 um x 1.5 um p units, each copying a
+# reference unit of its own size, so that the tails run at a gm / I of
+# about 7.5 /V (n) and 6.8 /V (p) at 5 uA and 2.5 uA a unit.
+STRONG_TAILS = [
+    unit("tincap_delay_ntail", 1.0, 1.5),
+    unit("tincap_bias_nref", 1.0, 1.5),
+    unit("tincap_delay_ptail", 2.0, 1.5),
+    unit("tincap_bias_pref", 2.0, 1.5),
+]
+
+
+def scaled(n_tail=16, keeper=3, p_tail=32, bank=10.9):
+    """The plan's third measured cell as rebuilt here: strong tails, every
+    width of the first cell times 1.455 (pairs widened to 5.8 um first)."""
+    return STRONG_TAILS + [
+        pattern("tincap_delay_ntail", [tail_row(n_tail, keeper)]),
+        pattern("tincap_delay_ptail", ["T" * p_tail]),
+        unit("tincap_delay_npair", 5.8, 0.5),
+        unit("tincap_delay_ppair", 5.8, 0.35),
+        unit("tincap_delay_nkeeper", 0.73, 0.35),
+        unit("tincap_delay_pkeeper", 0.61, 0.35),
+        unit("tincap_varbank", bank, 0.5),
+    ]
+
+
+VARIANTS.update({
+    "scaled":        scaled(),
+    "scaled_pairs2": scaled() + [unit("tincap_delay_npair", 2.0, 0.5), unit("tincap_delay_ppair", 2.0, 0.35)],
+})
+
+
+def pairs(n_width, p_width):
+    """n pair units of N_WIDTH x 0.5 um and p pair units of P_WIDTH x 0.35 um."""
+    return [unit("tincap_delay_npair", n_width, 0.5), unit("tincap_delay_ppair", p_width, 0.35)]
+
+
+def currents(n_tail, keeper, p_tail):
+    """N_TAIL n tail units with KEEPER keeper-tail units, and P_TAIL p tail units."""
+    return [pattern("tincap_delay_ntail", [tail_row(n_tail, keeper)]),
+            pattern("tincap_delay_ptail", ["T" * p_tail])]
+
+
+VARIANTS.update({
+    "c1_pairs_2_4":   scaled() + pairs(2.0, 4.0),
+    "c2_n90_p60":     scaled() + pairs(2.0, 4.0) + currents(18, 1, 24),
+    "c3_n90_p60_k3":  scaled() + pairs(2.0, 4.0) + currents(18, 3, 24),
+    "c4_n3_n90_p60":  scaled() + pairs(3.0, 4.0) + currents(18, 1, 24),
+})
+
+VARIANTS.update({
+    "c5_mid_pairs":   scaled() + pairs(4.0, 5.0) + currents(18, 3, 26),
+    "c6_mid_small":   scaled(bank=10.0) + pairs(4.0, 5.0) + currents(18, 3, 26),
+})
+
+# c5 with every width and the current scaled by 1.09, to 45 uA at the tt
+# lock point
+VARIANTS.update({
+    "c7_mid_45ua":    STRONG_TAILS + currents(20, 3, 28) + pairs(4.4, 5.4) + [
+        unit("tincap_delay_nkeeper", 0.8, 0.35),
+        unit("tincap_delay_pkeeper", 0.66, 0.35),
+        unit("tincap_varbank", 11.9, 0.5),
+    ],
+})
