@@ -131,31 +131,35 @@ stage-study:
 # of 2026-12-25), the static test and the trnoise density at tt and
 # ss_1v14_85c, the open line's TAP8 jitter over SEEDS fixed seeds of eight
 # edges each, and the output-referred estimate. The extracted line takes the
-# schematic's sources at tt (the devices are the same).
+# schematic's sources at tt (the devices are the same). NT is the trnoise
+# step in ps; sources.csv holds one step only, and static and line refuse
+# it at another, so remove it when NT changes.
 JITTER  := $(PY) -m tincap.jitter
 LOCKS   ?= tt=0.524,ss_1v14_85c=0.324,ss_1v14_m40c=0.446,ff_1v26_m40c=0.770
 SEEDS   ?= 8
+NT      ?= 10
 SOURCES  = build/char/jitter/size/sources.csv
 
 $(SOURCES): build/views.stamp
-	$(JITTER) size $(SCHEMATIC) --out build/char/jitter/size --locks $(LOCKS) --jobs $(JOBS)
+	$(JITTER) size $(SCHEMATIC) --out build/char/jitter/size --locks $(LOCKS) --nt $(NT) --jobs $(JOBS)
 
 jitter-size: $(SOURCES)
 
 jitter-static: $(SOURCES)
 	$(JITTER) static $(SCHEMATIC) --out build/char/jitter/static --sources $(SOURCES) \
-	    --locks $(LOCKS) --corners tt,ss_1v14_85c --jobs $(JOBS)
+	    --locks $(LOCKS) --corners tt,ss_1v14_85c --seeds $(SEEDS) --nt $(NT) --jobs $(JOBS)
 
 jitter-density:
-	$(JITTER) density --out build/char/jitter/density --corners tt,ss_1v14_85c --seeds 8 --jobs $(JOBS)
+	$(JITTER) density --out build/char/jitter/density --corners tt,ss_1v14_85c --seeds 8 \
+	    --nt $(NT) --jobs $(JOBS)
 
 jitter: $(SOURCES)
 	$(JITTER) line $(SCHEMATIC) --out build/char/jitter/line --sources $(SOURCES) \
-	    --locks $(LOCKS) --seeds $(SEEDS) --jobs $(JOBS)
+	    --locks $(LOCKS) --seeds $(SEEDS) --nt $(NT) --jobs $(JOBS)
 
 jitter-extracted: $(EXTRACTED) $(SOURCES)
 	$(JITTER) line $(EXTRACTED) --out build/char/jitter/line_extracted --sources $(SOURCES) \
-	    --locks tt=0.524 --seeds $(SEEDS) --jobs $(JOBS)
+	    --locks tt=0.524 --seeds $(SEEDS) --nt $(NT) --jobs $(JOBS)
 
 noise: $(SOURCES)
 	$(JITTER) noise $(SCHEMATIC) --out build/char/noise --sources $(SOURCES) --locks $(LOCKS) --jobs $(JOBS)

@@ -7,9 +7,9 @@ Open delay line with trnoise sources at one VCTRL
 * Settings
 * ============================================================================
 
-* vctrl is the corner's lock point. The reference starts 5 ps off the
-* trnoise grid, so that none of its breakpoints falls next to one of the
-* sources'. The cells' netlist carries the device sources (tincap.jitter
+* vctrl is the corner's lock point, and nt the trnoise step of every
+* source. The reference starts half a step off the trnoise grid, so that
+* none of its breakpoints falls next to one of the sources'. The cells' netlist carries the device sources (tincap.jitter
 * writes it per corner); na_vbn and na_vbp size the bias lines' sources,
 * zero for the device-only runs. With the cells' plain netlist and both
 * amplitudes zero the deck gives the no-noise floor on the same time grid.
@@ -18,9 +18,9 @@ Open delay line with trnoise sources at one VCTRL
 .param ibias   = 10u
 .param ctap    = 10f
 .param tedge   = 100p
-.param tstart  = 1.005n
-.param periods = 11
 .param nt      = 10p
+.param tstart  = {1n + nt / 2}
+.param periods = 11
 .param na_vbn  = 0
 .param na_vbp  = 0
 
@@ -126,7 +126,9 @@ let vctrl_v = vstop
 let sim_ns  = tfinal * 1e9
 let vbn_v   = $held_n
 let vbp_v   = $held_p
-print vctrl_v sim_ns vbn_v vbp_v
+let tstart_ns = begin * 1e9
+let nt_ps     = step * 1e12
+print vctrl_v sim_ns vbn_v vbp_v tstart_ns nt_ps
 rusage all
 .endc
 

@@ -9,10 +9,11 @@ trnoise current into a resistor and capacitor
 
 * A white trnoise current of rms na and step nt has a one-sided density of
 * 2 na^2 nt; on r parallel to c its voltage variance is that density times
-* r^2 over the RC's noise bandwidth 1 / (4 r c). The RC's corner (160 MHz)
-* lies far inside 1/(2 nt), and the run spans 2000 time constants. With
-* alpha 1 and amplitude namp the source's 1/f part has a density of
-* namp^2 / (pi f), read far below the corner.
+* r^2 over the RC's noise bandwidth 1 / (4 r c). tincap.jitter runs the
+* white part with c at 0.1p and 1.25p (corners of 1.6 GHz and 127 MHz),
+* and the run spans 1600 time constants or more. With alpha 1 and amplitude
+* namp the source's 1/f part has a density of namp^2 / (pi f), read far
+* below the corner of the deck as written (160 MHz).
 .param na    = 1u
 .param nt    = 10p
 .param alpha = 0
@@ -29,7 +30,10 @@ trnoise current into a resistor and capacitor
 * Circuit
 * ============================================================================
 
-inz  0 n trnoise({na} {nt} {alpha} {namp})
+* The current is a transconductance of 1 S on a trnoise voltage, the form
+* of the cells' tail sources.
+vnz  nz 0 trnoise({na} {nt} {alpha} {namp})
+gnz  0 n nz 0 1
 rl   n 0 {r} noisy=0
 cl   n 0 {c}
 

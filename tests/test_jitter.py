@@ -197,10 +197,75 @@ def test_static_verdict_just_past_each_limit(ratio, met):
     assert j.within(ratio, j.STATIC_TOL) is met
 
 
-@pytest.mark.parametrize("ratio, met", [(0.89, False), (0.91, True), (1.09, True), (1.11, False),
+@pytest.mark.parametrize("ratio, met", [(0.949, False), (0.951, True), (1.049, True), (1.051, False),
                                         (math.inf, False)])
 def test_density_verdict_just_past_each_limit(ratio, met):
     assert j.within(ratio, j.DENSITY_TOL) is met
+
+
+@pytest.mark.parametrize("part, ratio, met", [
+    ("white", 0.93, 0), ("flicker", 0.93, 1),
+    ("flicker", 0.899, 0), ("flicker", 0.901, 1), ("flicker", 1.099, 1), ("flicker", 1.101, 0),
+])
+def test_density_rows_take_their_own_tolerance(part, ratio, met):
+    rows = [{"corner": "tt", "part": part, "rc_ns": 0.1, "ratio": ratio}]
+    errors = j.density_verdicts(rows)
+    assert rows[0]["met"] == met and len(errors) == 1 - met
+    if errors:
+        assert "RC 0.1 ns" in errors[0]
+
+
+def test_density_rows_judge_each_rc_alone():
+    rows = [{"corner": "tt", "part": "white", "rc_ns": 0.1, "ratio": 0.94},
+            {"corner": "tt", "part": "white", "rc_ns": 1.25, "ratio": 0.99}]
+    errors = j.density_verdicts(rows)
+    assert [r["met"] for r in rows] == [0, 1] and len(errors) == 1
+    errors = j.density_verdicts(rows[::-1])
+    assert [r["met"] for r in rows] == [0, 1] and len(errors) == 1
+
+
+# ============================================================================
+# trnoise step
+# ============================================================================
+
+@pytest.mark.parametrize("picoseconds, accepted", [(0.99, False), (1.0, True), (12.5, True), (100.0, True),
+                                                   (100.1, False), (1e-11, False), (math.nan, False)])
+def test_step_just_past_each_limit(picoseconds, accepted):
+    if accepted:
+        assert j.step_of(picoseconds) == pytest.approx(picoseconds * 1e-12)
+    else:
+        with pytest.raises(JitterError, match="outside"):
+            j.step_of(picoseconds)
+
+
+def test_band_ends_at_half_the_step_rate():
+    assert j.noise_band(12.5e-12) == pytest.approx((1e6, 40e9))
+    assert j.BAND == pytest.approx((1e6, 50e9))
+
+
+def test_sizing_follows_the_step():
+    # a dip at 45 GHz lies inside the band at 10 ps and outside it at 12.5 ps
+    freq, density = spectrum(lambda f: 0.5e-23 if abs(math.log10(f / 45e9)) < 0.01 else 1e-23)
+    at_10 = j.size_source(freq, density, nt=10e-12)
+    at_12 = j.size_source(freq, density, nt=12.5e-12)
+    assert at_10["s_white"] == pytest.approx(0.5e-23)
+    assert at_12["s_white"] == pytest.approx(1e-23)
+    assert at_12["na"] == pytest.approx(math.sqrt(1e-23 / (2 * 12.5e-12)))
+
+
+def sized_rows(steps):
+    return [{"corner": "tt", "source": f"s{k}", "nt_ps": step} for k, step in enumerate(steps)]
+
+
+def test_sources_of_another_step_are_refused():
+    rows = sized_rows(["10", "10.0"])
+    assert j.sized_for(rows, 10e-12) is rows
+    with pytest.raises(JitterError, match="sized for NT 10 ps, run at 12.5 ps"):
+        j.sized_for(rows, 12.5e-12)
+    with pytest.raises(JitterError, match="s1: sized for NT 12.5"):
+        j.sized_for(sized_rows(["10", "12.5"]), 10e-12)
+    with pytest.raises(JitterError, match="not a number"):
+        j.sized_for(sized_rows(["10", "ten"]), 10e-12)
 
 
 # ============================================================================
@@ -217,9 +282,12 @@ def case_rows(scale=1.0):
 
 def test_noisy_netlist_places_one_source_per_group():
     text = j.noisy_netlist((CASES / "cell.spice").read_text(), case_rows())
-    assert text.count("inz_") == 3
     starts = [line.split("_")[0] for line in text.splitlines()]
+    assert starts.count("gnz") == 3 and starts.count("vnz") == 7
     assert starts.count("bnz") == 4 and starts.count("vsz") == 4
+    assert "gnz_ntail tn vss nzs_ntail 0 1" in text
+    # every trnoise is a voltage source
+    assert all(line.startswith("vnz_") for line in text.splitlines() if "trnoise" in line)
     assert "Xa_0 nzd_npair_inp INP TN VSS" in text
     assert "Xt_0 TN VBN VSS VSS" in text
     assert "i(vsz_ppair_inn) / (-5e-05)" in text
@@ -227,8 +295,115 @@ def test_noisy_netlist_places_one_source_per_group():
 
 def test_noisy_netlist_at_scale_zero_is_silent():
     text = j.noisy_netlist((CASES / "cell.spice").read_text(), case_rows(), scale=0.0)
-    assert "trnoise(0 1e-11 0 0)" in text
+    assert text.count("trnoise(0 1e-11 0 0)") == 7
     assert "i = 0 * v(" in text
+
+
+def elements(text):
+    """{name: nets} of the element lines of a netlist (sources, B and G
+    sources and kit devices)."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0].lower() not in "vibgx":
+            continue
+        if fields[0].lower().startswith(("v", "i", "b")):
+            found[fields[0]] = fields[1:3]
+        else:
+            found[fields[0]] = fields[1:5]
+    return found
+
+
+def test_sense_source_carries_only_the_devices_current():
+    text = j.noisy_netlist((CASES / "cell.spice").read_text(), case_rows())
+    nets = elements(text)
+    groups = [g for g in j.device_groups((CASES / "cell.spice").read_text()) if g["kind"] == "switch"]
+    assert groups
+    for group in groups:
+        name = group["name"]
+        sense = f"nzd_{name}"
+        # the sense node holds the sense source and the group's drains, nothing else
+        on_sense = sorted(e for e, n in nets.items() if sense in n)
+        units = sorted(line.split()[0] for line in group["lines"])
+        assert on_sense == sorted([f"vsz_{name}"] + units)
+        assert nets[f"vsz_{name}"] == [group["d"], sense]
+        assert all(nets[u][0] == sense for u in units)
+        # the source lies across the original drain and source, outside the sense
+        assert nets[f"bnz_{name}"] == [group["d"], group["s"]]
+        assert f"i(vsz_{name})" in text
+
+
+def test_noisy_netlist_keeps_the_live_groups_and_silences_the_rest():
+    text = (CASES / "cell.spice").read_text()
+    every = j.noisy_netlist(text, case_rows())
+    some = j.noisy_netlist(text, case_rows(), live={"ntail", "npair_inp"})
+    assert elements(some) == elements(every)
+    lines = dict(zip(every.splitlines(), some.splitlines()))
+    changed = [a.split()[0] for a, b in lines.items() if a != b]
+    assert sorted(changed) == sorted(["bnz_nkeeper_outp", "bnz_npair_inn", "bnz_ppair_inn",
+                                      "vnz_ntail_kn", "vnz_ptail",
+                                      "vnz_nkeeper_outp", "vnz_npair_inn", "vnz_ppair_inn"])
+    assert "vnz_ntail nzs_ntail 0 trnoise(1e-06 1e-11 0 0)" in some
+    assert "vnz_npair_inn nzs_npair_inn 0 trnoise(0 1e-11 0 0)" in some
+    assert "bnz_npair_inn outp tn i = 0 *" in some.lower()
+    with pytest.raises(JitterError, match="without a group: nx"):
+        j.noisy_netlist(text, case_rows(), live={"ntail", "nx"})
+
+
+def test_trnoise_takes_the_step():
+    row = {"source": "x", "na": "2e-6", "flicker": "0", "k_flicker": "0"}
+    assert j.trnoise(row, nt=12.5e-12) == "trnoise(2e-06 1.25e-11 0 0)"
+    assert j.trnoise(row, 0.0, unit=True, nt=20e-12) == "trnoise(0 2e-11 0 0)"
+    text = j.noisy_netlist((CASES / "cell.spice").read_text(), case_rows(), nt=15e-12)
+    assert "1e-11" not in text and text.count(" 1.5e-11 ") == 7
+
+
+# ============================================================================
+# Split configurations
+# ============================================================================
+
+BUILT = pathlib.Path("build/spice/tincap_delay_cell.spice")
+
+
+def built_sources():
+    if not BUILT.is_file():
+        pytest.fail("build/spice/tincap_delay_cell.spice missing: run make first")
+    return [(g["name"], g["kind"]) for g in j.device_groups(BUILT.read_text())]
+
+
+@pytest.mark.parametrize("config, chosen", [
+    ("tails", ["ntail", "ntail_kn", "ptail"]),
+    ("pairs", ["npair_inn", "npair_inp", "ppair_inn", "ppair_inp"]),
+    ("keepers", ["nkeeper_outn", "nkeeper_outp", "pkeeper_outn", "pkeeper_outp"]),
+    ("devices", ["nkeeper_outn", "nkeeper_outp", "npair_inn", "npair_inp", "ntail", "ntail_kn",
+                 "pkeeper_outn", "pkeeper_outp", "ppair_inn", "ppair_inp", "ptail"]),
+    ("lines", []),
+    ("floor", []),
+])
+def test_each_configuration_selects_exactly_its_groups(config, chosen):
+    assert sorted(j.live_sources(config, built_sources())) == chosen
+
+
+def test_splits_share_out_every_group_once():
+    sources = built_sources()
+    parts = [j.live_sources(c, sources) for c in j.SPLITS]
+    assert sum(len(p) for p in parts) == len(sources)
+    assert set().union(*parts) == {name for name, _ in sources}
+
+
+def test_unknown_or_empty_configuration_is_refused():
+    with pytest.raises(JitterError, match="unknown configuration tail"):
+        j.live_sources("tail", built_sources())
+    with pytest.raises(JitterError, match="keepers selects no device group"):
+        j.live_sources("keepers", [("ntail", "tail"), ("npair_inp", "switch")])
+    # a keeper's name decides, not its kind, in either order
+    assert j.live_sources("keepers", [("nkeeper_outp", "switch"), ("npair_inp", "switch")]) == {"nkeeper_outp"}
+    assert j.live_sources("pairs", [("nkeeper_outp", "switch"), ("npair_inp", "switch")]) == {"npair_inp"}
+
+
+def test_line_refuses_an_unknown_configuration(tmp_path):
+    assert j.main(["line", "x.spice", "--out", str(tmp_path), "--sources", str(tmp_path / "s.csv"),
+                   "--locks", "tt=0.5", "--configs", "devices,tail"]) == 1
 
 
 def test_noisy_netlist_refuses_a_missing_or_extra_row():
@@ -350,6 +525,11 @@ def test_source_table_needs_its_columns(tmp_path):
     (tmp_path / "s.csv").write_text("corner,source,na\ntt,ntail,1e-6\n")
     with pytest.raises(JitterError, match="missing"):
         j.read_rows(tmp_path / "s.csv")
+    # a table written before the step was recorded
+    (tmp_path / "old.csv").write_text("corner,source,kind,na,flicker,k_flicker,id_ua\n"
+                                      "tt,ntail,tail,1e-6,0,0,52\n")
+    with pytest.raises(JitterError, match="columns nt_ps missing"):
+        j.read_rows(tmp_path / "old.csv")
 
 
 def test_hand_line_jitter_by_hand():
@@ -406,3 +586,71 @@ def test_crossing_levels_refuse_a_line_without_edges(tmp_path):
         j.crossing_levels(tmp_path)
     with pytest.raises(JitterError):
         j.crossing_levels(tmp_path / "missing")
+
+
+# ============================================================================
+# Reading runs back
+# ============================================================================
+
+def fake_run(folder, edges, nt_ps=10.0, tstart_ns=1.005):
+    folder.mkdir(parents=True)
+    tap8_table(folder / "tap8.dat", edges)
+    (folder / "run.log").write_text(
+        f"vctrl_v = 0.524\nsim_ns = 101.005\nvbn_v = 0.6\nvbp_v = 0.45\ntstart_ns = {tstart_ns}\n"
+        f"nt_ps = {nt_ps}\nTotal analysis time (seconds) = 500\n"
+        "Note: Simulation executed from .control section \n")
+
+
+def run_edges(rng, shift=0.0):
+    begin = j.TSTART + j.WARMUP * j.PERIOD
+    return [begin + k * j.PERIOD + 1.3e-9 + shift + rng.normal(0, 4e-12) for k in range(j.EDGES)]
+
+
+def test_summary_reads_the_split_configurations_back(tmp_path):
+    rng = np.random.default_rng(11)
+    for config in ("tails", "pairs", "keepers", "devices"):
+        for seed in range(101, 109):
+            fake_run(tmp_path / "tt" / config / f"seed_{seed}", run_edges(rng))
+    (tmp_path / "tt" / "noisy_tails").mkdir()
+    assert j.main(["summary", "--out", str(tmp_path)]) == 0
+    found = {r["config"]: r for r in ch.read_csv(tmp_path / "jitter.csv")}
+    assert sorted(found) == ["devices", "keepers", "pairs", "tails"]
+    for row in found.values():
+        assert row["runs"] == "8" and row["edges"] == "64" and float(row["nt_ps"]) == 10
+        assert 2 < float(row["jitter_ps"]) < 7
+        assert float(row["cpu_s_per_ns"]) == pytest.approx(4000 / (8 * 101.005))
+
+
+def test_summary_refuses_an_unknown_configuration_folder(tmp_path):
+    rng = np.random.default_rng(12)
+    for seed in range(101, 109):
+        fake_run(tmp_path / "tt" / "tails" / f"seed_{seed}", run_edges(rng))
+    fake_run(tmp_path / "tt" / "tail" / "seed_101", run_edges(rng))
+    found, errors = j.read_folders(tmp_path)
+    assert list(found) == [("tt", "tails")]
+    assert len(errors) == 1 and "tt/tail/seed_101: not a run folder" in errors[0]
+
+
+def test_summary_refuses_runs_of_two_steps_in_one_figure(tmp_path):
+    rng = np.random.default_rng(13)
+    for seed in range(101, 109):
+        fake_run(tmp_path / "tt" / "pairs" / f"seed_{seed}", run_edges(rng), nt_ps=10.0 if seed < 105 else 12.5)
+    found, errors = j.read_folders(tmp_path)
+    figures, more = j.summarise(found)
+    assert not errors and not figures
+    assert more == ["tt/pairs: runs at trnoise steps 10, 12.5 ps"]
+
+
+def test_run_read_back_takes_its_own_start(tmp_path):
+    begin = j.TSTART + j.WARMUP * j.PERIOD
+    edges = [begin + k * j.PERIOD + 0.5e-12 for k in range(j.EDGES)]
+    # judged from the start of a 12.5 ps step, 1.25 ps later, the first edge
+    # falls before the window
+    fake_run(tmp_path / "a", edges, nt_ps=12.5, tstart_ns=1.00625)
+    fake_run(tmp_path / "b", edges, nt_ps=12.5, tstart_ns=1.005)
+    assert len(j.read_jitter((tmp_path / "b/run.log").read_text(), tmp_path / "b")["edges"]) == 8
+    with pytest.raises(JitterError, match="expected 8"):
+        j.read_jitter((tmp_path / "a/run.log").read_text(), tmp_path / "a")
+    (tmp_path / "b/run.log").write_text((tmp_path / "b/run.log").read_text().replace("tstart_ns", "begin"))
+    with pytest.raises(ch.SweepError, match="tstart_ns"):
+        j.read_jitter((tmp_path / "b/run.log").read_text(), tmp_path / "b")

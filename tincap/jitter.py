@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------------
 """Jitter of the delay line by trnoise sources at its noisy devices.
 
-    python -m tincap.jitter size    CELL OTHERS... --out DIR --locks c=V,...
+    python -m tincap.jitter size    CELL OTHERS... --out DIR --locks c=V,... [--nt PS]
     python -m tincap.jitter static  CELL OTHERS... --out DIR --sources CSV --locks ...
-        [--corners a,b] [--scale K]
-    python -m tincap.jitter density --out DIR [--corners a,b] [--seeds N]
+        [--corners a,b] [--scale K] [--seeds N] [--nt PS]
+    python -m tincap.jitter density --out DIR [--corners a,b] [--seeds N] [--nt PS]
     python -m tincap.jitter line    CELL OTHERS... --out DIR --sources CSV --locks ...
-        [--seeds N] [--configs devices,bias,lines,floor]
+        [--seeds N] [--configs devices,bias,lines,floor,tails,pairs,keepers] [--nt PS]
     python -m tincap.jitter noise   CELL OTHERS... --out DIR --sources CSV --locks ...
     python -m tincap.jitter summary --out DIR
 
@@ -18,7 +18,8 @@ output crossings in a noiseless line run at each lock point, holds a cell
 there for its internal levels, holds each noisy device group at its own
 terminal voltages for .noise of its drain current, and takes each bias
 line's density from .noise of the bias cell under ten cells. It writes
-DIR/sources.csv (one row per source and corner) and DIR/crossing.csv.
+DIR/sources.csv (one row per source and corner, sized for the trnoise step
+NT) and DIR/crossing.csv; static and line refuse sources of another NT.
 static, density, line and noise are the static test, the second simulation
 of the trnoise density, the open-line jitter and the output-referred
 estimate; summary reads the figures of an earlier line run back.
@@ -39,8 +40,9 @@ from . import characterise as ch
 from . import waves
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-NT = 10e-12                 # trnoise step, s
-BAND = (1e6, 1 / (2 * NT))  # band of the sizing and of the static test, Hz
+NT = 10e-12                 # trnoise step, s (default of --nt)
+NT_RANGE = (1e-12, 100e-12) # steps accepted, s
+SWEEP = (1e5, 1e11)         # .noise sweep of the sizing and the static test, Hz
 LINE_BAND = (1e6, 1e9)      # band in which a cell follows its tail bias, Hz
 FLICKER = 2.0               # density at the band's foot over the white level
                             # above which the 1/f part is carried
@@ -51,6 +53,24 @@ SIGNAL_GATES = ("inp", "inn", "outp", "outn")
 
 class JitterError(Exception):
     """A netlist, log or table that the jitter method cannot accept."""
+
+
+def noise_band(nt=NT):
+    """Band of the sizing and of the static test for the step NT: from 1 MHz
+    to 1/(2 NT), Hz."""
+    return (1e6, 1 / (2 * nt))
+
+
+BAND = noise_band(NT)
+
+
+def step_of(picoseconds):
+    """trnoise step (s) from --nt in ps; a value outside NT_RANGE is refused,
+    which also catches a step given in seconds."""
+    if not NT_RANGE[0] <= picoseconds * 1e-12 <= NT_RANGE[1]:
+        raise JitterError(f"trnoise step {picoseconds:g} ps outside {NT_RANGE[0] * 1e12:g} "
+                          f"to {NT_RANGE[1] * 1e12:g} ps")
+    return picoseconds * 1e-12
 
 
 # ============================================================================
@@ -169,7 +189,7 @@ def jig(group, volts):
         "op",
         "let id_ua = i(vsen) * 1e6",
         "print id_ua",
-        f"noise v(jout) vjg dec 20 {BAND[0] / 10:g} {2 * BAND[1]:g}",
+        f"noise v(jout) vjg dec 20 {SWEEP[0]:g} {SWEEP[1]:g}",
         "setplot previous",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -327,13 +347,15 @@ def white_level(freq, density, band=BAND):
     return least
 
 
-def size_source(freq, current, nt=NT, band=BAND, flicker=FLICKER):
+def size_source(freq, current, nt=NT, flicker=FLICKER):
     """trnoise sizing of one device source from its drain current density
     CURRENT (A^2/Hz). The white level is the least density over the band
     (its excess lies at the band's ends: 1/f below, the terminals'
     resistances far above). The 1/f part is the excess at the foot over the
     white level; it is carried when the foot is more than FLICKER times the
-    white level (its corner above the foot). NA = sqrt(S_w / (2 NT))."""
+    white level (its corner above the foot). The band runs from 1 MHz to
+    1/(2 NT), and NA = sqrt(S_w / (2 NT))."""
+    band = noise_band(nt)
     white = white_level(freq, current, band)
     foot = density_at(freq, current, band[0])
     excess = max(foot - white, 0.0)
@@ -397,7 +419,7 @@ def noise_lines(nodes, reference):
     REFERENCE, each spectrum written to noise_NODE.dat."""
     lines = []
     for node in nodes:
-        lines += [f"noise v({node}) {reference} dec 20 {BAND[0] / 10:g} {2 * BAND[1]:g}",
+        lines += [f"noise v({node}) {reference} dec 20 {SWEEP[0]:g} {SWEEP[1]:g}",
                   "setplot previous", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                   f"wrdata noise_{node}.dat onoise_spectrum"]
     return lines
@@ -417,11 +439,11 @@ def terminal_volts(corner, levels, held, internal):
     return volts
 
 
-def size_all(table, netlists, groups, locks, out, jobs):
-    """Sources of every corner of LOCKS (name -> lock VCTRL): the crossing
-    levels from a line run, the held cell's internal levels at each edge, a
-    .noise run per device group and edge, and the bias lines' .noise.
-    Returns (rows, {corner: {edge: (levels, held)}})."""
+def size_all(table, netlists, groups, locks, out, jobs, nt=NT):
+    """Sources of every corner of LOCKS (name -> lock VCTRL) for the trnoise
+    step NT: the crossing levels from a line run, the held cell's internal
+    levels at each edge, a .noise run per device group and edge, and the
+    bias lines' .noise. Returns (rows, {corner: {edge: (levels, held)}})."""
     out = pathlib.Path(out)
     internal = sorted({g[t] for g in groups for t in ("d", "g", "s", "b")} - set(PORTS))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -457,15 +479,15 @@ def size_all(table, netlists, groups, locks, out, jobs):
                 runs = {edge: (jigs[(name, group["name"], edge)].result()["id_ua"], edge) for edge in found}
                 edge = conducting_edge(runs)
                 result = jigs[(name, group["name"], edge)].result()
-                sized = size_source(*result["spectra"]["current"])
+                sized = size_source(*result["spectra"]["current"], nt=nt)
                 rows.append(dict(corner=name, source=group["name"], kind=group["kind"],
-                                 unit="A", edge=edge,
-                                 units=len(group["lines"]), id_ua=result["id_ua"], **sized))
+                                 unit="A", edge=edge, units=len(group["lines"]),
+                                 id_ua=result["id_ua"], nt_ps=nt * 1e12, **sized))
             bias_run = biases[name].result()
             for line in ("vbn", "vbp"):
-                sized = size_line(*bias_run["spectra"][line])
+                sized = size_line(*bias_run["spectra"][line], nt=nt)
                 rows.append(dict(corner=name, source=f"line_{line}", kind="bias", unit="V", edge="",
-                                 units=1, id_ua=math.nan, **sized))
+                                 units=1, id_ua=math.nan, nt_ps=nt * 1e12, **sized))
     points = {name: {edge: (lv, held[(name, edge)]) for edge, lv in found.items()}
               for name, found in levels.items()}
     return rows, points
@@ -475,14 +497,17 @@ def size_all(table, netlists, groups, locks, out, jobs):
 # Netlist with sources
 # ============================================================================
 
-def trnoise(row, scale=1.0, unit=False):
-    """trnoise() of one source row: white NA, and the 1/f part when the row
-    carries it (alpha 1, amplitude from its 1/f coefficient). With UNIT the
-    source is given in units of NA (white rms 1), for a source that its
-    element multiplies by NA."""
+def trnoise(row, scale=1.0, unit=False, nt=NT):
+    """trnoise() of one source row at step NT: white NA, and the 1/f part
+    when the row carries it (alpha 1, amplitude from its 1/f coefficient).
+    With UNIT the source is given in units of NA (white rms 1), for a source
+    that its element multiplies by NA. A SCALE of zero gives a silent source,
+    trnoise(0 NT 0 0)."""
     na = float(row["na"])
     if not na >= 0 or not math.isfinite(na):
         raise JitterError(f"{row['source']}: amplitude {row['na']} is not a number of at least zero")
+    if scale == 0:
+        return f"trnoise(0 {nt:g} 0 0)"
     alpha, amp = 0, 0.0
     if int(row["flicker"]):
         alpha, amp = 1, flicker_amplitude(float(row["k_flicker"]))
@@ -491,24 +516,32 @@ def trnoise(row, scale=1.0, unit=False):
         na = 1.0
     else:
         na, amp = na * scale, amp * scale
-    return f"trnoise({na:.6g} {NT:g} {alpha} {amp:.6g})"
+    return f"trnoise({na:.6g} {nt:g} {alpha} {amp:.6g})"
 
 
-def noisy_netlist(text, rows, cell="tincap_delay_cell", scale=1.0):
-    """TEXT with a trnoise source at every noisy device group of CELL, sized
-    by ROWS (one per source, as size writes them), all across drain and
-    source like the channel's own noise. A tail's source is a constant
-    current. A switch's or keeper's source follows the group's own drain
-    current, sensed in series with its drain: NA times a unit trnoise times
-    the current over its current at the crossing, so that it acts only while
-    the device conducts and is exact at the crossing. SCALE multiplies every
-    amplitude (zero gives the same netlist with silent sources). A group
-    without a row, or a row without a group, is refused."""
+def noisy_netlist(text, rows, cell="tincap_delay_cell", scale=1.0, nt=NT, live=None):
+    """TEXT with a trnoise source of step NT at every noisy device group of
+    CELL, sized by ROWS (one per source, as size writes them), all across
+    drain and source like the channel's own noise. A tail's source is a
+    constant current, a transconductance of 1 S on a trnoise voltage. A
+    switch's or keeper's source follows the group's own drain current: NA
+    times a unit trnoise times the current over its current at the
+    crossing, so that it acts only while the device conducts and is exact
+    at the crossing. The current is sensed by a zero-volt
+    source in series with the group's drains, and the source lies across the
+    original drain and source, outside the sense source, so that the sensed
+    current is the devices' own and never the source's. SCALE multiplies
+    every amplitude of the groups named in LIVE (every group when None); the
+    others, and every group at a SCALE of zero, get silent sources on the
+    same nets. A group without a row, or a row without a group, is refused."""
     groups = {g["name"]: g for g in device_groups(text, cell)}
     sized = {r["source"]: r for r in rows if r["kind"] in ("tail", "switch")}
     if set(groups) != set(sized):
         missing = sorted(set(groups) ^ set(sized))
         raise JitterError(f"sources and device groups differ: {', '.join(missing)}")
+    live = set(groups) if live is None else set(live)
+    if not live <= set(groups):
+        raise JitterError(f"live sources without a group: {', '.join(sorted(live - set(groups)))}")
     by_line = {}
     for name, group in groups.items():
         for line in group["lines"]:
@@ -522,16 +555,22 @@ def noisy_netlist(text, rows, cell="tincap_delay_cell", scale=1.0):
             out.append(line)
             for name in sorted(groups):
                 group, row = groups[name], sized[name]
+                mine = scale if name in live else 0.0
                 d, s = group["d"], group["s"]
                 if group["kind"] == "tail":
-                    out.append(f"inz_{name} {d} {s} {trnoise(row, scale)}")
+                    # every trnoise is a voltage source, because ngspice
+                    # places the breakpoints of trnoise current and voltage
+                    # sources by different arithmetic, and a deck with both
+                    # stopped at 2 NT for steps of 12.5 ps and 15 ps
+                    out += [f"vnz_{name} nzs_{name} 0 {trnoise(row, mine, nt=nt)}",
+                            f"gnz_{name} {d} {s} nzs_{name} 0 1"]
                 else:
                     current = float(row["id_ua"]) * 1e-6
                     if not current != 0 or not math.isfinite(current):
                         raise JitterError(f"{name}: no current at the crossing to scale its source by")
                     out += [f"vsz_{name} {d} nzd_{name} 0",
-                            f"vnz_{name} nzs_{name} 0 {trnoise(row, unit=True)}",
-                            f"bnz_{name} nzd_{name} {s} i = {float(row['na']) * scale:.6g} * v(nzs_{name})"
+                            f"vnz_{name} nzs_{name} 0 {trnoise(row, mine, unit=True, nt=nt)}",
+                            f"bnz_{name} {d} {s} i = {float(row['na']) * mine:.6g} * v(nzs_{name})"
                             f" * i(vsz_{name}) / ({current:.6g})"]
                 added += 1
             continue
@@ -570,22 +609,25 @@ STATIC_TOL  = 0.20          # transient over .noise variance within 1 +- this
 STATIC_EDGE = "rise"
 
 
-def write_noisy(netlists, rows, folder, scale=1.0):
-    """Netlist list with the cell's (the first) replaced by its copy with sources."""
+def write_noisy(netlists, rows, folder, scale=1.0, nt=NT, live=None):
+    """Netlist list with the cell's (the first) replaced by its copy with
+    sources (noisy_netlist's SCALE, NT and LIVE)."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = pathlib.Path(netlists[0]).read_text()
     path = folder / pathlib.Path(netlists[0]).name
-    path.write_text(f"* {netlists[0]} with trnoise sources (tincap.jitter, scale {scale:g})\n"
-                    + noisy_netlist(text, rows, scale=scale))
+    which = "every group" if live is None else ", ".join(sorted(live)) or "no group"
+    path.write_text(f"* {netlists[0]} with trnoise sources (tincap.jitter, scale {scale:g}, "
+                    f"NT {nt * 1e12:g} ps, live: {which})\n"
+                    + noisy_netlist(text, rows, scale=scale, nt=nt, live=live))
     return [path] + list(netlists[1:])
 
 
-def static_tran_lines(ns=STATIC_NS):
+def static_tran_lines(ns=STATIC_NS, nt=NT):
     return ["save v(outp) v(outn)",
             # the stop lies between two trnoise breakpoints, which a stop on
             # one of them can shrink to a step too small
-            f"tran {NT:g} {ns * 1e-9 + NT / 2:.6g} 0 {NT:g}",
+            f"tran {nt:g} {ns * 1e-9 + nt / 2:.6g} 0 {nt:g}",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
             "wrdata static.dat v(outp) v(outn)",
             f"let sim_ns = {ns:g}",
@@ -633,44 +675,56 @@ def within(ratio, tol):
     return math.isfinite(ratio) and abs(ratio - 1.0) <= tol
 
 
-def read_static_noise(text, folder):
-    found = ch.figures(text, ("ip_ua", "in_ua"))
-    found["variance"] = {out: band_variance(*spectrum(folder / f"noise_{out}.dat")) for out in ("outp", "outn")}
-    return found
+def read_static_noise(nt):
+    def read(text, folder):
+        found = ch.figures(text, ("ip_ua", "in_ua"))
+        found["variance"] = {out: band_variance(*spectrum(folder / f"noise_{out}.dat"), noise_band(nt))
+                             for out in ("outp", "outn")}
+        return found
+    return read
 
 
-def read_static_tran(text, folder):
-    found = ch.figures(text, ("ip_ua", "in_ua", "sim_ns"))
-    outp, outn = wave_variance(folder / "static.dat")
-    found["variance"] = {"outp": outp, "outn": outn}
-    return found
+def read_static_tran(nt):
+    def read(text, folder):
+        found = ch.figures(text, ("ip_ua", "in_ua", "sim_ns"))
+        outp, outn = wave_variance(folder / "static.dat", step=nt)
+        found["variance"] = {"outp": outp, "outn": outn}
+        return found
+    return read
 
 
-def static_runs(name, corner, netlists, rows, levels, vctrl, out, pool, scale, seed):
-    """Futures of the .noise run (plain cell) and the transient (cell with
-    sources) of the held cell at one corner."""
+def static_runs(name, corner, netlists, rows, levels, vctrl, out, pool, scale, seeds, nt=NT):
+    """Futures of the .noise run (plain cell) and of the transients (cell
+    with sources, one per seed) of the held cell at one corner:
+    (noise, {seed: transient})."""
     out = pathlib.Path(out) / name
-    noisy = write_noisy(netlists, rows, out / "noisy", scale)
+    noisy = write_noisy(netlists, rows, out / "noisy", scale, nt)
     noise = hold_deck(corner, netlists, vctrl, levels, noise_lines(("outp", "outn"), "vinp"))
-    tran = hold_deck(corner, noisy, vctrl, levels, static_tran_lines())
-    return (pool.submit(run, out / "static_noise", noise, read_static_noise),
-            pool.submit(run, out / "static_tran", tran, read_static_tran, seed))
+    tran = hold_deck(corner, noisy, vctrl, levels, static_tran_lines(nt=nt))
+    return (pool.submit(run, out / "static_noise", noise, read_static_noise(nt)),
+            {seed: pool.submit(run, out / "static_tran" / f"seed_{seed}", tran, read_static_tran(nt), seed)
+             for seed in seeds})
 
 
 # ============================================================================
 # Second simulation of the trnoise density
 # ============================================================================
 
-DENSITY     = ROOT / "benches/trnoise_rc.sp"
-DENSITY_TOL = 0.10          # measured over expected variance within 1 +- this
-DENSITY_SKIP = 20.0         # ns left out at the start (20 time constants)
-DENSITY_RC   = 1e3 * 1e-12  # the deck's R C, s
+DENSITY      = ROOT / "benches/trnoise_rc.sp"
+DENSITY_TOL  = 0.05         # white variance over its law within 1 +- this
+FLICKER_TOL  = 0.10         # 1/f coefficient over its law within 1 +- this
+DENSITY_SKIP = 20.0         # ns left out at the start (16 time constants or more)
+DENSITY_R    = 1e3          # the deck's R, Ohm
+DENSITY_RCS  = (0.1e-9, 1.25e-9)  # R C of the white runs, s
+DENSITY_RC   = 1e3 * 1e-12  # R C of the deck as written, that of the 1/f runs, s
 
 
-def read_density(text, folder):
-    found = ch.figures(text, ("sim_ns", "expected_v2"))
-    found["variance"] = wave_variance(folder / "rc.dat", skip_ns=DENSITY_SKIP)[0]
-    return found
+def read_density(nt):
+    def read(text, folder):
+        found = ch.figures(text, ("sim_ns", "expected_v2"))
+        found["variance"] = wave_variance(folder / "rc.dat", skip_ns=DENSITY_SKIP, step=nt)[0]
+        return found
+    return read
 
 
 FLICKER_BAND = (4e6, 100e6)  # band of the 1/f check, Hz
@@ -698,44 +752,65 @@ def flicker_coefficient(path, corner_hz=math.inf, band=FLICKER_BAND, step=NT, sk
     return float(np.mean(freq[inside] * density[inside] / response))
 
 
-def read_flicker(text, folder):
-    found = ch.figures(text, ("sim_ns",))
-    found["k"] = flicker_coefficient(folder / "rc.dat", 1 / (2 * math.pi * DENSITY_RC))
-    return found
+def read_flicker(nt):
+    def read(text, folder):
+        found = ch.figures(text, ("sim_ns",))
+        found["k"] = flicker_coefficient(folder / "rc.dat", 1 / (2 * math.pi * DENSITY_RC), step=nt)
+        return found
+    return read
+
+
+def density_verdicts(rows):
+    """Errors of density rows (part, rc_ns, ratio): the white part within
+    DENSITY_TOL of its law, the 1/f part within FLICKER_TOL."""
+    errors = []
+    for row in rows:
+        tol = DENSITY_TOL if row["part"] == "white" else FLICKER_TOL
+        row["met"] = int(within(row["ratio"], tol))
+        if not row["met"]:
+            errors.append(f"{row['corner']}: trnoise {row['part']} density at RC {row['rc_ns']:g} ns "
+                          f"{row['ratio']:.3f} of its law, outside 1 +- {tol:g}")
+    return errors
 
 
 def cmd_density(args, table):
-    """White part: the RC's variance against 2 NA^2 NT R / (4 C). 1/f part
-    (alpha 1, NAMP 1 mA, NA 0): the density K / f read far below the RC's
-    corner, against R^2 NAMP^2 / pi. Both averaged over the seeds, at each
-    corner of --corners."""
+    """White part at each R C of DENSITY_RCS: the RC's variance against
+    2 NA^2 NT R / (4 C). 1/f part (alpha 1, NAMP 1 mA, NA 0) on the deck's
+    own RC: the density K / f read far below the RC's corner, against
+    R^2 NAMP^2 / pi. Both averaged over the seeds, at each corner of
+    --corners."""
     seeds = list(range(SEED, SEED + args.seeds))
-    namp, resistance = 1e-3, 1e3
-    rows, errors = [], []
+    nt, namp = args.step, 1e-3
+    rows = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {}
         for name in args.corner_list:
-            white = bench_deck(DENSITY, table[name], [], {})
-            flicker = bench_deck(DENSITY, table[name], [], {"na": "0", "alpha": "1", "namp": f"{namp:g}"})
+            decks = {rc: bench_deck(DENSITY, table[name], [], {"nt": f"{nt:g}", "c": f"{rc / DENSITY_R:g}"})
+                     for rc in DENSITY_RCS}
+            flicker = bench_deck(DENSITY, table[name], [],
+                                 {"nt": f"{nt:g}", "na": "0", "alpha": "1", "namp": f"{namp:g}"})
             for seed in seeds:
-                futures[(name, "white", seed)] = pool.submit(
-                    run, args.out / name / f"white_{seed}", white, read_density, seed)
+                for rc, text in decks.items():
+                    futures[(name, rc, seed)] = pool.submit(
+                        run, args.out / name / f"white_{rc * 1e9:g}ns" / f"seed_{seed}", text,
+                        read_density(nt), seed)
                 futures[(name, "flicker", seed)] = pool.submit(
-                    run, args.out / name / f"flicker_{seed}", flicker, read_flicker, seed)
+                    run, args.out / name / "flicker" / f"seed_{seed}", flicker, read_flicker(nt), seed)
         for name in args.corner_list:
-            found = [futures[(name, "white", seed)].result() for seed in seeds]
-            measured = float(np.mean([f["variance"] for f in found]))
-            expected = found[0]["expected_v2"]
-            k = float(np.mean([futures[(name, "flicker", seed)].result()["k"] for seed in seeds]))
-            k_law = resistance ** 2 * namp ** 2 / math.pi
-            for part, value, law in (("white", measured, expected), ("flicker", k, k_law)):
-                ratio = value / law
-                met = within(ratio, DENSITY_TOL)
-                rows.append({"corner": name, "part": part, "runs": len(seeds), "measured": value,
-                             "expected": law, "ratio": ratio, "met": int(met)})
-                if not met:
-                    errors.append(f"{name}: trnoise {part} density {ratio:.3f} of its law, "
-                                  f"outside 1 +- {DENSITY_TOL:g}")
+            for rc in DENSITY_RCS:
+                found = [futures[(name, rc, seed)].result() for seed in seeds]
+                ratios = [f["variance"] / f["expected_v2"] for f in found]
+                rows.append({"corner": name, "part": "white", "rc_ns": rc * 1e9, "nt_ps": nt * 1e12,
+                             "runs": len(seeds), "measured": float(np.mean([f["variance"] for f in found])),
+                             "expected": found[0]["expected_v2"], "ratio": float(np.mean(ratios)),
+                             "ratio_low": min(ratios), "ratio_high": max(ratios)})
+            ks = [futures[(name, "flicker", seed)].result()["k"] for seed in seeds]
+            law = DENSITY_R ** 2 * namp ** 2 / math.pi
+            rows.append({"corner": name, "part": "flicker", "rc_ns": DENSITY_RC * 1e9, "nt_ps": nt * 1e12,
+                         "runs": len(seeds), "measured": float(np.mean(ks)), "expected": law,
+                         "ratio": float(np.mean(ks)) / law, "ratio_low": min(ks) / law,
+                         "ratio_high": max(ks) / law})
+    errors = density_verdicts(rows)
     ch.write_csv(args.out / "density.csv", rows)
     ch.show(rows)
     return errors
@@ -819,25 +894,53 @@ def jitter_figure(times_by_run, period=PERIOD):
 
 
 def read_jitter(text, folder):
-    found = ch.figures(text, ("vctrl_v", "sim_ns", "vbn_v", "vbp_v"))
-    found["edges"] = tap8_edges(folder / "tap8.dat")
+    found = ch.figures(text, ("vctrl_v", "sim_ns", "vbn_v", "vbp_v", "tstart_ns", "nt_ps"))
+    found["edges"] = tap8_edges(folder / "tap8.dat", tstart=found["tstart_ns"] * 1e-9)
     return found
 
 
-def jitter_deck(corner, netlists, vctrl, na_vbn=0.0, na_vbp=0.0, periods=WARMUP + EDGES):
+def jitter_deck(corner, netlists, vctrl, na_vbn=0.0, na_vbp=0.0, periods=WARMUP + EDGES, nt=NT):
     overrides = {"vctrl": f"{vctrl:.4f}", "na_vbn": f"{na_vbn:.6g}", "na_vbp": f"{na_vbp:.6g}",
-                 "periods": str(periods)}
+                 "periods": str(periods), "nt": f"{nt:g}"}
     return bench_deck(JITTER, corner, netlists, overrides)
 
 
-CONFIGS = ("devices", "bias", "lines", "floor")
+CONFIGS = ("devices", "bias", "lines", "floor", "tails", "pairs", "keepers")
+DEFAULT_CONFIGS = ("devices", "bias", "lines", "floor")
+SPLITS = {
+    "tails":   lambda name, kind: kind == "tail",
+    "pairs":   lambda name, kind: name.startswith(("npair_", "ppair_")),
+    "keepers": lambda name, kind: name.startswith(("nkeeper_", "pkeeper_")),
+}
 
 
-def line_runs(table, netlists, rows, locks, out, jobs, seeds, configs=CONFIGS):
-    """Open-line runs of every corner of LOCKS and every configuration:
-    devices (the cells' sources), bias (the same and the bias lines'), lines
-    (the bias lines' alone), floor (the deck without the cells' sources and
-    with the bias lines' at zero, one run). Returns (figure rows, errors)."""
+def live_sources(config, sources):
+    """Names among SOURCES ((name, kind) of every device group) whose
+    sources are live in CONFIG: every one in devices and bias, none in lines
+    and floor, and in a split configuration its own groups (tails: every
+    group of kind tail, pairs: npair_* and ppair_*, keepers: nkeeper_* and
+    pkeeper_*). A split that finds no group, or an unknown configuration,
+    is refused."""
+    names = {name for name, _ in sources}
+    if config in ("devices", "bias"):
+        return names
+    if config in ("lines", "floor"):
+        return set()
+    if config not in SPLITS:
+        raise JitterError(f"unknown configuration {config}")
+    chosen = {name for name, kind in sources if SPLITS[config](name, kind)}
+    if not chosen:
+        raise JitterError(f"configuration {config} selects no device group")
+    return chosen
+
+
+def line_runs(table, netlists, rows, locks, out, jobs, seeds, configs=DEFAULT_CONFIGS, nt=NT):
+    """Open-line runs at step NT of every corner of LOCKS and every
+    configuration: devices (the cells' sources), bias (the same and the bias
+    lines'), lines (the bias lines' alone), floor (the deck without the
+    cells' sources and with the bias lines' at zero, one run), and tails,
+    pairs and keepers (those groups' sources alone, the others silent on the
+    same netlist). Returns (figure rows, errors)."""
     out = pathlib.Path(out)
     tasks = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -848,25 +951,25 @@ def line_runs(table, netlists, rows, locks, out, jobs, seeds, configs=CONFIGS):
             lines = {r["source"]: float(r["na"]) for r in mine if r["kind"] == "bias"}
             if set(lines) != {"line_vbn", "line_vbp"}:
                 raise JitterError(f"{name}: bias-line sources missing")
-            noisy = write_noisy(netlists, mine, out / name / "noisy", 1.0)
-            silent = write_noisy(netlists, mine, out / name / "silent", 0.0)
+            sources = [(r["source"], r["kind"]) for r in mine if r["kind"] in ("tail", "switch")]
+            noisy = write_noisy(netlists, mine, out / name / "noisy", 1.0, nt)
+            silent = write_noisy(netlists, mine, out / name / "silent", 0.0, nt)
             for config in configs:
+                chosen = seeds
                 if config == "floor":
                     # the cells without sources; the bias lines' silent
                     # sources keep the time grid of the noise runs
-                    text = jitter_deck(table[name], netlists, vctrl)
+                    text = jitter_deck(table[name], netlists, vctrl, nt=nt)
                     chosen = seeds[:1]
                 elif config == "devices":
-                    text = jitter_deck(table[name], noisy, vctrl)
-                    chosen = seeds
-                elif config == "lines":
-                    text = jitter_deck(table[name], silent, vctrl, lines["line_vbn"], lines["line_vbp"])
-                    chosen = seeds
-                elif config == "bias":
-                    text = jitter_deck(table[name], noisy, vctrl, lines["line_vbn"], lines["line_vbp"])
-                    chosen = seeds
+                    text = jitter_deck(table[name], noisy, vctrl, nt=nt)
+                elif config in ("lines", "bias"):
+                    cells = silent if config == "lines" else noisy
+                    text = jitter_deck(table[name], cells, vctrl, lines["line_vbn"], lines["line_vbp"], nt=nt)
                 else:
-                    raise JitterError(f"unknown configuration {config}")
+                    live = live_sources(config, sources)
+                    split = write_noisy(netlists, mine, out / name / f"noisy_{config}", 1.0, nt, live)
+                    text = jitter_deck(table[name], split, vctrl, nt=nt)
                 for seed in chosen:
                     folder = out / name / config / f"seed_{seed}"
                     tasks[pool.submit(run, folder, text, read_jitter, seed)] = (name, config, seed, folder)
@@ -885,14 +988,19 @@ def line_runs(table, netlists, rows, locks, out, jobs, seeds, configs=CONFIGS):
 
 
 def summarise(found):
-    """Figure rows from {(corner, config): [(seed, run figures)]}."""
+    """Figure rows from {(corner, config): [(seed, run figures)]}; the runs
+    of one figure must share one trnoise step."""
     figures, errors = [], []
     for (name, config), results in sorted(found.items()):
         results = sorted(results, key=lambda item: item[0])
         times = [r["edges"] for _, r in results]
         cpu = sum(r["cpu_s"] for _, r in results)
         sim = sum(r["sim_ns"] for _, r in results)
-        row = {"corner": name, "config": config, "runs": len(results),
+        steps = sorted({r["nt_ps"] for _, r in results})
+        if len(steps) != 1:
+            errors.append(f"{name}/{config}: runs at trnoise steps {', '.join(f'{s:g}' for s in steps)} ps")
+            continue
+        row = {"corner": name, "config": config, "nt_ps": steps[0], "runs": len(results),
                "cpu_s": cpu, "cpu_s_per_ns": cpu / sim}
         try:
             figure = jitter_floor(times) if config == "floor" else jitter_figure(times)
@@ -909,7 +1017,11 @@ def read_folders(out):
     read is an error."""
     found, errors = {}, []
     for folder in sorted(pathlib.Path(out).glob("*/*/seed_*")):
-        name, config, seed = folder.parent.parent.name, folder.parent.name, int(folder.name[5:])
+        name, config, seed = folder.parent.parent.name, folder.parent.name, folder.name[5:]
+        if config not in CONFIGS or not seed.isdigit():
+            errors.append(f"{folder}: not a run folder of a configuration ({', '.join(CONFIGS)})")
+            continue
+        seed = int(seed)
         try:
             result = read_jitter((folder / "run.log").read_text(), folder)
             result["cpu_s"] = ch.cpu_seconds(folder)
@@ -962,13 +1074,18 @@ def main(argv=None):
     parser.add_argument("--locks", default="", help="corner=VCTRL,... lock points")
     parser.add_argument("--sources", type=pathlib.Path, help="sources.csv of size")
     parser.add_argument("--seeds", type=int, default=8)
-    parser.add_argument("--configs", default=",".join(CONFIGS), help="open-line configurations (line)")
+    parser.add_argument("--configs", default=",".join(DEFAULT_CONFIGS),
+                        help=f"open-line configurations among {','.join(CONFIGS)} (line)")
     parser.add_argument("--scale", type=float, default=1.0, help="amplitude factor (static)")
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--corners", default="tt,ss_1v14_85c", help="corners of static and density")
+    parser.add_argument("--nt", type=float, default=NT * 1e12, help="trnoise step, ps")
     args = parser.parse_args(argv)
     started = time.time()
     try:
+        args.step = step_of(args.nt)
+        if args.seeds < 1:
+            raise JitterError(f"--seeds {args.seeds}: at least one seed is needed")
         table = ch.corners()
         args.corner_list = [n for n in args.corners.split(",") if n]
         unknown = [n for n in args.corner_list if n not in table]
@@ -989,7 +1106,7 @@ def cmd_size(args, table):
     locks = parse_locks(args.locks, table)
     netlists = netlists_for(args.netlists, args.out / "netlists")
     groups = device_groups(pathlib.Path(netlists[0]).read_text())
-    rows, points = size_all(table, netlists, groups, locks, args.out, args.jobs)
+    rows, points = size_all(table, netlists, groups, locks, args.out, args.jobs, args.step)
     ch.write_csv(args.out / "sources.csv", rows)
     crossing = [dict(corner=name, edge=edge, inp_v=lv[0], inn_v=lv[1], cross_v=lv[2],
                      **{k: v for k, v in held.items() if isinstance(v, float)})
@@ -1003,14 +1120,15 @@ def cmd_line(args, table):
     locks = parse_locks(args.locks, table)
     if not args.sources:
         raise JitterError("line needs --sources")
-    rows = read_rows(args.sources)
+    rows = sized_for(read_rows(args.sources), args.step)
     netlists = netlists_for(args.netlists, args.out / "netlists")
     seeds = list(range(SEED, SEED + args.seeds))
     configs = [c for c in args.configs.split(",") if c]
     unknown = [c for c in configs if c not in CONFIGS]
     if unknown or not configs:
         raise JitterError(f"configurations must be among {', '.join(CONFIGS)}")
-    figures, errors = line_runs(table, netlists, rows, locks, args.out, args.jobs, seeds, configs)
+    figures, errors = line_runs(table, netlists, rows, locks, args.out, args.jobs, seeds, configs,
+                                args.step)
     ch.write_csv(args.out / "jitter.csv", figures)
     ch.show(figures)
     return errors
@@ -1031,9 +1149,24 @@ def read_rows(path):
         rows = ch.read_csv(path)
     except ch.SweepError as error:
         raise JitterError(str(error)) from None
-    need = {"corner", "source", "kind", "na", "flicker", "k_flicker", "id_ua"}
+    need = {"corner", "source", "kind", "na", "flicker", "k_flicker", "id_ua", "nt_ps"}
     if not need <= set(rows[0]):
         raise JitterError(f"{path}: columns {', '.join(sorted(need - set(rows[0])))} missing")
+    return rows
+
+
+def sized_for(rows, nt):
+    """ROWS when every one was sized for the trnoise step NT (s); a source's
+    NA holds for its own step only, so any other step is refused."""
+    for row in rows:
+        try:
+            step = float(row["nt_ps"]) * 1e-12
+        except ValueError:
+            raise JitterError(f"{row['corner']}/{row['source']}: step '{row['nt_ps']}' "
+                              "is not a number") from None
+        if not math.isclose(step, nt, rel_tol=1e-6):
+            raise JitterError(f"{row['corner']}/{row['source']}: sized for NT {row['nt_ps']} ps, run at "
+                              f"{nt * 1e12:g} ps (size again with --nt)")
     return rows
 
 
@@ -1135,10 +1268,11 @@ def cmd_static(args, table):
     variances in a transient with its sources against .noise over the band."""
     if not args.sources:
         raise JitterError("static needs --sources")
-    rows = read_rows(args.sources)
+    rows = sized_for(read_rows(args.sources), args.step)
     levels = read_crossing(args.sources.parent / "crossing.csv")
     locks = parse_locks(args.locks, table)
     netlists = netlists_for(args.netlists, args.out / "netlists")
+    seeds = list(range(SEED, SEED + args.seeds))
     results, errors = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {}
@@ -1147,16 +1281,20 @@ def cmd_static(args, table):
             if not mine or STATIC_EDGE not in levels.get(name, {}) or name not in locks:
                 raise JitterError(f"{name}: no sources, crossing level or lock point")
             futures[name] = static_runs(name, table[name], netlists, mine, levels[name][STATIC_EDGE],
-                                        locks[name], args.out, pool, args.scale, SEED)
-        for name, (noise, tran) in futures.items():
-            noise, tran = noise.result(), tran.result()
+                                        locks[name], args.out, pool, args.scale, seeds, args.step)
+        for name, (noise, trans) in futures.items():
+            noise = noise.result()
+            trans = {seed: future.result() for seed, future in trans.items()}
+            cpu = sum(ch.cpu_seconds(args.out / name / "static_tran" / f"seed_{seed}") for seed in seeds)
             for out in ("outp", "outn"):
-                ratio = tran["variance"][out] / noise["variance"][out]
+                ratios = [trans[seed]["variance"][out] / noise["variance"][out] for seed in seeds]
+                tran_v2 = float(np.mean([trans[seed]["variance"][out] for seed in seeds]))
+                ratio = tran_v2 / noise["variance"][out]
                 met = within(ratio, STATIC_TOL)
-                results.append({"corner": name, "output": out, "noise_v2": noise["variance"][out],
-                                "tran_v2": tran["variance"][out], "ratio": ratio, "met": int(met),
-                                "cpu_s": ch.cpu_seconds(args.out / name / "static_tran"),
-                                "sim_ns": tran["sim_ns"]})
+                results.append({"corner": name, "output": out, "nt_ps": args.step * 1e12, "runs": len(seeds),
+                                "noise_v2": noise["variance"][out], "tran_v2": tran_v2, "ratio": ratio,
+                                "ratio_low": min(ratios), "ratio_high": max(ratios), "met": int(met),
+                                "cpu_s": cpu, "sim_ns": sum(trans[seed]["sim_ns"] for seed in seeds)})
                 if not met:
                     errors.append(f"{name}/{out}: transient variance {ratio:.3f} of the .noise "
                                   f"variance, outside 1 +- {STATIC_TOL:g}")
