@@ -207,7 +207,7 @@ section 4, made on 2026-12-25.
      - One output-referred noise source misses the tail's noise.
      - high
      - trnoise sources at the tails, switches and bias lines.
-     - ``make jitter-static`` holds the sources to ``.noise`` within 8 % at
+     - ``make jitter-static`` holds the sources to ``.noise`` within 9 % at
        tt and ss_1v14_85c, and the planted factor-of-two bug fails it in CI
        (jitter datasheet, section 4). In the open line the tails make most
        of the figure, while the output-referred estimate takes nothing from
@@ -278,8 +278,9 @@ section 4, made on 2026-12-25.
 4. Findings of the jitter method
 ================================
 
-Building the jitter method of the plan gave two findings of its own. Each
-row gives the failing case, the fix now in the tool, and the test that
+Building the jitter method of the plan gave two findings of its own (DR-22
+and DR-23), and DR-33 of the plan's design review concerns the tool too.
+Each row gives the failing case, the fix now in the tool, and the test that
 covers it.
 
 .. list-table::
@@ -303,8 +304,8 @@ covers it.
        group's drain current over its current at the crossing, so it acts
        only while the device conducts and is exact at the crossing.
      - The static test of ``make jitter-static`` and
-       ``tests/test_jitter_static.py``: 0.92 to 0.97 at tt and ss_1v14_85c
-       (jitter datasheet, section 4).
+       ``tests/test_jitter_static.py``: 0.92 to 0.98 at tt and ss_1v14_85c
+       over eight seeds (jitter datasheet, section 4).
    * - DR-23
      - ngspice seeds ``trnoise`` from its process id, and ``set rndseed``
        does not reach that generator, so no noise run repeats and a gate
@@ -314,6 +315,24 @@ covers it.
        as process SEED.
      - ``tests/test_jitter_static.py``: one seed gives the same waveform
        twice and another seed a different one.
+   * - DR-33
+     - A switch's or keeper's source sat inside its sense source, so the
+       sensed current held the source's own and passed a pole where NA u /
+       I0 reached one. Noise runs stopped with a time step too small at a
+       sense source (at 0.41 ns in the fast corner's silent line), which
+       came from the mix of ``trnoise`` current and voltage sources.
+     - medium
+     - The source lies across the original drain and source, outside the
+       sense source, which carries the devices' own current only, and every
+       ``trnoise`` source is a voltage source (a tail's through 1 S).
+     - ``test_sense_source_carries_only_the_devices_current`` (netlist
+       structure), ``test_sense_current_stays_the_devices_own_under_a_strong_source``
+       (held switch at NA = 1.5 I0, where the old form reached 3,000 times
+       the device's current),
+       ``test_silent_line_passes_the_old_stop_at_the_fast_corner`` and
+       ``test_static_deck_runs_at_a_step_of_12_5_ps`` (jitter datasheet,
+       section 1). The native-tail variant's lost seeds have not been run
+       again.
 
 5. Checks on the drawn arrays
 =============================

@@ -11,8 +11,11 @@ Delay-line jitter by the transient method
 The line's jitter is simulated with ngspice ``trnoise`` sources placed at the
 noisy devices of every delay cell, each sized from ``.noise`` of that device
 at the cell's crossing point, and with one source on each bias line. Every
-source has a step NT of 10 ps, so its white part has a one-sided density of
-2 NA^2 NT up to about 1/(2 NT) = 50 GHz, and NA = sqrt(S / (2 NT)).
+source has the same step NT, 10 ps unless ``--nt`` gives another (section
+2.1), so its white part has a one-sided density of 2 NA^2 NT at low
+frequency and NA = sqrt(S / (2 NT)). The sizing and the static test take
+the band from 1 MHz to 1/(2 NT), 50 GHz at 10 ps. A source table holds one
+step, and the static test and the line refuse a table sized at another.
 
 The crossing point is the instant at which a cell's outputs cross in the
 line. ``tincap.jitter size`` runs the line bench without noise at each
@@ -68,11 +71,14 @@ Each source is placed across drain and source of its group, like the
 channel's own noise.
 
 * A tail's source (n tail, its keeper tail, p tail) is a constant current.
-* A switch's or keeper's source follows the group's own drain current, sensed
-  in series with its drain: NA times a unit ``trnoise`` times the current
-  over its current at the crossing. It is sized at the edge where the device
-  conducts (the greater of its two currents), so it acts only while the
-  device conducts and is exact at the crossing.
+* A switch's or keeper's source follows the group's own drain current: NA
+  times a unit ``trnoise`` times the current over its current at the
+  crossing I0. A zero-volt source in series with the group's drains senses
+  the current, and the noise source lies across the original drain and
+  source, outside the sense source, so the sensed current is the devices'
+  own. It is sized at the edge where the device conducts (the greater of its
+  two currents), so it acts only while the device conducts and is exact at
+  the crossing.
 * A bias line's source is a ``trnoise`` voltage in series with the source
   that holds the line at the bias cell's level. Its density comes from
   ``.noise`` of the bias cell's own output under ten cells' tail load (the
@@ -80,6 +86,31 @@ channel's own noise.
   in which a cell follows its tail bias. The line's density falls steeply
   from 1 MHz onto a plateau near 3e-19 V^2/Hz and falls again above about
   300 MHz, so the source overstates it above 1 GHz.
+
+Every ``trnoise`` source is a voltage source, and a tail's current is a
+transconductance of 1 S on it. In the ngspice source code (a recent
+version, read but not compared with the installed ngspice-45) a ``trnoise``
+current source places its next breakpoint at a multiple of NT and a voltage
+source adds NT to its last one. With both kinds in one deck the held cell
+stopped with a time step too small at 2 NT in every seed at NT = 12.5 ps and
+15 ps. The silent line at ff_1v26_m40c stopped at 0.41 ns for the same
+reason (section 5). With one kind of source both run.
+
+The noise source of a switch first sat inside the sense source, between the
+sense node and the device's source. The sensed current then held the
+source's own current, so the source fed back on itself with a gain of
+NA u / I0 (u the unit draw) and carried I / (1 - NA u / I0), which has a pole
+where that gain reaches one. On the held switch of
+``tests/cases/jitter/switch_run.sp`` (drain held by a voltage source, NA =
+1.5 I0, seed 101) the old form gave sensed currents of up to 3,000 times the
+device's 42.7 uA, and the present form gives the device's current at every
+step. Note that the source still has no physical meaning where NA u / I0
+falls below -1, since it then drives the drain against the device. With the
+same switch fed through 10 kOhm, every one of four seeds stopped with a time
+step too small at NA = I0, and one of four at NA = 0.5 I0. In the present
+cell NA / I0 is at most 0.16 (n keeper at ss_1v14_m40c), so the gain reaches
+-1 only at a draw of 6 sigma. ``tests/test_jitter_static.py`` holds both
+cases and the silent line's stop (DR-33).
 
 A switch's source was first placed in series with its gate, referred there
 by gm. The static test of section 4 showed that form to be wrong here: the
@@ -89,7 +120,7 @@ with frequency past the device's own noise. On the held cell it gave 3.5
 times the ``.noise`` variance at OUTP and 1.5 times at OUTN. The drain-side
 source has no such path.
 
-The white level of a device is the least density from 1 MHz to 50 GHz. Its
+The white level of a device is the least density from 1 MHz to 1/(2 NT). Its
 excess lies at the ends of that band, 1/f noise below and the terminals'
 parasitic resistances above about 10 GHz. Where the density at 1 MHz is
 more than twice the white level (a 1/f corner above 1 MHz), the source also
@@ -109,29 +140,41 @@ and another does not.
 ===========================================
 
 ``benches/trnoise_rc.sp`` drives a white ``trnoise`` current of NA = 1 uA
-and NT = 10 ps into 1 kOhm in parallel with 1 pF for 2 us. Its voltage
-variance after the first 20 ns is compared with 2 NA^2 NT R^2 / (4 R C) =
-5.0e-9 V^2. The same deck with NA = 0, NALPHA = 1 and NAMP = 1 mA gives the
-1/f part, whose voltage density K / f is read from 4 MHz to 100 MHz (Hann
-window, the RC's response divided out) and compared with R^2 NAMP^2 / pi.
-Each must lie within 10 % of its law. ``make jitter-density`` runs eight
-seeds of each at tt and at ss_1v14_85c. The resistor is noiseless, so the
-two corners differ only in their model files and give the same draw. The
-table below gives the run of 2026-12-25.
+and step NT into 1 kOhm in parallel with C for 2 us, with C at 0.1 pF and
+at 1.25 pF (RC of 0.1 ns and 1.25 ns, corners of 1.6 GHz and 127 MHz). Its
+voltage variance after the first 20 ns is compared with 2 NA^2 NT R / (4 C)
+and must lie within 5 % of it at both RCs. The same deck on its own 1 pF
+with NA = 0, NALPHA = 1 and NAMP = 1 mA gives the 1/f part, whose voltage
+density K / f is read from 4 MHz to 100 MHz (Hann window, the RC's response
+divided out) and must lie within 10 % of R^2 NAMP^2 / pi. ``make
+jitter-density`` runs eight seeds of each at tt and at ss_1v14_85c. The
+resistor is noiseless, so the two corners differ only in their model files
+and give the same draw.
 
-.. list-table:: trnoise density, eight seeds (make jitter-density)
+``trnoise`` interpolates linearly between its samples, so its density falls
+as sinc^4(f NT) and meets the white law only well below 1/NT. The short RC
+sees that fall and the long one hardly does: sinc^4 integrated over the
+RC's response gives 0.955 of the law at NT = 10 ps and RC 0.1 ns, against
+0.996 at 1.25 ns. The table below gives the run at NT = 10 ps of
+2026-12-26 at tt.
+
+.. list-table:: trnoise density at NT = 10 ps, eight seeds
    :header-rows: 1
-   :widths: 16 28 28 14
+   :widths: 18 24 30 14
 
    * - Part
      - Measured
      - Law
      - Ratio
-   * - white
-     - 5.067e-9 V^2
-     - 2 NA^2 NT R / (4 C) = 5.000e-9 V^2
-     - 1.013
-   * - 1/f
+   * - white, RC 0.1 ns
+     - 4.791e-8 V^2
+     - 2 NA^2 NT R / (4 C) = 5.000e-8 V^2
+     - 0.958
+   * - white, RC 1.25 ns
+     - 4.061e-9 V^2
+     - 4.000e-9 V^2
+     - 1.015
+   * - 1/f, RC 1 ns
      - K = 0.3207 V^2
      - R^2 NAMP^2 / pi = 0.3183 V^2
      - 1.008
@@ -143,6 +186,101 @@ voltage across 1 Ohm, 48 runs fitted from 1 MHz to 1 GHz), which gave
 the 1/f part below about 1/(2^n NT), which reads 0.95 of the law from 1 MHz
 to 10 MHz in a 2 us run. Those decks are not in the repository; the density
 deck above repeats the check at one point in CI.
+
+2.1 Choice of the step NT
+-------------------------
+
+NT is the longest step at which the density deck stays within 5 % of its
+white law at both RCs and the static test of section 4 holds (Tincap
+Architecture, section 1.7). Steps of 10 ps, 12.5 ps, 15 ps and 20 ps were
+run on 2026-12-26 with ``tincap.jitter`` and ``--nt``, each with eight
+seeds: the density deck at tt, and the sizing and the static test at tt and
+ss_1v14_85c. The table below gives the mean ratios, with the least and
+greatest seed of the short RC in parentheses and the sinc^4 integral of
+section 2 beside them.
+
+.. list-table:: Density and static test against NT, eight seeds each
+   :header-rows: 1
+   :widths: 8 22 10 12 16 16 10
+
+   * - NT
+     - White, RC 0.1 ns
+     - sinc^4
+     - White, RC 1.25 ns
+     - Static, tt (OUTP, OUTN)
+     - Static, ss_1v14_85c (OUTP, OUTN)
+     - Holds
+   * - 10 ps
+     - 0.958 (0.941 to 0.978)
+     - 0.955
+     - 1.015
+     - 0.952, 0.975
+     - 0.916, 0.951
+     - yes
+   * - 12.5 ps
+     - 0.946 (0.928 to 0.970)
+     - 0.944
+     - 1.021
+     - 0.965, 0.978
+     - 0.933, 0.958
+     - no
+   * - 15 ps
+     - 0.935 (0.922 to 0.952)
+     - 0.934
+     - 1.003
+     - 0.960, 0.971
+     - 0.933, 0.955
+     - no
+   * - 20 ps
+     - 0.907 (0.891 to 0.927)
+     - 0.913
+     - 0.985
+     - 0.981, 0.994
+     - 0.964, 0.984
+     - no
+
+The short RC decides. Its ratio follows the sinc^4 integral within 0.6 %
+at every step, and only 10 ps stays inside 5 %. The static test holds at
+every step, because the held outputs carry their noise below a few hundred
+MHz, and so does the long RC. NT stays at 10 ps, the default of ``--nt``
+and of ``NT`` in the make targets. The 1/f part lay within 10 % at every
+step (0.954 to 1.008).
+
+The open line at tt was run at 10 ps and at 12.5 ps, the next step tried
+(which fails the density deck), with eight seeds each and the device
+sources of the same day's sizing at each step. The two sets ran at the same
+time, two runs each, while other work loaded the eight cores, so their CPU
+time lies above that of section 8 and only the ratio of the two compares.
+The table below gives both.
+
+.. list-table:: TAP8 jitter of the open line at tt against NT, device sources, eight seeds
+   :header-rows: 1
+   :widths: 12 32 16 20 20
+
+   * - NT
+     - Jitter, 95 % interval
+     - All edges
+     - CPU s per ns
+     - CPU s per run
+   * - 10 ps
+     - 5.35 ps (4.51 to 6.56)
+     - 5.17 ps
+     - 8.8
+     - 823 to 1015
+   * - 12.5 ps
+     - 4.66 ps (3.94 to 5.72)
+     - 4.67 ps
+     - 6.9
+     - 648 to 732
+
+The step of 12.5 ps costs 0.78 times the CPU time of 10 ps. The two figures
+are different draws, and their ratio of 0.87 is closer to one than that of
+section 5's device and bias rows at tt (4.09 ps and 5.28 ps, with nearly the
+same sources), so they do not measure the step's effect on the figure. By
+the sinc^4 integral, the long RC, whose time constant is near the time over
+which a stage integrates its noise, loses 0.5 % of its variance at 12.5 ps.
+The figure at 10 ps reads 1.31 times that of section 5 (4.09 ps), whose runs
+had the earlier source forms of section 1 and so drew differently.
 
 3. Sources
 ==========
@@ -251,14 +389,14 @@ through 5 kOhm from a source set, after a first operating point, to the
 crossing level less the output current's drop across the load. The load's
 conductance is well above the keepers' transconductance, and with the
 outputs' own capacitance it limits their noise to a few hundred MHz, far
-inside 1/(2 NT). The ``.noise`` variance of each output from 1 MHz to 50
-GHz, with every device's own noise, is compared with the variance of the same
-output in a 300 ns transient of the cell with its sources (seed 101, the
-first 5 ns left out), and must lie within 20 %. OUTP carries the p tail's and
-p pair's noise at this edge, OUTN the n tail's and n pair's, and both the
-keepers'.
+inside 1/(2 NT). The ``.noise`` variance of each output from 1 MHz to
+1/(2 NT), with every device's own noise, is compared with the mean variance of
+the same output over 300 ns transients of the cell with its sources (one per
+seed from 101 up, the first 5 ns left out), and must lie within 20 %. OUTP
+carries the p tail's and p pair's noise at this edge, OUTN the n tail's and
+n pair's, and both the keepers'.
 
-.. list-table:: Static test (make jitter-static, 2026-12-25)
+.. list-table:: Static test at NT = 10 ps, eight seeds (2026-12-26)
    :header-rows: 1
    :widths: 22 12 22 22 12
 
@@ -270,33 +408,34 @@ keepers'.
    * - tt
      - OUTP
      - 1.613e-7 V^2
-     - 1.561e-7 V^2
-     - 0.968
+     - 1.536e-7 V^2
+     - 0.952
    * - tt
      - OUTN
      - 5.847e-7 V^2
-     - 5.516e-7 V^2
-     - 0.943
+     - 5.704e-7 V^2
+     - 0.975
    * - ss_1v14_85c
      - OUTP
      - 1.303e-7 V^2
-     - 1.221e-7 V^2
-     - 0.937
+     - 1.193e-7 V^2
+     - 0.916
    * - ss_1v14_85c
      - OUTN
      - 5.447e-7 V^2
-     - 5.014e-7 V^2
-     - 0.920
+     - 5.181e-7 V^2
+     - 0.951
 
-Runs of the same deck at tt outside the make target, with seeds 101 to 104
-for 300 ns, read 0.89 to 0.97 at OUTP and 0.94 to 1.00 at OUTN, and one of
-1 us (seed 105) 0.99 and 1.05, so the ratios above lie within the
-transient's own spread of about 5 %. The parasitic resistances
-and 1/f parts that the sources leave out carry 0.8 % of the ``.noise``
-variance of OUTP at tt. With the planted bug ``tests/faults/jitter_na_double.patch``
-(every device source at twice its NA) applied to a copy, the same test at
-tt fails with ratios of 3.95 (OUTP) and 3.81 (OUTN) in the CI run of
-2026-12-25; CI runs it in ``tests/test_jitter_static.py``.
+The single seeds read 0.89 to 1.04 at tt and 0.85 to 1.00 at ss_1v14_85c, so
+one seed of 300 ns carries a spread of about 5 %. The table of 2026-12-25,
+one seed with the source forms that section 1 replaced, read 0.92 to 0.97.
+On 2026-12-25 one run of 1 us at tt (seed 105) read 0.99 and 1.05. The
+parasitic resistances and 1/f parts that the sources leave out carry 0.8 %
+of the ``.noise`` variance of OUTP at tt. With the planted bug
+``tests/faults/jitter_na_double.patch`` (every device source at twice its
+NA) applied to a copy, the same test at tt with seed 101 fails with ratios
+of 3.85 (OUTP) and 3.94 (OUTN) in the run of ``tests/test_jitter_static.py``
+of 2026-12-26 (3.95 and 3.81 on 2026-12-25, with the earlier source forms).
 
 5. Open-line jitter
 ===================
@@ -381,7 +520,17 @@ amplitude at zero. At ff_1v26_m40c that run stopped at 0.41 ns with a time
 step too small at a sense source of D9 (the run is repeatable and stops
 there each time), so the floor now runs the cells without their sources.
 The first floors at the other corners read 0.06 ps to 0.14 ps, as the new
-ones do.
+ones do. The stop came from the mix of current and voltage ``trnoise``
+sources (section 1). With voltage sources alone the silent netlist passes
+it in a 1 ns run, and no full floor has been run that way.
+
+``tincap.jitter line`` also takes the configurations tails (every group of
+kind tail, the n tail, its keeper tail and the p tail), pairs (the n and p
+input pairs) and keepers (the n and p keepers). Each keeps those groups'
+sources live and gives every other group a silent source (NA = 0) on the
+same netlist, so the time grid stays that of the device runs, and the bias
+lines' sources are at zero. They are not among the default configurations
+and have not been run here.
 
 The extracted cell as drawn was run at tt once, with silent sources: no
 edge reaches TAP8 in 101 ns, as in every point of ``make line``, so its
@@ -472,30 +621,36 @@ the n tail's headroom allows at 1.14 V (its least margin to saturation is
 
 With its sources, the line takes 4.4 to 5.1 CPU seconds per simulated ns on
 the schematic with seven runs sharing eight cores (up to 7.4 with twelve),
-against 0.59 without them,
-because every ``trnoise`` source sets a breakpoint every 10 ps and ngspice
-restarts its step after each. One run of 101 ns takes 440 s to 510 s, and
-``make jitter`` (four corners, 25 runs each) about 46,000 CPU seconds: 1 h
-50 min on seven jobs, about 6.4 h on two cores. The extracted line's silent
-run took 513 s for 101 ns (5.1 s/ns). The held cell of the static test takes
-0.28 s/ns (85 s for 300 ns). A DLL jitter bench of the same kind that settles
-for 200 ns from its lock point and then reads eight edges per seed would take
-about 1,400 s per seed at this rate, 64 edges at four corners about 45,000
-CPU seconds (1.6 h on eight cores, 6.2 h on two) before the pump and
-detector are added.
+against 0.59 without them, because every ``trnoise`` source sets a
+breakpoint every 10 ps and ngspice restarts its step after each. Section 2.1
+gives 12.5 ps against 10 ps on a loaded machine, at 0.78 times the CPU time.
+One run of 101 ns takes 440 s to 510 s, and ``make jitter`` (four corners,
+25 runs each) about 46,000 CPU seconds: 1 h 50 min on seven jobs, about
+6.4 h on two cores. The extracted line's silent run took 513 s for 101 ns
+(5.1 s/ns). The held cell of the static test takes 0.28 s/ns (85 s for
+300 ns). A DLL jitter bench of the same kind that settles for 200 ns from
+its lock point and then reads eight edges per seed would take about 1,400 s
+per seed at this rate, 64 edges at four corners about 45,000 CPU seconds
+(1.6 h on eight cores, 6.2 h on two) before the pump and detector are added.
 
 CI runs the sizing at tt and ss_1v14_85c, the static test there, the planted
 bug at tt, the density deck and the first nanosecond of the line deck, about
 460 CPU seconds. Their longest runs are the 300 ns transients of about 80 s
 each, two at a time, so they add about 4.7 minutes to ``make test`` on eight
 cores (the tests took 552 s in the clean-clone CI run of 2026-12-25, against
-about 270 s before) and about 5 minutes on two.
+about 270 s before) and about 5 minutes on two. The cases of DR-33, the
+density deck at two RCs and at 20 ps, and the held cell at 12.5 ps were
+added on 2026-12-26, and ``tests/test_jitter.py`` and
+``tests/test_jitter_static.py`` then took 442 s on this machine with other
+work on its cores, not in a clean clone.
 
 9. Runs
 =======
 
-Every figure above comes from the runs listed below, made on 2026-12-25 with
-the parameter sets of the delay-cell datasheet.
+Every figure above comes from the runs listed below, made with the
+parameter sets of the delay-cell datasheet, on 2026-12-25 unless a row is
+marked 2026-12-26. The runs of 2026-12-26 had the source forms of section
+1, and those of 2026-12-25 the earlier ones.
 
 .. list-table::
    :header-rows: 1
@@ -515,3 +670,18 @@ the parameter sets of the delay-cell datasheet.
      - no TAP8 edge (section 5)
    * - ``make noise``
      - output-referred estimate (section 6)
+   * - ``tincap.jitter size`` at tt and ss_1v14_85c, ``--nt`` 10, 12.5, 15
+       and 20 (2026-12-26)
+     - sources of the runs below, at 10 ps the same as section 3
+   * - ``tincap.jitter density --corners tt --seeds 8``, the same four steps
+       (2026-12-26)
+     - trnoise density (sections 2 and 2.1)
+   * - ``tincap.jitter static --seeds 8``, the same four steps (2026-12-26)
+     - static test (sections 2.1 and 4)
+   * - ``tincap.jitter line --locks tt=0.524 --configs devices --seeds 8``,
+       ``--nt`` 10 and 12.5 (2026-12-26)
+     - open line against NT, CPU (sections 2.1 and 8)
+   * - held switch of ``tests/cases/jitter``, four seeds per form and NA;
+       first nanosecond of the line and of the held cell per form
+       (2026-12-26)
+     - sense and source forms (section 1)
