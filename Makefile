@@ -68,8 +68,8 @@ POINTS   ?= 9
 VFLOOR   ?= 0.2
 LOCK_TOL ?= 0.01
 RATIO    ?= 0.527
-VLOCK    ?= 0.524
-# VLOCK is the tt lock point of make line-schematic of 2026-12-25
+VLOCK    ?= 0.5424
+# VLOCK is the tt lock point of the second sizing (stage study, 2026-12-26)
 CHAR     := $(PY) -m tincap.characterise
 EXTRACTED = build/extracted/tincap_delay_cell.spice build/extracted/tincap_bias.spice
 SCHEMATIC = build/spice/tincap_delay_cell.spice build/spice/tincap_varbank.spice \
@@ -127,15 +127,15 @@ stage-study:
 # ============================================================================
 
 # Sources sized from .noise of every noisy device at the crossing of each
-# locked corner's lock point (LOCKS: the lock points of make line-schematic
-# of 2026-12-25), the static test and the trnoise density at tt and
+# locked corner's lock point (LOCKS: the lock points of the second sizing,
+# narrowed to 10 mV by the stage study of 2026-12-26), the static test and the trnoise density at tt and
 # ss_1v14_85c, the open line's TAP8 jitter over SEEDS fixed seeds of eight
 # edges each, and the output-referred estimate. The extracted line takes the
 # schematic's sources at tt (the devices are the same). NT is the trnoise
 # step in ps; sources.csv holds one step only, and static and line refuse
 # it at another, so remove it when NT changes.
 JITTER  := $(PY) -m tincap.jitter
-LOCKS   ?= tt=0.524,ss_1v14_85c=0.324,ss_1v14_m40c=0.446,ff_1v26_m40c=0.770
+LOCKS   ?= tt=0.5424,ss_1v14_85c=0.3527,ss_1v14_m40c=0.4415,ff_1v26_m40c=0.7971
 SEEDS   ?= 8
 NT      ?= 10
 SOURCES  = build/char/jitter/size/sources.csv

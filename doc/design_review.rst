@@ -357,3 +357,96 @@ configuration, show that they and the sign-off DRC bite.
    * - guard-ring segment removed
      - guard-ring generator: right-hand segment left out
      - rings check (``not one closed loop``); LVS still passes
+
+6. Findings after the first complementary cell
+==============================================
+
+The table below carries one row per finding of the review made after the
+first sizing of the complementary stage was measured (DR-24 to DR-32). DR-33
+concerns the jitter tool and stands in section 4. The runs are those of the
+delay-cell datasheet (second sizing, 2026-12-26) and of the jitter datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-24
+     - The line's share of 2.5 ps rested on exploratory decks that read
+       1.73 ps, while the project's method read 4.09 ps to 4.82 ps on the
+       first sizing.
+     - high
+     - A figure of the plan comes from the project's own benches; the line's
+       share is 3.0 ps.
+     - Every jitter figure of the delay-cell datasheet (sections 6 and 9)
+       comes from ``tincap.jitter line`` on the project's netlists, and the
+       stage study's variants are built from the parameter sets.
+   * - DR-25
+     - The tails' noise per ampere sets the line within the current row;
+       strong tails with widened pairs still read 3.53 ps at tt in the
+       plan's study.
+     - high
+     - The second sizing works on the noise per ampere of the whole slewing
+       path within 45 uA per cell.
+     - Stage study (delay-cell datasheet, section 9): split runs of the
+       rebuilt scaled cell give the tails about 60 % of the variance, the
+       pairs about 20 % and the keepers about 17 % at tt; the chosen cell's
+       open line is in section 6.
+   * - DR-26
+     - Held-out corners break the line budget (d_max 10.996 ns at one,
+       edges lost at two fast-n cold corners).
+     - medium
+     - The sweep adds sf and fs at 1.14 V and 85 C, 1.14 V and -40 C and
+       1.26 V and -40 C.
+     - ``tincap.characterise line`` runs them and judges every budget there
+       (``tests/test_characterise.py``); the chosen cell's sweep is in the
+       delay-cell datasheet, section 5. The jitter share at the crossings
+       and the skewed corners is not run (``signoff/pending``).
+   * - DR-27
+     - A floorplan of islands and spines cannot meet the wiring budget.
+     - high
+     - The cell drawn on shared diffusion with one ring per well region.
+     - open: the delay-cell layout issue that follows the second sizing.
+   * - DR-28
+     - The 3.0 ps share at 45 uA per cell had no measured cell behind it,
+       and four-seed figures could not rank the variants.
+     - high
+     - Candidates ranked on 64 edges; what gives way if the cut is not
+       reached is stated.
+     - The chosen cell's open line at tt and ss_1v14_m40c, 8 seeds each
+       (delay-cell datasheet, section 6), and the ranking of section 9.
+   * - DR-29
+     - Tail degeneration lets the tail-width fault escape (r near 0.87).
+     - high
+     - The tail-fault rule, r at most 0.65 with the tail drawn at twice its
+       width.
+     - ``make tail-fault`` with both tails and with the n tail alone doubled
+       (delay-cell datasheet, section 8). The chosen cell carries no
+       degeneration.
+   * - DR-30
+     - No lvt input pair of the pump's amplifier reaches every lock point.
+     - high
+     - A native or complementary input pair.
+     - open: the charge-pump issue; the chosen cell's lock points run from
+       0.353 V (ss_1v14_85c) to 0.797 V (ff_1v26_m40c).
+   * - DR-31
+     - The DLL benches cannot fit the 40 minutes of sign-off.
+     - high
+     - A CPU budget per bench (plan 6).
+     - open: the DLL benches. The open line with sources costs 4.4 to 8.8
+       CPU seconds per simulated ns on this machine (jitter datasheet,
+       section 8).
+   * - DR-32
+     - Agreement of two 64-edge figures within their intervals cannot catch
+       an understated jitter from a longer trnoise step.
+     - medium
+     - NT is accepted only where the density deck with its RC at 0.1 ns and
+       1.25 ns stays within 5 % of its law.
+     - ``make jitter-density`` and ``tests/test_jitter_static.py``
+       (``test_density_fails_at_a_step_of_20_ps``): 10 ps holds (0.958 at
+       0.1 ns), 12.5 ps does not (0.946), so NT stays 10 ps (jitter
+       datasheet, section 2.1).

@@ -150,6 +150,7 @@ def currents(n_tail, keeper, p_tail):
 
 
 VARIANTS.update({
+    "b1_n90_p55":     scaled() + currents(18, 1, 22),
     "c1_pairs_2_4":   scaled() + pairs(2.0, 4.0),
     "c2_n90_p60":     scaled() + pairs(2.0, 4.0) + currents(18, 1, 24),
     "c3_n90_p60_k3":  scaled() + pairs(2.0, 4.0) + currents(18, 3, 24),
@@ -168,5 +169,24 @@ VARIANTS.update({
         unit("tincap_delay_nkeeper", 0.8, 0.35),
         unit("tincap_delay_pkeeper", 0.66, 0.35),
         unit("tincap_varbank", 11.9, 0.5),
+    ],
+})
+
+# c7 with the p tail back to 26 units and 10 um varactor units: c7 read
+# 45.3 uA at the tt lock point and 17.3 ns at the fast corner's floor
+VARIANTS.update({
+    "c8_mid_centred": STRONG_TAILS + currents(20, 3, 26) + pairs(4.4, 5.4) + [
+        unit("tincap_delay_nkeeper", 0.8, 0.35),
+        unit("tincap_delay_pkeeper", 0.66, 0.35),
+        unit("tincap_varbank", 10.0, 0.5),
+    ],
+})
+
+# c8 read 16.17 ns at the fast corner's floor; 9.7 um varactor units
+VARIANTS.update({
+    "c9_chosen": STRONG_TAILS + currents(20, 3, 26) + pairs(4.4, 5.4) + [
+        unit("tincap_delay_nkeeper", 0.8, 0.35),
+        unit("tincap_delay_pkeeper", 0.66, 0.35),
+        unit("tincap_varbank", 9.7, 0.5),
     ],
 })

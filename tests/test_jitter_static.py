@@ -22,7 +22,7 @@ from tincap import jitter as j
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ["tincap_delay_cell", "tincap_varbank", "tincap_bias_ncap", "tincap_bias_pcap", "tincap_bias"]
 NETLISTS = [str(ROOT / f"build/spice/{name}.spice") for name in CELLS]
-LOCKS = "tt=0.524,ss_1v14_85c=0.324"
+LOCKS = "tt=0.5424,ss_1v14_85c=0.3527"
 BUG = ROOT / "tests/faults/jitter_na_double.patch"
 CASES = ROOT / "tests/cases/jitter"
 
@@ -78,14 +78,14 @@ def test_planted_double_amplitude_fails_the_static_test(sized, tmp_path):
     patched = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(BUG)], capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
     out = tmp_path / "out"
-    result = jitter(["size"] + NETLISTS + ["--out", str(out / "size"), "--locks", "tt=0.524", "--jobs", "4"],
+    result = jitter(["size"] + NETLISTS + ["--out", str(out / "size"), "--locks", "tt=0.5424", "--jobs", "4"],
                     cwd=copy)
     assert result.returncode == 0, result.stderr
     good = {r["source"]: float(r["na"]) for r in rows(sized / "sources.csv") if r["corner"] == "tt"}
     bad = {r["source"]: float(r["na"]) for r in rows(out / "size/sources.csv")}
     assert bad["ptail"] == pytest.approx(2 * good["ptail"], rel=1e-3)
     result = jitter(["static"] + NETLISTS + ["--out", str(out / "static"), "--sources",
-                                             str(out / "size/sources.csv"), "--locks", "tt=0.524",
+                                             str(out / "size/sources.csv"), "--locks", "tt=0.5424",
                                              "--corners", "tt", "--seeds", "1", "--jobs", "2"], cwd=copy)
     assert result.returncode == 1
     assert "outside 1 +- 0.2" in result.stderr
@@ -168,7 +168,7 @@ def current_tails(text):
     return changed
 
 
-def line_start(folder, text_of, sources, corner="ff_1v26_m40c", vctrl=0.770, seed=101):
+def line_start(folder, text_of, sources, corner="ff_1v26_m40c", vctrl=0.7971, seed=101):
     table = ch.corners()
     netlists = j.netlists_for(NETLISTS, folder / "netlists")
     noisy = j.write_noisy(netlists, sources, folder / "noisy", 0.0)
@@ -198,7 +198,7 @@ def test_static_deck_runs_at_a_step_of_12_5_ps(sized, tmp_path):
     levels = j.read_crossing(sized / "crossing.csv")["tt"][j.STATIC_EDGE]
     netlists = j.netlists_for(NETLISTS, tmp_path / "netlists")
     noisy = j.write_noisy(netlists, mine, tmp_path / "noisy", 1.0, 12.5e-12)
-    text = j.hold_deck(ch.corners()["tt"], noisy, 0.524, levels, j.static_tran_lines(1.0, 12.5e-12))
+    text = j.hold_deck(ch.corners()["tt"], noisy, 0.5424, levels, j.static_tran_lines(1.0, 12.5e-12))
     found = j.run(tmp_path / "run", text, lambda log, where: ch.figures(log, ("sim_ns",)), 101)
     assert found["sim_ns"] == pytest.approx(1.0)
 
@@ -209,6 +209,6 @@ def test_open_line_deck_starts_without_error(sized, tmp_path):
     mine = [r for r in j.read_rows(sized / "sources.csv") if r["corner"] == "tt"]
     noisy = j.write_noisy(netlists, mine, tmp_path / "noisy")
     lines = {r["source"]: float(r["na"]) for r in mine if r["kind"] == "bias"}
-    text = j.jitter_deck(table["tt"], noisy, 0.524, lines["line_vbn"], lines["line_vbp"], periods=0)
+    text = j.jitter_deck(table["tt"], noisy, 0.5424, lines["line_vbn"], lines["line_vbp"], periods=0)
     found = j.run(tmp_path / "run", text, lambda log, folder: ch.figures(log, ("sim_ns",)), 101)
     assert found["sim_ns"] == pytest.approx(1.01, abs=0.01)

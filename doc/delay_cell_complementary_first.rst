@@ -1,9 +1,14 @@
 ..
-   delay_cell.rst   datasheet of the DLL delay cell and its bias
+   delay_cell_complementary_first.rst   first sizing of the complementary stage
 
-=============================================
-tincap_delay_cell: complementary delay stage
-=============================================
+=================================================================
+tincap_delay_cell, first sizing of the complementary stage
+=================================================================
+
+This datasheet is the record of the complementary stage's first sizing
+(4 um x 1 um tails, 2 um pairs, 7.5 um varactor units), measured on
+2026-12-25 and replaced by the second sizing of the delay-cell datasheet.
+It is kept as a recorded attempt and is not updated.
 
 1. Circuit
 ==========

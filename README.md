@@ -12,7 +12,7 @@ netlist, the LEF and the symbol.
 
 | Cell                   | Generator     | Ports                                   | Contents |
 |------------------------|---------------|-----------------------------------------|----------|
-| `tincap_varbank`       | varactor_bank | OUTP OUTN VCTRL VSS                     | cap_var_lvt units W = 7.5 um, L = 0.5 um in two groups (AB over BA), one ring of dummy units, one nwell on VCTRL, ptap guard ring on VSS |
+| `tincap_varbank`       | varactor_bank | OUTP OUTN VCTRL VSS                     | cap_var_lvt units W = 9.7 um, L = 0.5 um in two groups (AB over BA), one ring of dummy units, one nwell on VCTRL, ptap guard ring on VSS |
 | `tincap_mim_cc`        | mim_array     | TOP BOTA BOTB VSS                       | 16 cap_mim_m3_1 units of 5 um x 5 um, 12 on BOTA around 4 on BOTB, one ring of dummy units with both plates on VSS, common top plate, ptap guard ring on VSS |
 | `tincap_mirror_n`      | mirror        | IN OUT VSS                              | lvt nfet mirror 1:2, W = 2 um, L = 0.5 um units, dummy ring, ptap ring |
 | `tincap_mirror_p`      | mirror        | IN OUT VDD                              | lvt pfet mirror 1:2, W = 2 um, L = 0.5 um units, dummy ring, ntap ring in its nwell |
@@ -20,15 +20,15 @@ netlist, the LEF and the symbol.
 | `tincap_pair_p`        | mos_pair      | INP OUTN TAIL INN OUTP VDD              | lvt pfet differential pair W = 4 um, L = 0.35 um, ABBA over BAAB, dummy ring, ntap ring in its nwell |
 | `tincap_pair_nvt`      | mos_pair      | INP OUTN TAIL INN OUTP VSS              | native nfet_03v3_nvt pair, two fingers per unit, thick-oxide, native and lvid markers over the whole array |
 | `tincap_cross_p`       | cross_pair    | OUTP OUTN VDD                           | lvt pfet cross-coupled pair, dummy ring, ntap ring in its nwell |
-| `tincap_delay_ntail`   | mos_array     | VBN KN TN VSS                           | delay-cell n tail (11 units) and keeper tail (2 units), lvt nfet W = 4 um, L = 1 um in one row, dummy ring, ptap ring |
-| `tincap_delay_npair`   | mos_pair      | INP OUTN TN INN OUTP VSS                | delay-cell lvt nfet pair, W = 2 um, L = 0.5 um, AB over BA, dummy ring, ptap ring |
-| `tincap_delay_nkeeper` | cross_pair    | OUTP OUTN KN VSS                        | delay-cell n keeper, lvt nfet W = 0.5 um, L = 0.35 um, sources on the keeper tail KN |
-| `tincap_delay_pkeeper` | cross_pair    | OUTP OUTN VDD                           | delay-cell p keeper, lvt pfet W = 0.42 um, L = 0.35 um, ntap ring in its nwell |
-| `tincap_delay_ppair`   | mos_pair      | INP OUTN TP INN OUTP VDD                | delay-cell lvt pfet pair, W = 2 um, L = 0.35 um, AB over BA, dummy ring, ntap ring in its nwell |
-| `tincap_delay_ptail`   | mos_array     | VBP TP VDD                              | delay-cell p tail, 22 lvt pfet units W = 4 um, L = 1 um in one row, dummy ring, ntap ring in its nwell |
+| `tincap_delay_ntail`   | mos_array     | VBN KN TN VSS                           | delay-cell n tail (20 units) and keeper tail (3 units), lvt nfet W = 1 um, L = 1.5 um in one row, dummy ring, ptap ring |
+| `tincap_delay_npair`   | mos_pair      | INP OUTN TN INN OUTP VSS                | delay-cell lvt nfet pair, W = 4.4 um, L = 0.5 um, AB over BA, dummy ring, ptap ring |
+| `tincap_delay_nkeeper` | cross_pair    | OUTP OUTN KN VSS                        | delay-cell n keeper, lvt nfet W = 0.8 um, L = 0.35 um, sources on the keeper tail KN |
+| `tincap_delay_pkeeper` | cross_pair    | OUTP OUTN VDD                           | delay-cell p keeper, lvt pfet W = 0.66 um, L = 0.35 um, ntap ring in its nwell |
+| `tincap_delay_ppair`   | mos_pair      | INP OUTN TP INN OUTP VDD                | delay-cell lvt pfet pair, W = 5.4 um, L = 0.35 um, AB over BA, dummy ring, ntap ring in its nwell |
+| `tincap_delay_ptail`   | mos_array     | VBP TP VDD                              | delay-cell p tail, 26 lvt pfet units W = 2 um, L = 1.5 um in one row, dummy ring, ntap ring in its nwell |
 | `tincap_delay_cell`    | delay_cell    | INP INN OUTP OUTN VCTRL VBN VBP VDD VSS | complementary current-steering stage: the six arrays above and two `tincap_varbank`, each array in its own ring |
-| `tincap_bias_nref`     | mirror        | IBIAS PREF VSS                          | n tail reference: two diode units on IBIAS and two units sinking the p reference, lvt nfet W = 4 um, L = 1 um |
-| `tincap_bias_pref`     | mos_array     | PREF VDD                                | p tail reference: four lvt pfet diode units W = 4 um, L = 1 um |
+| `tincap_bias_nref`     | mirror        | IBIAS PREF VSS                          | n tail reference: two diode units on IBIAS and two units sinking the p reference, lvt nfet W = 1 um, L = 1.5 um |
+| `tincap_bias_pref`     | mos_array     | PREF VDD                                | p tail reference: four lvt pfet diode units W = 2 um, L = 1.5 um |
 | `tincap_bias_nfilter`  | mos_array     | VSS VBN IBIAS VDD                       | n bias line series resistor, lvt pfet W = 0.42 um, L = 4 um in triode (gate on VSS), ntap ring in its nwell |
 | `tincap_bias_pfilter`  | mos_array     | VDD VBP PREF VSS                        | p bias line series resistor, lvt nfet W = 0.42 um, L = 4 um in triode (gate on VDD), ptap ring |
 | `tincap_bias_ncap`     | mim_array     | VSS VBN                                 | n bias line capacitor, four cap_mim_m3_1 units of 4 um x 4 um, top plate on VSS |
@@ -196,7 +196,7 @@ and two crossings (ff at 1.14 V and 85 C with low passives, ss at 1.14 V and
 
 | Target                | Deck            | Netlist    | What it gives |
 |-----------------------|-----------------|------------|---------------|
-| `make line`           | `delay_line.sp` | extracted  | a ten-cell line (D0 to D9) on the bias cell, over VCTRL at every corner, each point at a 50 % reference and at 45 % and 55 % with 2 fF more on every P output |
+| `make line`           | `delay_line.sp` | extracted  | a ten-cell line (D0 to D9) on the bias cell, over VCTRL at every corner of the sweep, each point at a 50 % reference and at 45 % and 55 % with 2 fF more on every P output |
 | `make line-schematic` | `delay_line.sp` | schematic  | the same before layout, with the n and p tail headroom of D4 at its output crossings |
 | `make mc`             | `delay_line.sp` | schematic  | 40 fixed-seed samples at tt and `VLOCK` with the kit's mismatch switch on, and three with it off |
 | `make bias`           | `bias.sp`       | schematic  | VBN, VSG of the p tails, the bias cell's current with IBIAS, and each bias line's corner frequency under ten cells |
@@ -212,7 +212,11 @@ load of one detector-input copy. The sweep writes `points.csv`, `corners.csv`
 (d_min at VDD, d_max at the pump floor `VFLOOR` = 0.2 V, the lock point, K_DL
 and the current there, monotonicity, and the worst rule figures over every
 condition from the floor up) and `budgets.csv` (the line range budget and the
-cell's rules). The fast corner's ceiling is the lesser of 1.6 T and 0.9 T / r,
+cell's rules). The sweep runs the specification's four corners, the two
+crossings and the skewed corners sf and fs at 1.14 V and 85 C, 1.14 V and
+-40 C and 1.26 V and -40 C. After it, each corner's lock bracket is narrowed
+by further nominal points until it is at most `LOCK_TOL` (10 mV) wide. The
+fast corner's ceiling is the lesser of 1.6 T and 0.9 T / r,
 with r passed as `RATIO`. `--reuse` summarises the logs of an earlier sweep
 again.
 
@@ -224,8 +228,12 @@ run took about 28 s of analysis time without the dummies, against about
 170 s with them, both with seven or eight runs sharing the eight cores. `make wiring` lists the extracted capacitance of each output to
 each neighbour net.
 
-The datasheet is `doc/delay_cell.rst`, and the first, current-mode cell's
-datasheet is kept as `doc/delay_cell_first.rst`. `doc/plot_delay.py` draws
+The datasheet is `doc/delay_cell.rst`. The first, current-mode cell's
+datasheet is kept as `doc/delay_cell_first.rst`, and that of the first
+sizing of the complementary stage as `doc/delay_cell_complementary_first.rst`.
+`studies/stage_study.py` runs the variants of `studies/stage_variants.py`
+(edited copies of the parameter sets) through the line sweep, the lock
+narrowing and the jitter tool; `make stage-study VARIANTS=...` calls it. `doc/plot_delay.py` draws
 the datasheet's plots from `points.csv`.
 
 ## 8 Jitter method
@@ -243,12 +251,15 @@ they are missing).
 |-----------------------|-------------------------------|---------------|
 | `make jitter-size`    | `delay_line.sp`, `cell_hold.sp`, `bias.sp` | the crossing levels of D4 at each `LOCKS` point, and per corner one source per device group and bias line in `size/sources.csv` |
 | `make jitter-static`  | `cell_hold.sp`                | a cell held at its crossing through 5 kOhm loads: the transient variance of each output with its sources against `.noise` from 1 MHz to 50 GHz, within 20 %, at tt and ss_1v14_85c |
-| `make jitter-density` | `trnoise_rc.sp`               | a known `trnoise` current into 1 kOhm and 1 pF: the variance against 2 NA^2 NT R / (4 C), and the 1/f part against NAMP^2 / (pi f), within 10 % |
+| `make jitter-density` | `trnoise_rc.sp`               | a known `trnoise` current into 1 kOhm and 1 pF: the variance against 2 NA^2 NT R / (4 C) with the RC at 0.1 ns and at 1.25 ns, within 5 %, and the 1/f part against NAMP^2 / (pi f), within 10 % |
 | `make jitter`         | `jitter_line.sp`              | the open line (D0 to D9, 10 fF per tap side) at each lock point, `SEEDS` runs of eight TAP8 edges with the device sources, with the bias lines' added, with the bias lines' alone, and one silent run |
 | `make jitter-extracted` | `jitter_line.sp`            | the same at tt on the extracted cell, with the schematic's sources |
 | `make noise`          | `delay_noise.sp`              | the output-referred estimate sqrt(9) sqrt(2 k T C_L F) / I at the balanced point |
 
-`python -m tincap.jitter summary --out DIR` reads the figures of an earlier
+Every source has the step `NT` (10 ps, the longest step at which the
+density deck holds at RC 0.1 ns). `--configs` of the line command also takes
+`tails`, `pairs` and `keepers`, which keep only those groups' sources live on
+the same netlist. `python -m tincap.jitter summary --out DIR` reads the figures of an earlier
 line run back from its folders. CI runs the sizing at tt and ss_1v14_85c,
 the static test, the density deck, the start of the line deck, and the
 planted bug `tests/faults/jitter_na_double.patch` (every source at twice its
