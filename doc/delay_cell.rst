@@ -357,3 +357,559 @@ those of the unchanged line.
 The benches simulate copies of the netlists without the dummy devices
 (every kit device whose terminals other than its bulk sit on one net).
 
+5. Results on the schematic
+===========================
+
+5.1 Line range
+--------------
+
+The table below gives, per locked corner, the line delay at VDD (d_min) and
+at the pump floor of 0.2 V (d_max), the lock point narrowed to 10 mV, K_DL
+there and the current per cell at lock. The figures come from the stage
+study's run of ``c9_chosen`` (``studies/stage_study.py --variants c9_chosen
+--corners tt,ss_1v14_85c,ss_1v14_m40c,ff_1v26_m40c --points 5 --lock-tol
+0.01 --skip-jitter``, 50 % reference, 2026-12-26), whose netlists are the
+drawn cell's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d_min (ns)
+     - d_max (ns)
+     - Lock VCTRL (V)
+     - K_DL (ns/V)
+     - Current at lock (uA)
+   * - tt
+     - 6.90
+     - 13.43
+     - 0.542
+     - -8.70
+     - 44.3
+   * - ss_1v14_85c
+     - 6.90
+     - 11.51
+     - 0.353
+     - -9.08
+     - 39.4
+   * - ss_1v14_m40c
+     - 7.68
+     - 12.40
+     - 0.441
+     - -7.99
+     - 33.6
+   * - ff_1v26_m40c
+     - 7.38
+     - 15.87
+     - 0.797
+     - -8.59
+     - 47.4
+
+Every locked corner meets the line range budget of plan 1.4: d_min at both
+slow corners is at most 0.85 T, d_max lies between 1.1 T and 1.8 T
+everywhere, the fast corner's d_max of 15.87 ns lies between 1.15 T and the
+lesser of 1.6 T and 0.9 T / r (r = 0.527, section 8), and the delay falls
+monotonically from the floor to VDD. The current at the tt lock point is
+44.3 uA against 45 uA. The lock points run from 0.353 V (ss_1v14_85c) to
+0.797 V (ff_1v26_m40c).
+
+The full sweep of ``tincap.characterise line`` at every corner of the sweep
+(the locked corners, the two crossings and the six skewed corners, four
+levels at three conditions) was started on 2026-12-26 and stopped after tt,
+ss_1v14_85c and ss_1v14_m40c had finished, because the jitter runs of
+section 6 needed the machine; the crossings and the skewed corners were not
+run for this cell, and stand in ``signoff/pending``.
+
+5.2 Rules of the cell
+---------------------
+
+The worst figure of each rule over every condition from the floor up
+(50 % reference, and 45 % and 55 % with 2 fF more on every P output) is given
+below for the three corners that the full sweep finished (``tincap.characterise
+line --reuse`` on its run folders, 2026-12-26), and, at the 50 % reference
+only, for ff_1v26_m40c from the stage study.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rail gap (% VDD)
+     - Crossing (% VDD)
+     - Odd-even (ps)
+     - Edges lost
+     - Tail margin n / p (mV)
+   * - tt
+     - 8.1
+     - +6.5
+     - 6.5
+     - 0
+     - 104 / 146
+   * - ss_1v14_85c
+     - 3.6
+     - +7.7
+     - 6.8
+     - 0
+     - -9 / 66
+   * - ss_1v14_m40c
+     - 5.6
+     - -11.3
+     - 11.0
+     - 0
+     - 65 / 84
+   * - ff_1v26_m40c (50 % only)
+     - 4.5
+     - +6.1
+     - 13.2
+     - 1 (at 0.2 V)
+     - 237 / 237
+
+No edge is lost at tt and at the slow corners from the floor up. At
+ff_1v26_m40c one crossing is missing from the last three periods at the
+floor of 0.2 V, even at the 50 % reference, where the line is 15.87 ns long
+and its outputs come only within 4.5 % of their rails; from 0.465 V up none
+is. Five rules are therefore not met. The outputs settle within 5 % of their rails everywhere from 0.45 V
+up, but at the floor with the 45 % and 55 % references the gap is 8.1 % at
+tt and 5.6 % at ss_1v14_m40c. The crossing lies 6 % to 11 % of VDD from
+VDD/2 against 2.5 %, and odd and even stage delays differ by 6.4 ps to
+13.2 ps against 5 ps. Both follow the varactors' capacitance step, whose
+place in the output swing moves with VCTRL, so no fixed ratio of n to p
+current holds the crossing at VDD/2 over the whole range (section 9). The n
+tail leaves saturation by up to 9 mV at ss_1v14_85c, at every level of the
+sweep, because the 4.4 um n pair needs about 0.2 V of overdrive at 100 uA
+there.
+
+6. Jitter of the line
+=====================
+
+The open line (D0 to D9, 10 fF per tap side, ideal reference) runs at each
+corner's lock point with the device sources of every cell and both bias
+lines' sources (``tincap.jitter size``, then ``tincap.jitter line --configs
+bias``, NT = 10 ps, runs of 2026-12-26). Each figure is the RMS of the TAP8
+edges with each edge's mean over the seeds removed, with its 95 % interval
+from the chi-square law.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock VCTRL (V)
+     - Seeds (edges)
+     - Jitter (ps)
+     - 95 % interval (ps)
+     - Hand, tails only (ps)
+   * - tt
+     - 0.5424
+     - 5 (40)
+     - 2.78
+     - 2.24 to 3.68
+     - 2.40
+   * - ss_1v14_m40c
+     - 0.4415
+     - 5 (40)
+     - 3.18
+     - 2.56 to 4.21
+     - 2.32
+
+The line's share is 3.0 ps. It is met at tt (2.78 ps) and missed at ss_1v14_m40c (3.18 ps, 1.06 times the share), and both intervals span 3.0 ps, so neither figure is decided against the share at this count of edges. The hand figure takes each
+output to slew on its tail's current for tau = T/8 and moves its crossing by
+sqrt(S tau / 2) / I (``tincap.jitter.hand_line_jitter``); it counts the
+tails only, and the split runs of section 9.1 put the tails at about 60 % of
+the variance, the pairs at about 20 % and the keepers at about 17 %.
+
+At ss_1v14_m40c the cell runs colder and at less current (33.6 uA at lock),
+but its thresholds are higher, so each pair device limits the current over a
+longer part of its input edge. Scaled at the same delay, the figure falls as
+one over the square root of the current, so the cell would meet the share
+at ss_1v14_m40c at about 50 uA per cell at the tt lock point,
+inside the 50.5 uA that the 600 uA row allows with 95 uA for the pump,
+detector and bias (plan 1.3). The current budget is not raised here.
+
+No noise runs were made at ss_1v14_85c and ff_1v26_m40c, nor at the
+crossings and the skewed corners: one 101 ns noise run of this cell took
+about 2,100 CPU s here (21 CPU s per simulated ns with the machine shared by
+about ten runs, against 8.8 s/ns for the first sizing in a similar load),
+and the session's CPU went to tt and ss_1v14_m40c. The bias lines were not
+run alone; their sources are part of every figure above.
+
+The ranking of two candidates on 64 edges at tt and ss_1v14_m40c was not
+made. The rebuilt scaled cell (variant ``scaled``, 45.6 uA) read 3.32 ps
+(2.67 to 4.39) at ss_1v14_m40c with its device sources over five seeds of
+the tool's own runs, and 2.93 ps at tt over four seeds of the split runs'
+form (section 9.1). Its interval and the chosen cell's overlap almost
+wholly, so the two are not told apart; the chosen cell was preferred for
+its rules (section 9), not for its jitter.
+
+7. Mismatch preview
+===================
+
+The 40-sample mismatch Monte Carlo of the line at tt and the tt lock point
+(``tincap.characterise mc --vctrl 0.5424``) was started on 2026-12-26 and
+stopped after a few samples, because the jitter runs of section 6 needed
+the machine. No spread of the second sizing is measured. On the first
+sizing the stage sigma was 20.8 ps, about 19.8 ps of it from the varactors
+(``doc/delay_cell_complementary_first.rst``, section 7). The second sizing's
+varactor units are 1.29 times larger in area, which by the varactors' area
+law would bring their share to about 17 ps and the expected worst spacing
+at 3 sigma to about 58 ps, still over the 45 ps that the line is allowed.
+That is an estimate, not a run, and the item stands in ``signoff/pending``.
+
+8. Tail fault
+=============
+
+``make tail-fault FAULT=tail_width POINTS=4`` applies
+``tests/faults/tail_width.patch`` (n tail and keeper tail units of 2 um
+instead of 1 um, p tail units of 4 um instead of 2 um) to a copy of the
+sources and sweeps its schematic line at ff_1v26_m40c, nominal condition
+(run of 2026-12-26). Its longest delay at the floor is 8.36 ns against
+15.87 ns for the unchanged line (stage study, section 5.1), so r = 0.527 at
+the floor and 0.489 at VDD (3.61 ns against 7.38 ns). The faulty line's
+longest delay lies below T, so a DLL carrying the fault cannot lock and the
+fault is caught, and r is within the rule's 0.65. The fast corner's ceiling
+0.9 T / r is 17.1 ns, above 1.6 T, so 16 ns binds. The second half of the
+target (its own unchanged line at ff_1v26_m40c) and the run with the n tail
+alone doubled (``FAULT=tail_width_n``) were stopped with the other runs and
+are not measured for this cell; on the first sizing the n tail alone gave
+r = 0.693.
+
+9. Stage study and recorded attempts
+====================================
+
+The first recorded attempt is the current-mode cell of
+``doc/delay_cell_first.rst``, the second the first sizing of this stage
+(``doc/delay_cell_complementary_first.rst``), which read 4.09 ps to 4.82 ps
+of line jitter at 29.6 uA per cell. The second sizing was found with
+``studies/stage_study.py`` on copies of the parameter sets
+(``studies/stage_variants.py``), on the schematic, in the order given below.
+Every variant below was built and run by the project's own line bench and
+jitter method; none is an exploratory deck.
+
+9.1 Where the noise comes from
+------------------------------
+
+The plan's scaled cell (strong tails of 1 um x 1.5 um n units and
+2 um x 1.5 um p units, every width of the first cell times 1.455 with the
+pairs widened to 5.8 um) was rebuilt as variant ``scaled`` and run with
+each group's sources alone at tt, on the same netlist and time grid (the
+others silent), from this session's run folders. The tails' run is the
+tool's own deck. The pairs', keepers' and every device's runs were made
+while the tool's sense form was being mended (DR-33): they read each switch
+source's current through a current-controlled copy into a resistor, which
+gives the same source value, and they are pointers rather than the tool's
+figures. The figures below are TAP8 jitter in ps with 95 % intervals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sources at tt (``scaled``, 45.6 uA at lock)
+     - Seeds
+     - Jitter (ps)
+   * - tails (n tail, keeper tail, p tail)
+     - 5
+     - 2.13 (1.71 to 2.81)
+   * - pairs (n and p input pairs)
+     - 5
+     - 1.26 (1.01 to 1.67)
+   * - keepers (n and p keeper devices)
+     - 2
+     - 1.13 (16 edges, no interval)
+   * - every device
+     - 4
+     - 2.93 (24 degrees)
+
+The tails carry about 60 % of the variance, the pairs about 20 % and the
+keepers about 17 %. The hand figure from the tails alone (each output slews
+on its tail for tau = T/8, so its crossing moves by sqrt(S tau / 2) / I,
+and the differential crossing takes the mean of both outputs) gives 2.50 ps
+for the tails, 1.17 times their simulated 2.13 ps: part of each edge is
+carried by the pair before the tail saturates, which the hand figure gives
+to the tail.
+
+Note how the pairs' share arises. Between edges the tail node sits at VSS,
+because the conducting pair device ties it to the low output. When the
+input rises, the device that turns on limits the current until its gate
+has risen by its overdrive and by the tail's saturation voltage, so over
+that part of the edge the pair device, not the tail, sets the current and
+its noise reaches the output unsuppressed. A low gm / I tail has the longer
+saturation voltage and so lengthens that phase. The same phase makes each
+output edge depend on the shape of the input edge: the ideal reference at
+D0 starts an alternation of odd and even stage delays that decays by only
+0.6 to 0.75 per stage, and with 5.8 um pairs it read 54 ps.
+
+9.2 Variants
+------------
+
+Each variant below was swept at tt and ss_1v14_m40c from the floor to VDD
+at the 50 % reference, with the lock point narrowed. The table gives the
+lock VCTRL, the current per cell at lock, the least tail margins (n, p),
+the worst crossing level, the worst odd-even difference and d_min and
+d_max, at tt and then at ss_1v14_m40c.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 9 9 11 10 10 12 13
+
+   * - Variant
+     - Corner
+     - Lock (V)
+     - uA at lock
+     - Tail margin n / p (mV)
+     - Crossing (% VDD)
+     - Odd-even (ps)
+     - d_min / d_max (ns)
+     - Run
+   * - ``scaled``
+     - tt
+     - 0.657
+     - 45.6
+     - 171 / 90
+     - +14.2
+     - 53.7
+     - 7.97 / 14.77
+     - scaled
+   * - ``scaled``
+     - ss_1v14_m40c
+     - 0.592
+     - 33.9
+     - 129 / 49
+     - +11.3
+     - 36.8
+     - 8.63 / 13.58
+     - scaled
+   * - ``b1``
+     - tt
+     - 0.773
+     - 40.9
+     - 137 / 169
+     - +5.7
+     - 32.9
+     - 8.58 / 15.78
+     - b1
+   * - ``b1``
+     - ss_1v14_m40c
+     - 0.779
+     - 29.6
+     - 88 / 102
+     - -12.5
+     - 35.1
+     - 9.57 / 14.63
+     - b1
+   * - ``scaled_pairs2``
+     - tt
+     - 0.535
+     - 36.3
+     - 59 / -43
+     - +18.0
+     - 13.0
+     - 6.08 / 14.61
+     - study/scaled_pairs2
+   * - ``scaled_pairs2``
+     - ss_1v14_m40c
+     - 0.455
+     - 27.3
+     - 24 / -50
+     - +13.0
+     - 3.7
+     - 6.85 / 13.50
+     - study/scaled_pairs2
+   * - ``c1_pairs_2_4``
+     - tt
+     - 0.518
+     - 39.2
+     - 55 / 29
+     - +19.2
+     - 19.4
+     - 5.93 / 14.09
+     - quick/c1_pairs_2_4
+   * - ``c1_pairs_2_4``
+     - ss_1v14_m40c
+     - 0.414
+     - 30.2
+     - 30 / 16
+     - +16.3
+     - 9.8
+     - 6.56 / 12.82
+     - quick/c1_pairs_2_4
+   * - ``c2_n90_p60``
+     - tt
+     - 0.552
+     - 36.2
+     - 21 / 80
+     - +13.5
+     - 5.6
+     - 6.30 / 14.45
+     - quick/c2_n90_p60
+   * - ``c2_n90_p60``
+     - ss_1v14_m40c
+     - 0.455
+     - 27.7
+     - 3 / 53
+     - +11.9
+     - 10.0
+     - 7.06 / 13.34
+     - quick/c2_n90_p60
+   * - ``c3_n90_p60_k3``
+     - tt
+     - 0.608
+     - 36.6
+     - 29 / 101
+     - +10.7
+     - 2.1
+     - 6.63 / 15.21
+     - quick/c3_n90_p60_k3
+   * - ``c3_n90_p60_k3``
+     - ss_1v14_m40c
+     - 0.498
+     - 28.0
+     - 8 / 60
+     - +10.3
+     - 11.0
+     - 7.35 / 13.87
+     - quick/c3_n90_p60_k3
+   * - ``c5_mid_pairs``
+     - tt
+     - 0.629
+     - 41.7
+     - 114 / 128
+     - +9.1
+     - 9.3
+     - 7.26 / 14.78
+     - quick/c5_mid_pairs
+   * - ``c5_mid_pairs``
+     - ss_1v14_m40c
+     - 0.524
+     - 31.7
+     - 76 / 76
+     - -8.6
+     - 7.4
+     - 7.99 / 13.48
+     - quick/c5_mid_pairs
+   * - ``c8_mid_centred``
+     - tt
+     - 0.559
+     - 44.3
+     - 107 / 146
+     - +6.6
+     - 6.7
+     - 6.97 / 13.65
+     - final_study/c8_mid_centred
+   * - ``c8_mid_centred``
+     - ss_1v14_m40c
+     - 0.458
+     - 33.6
+     - 71 / 85
+     - -10.8
+     - 11.0
+     - 7.75 / 12.59
+     - final_study/c8_mid_centred
+   * - ``c9_chosen``
+     - tt
+     - 0.542
+     - 44.3
+     - 106 / 146
+     - +6.5
+     - 6.5
+     - 6.90 / 13.43
+     - final_study/c9_chosen
+   * - ``c9_chosen``
+     - ss_1v14_m40c
+     - 0.441
+     - 33.6
+     - 71 / 85
+     - -10.7
+     - 11.0
+     - 7.68 / 12.40
+     - final_study/c9_chosen
+
+The variants' edits are the following.
+
+* ``scaled``: the plan's scaled cell as rebuilt: strong tails, 16 n and 32 p tail units, 3 keeper-tail units, pairs 5.8 um, keepers 0.73 and 0.61 um, varactor units 10.9 um.
+* ``b1``: scaled with 18 n and 22 p tail units and one keeper-tail unit.
+* ``scaled_pairs2``: scaled with 2 um n and p pairs.
+* ``c1_pairs_2_4``: scaled with a 2 um n pair and a 4 um p pair.
+* ``c2_n90_p60``: c1 with 18 n, 24 p tail units, one keeper-tail unit.
+* ``c3_n90_p60_k3``: c2 with three keeper-tail units.
+* ``c5_mid_pairs``: pairs 4 um and 5 um, 18 n, 26 p, three keeper-tail units.
+* ``c8_mid_centred``: c5 scaled by 1.09 with 20 n and 26 p tail units, 10 um varactor units.
+* ``c9_chosen``: c8 with 9.7 um varactor units.
+
+The first step, narrower pairs, cut the alternation: with 2 um pairs
+(``scaled_pairs2``) the worst odd-even difference fell from 54 ps to 13 ps
+at tt, because the pairs' gate-drain capacitance couples less of the input
+edge into the output and their gate load is smaller. It left the p tail out
+of saturation (down to -50 mV), since a 2 um p pair needs more overdrive at
+80 uA. A 4 um p pair (``c1``) restored the p tail but crossed 19 % of VDD
+high. Shifting current from the p tail to the n tail (``b1`` on the wide
+pairs, ``c2`` on the narrow ones) lowered the crossing, and three keeper-tail
+units (``c3``) brought the odd-even difference at tt to 2.1 ps, but the
+2 um n pair then left the n tail with 8 mV at ss_1v14_m40c. Pairs of 4 um
+(n) and 5 um (p) with the same currents and keeper (``c5``) keep both tails
+saturated by more than 70 mV at both corners, cross within 9.1 % of VDD and
+hold the odd-even difference under 9.3 ps, at 41.7 uA.
+
+The hand estimate of each step, from the split runs above, is that the
+pairs' share scales with the time in which the pair device limits the
+current, which grows with the pair's overdrive and the tail's saturation
+voltage, and the tails' share with N_n / I_n + N_p / I_p. Moving from equal
+tails of 80 uA to 100 uA (n) and 65 uA (p) changes the tails' sum by
+under 2 %, so the current split is chosen for the crossing, not for noise.
+
+``c5`` was then scaled to 45 uA. Its widths and currents times 1.09
+(``c7_mid_45ua``, varactor units 11.9 um) read 45.3 uA at the tt lock point
+and 17.32 ns at the fast corner's floor, over both limits. With the p tail
+back at 26 units and 10 um varactor units (``c8_mid_centred``) it read
+44.3 uA and 16.17 ns. With 9.7 um units (``c9_chosen``) the fast corner's
+floor reads 15.87 ns and ss_1v14_85c's 11.51 ns, inside the window of
+11 ns to 16 ns, and ``c9_chosen`` is the drawn cell. The window is narrow:
+the delay at the fast corner's floor is 1.38 times that at ss_1v14_85c's,
+against 1.45 allowed, so the varactor size has about 3 % of freedom.
+
+Degeneration of the n tail and a native n tail were not run in this study.
+The split runs put the tails at about 60 % of the rebuilt scaled cell's
+variance at tt, and a degenerated tail at a = 0.35 (N from 14.5 /V to about
+9.7 /V by the law of plan 1.3) would take about 20 % off the tails' variance,
+about 0.2 ps off a 2.9 ps line, while the n tail of the chosen cell has no
+headroom to spare at ss_1v14_85c (section 5.2).
+
+10. Status against the plan
+===========================
+
+The table below gives each rule of plan 1.3 and each budget of plan 1.4 for
+the second sizing on the schematic. Every unmet or unmeasured item stands in
+``signoff/pending`` with its figure and reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Rule or budget
+     - Second sizing (schematic)
+   * - d_min at both slow corners at most 0.85 T
+     - met (6.90 ns, 7.68 ns)
+   * - d_max at every corner from 1.1 T to below 1.8 T
+     - met at the locked corners (11.51 ns to 15.87 ns); crossings and
+       skewed corners not run
+   * - d_max at ff_1v26_m40c from 1.15 T to the lesser of 1.6 T and 0.9 T / r
+     - met (15.87 ns against 16 ns, r = 0.527)
+   * - d_min < T < d_max, monotonic from the floor
+     - met at the locked corners
+   * - outputs within 5 % of the rail, 45 % to 55 % reference, 2 fF
+     - not met at the floor (8.1 % at tt, 5.6 % at ss_1v14_m40c); met from
+       0.45 V up
+   * - no edge lost from the floor to VDD
+     - not met at ff_1v26_m40c at 0.2 V (one crossing missing at the 50 %
+       reference)
+   * - crossing within 5 % of VDD/2
+     - not met (6.1 % to 11.3 % of VDD)
+   * - odd-even at most 5 ps
+     - not met (6.4 ps to 13.2 ps)
+   * - at most 45 uA per cell at tt at the lock point
+     - met (44.3 uA)
+   * - tails saturated through the crossing
+     - not met at ss_1v14_85c (n tail -9 mV); met at the other locked corners
+   * - tail-fault ratio at most 0.65
+     - met with both tails doubled (0.527); n tail alone not run
+   * - line jitter within 3.0 ps (plan 1.7)
+     - not decided: 2.78 ps at tt and 3.18 ps at ss_1v14_m40c (5 and 5 seeds), other corners not run
+   * - worst adjacent spacing at 3 sigma at most 45 ps
+     - not measured (Monte Carlo stopped)
+   * - drawn cell at most 1,200 um2, wiring at most 30 fF per output
+     - not met (20,117 um2, 112 fF and 103 fF); the layout issue

@@ -417,8 +417,9 @@ delay-cell datasheet (second sizing, 2026-12-26) and of the jitter datasheet.
      - high
      - Candidates ranked on 64 edges; what gives way if the cut is not
        reached is stated.
-     - The chosen cell's open line at tt and ss_1v14_m40c, 8 seeds each
-       (delay-cell datasheet, section 6), and the ranking of section 9.
+     - The chosen cell's open line at tt and ss_1v14_m40c (delay-cell
+       datasheet, section 6). The 64-edge ranking of two candidates was not
+       run and stands in ``signoff/pending``.
    * - DR-29
      - Tail degeneration lets the tail-width fault escape (r near 0.87).
      - high

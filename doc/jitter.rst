@@ -285,6 +285,9 @@ had the earlier source forms of section 1 and so drew differently.
 3. Sources
 ==========
 
+Sections 3 to 7 give the first sizing of the delay cell, on which the method
+was built. The second sizing's sources and open line are in section 10.
+
 The table below gives each source's NA per corner from ``make jitter-size``
 of 2026-12-25, with the conducting edge, the current at the crossing and the
 white density at tt. Sources of one group sit in every cell of the line. A
@@ -685,3 +688,18 @@ marked 2026-12-26. The runs of 2026-12-26 had the source forms of section
        first nanosecond of the line and of the held cell per form
        (2026-12-26)
      - sense and source forms (section 1)
+
+10. Second sizing
+=================
+
+The second sizing of the delay cell (delay-cell datasheet, sections 1 and
+9) was sized by ``tincap.jitter size`` at its own lock points (tt 0.5424 V,
+ss_1v14_85c 0.3527 V, ss_1v14_m40c 0.4415 V, ff_1v26_m40c 0.7971 V,
+NT = 10 ps, run of 2026-12-26). The n tail's source is 1069 nA at tt
+(94.9 uA at the crossing, S / (4 k T I) = 14.5 /V) and the p tail's 536 nA
+(60.7 uA, 5.7 /V); each bias line's is 91 uV to 137 uV. On the held cell the
+static test reads 0.910 (OUTP) and 0.951 (OUTN) at tt and 0.959 and 0.949
+at ss_1v14_85c, over two seeds of 300 ns (``tincap.jitter static --seeds
+2``), within its 20 %.
+
+The open line at the lock points with every device's and both bias lines' sources (``tincap.jitter line --configs bias``) reads 2.78 ps at tt (2.24 to 3.68, 5 seeds) and 3.18 ps at ss_1v14_m40c (2.56 to 4.21, 5 seeds), against the line's share of 3.0 ps (delay-cell datasheet, section 6). A run took about 2124 CPU s (21 s per simulated ns) with about ten runs sharing the eight cores, so eight seeds at one corner cost about 4.7 CPU hours, about 2.4 h on two cores. The other corners were not run for this cell.
