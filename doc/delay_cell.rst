@@ -639,10 +639,14 @@ D0 starts an alternation of odd and even stage delays that decays by only
 ------------
 
 Each variant below was swept at tt and ss_1v14_m40c from the floor to VDD
-at the 50 % reference, with the lock point narrowed. The table gives the
-lock VCTRL, the current per cell at lock, the least tail margins (n, p),
-the worst crossing level, the worst odd-even difference and d_min and
-d_max, at tt and then at ss_1v14_m40c.
+at the 50 % reference with ``tincap.characterise line`` on its own built
+netlists. ``scaled`` and ``b1_n90_p55`` ran nine levels and take the lock point by
+interpolation; ``scaled_pairs2`` and the ``c`` variants ran four to seven
+levels with the lock bracket narrowed to 10 mV or 50 mV (the quick runs).
+The table gives the lock VCTRL, the current per cell at lock, the least
+tail margins (n, p), the worst crossing level, the worst odd-even difference
+and d_min and d_max, at tt and then at ss_1v14_m40c. The run column names
+the run folder of this session, which is not committed.
 .. list-table::
    :header-rows: 1
    :widths: 16 10 9 9 11 10 10 12 13
@@ -674,7 +678,7 @@ d_max, at tt and then at ss_1v14_m40c.
      - 36.8
      - 8.63 / 13.58
      - scaled
-   * - ``b1``
+   * - ``b1_n90_p55``
      - tt
      - 0.773
      - 40.9
@@ -683,7 +687,7 @@ d_max, at tt and then at ss_1v14_m40c.
      - 32.9
      - 8.58 / 15.78
      - b1
-   * - ``b1``
+   * - ``b1_n90_p55``
      - ss_1v14_m40c
      - 0.779
      - 29.6
@@ -822,7 +826,7 @@ d_max, at tt and then at ss_1v14_m40c.
 The variants' edits are the following.
 
 * ``scaled``: the plan's scaled cell as rebuilt: strong tails, 16 n and 32 p tail units, 3 keeper-tail units, pairs 5.8 um, keepers 0.73 and 0.61 um, varactor units 10.9 um.
-* ``b1``: scaled with 18 n and 22 p tail units and one keeper-tail unit.
+* ``b1_n90_p55``: scaled with 18 n and 22 p tail units and one keeper-tail unit.
 * ``scaled_pairs2``: scaled with 2 um n and p pairs.
 * ``c1_pairs_2_4``: scaled with a 2 um n pair and a 4 um p pair.
 * ``c2_n90_p60``: c1 with 18 n, 24 p tail units, one keeper-tail unit.
@@ -836,12 +840,12 @@ The first step, narrower pairs, cut the alternation: with 2 um pairs
 at tt, because the pairs' gate-drain capacitance couples less of the input
 edge into the output and their gate load is smaller. It left the p tail out
 of saturation (down to -50 mV), since a 2 um p pair needs more overdrive at
-80 uA. A 4 um p pair (``c1``) restored the p tail but crossed 19 % of VDD
-high. Shifting current from the p tail to the n tail (``b1`` on the wide
-pairs, ``c2`` on the narrow ones) lowered the crossing, and three keeper-tail
-units (``c3``) brought the odd-even difference at tt to 2.1 ps, but the
+80 uA. A 4 um p pair (``c1_pairs_2_4``) restored the p tail but crossed 19 % of VDD
+high. Shifting current from the p tail to the n tail (``b1_n90_p55`` on the wide
+pairs, ``c2_n90_p60`` on the narrow ones) lowered the crossing, and three keeper-tail
+units (``c3_n90_p60_k3``) brought the odd-even difference at tt to 2.1 ps, but the
 2 um n pair then left the n tail with 8 mV at ss_1v14_m40c. Pairs of 4 um
-(n) and 5 um (p) with the same currents and keeper (``c5``) keep both tails
+(n) and 5 um (p) with the same currents and keeper (``c5_mid_pairs``) keep both tails
 saturated by more than 70 mV at both corners, cross within 9.1 % of VDD and
 hold the odd-even difference under 9.3 ps, at 41.7 uA.
 
@@ -852,7 +856,7 @@ voltage, and the tails' share with N_n / I_n + N_p / I_p. Moving from equal
 tails of 80 uA to 100 uA (n) and 65 uA (p) changes the tails' sum by
 under 2 %, so the current split is chosen for the crossing, not for noise.
 
-``c5`` was then scaled to 45 uA. Its widths and currents times 1.09
+``c5_mid_pairs`` was then scaled to 45 uA. Its widths and currents times 1.09
 (``c7_mid_45ua``, varactor units 11.9 um) read 45.3 uA at the tt lock point
 and 17.32 ns at the fast corner's floor, over both limits. With the p tail
 back at 26 units and 10 um varactor units (``c8_mid_centred``) it read

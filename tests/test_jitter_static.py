@@ -24,6 +24,7 @@ CELLS = ["tincap_delay_cell", "tincap_varbank", "tincap_bias_ncap", "tincap_bias
 NETLISTS = [str(ROOT / f"build/spice/{name}.spice") for name in CELLS]
 LOCKS = "tt=0.5424,ss_1v14_85c=0.3527"
 BUG = ROOT / "tests/faults/jitter_na_double.patch"
+FIRST_SIZING = [str(ROOT / f"tests/cases/jitter/first_sizing/{name}.spice") for name in CELLS]
 CASES = ROOT / "tests/cases/jitter"
 
 
@@ -168,9 +169,9 @@ def current_tails(text):
     return changed
 
 
-def line_start(folder, text_of, sources, corner="ff_1v26_m40c", vctrl=0.7971, seed=101):
+def line_start(folder, text_of, sources, corner="ff_1v26_m40c", vctrl=0.7971, seed=101, cells=NETLISTS):
     table = ch.corners()
-    netlists = j.netlists_for(NETLISTS, folder / "netlists")
+    netlists = j.netlists_for(cells, folder / "netlists")
     noisy = j.write_noisy(netlists, sources, folder / "noisy", 0.0)
     noisy[0].write_text(text_of(noisy[0].read_text()))
     text = j.jitter_deck(table[corner], noisy, vctrl, periods=0)
@@ -182,12 +183,18 @@ def test_silent_line_passes_the_old_stop_at_the_fast_corner(sized, tmp_path):
     mine = [r for r in j.read_rows(sized / "sources.csv") if r["corner"] == "tt"]
     found = line_start(tmp_path / "now", lambda text: text, mine)
     assert found["sim_ns"] == pytest.approx(1.01, abs=0.01)
+    # the stop was found on the first sizing's cell at its own lock point,
+    # and its netlists are kept for it; the second sizing's cell passes
+    # 0.41 ns with either form
+    first = dict(cells=FIRST_SIZING, vctrl=0.770)
+    found = line_start(tmp_path / "first_now", lambda text: text, mine, **first)
+    assert found["sim_ns"] == pytest.approx(1.01, abs=0.01)
     with pytest.raises(j.JitterError, match="ngspice exit"):
-        line_start(tmp_path / "before", lambda text: current_tails(old_form(text)), mine)
+        line_start(tmp_path / "before", lambda text: current_tails(old_form(text)), mine, **first)
     log = (tmp_path / "before/run/run.log").read_text()
     assert re.search(r"Timestep too small; time = 4\.\d+e-10.*vsz_", log)
     # the mix of current and voltage sources makes the stop, not the sense form
-    found = line_start(tmp_path / "sense", old_form, mine)
+    found = line_start(tmp_path / "sense", old_form, mine, **first)
     assert found["sim_ns"] == pytest.approx(1.01, abs=0.01)
 
 
