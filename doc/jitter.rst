@@ -110,7 +110,12 @@ same switch fed through 10 kOhm, every one of four seeds stopped with a time
 step too small at NA = I0, and one of four at NA = 0.5 I0. In the present
 cell NA / I0 is at most 0.16 (n keeper at ss_1v14_m40c), so the gain reaches
 -1 only at a draw of 6 sigma. ``tests/test_jitter_static.py`` holds both
-cases and the silent line's stop (DR-33).
+cases and the silent line's stop (DR-33). That stop was found on the
+first sizing of the delay cell, whose netlists are kept for it in
+``tests/cases/jitter/first_sizing``. On the second sizing's netlists the
+test failed in a clean-clone run of 2026-12-26 (which of its cases was not
+read); the present form passes 0.41 ns on both cells, and the test runs
+both.
 
 A switch's source was first placed in series with its gate, referred there
 by gm. The static test of section 4 showed that form to be wrong here: the
