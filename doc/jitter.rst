@@ -707,4 +707,4 @@ static test reads 0.910 (OUTP) and 0.951 (OUTN) at tt and 0.959 and 0.949
 at ss_1v14_85c, over two seeds of 300 ns (``tincap.jitter static --seeds
 2``), within its 20 %.
 
-The open line at the lock points with every device's and both bias lines' sources (``tincap.jitter line --configs bias``) reads 2.78 ps at tt (2.24 to 3.68, 5 seeds) and 3.18 ps at ss_1v14_m40c (2.56 to 4.21, 5 seeds), against the line's share of 3.0 ps (delay-cell datasheet, section 6). A run took about 2124 CPU s (21 s per simulated ns) with about ten runs sharing the eight cores, so eight seeds at one corner cost about 4.7 CPU hours, about 2.4 h on two cores. The other corners were not run for this cell.
+The open line at the lock points with every device's and both bias lines' sources (``tincap.jitter line --configs bias``) reads 2.93 ps at tt (2.47 to 3.59, 8 seeds) and 3.35 ps at ss_1v14_m40c (2.83 to 4.11, 8 seeds), against the line's share of 3.0 ps (delay-cell datasheet, section 6). A run took about 1816 CPU s (18 s per simulated ns) with about ten runs sharing the eight cores, so eight seeds at one corner cost about 4.0 CPU hours, about 2.0 h on two cores. The other corners were not run for this cell.
