@@ -29,7 +29,8 @@ rising output the last part of the way to VDD.
 This is the second sizing of the stage. The first (4 um x 1 um tails at a
 gm / I of 16 /V and 10.5 /V, 2 um pairs) read 4.09 ps to 4.82 ps of line
 jitter at 29.6 uA per cell, set by the tails' noise per ampere. Its
-datasheet is kept as ``doc/delay_cell_complementary_first.rst``. The second
+datasheet is kept as the datasheet "tincap_delay_cell, first sizing of the
+complementary stage". The second
 sizing runs the tails in stronger inversion, makes the n tail 1.4 times the
 p tail, and sets the pairs' width between headroom and the memory of the
 input edge (section 9).
@@ -543,44 +544,138 @@ form (section 9.1). Its interval and the chosen cell's overlap almost
 wholly, so the two are not told apart; the chosen cell was preferred for
 its rules (section 9), not for its jitter.
 
-7. Mismatch preview
-===================
+7. Mismatch of the line
+=======================
 
-The 40-sample mismatch Monte Carlo of the line at tt and the tt lock point
-(``tincap.characterise mc --vctrl 0.5424``) was started on 2026-12-26 and
-stopped after a few samples, because the jitter runs of section 6 needed
-the machine. No spread of the second sizing is measured. On the first
-sizing the stage sigma was 20.8 ps, about 19.8 ps of it from the varactors
-(``doc/delay_cell_complementary_first.rst``, section 7). The second sizing's
-varactor units are 1.29 times larger in area, which by the varactors' area
-law would bring their share to about 17 ps and the expected worst spacing
-at 3 sigma to about 58 ps, still over the 45 ps that the line is allowed.
-That is an estimate, not a run, and the item stands in ``signoff/pending``.
+``tincap.characterise mc`` ran the line bench at tt and the tt lock point
+(VCTRL 0.5424 V) with the kit's mismatch switch on, 40 samples with the
+fixed seeds 1000 to 1039 (run of 2026-12-26, about 120 CPU s a sample, 17
+minutes on three cores). Each sample gives the rising and the falling edge
+launched at TAP0. The stage error is each stage delay less the sample's mean
+stage delay, since lock holds the mean at T/8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rising edge
+     - Falling edge
+     - Both
+   * - Stage error sigma, stages 2 to 8 (ps)
+     - 14.0 to 16.4
+     - 14.3 to 18.9
+     - 16.87
+   * - Worst spacing per sample, mean (ps)
+     - 27.2
+     - 30.6
+     - 28.9
+   * - Worst spacing per sample, sigma (ps)
+     - 7.6
+     - 8.4
+     -
+   * - Worst spacing, mean + 3 sigma (ps)
+     - 49.9
+     - 55.9
+     - 53.46
+   * - Largest worst spacing of the 40 samples (ps)
+     - 47.0
+     - 49.6
+     -
+   * - Line delay TAP8 - TAP0, sigma (ps)
+     - 211
+     - 193
+     - 202
+
+The worst adjacent spacing at 3 sigma is 53.5 ps against the 45 ps that
+this issue allows the line under the 60 ps row, so the spacing budget is not
+met. As a second calculation, ``tincap.characterise.worst_spacing`` draws
+20,000 lines of eight independent stage errors of the measured 16.87 ps
+with their mean removed and gives 53.1 ps, within 1 % of the samples'
+figure; the samples therefore behave as independent stages of one sigma.
+Meeting 45 ps needs a stage sigma of about 14.2 ps, 0.84 times the
+present one.
+
+The estimate made before this run (58 ps, from the first sizing's 20.8 ps
+stage sigma, 19.8 ps of it from its varactors, and the area law on the
+1.29 times larger varactor units) was 9 % high: the stronger tails and
+wider pairs of the second sizing match better as well. The split between the
+varactors and the transistors (``--varactors``) was not run for this cell.
+The spread of the line delay at a fixed VCTRL (202 ps) is taken up by lock,
+which moves VCTRL by about 23 mV at K_DL = -8.70 ns/V, inside the tt
+bracket. The line's share of static phase error under mismatch (second
+review, case 3) needs the DLL's taps bench and is not part of this run.
 
 8. Tail fault
 =============
 
-``make tail-fault FAULT=tail_width POINTS=4`` applies
-``tests/faults/tail_width.patch`` (n tail and keeper tail units of 2 um
-instead of 1 um, p tail units of 4 um instead of 2 um) to a copy of the
-sources and sweeps its schematic line at ff_1v26_m40c, nominal condition
-(run of 2026-12-26). Its longest delay at the floor is 8.36 ns against
-15.87 ns for the unchanged line (stage study, section 5.1), so r = 0.527 at
-the floor and 0.489 at VDD (3.61 ns against 7.38 ns). The faulty line's
-longest delay lies below T, so a DLL carrying the fault cannot lock and the
-fault is caught, and r is within the rule's 0.65. The fast corner's ceiling
-0.9 T / r is 17.1 ns, above 1.6 T, so 16 ns binds. The second half of the
-target (its own unchanged line at ff_1v26_m40c) and the run with the n tail
-alone doubled (``FAULT=tail_width_n``) were stopped with the other runs and
-are not measured for this cell; on the first sizing the n tail alone gave
-r = 0.693.
+``make tail-fault`` applies a fault patch to a copy of the sources and
+sweeps its schematic line at ff_1v26_m40c, nominal condition, with the
+unchanged line swept beside it. ``tests/faults/tail_width.patch`` draws the
+n tail and keeper tail units at 2 um instead of 1 um and the p tail units
+at 4 um instead of 2 um; ``tests/faults/tail_width_n.patch`` doubles the n
+tail and keeper tail alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Run (2026-12-26)
+     - d_max (ns)
+     - d_min (ns)
+     - r at the floor
+     - r at VDD
+     - Lock at ff_1v26_m40c
+   * - none
+     - ``make tail-fault FAULT=tail_width_n`` (reference, 9 points)
+     - 15.87
+     - 7.38
+     - 1
+     - 1
+     - locks at 0.797 V
+   * - both tails doubled
+     - ``make tail-fault FAULT=tail_width POINTS=4``
+     - 8.36
+     - 3.61
+     - 0.527
+     - 0.489
+     - none: d_max below T
+   * - n tail alone doubled
+     - ``make tail-fault FAULT=tail_width_n`` (9 points)
+     - 10.80
+     - 4.94
+     - 0.680
+     - 0.669
+     - locks at 0.316 V
+
+With both tails doubled the faulty line's longest delay lies below T, so a
+DLL carrying the fault cannot lock and the fault is caught, and r = 0.527
+is within the rule's 0.65. The fast corner's ceiling 0.9 T / r is then
+17.1 ns, above 1.6 T, so 16 ns binds.
+
+With the n tail alone doubled r is 0.680, above the rule's 0.65, and the
+faulty line still reaches T (its longest delay is 10.80 ns), so a DLL with
+this fault would lock at ff_1v26_m40c, near 0.32 V, and the fault would not
+be caught by lock. The cause is the complementary stage itself: each output
+is pulled by the n pair from the n tail and pushed by the p pair from the p
+tail, so the slewing current is shared and doubling one side cannot halve
+the delay. A hand estimate with the delay inversely proportional to the sum
+of the two tail currents (100 uA n, 65 uA p) gives 165 / 265 = 0.62; the
+measured 0.68 is higher because the n side's doubled current also moves the
+crossing and the varactors' operating range. On the first sizing the n tail
+alone gave r = 0.693. Bringing r with one tail alone below 0.65 would need
+one side to carry most of the slewing, as in the current-mode stage of the
+first attempt; the design is not changed for the fault's sake, and the row
+stands in ``signoff/pending``. Taken with this r, the fast corner's ceiling
+0.9 T / r of plan 1.4 would be 13.2 ns, and the line's 15.87 ns would
+exceed it; with the both-tails r it is met.
 
 9. Stage study and recorded attempts
 ====================================
 
-The first recorded attempt is the current-mode cell of
-``doc/delay_cell_first.rst``, the second the first sizing of this stage
-(``doc/delay_cell_complementary_first.rst``), which read 4.09 ps to 4.82 ps
+The first recorded attempt is the current-mode cell of the datasheet
+"First tincap_delay_cell: current-mode stage", the second the first sizing
+of this stage (datasheet "tincap_delay_cell, first sizing of the
+complementary stage"), which read 4.09 ps to 4.82 ps
 of line jitter at 29.6 uA per cell. The second sizing was found with
 ``studies/stage_study.py`` on copies of the parameter sets
 (``studies/stage_variants.py``), on the schematic, in the order given below.

@@ -190,3 +190,22 @@ VARIANTS.update({
         unit("tincap_varbank", 9.7, 0.5),
     ],
 })
+
+# Attempts at the n tail's margin at ss_1v14_85c (c9 sits 7 mV to 9 mV below
+# Vdsat there). The tail node is the n pair's gate level less its Vgs, so a
+# pair of larger W/L raises it by the fall of its overdrive. Hand estimate,
+# square law at 50 uA a side with u Cox about 250 uA/V2: Vov 0.21 V at
+# 4.4/0.5, 0.19 V at 5.5/0.5, 0.18 V at 4.4/0.35 and 0.17 V at 6.6/0.5, so
+# +20 mV, +30 mV and +36 mV at the tail. The wider pairs add 1.1 um2 and
+# 2.2 um2 of gate a side (two units), about 6 fF and 12 fF at 2/3 of
+# 8.4 fF/um2; the varactor units (four a side) lose 1.0 um2 and 2.0 um2 a
+# side, 8 fF and 17 fF at the varactors' top capacitance, so that the fast
+# corner's longest delay stays under its ceiling. The 0.35 um pair has
+# 0.66 um2 less gate a side and keeps the bank.
+VARIANTS.update({
+    "c10_npair_5p5":  VARIANTS["c9_chosen"] + [unit("tincap_delay_npair", 5.5, 0.5),
+                                               unit("tincap_varbank", 9.2, 0.5)],
+    "c11_npair_l035": VARIANTS["c9_chosen"] + [unit("tincap_delay_npair", 4.4, 0.35)],
+    "c12_npair_6p6":  VARIANTS["c9_chosen"] + [unit("tincap_delay_npair", 6.6, 0.5),
+                                               unit("tincap_varbank", 8.7, 0.5)],
+})
