@@ -69,13 +69,17 @@ VFLOOR   ?= 0.2
 LOCK_TOL ?= 0.01
 RATIO    ?= 0.527
 VLOCK    ?= 0.5424
+# PERIODS is the length of every line run in periods; the edge launched four
+# periods before the end is traced. 6 unless a corner's line still settles
+# (its drift figure), as at ff_1v26_m40c near the floor, which takes 12.
+PERIODS  ?= 6
 # VLOCK is the tt lock point of the second sizing (stage study, 2026-12-26)
 CHAR     := $(PY) -m tincap.characterise
 EXTRACTED = build/extracted/tincap_delay_cell.spice build/extracted/tincap_bias.spice
 SCHEMATIC = build/spice/tincap_delay_cell.spice build/spice/tincap_varbank.spice \
             $(addprefix build/spice/tincap_bias,$(addsuffix .spice,_ncap _pcap)) build/spice/tincap_bias.spice
 DELAY_SETS = $(wildcard params/tincap_delay_*.yaml params/tincap_bias*.yaml) params/tincap_varbank.yaml
-LINE_ARGS = --points $(POINTS) --vfloor $(VFLOOR) --ratio $(RATIO) --lock-tol $(LOCK_TOL) --jobs $(JOBS)
+LINE_ARGS = --points $(POINTS) --vfloor $(VFLOOR) --ratio $(RATIO) --lock-tol $(LOCK_TOL) --periods $(PERIODS) --jobs $(JOBS)
 
 build/extracted/%.spice: views
 	signoff extract signoff/tincap.toml $*

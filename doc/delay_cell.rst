@@ -324,8 +324,13 @@ point starts every tap at the level the reference sets at time zero (DR-1).
 Every point runs six periods at three conditions: a 50 % reference, and
 45 % and 55 % references with 2 fF more on every P output (DR-17).
 ``tincap.waves`` reads the waveforms. The line delay is TAP8 - TAP0 of the
-rising edge launched at TAP0 after two periods, and the stage delays at odd
-and even taps are compared for the rising and the falling edge. Over the
+rising edge launched at TAP0 four periods before the end of the run (after
+two periods in the usual run of six), and the stage delays at odd and even
+taps are compared for the rising and the falling edge. The drift is the
+line delay of the next period's rising edge less that of the traced one; it
+is not a rule, but a line that still settles reads tens of ps or more, and
+its run is then made longer (``--periods``, make variable ``PERIODS``),
+which moves the traced edge later by the same number of periods. Over the
 last three periods it reads the crossing level of P and N at every tap (as
 a fraction of VDD from VDD/2), the gap of every output to its rail between
 edges, and the crossings at every tap. On the schematic, Vds - Vdsat of one

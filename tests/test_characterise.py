@@ -197,6 +197,41 @@ def test_rules_pick_the_worst_in_both_orders(order):
     assert found["lost_edges"] == 1 and found["extra_edges"] == 2
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_greatest_drift_in_magnitude_is_kept_in_both_orders(order):
+    points = falling([14.0, 12.0, 10.0], start=0.2)
+    for p, drift in zip(points, (30.0, -50.0, math.nan)):
+        p["drift_ps"] = drift
+    assert ch.rules(points[::order], 0.2)["drift_ps"] == -50.0
+
+
+def test_no_drift_anywhere_reads_nan():
+    assert math.isnan(ch.rules(falling([14.0, 12.0], start=0.2), 0.2)["drift_ps"])
+
+
+@pytest.mark.parametrize("sim_ns, periods", [(61.0, 6), (121.0, 12), (141.0, 14)])
+def test_run_periods_from_the_simulated_time(sim_ns, periods):
+    assert ch.run_periods(sim_ns) == periods
+
+
+@pytest.mark.parametrize("sim_ns", [60.5, 0.5, math.nan, float("inf")])
+def test_a_run_of_no_whole_periods_fails(sim_ns):
+    with pytest.raises(SweepError):
+        ch.run_periods(sim_ns)
+
+
+def test_the_run_length_reaches_the_deck(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n")
+    text = ch.deck(ch.BENCH, ch.corners()["tt"], [netlist], {"periods": "12"})
+    assert ".param periods = 12" in text and ".param periods = 6" not in text
+
+
+def test_a_run_shorter_than_five_periods_is_refused(tmp_path, capsys):
+    assert ch.main(["line", str(tmp_path / "cell.spice"), "--out", str(tmp_path / "out"), "--periods", "4"]) == 1
+    assert "at least 5 periods" in capsys.readouterr().err
+
+
 def test_rules_below_the_floor_are_not_judged():
     points = falling([18.0, 12.0, 10.0], start=0.0)
     points[0].update(rail_gap=0.5, lost_edges=3)

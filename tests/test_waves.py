@@ -181,6 +181,53 @@ def test_a_table_read_back(tmp_path):
 
 
 # ============================================================================
+# Run length and drift
+# ============================================================================
+
+def settling_line(periods, early_stage=1.2e-9, stage=1.0e-9, settled_from=4, rise=0.4e-9):
+    """Taps of a line whose edges launched at TAP0 before period SETTLED_FROM
+    take EARLY_STAGE a stage and the later ones STAGE, over PERIODS periods.
+    TAP0 edges sit at START + k T, so the first after two periods is k = 3."""
+    time = np.arange(0, START + periods * T + STEP, STEP)
+    outputs = np.zeros((len(time), 18))
+    for tap in range(9):
+        edges = []
+        for k in range(periods + 3):
+            each = early_stage if k < settled_from else stage
+            base = START + k * T + tap * each
+            edges += [base, base + T / 2]
+        rising_first = tap % 2 == 0
+        p = ramp(time, [e - rise / 2 for e in edges], rise, first=0.0 if rising_first else VDD)
+        n = ramp(time, [e - rise / 2 for e in edges], rise, first=VDD if rising_first else 0.0)
+        outputs[:, 2 * tap], outputs[:, 2 * tap + 1] = p, n
+    return time, outputs, np.full_like(time, -8 * 20e-6)
+
+
+def test_a_run_of_six_periods_traces_the_first_edge_after_two():
+    found = waves.figures(*settling_line(6), VDD, T, START, 6)
+    assert math.isclose(found["line_delay_ns"], 9.6, abs_tol=0.02)
+    # the next period's edge has settled: 8 ns against 9.6 ns
+    assert math.isclose(found["drift_ps"], -1600.0, abs_tol=20.0)
+
+
+def test_a_longer_run_traces_a_later_edge_and_reads_no_drift():
+    found = waves.figures(*settling_line(8), VDD, T, START, 8)
+    assert math.isclose(found["line_delay_ns"], 8.0, abs_tol=0.02)
+    assert abs(found["drift_ps"]) < 20.0
+
+
+def test_a_line_that_slows_reads_a_positive_drift():
+    found = waves.figures(*settling_line(6, early_stage=1.0e-9, stage=1.1e-9), VDD, T, START, 6)
+    assert math.isclose(found["line_delay_ns"], 8.0, abs_tol=0.02)
+    assert math.isclose(found["drift_ps"], 800.0, abs_tol=20.0)
+
+
+def test_a_stalled_line_has_no_drift():
+    found = figures(line(drop=5))
+    assert math.isnan(found["drift_ps"])
+
+
+# ============================================================================
 # Listed misses
 # ============================================================================
 

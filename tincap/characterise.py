@@ -232,12 +232,20 @@ def read_line(text, folder):
     try:
         time_s, outputs, current = waves.read(folder / "line.dat")
         found.update(waves.figures(time_s, outputs, current, found["vdd_v"], PERIOD * 1e-9,
-                                   START * 1e-9, PERIODS))
+                                   START * 1e-9, run_periods(found["sim_ns"])))
     except waves.WaveError as error:
         raise SweepError(str(error)) from None
     if (folder / "tails.dat").exists():
         found.update(tail_margins(folder, time_s, outputs))
     return found
+
+
+def run_periods(sim_ns):
+    """Periods of a line run from its simulated time (START plus whole periods)."""
+    periods = (sim_ns - START) / PERIOD
+    if not math.isfinite(periods) or abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise SweepError(f"a run of {sim_ns:g} ns is not {START:g} ns and whole periods of {PERIOD:g} ns")
+    return round(periods)
 
 
 def read_bias(text, folder):
@@ -333,7 +341,8 @@ def tail_margins(folder, time_s, outputs):
     if table.shape[1] < 5:
         raise SweepError(f"tails.dat: {table.shape[1]} columns, expected time and four vectors")
     tap = int(PROBED_CELL[2:])
-    start = (START + (PERIODS - waves.WINDOW) * PERIOD) * 1e-9
+    periods = round((time_s[-1] * 1e9 - START) / PERIOD)
+    start = (START + (periods - waves.WINDOW) * PERIOD) * 1e-9
     edges = [t for t, _, _ in waves.crossings(time_s, waves.differential(outputs, tap)) if t >= start]
     if not edges:
         return {"tail_n_mv": math.nan, "tail_p_mv": math.nan}
@@ -504,6 +513,10 @@ def rules(points, vfloor):
         "cross_level": worst_level,
         "lost_edges": sum(p["lost_edges"] + p["stalled"] for p in reach),
         "extra_edges": sum(p["extra_edges"] for p in reach),
+        # not a rule: the line delay's change over the period after the
+        # traced edge, greatest in magnitude, read where the line switched
+        "drift_ps": max((p.get("drift_ps", math.nan) for p in reach
+                         if not math.isnan(p.get("drift_ps", math.nan))), key=abs, default=math.nan),
     }
     for side in ("n", "p"):
         values = [p[f"tail_{side}_mv"] for p in reach
@@ -748,6 +761,8 @@ def corner_rows(found, names, vfloor):
 
 def line(args, table):
     base = {"ctap": args.ctap} if args.ctap else {}
+    if args.periods != PERIODS:
+        base["periods"] = str(args.periods)
     found, errors, notes = line_points(
         args.netlists, args.out, args.corner_list, lambda c: levels(c["vdd"], args.vfloor, args.points),
         args.condition_list, args.jobs, base, args.lock_tol, args.vfloor, args.lock_rounds, args.reuse)
@@ -773,6 +788,8 @@ def mc(args, table):
     for index in range(args.samples):
         seed = args.seed + index
         overrides = {"vctrl": f"{args.vctrl:.4f}"}
+        if args.periods != PERIODS:
+            overrides["periods"] = str(args.periods)
         mismatch = False if args.off else ("varactors" if args.varactors else True)
         tasks.append(("tt", f"seed_{seed}", overrides, {"seed": seed, "mismatch": mismatch}))
     found, errors = sweep(args.netlists, args.out, tasks, args.jobs)
@@ -876,6 +893,8 @@ def main(argv=None):
     parser.add_argument("--ratio", type=float, default=None, help="tail-fault delay ratio r")
     parser.add_argument("--vctrl", type=float, default=0.45)
     parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--periods", type=int, default=PERIODS,
+                        help="periods of every line run; the edge launched four periods before the end is traced")
     parser.add_argument("--seed", type=int, default=1000)
     parser.add_argument("--off", action="store_true", help="mismatch switch off (mc)")
     parser.add_argument("--varactors", action="store_true", help="mismatch of the varactors alone (mc)")
@@ -894,6 +913,8 @@ def main(argv=None):
         unknown += [n for n in args.condition_list if n not in CONDITIONS]
         if unknown:
             raise SweepError(f"unknown corner or condition {', '.join(unknown)}")
+        if args.periods < waves.WINDOW + 2:
+            raise SweepError(f"a line run needs at least {waves.WINDOW + 2} periods, not {args.periods}")
         args.out.mkdir(parents=True, exist_ok=True)
         commands = {"line": line, "mc": mc, "bias": bias, "ratio": ratio, "wiring": wiring}
         errors = commands[args.command](args, table)

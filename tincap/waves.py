@@ -7,7 +7,10 @@ The table holds time and, for taps 0 to 8, the P and N outputs, then the
 line supply current. Tap k is taken as P - N for even k and N - P for odd k,
 because every cell takes its input crossed. Every figure comes from the
 steady part of the run: the last three periods, or the edges launched at
-TAP0 after two periods.
+TAP0 four periods before the end (after two periods in a run of six). The
+drift is the rising edge's line delay one period after the traced edge less
+the traced edge's: a line that still settles reads a drift of tens of ps
+or more, and wants a longer run.
 """
 
 import math
@@ -83,7 +86,7 @@ def figures(time, outputs, current, vdd, period, tstart, periods, cells=8):
     if time[-1] < end - period * 1e-3:
         raise WaveError(f"run ends at {time[-1] * 1e9:.2f} ns, before {end * 1e9:.2f} ns")
     edges = [crossings(time, differential(outputs, tap)) for tap in range(TAPS)]
-    launch = tstart + 2 * period
+    launch = tstart + (periods - WINDOW - 1) * period
     found = {}
 
     # traced edges: delays, stage delays, odd against even
@@ -101,6 +104,12 @@ def figures(time, outputs, current, vdd, period, tstart, periods, cells=8):
         found[f"{name}_odd_even_ps"] = float(np.mean(stages[0::2]) - np.mean(stages[1::2]))
         found[f"{name}_stages_ps"] = [float(s) for s in stages]
     found["line_delay_ns"] = found["rise_line_ns"]
+    rises = [t for t, s, _ in edges[0] if s == 1 and t > launch]
+    times = trace(edges, rises[1], 1) if len(rises) > 1 and not math.isnan(found["rise_line_ns"]) else None
+    if times is None or max(np.diff(times)) > period / 2:
+        found["drift_ps"] = math.nan
+    else:
+        found["drift_ps"] = ((times[-1] - times[0]) * 1e9 - found["rise_line_ns"]) * 1e3
     found["odd_even_ps"] = max(abs(found["rise_odd_even_ps"]), abs(found["fall_odd_even_ps"]))
     found["stalled"] = int(stalled)
 
