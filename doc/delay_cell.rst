@@ -977,6 +977,112 @@ variance at tt, and a degenerated tail at a = 0.35 (N from 14.5 /V to about
 about 0.2 ps off a 2.9 ps line, while the n tail of the chosen cell has no
 headroom to spare at ss_1v14_85c (section 5.2).
 
+9.3 The n tail's margin at ss_1v14_85c
+--------------------------------------
+
+The chosen cell's n tail sits 7 mV (lock point) to 9 mV (worst level) below
+Vdsat at ss_1v14_85c. The tail node is the n pair's gate level less its
+gate-source voltage, so a pair of larger W/L raises it by the fall of its
+overdrive. By the square law at 50 uA a side (u Cox about 250 uA/V2) the
+overdrive is 0.21 V at 4.4/0.5, 0.19 V at 5.5/0.5, 0.18 V at 4.4/0.35 and
+0.17 V at 6.6/0.5, so the tail node should rise by about 20 mV, 30 mV and
+36 mV. The wider pairs add 1.1 um2 and 2.2 um2 of gate a side, about 6 fF
+and 12 fF, and their varactor units were shortened by 0.5 um and 1.0 um
+(8 fF and 17 fF a side at the varactors' top capacitance) to keep the fast
+corner's longest delay under its ceiling. Three variants of ``c9_chosen``
+were run by ``studies/stage_study.py --corners ss_1v14_85c,ff_1v26_m40c
+--skip-jitter`` (run folder ``tails_study``, 2026-12-26), seven levels and
+the lock bracket narrowed to 10 mV, 50 % reference, runs of six periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 9 10 12 10 10 12
+
+   * - Variant
+     - Corner
+     - Lock (V)
+     - uA at lock
+     - Tail margin n / p (mV)
+     - Crossing (% VDD)
+     - Odd-even (ps)
+     - d_min / d_max (ns)
+   * - ``c9_chosen``
+     - ss_1v14_85c
+     - 0.353
+     - 39.4
+     - -7 / 66
+     - +7.7
+     - 6.8
+     - 6.90 / 11.51
+   * - ``c9_chosen``
+     - ff_1v26_m40c
+     - 0.797
+     - 47.4
+     - 237 / 237
+     - +6.1
+     - 13.2
+     - 7.38 / 15.87
+   * - ``c10_npair_5p5`` (n pair 5.5/0.5, varactor units 9.2 um)
+     - ss_1v14_85c
+     - 0.360
+     - 40.7
+     - 19 / 72
+     - +5.8
+     - 8.2
+     - 7.23 / 11.44
+   * - ``c10_npair_5p5``
+     - ff_1v26_m40c
+     - 0.838
+     - 48.4
+     - 259 / 236
+     - +6.0
+     - 13.4
+     - 7.92 / 15.91
+   * - ``c11_npair_l035`` (n pair 4.4/0.35)
+     - ss_1v14_85c
+     - 0.262
+     - 39.8
+     - -9 / 64
+     - +7.5
+     - 5.5
+     - 6.05 / 10.64
+   * - ``c11_npair_l035``
+     - ff_1v26_m40c
+     - 0.704
+     - 48.2
+     - 235 / 229
+     - +8.3
+     - 10.3
+     - 6.56 / 15.05
+   * - ``c12_npair_6p6`` (n pair 6.6/0.5, varactor units 8.7 um)
+     - ss_1v14_85c
+     - 0.380
+     - 41.7
+     - 38 / 74
+     - -5.8
+     - 8.6
+     - 7.61 / 11.47
+   * - ``c12_npair_6p6``
+     - ff_1v26_m40c
+     - 0.888
+     - 49.2
+     - 276 / 241
+     - +4.9
+     - 21.2
+     - 8.48 / 15.96
+
+The wider pairs raise the n tail's margin by 26 mV (5.5 um) and 45 mV
+(6.6 um), a little more than the hand estimate's 20 mV and 36 mV. The
+shorter pair raises it by nothing (its least margin falls by 2 mV), against
+the estimate's 30 mV: the square law with one u Cox for both lengths does
+not describe the kit's lvt nfet at 0.35 um (the cause was not studied), and
+its line is too fast at ss_1v14_85c (d_max 10.64 ns, under 11 ns). The
+6.6 um pair doubles the fast corner's odd-even difference (21.2 ps), as the
+wide pairs of section 9.2 did. ``c10_npair_5p5`` meets the tails rule at
+ss_1v14_85c by 19 mV with the other figures near the chosen cell's. It is
+the second candidate of the 64-edge ranking (section 6), and its full sweep,
+mismatch and tail-fault runs were not made in this issue.
+
 10. Status against the plan
 ===========================
 
