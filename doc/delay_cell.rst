@@ -515,8 +515,26 @@ from the chi-square law.
      - 3.35
      - 2.83 to 4.11
      - 2.32
+   * - ss_1v14_85c
+     - 0.3527
+     - 5 (40)
+     - 2.89
+     - 2.32 to 3.82
+     - 2.53
+   * - ff_1v26_m40c
+     - 0.7971
+     - 5 (40)
+     - 2.93
+     - 2.36 to 3.88
+     - 2.27
 
-The line's share is 3.0 ps. It is met at tt (2.93 ps) and missed at ss_1v14_m40c (3.35 ps, 1.12 times the share), and both intervals span 3.0 ps, so neither figure is decided against the share at this count of edges. The hand figure takes each
+The line's share is 3.0 ps. It is met at tt (2.93 ps), ss_1v14_85c
+(2.89 ps) and ff_1v26_m40c (2.93 ps) and missed at ss_1v14_m40c (3.35 ps,
+1.12 times the share); every interval spans 3.0 ps, so no figure is decided
+against the share at this count of edges. The runs at ss_1v14_85c and
+ff_1v26_m40c (run folder ``j5``, 2026-12-26) are the tool's own five seeds
+each and cost 11.8 and 14.4 CPU s per simulated ns, about 1,000 s to
+1,400 s a seed with the machine shared by eight to ten runs. The hand figure takes each
 output to slew on its tail's current for tau = T/8 and moves its crossing by
 sqrt(S tau / 2) / I (``tincap.jitter.hand_line_jitter``); it counts the
 tails only, and the split runs of section 9.1 put the tails at about 60 % of
@@ -530,11 +548,12 @@ at ss_1v14_m40c at about 55 uA per cell at the tt lock point,
 beyond the 50.5 uA that the 600 uA row allows with 95 uA for the
 pump, detector and bias (plan 1.3). The current budget is not raised here.
 
-No noise runs were made at ss_1v14_85c and ff_1v26_m40c, nor at the
-crossings and the skewed corners: one 101 ns noise run of this cell took
-about 1,800 CPU s here (18 CPU s per simulated ns with the machine shared by
-eight to ten runs, against 8.8 s/ns for the first sizing in a similar load),
-and the session's CPU went to tt and ss_1v14_m40c. Seeds 101 to 105 of each
+No noise runs were made at the crossings and the skewed corners: one
+101 ns noise run of this cell takes 1,000 s to 1,800 CPU s here (12 to 18
+CPU s per simulated ns with the machine shared by eight to ten runs,
+against 8.8 s/ns for the first sizing in a similar load), and the CPU went
+to the four locked corners and the second candidate. At tt and
+ss_1v14_m40c, seeds 101 to 105 of each
 corner are the tool's own runs; seeds 106 to 108 were started by a shell
 loop from the same deck (``run.sp`` of seed 101, as the deck does not depend
 on the seed) in a process-id namespace as process SEED, as the tool does,
