@@ -103,6 +103,9 @@ def check_netlists(folder, netlists, markers, force):
 # ============================================================================
 
 TEXT_FIELDS = ("corner", "label", "condition")
+# figures that points of line runs made before the figure existed lack; an
+# empty one reads as not measured (NaN), any other text is refused
+LATER_FIGURES = ("drift_ps",)
 
 
 def read_points(path):
@@ -113,6 +116,9 @@ def read_points(path):
         for key, value in row.items():
             if key in TEXT_FIELDS:
                 point[key] = value
+                continue
+            if key in LATER_FIGURES and value == "":
+                point[key] = math.nan
                 continue
             try:
                 point[key] = float(value)

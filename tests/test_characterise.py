@@ -729,6 +729,22 @@ def test_points_read_back_as_numbers(tmp_path):
         study.read_points(tmp_path / "bad.csv")
 
 
+def test_points_without_a_later_figure_read_it_as_unmeasured(tmp_path):
+    study = study_module()
+    ch.write_csv(tmp_path / "points.csv", [dict(corner="tt", label="a", vctrl_v=0.2, drift_ps=-3.0),
+                                           dict(corner="tt", label="b", vctrl_v=0.4)])
+    found = study.read_points(tmp_path / "points.csv")
+    assert found["tt"][0]["drift_ps"] == -3.0 and math.isnan(found["tt"][1]["drift_ps"])
+    # an empty figure that every run has, or a garbled drift, is still refused
+    ch.write_csv(tmp_path / "bad.csv", [dict(corner="tt", label="a", vctrl_v=0.2, line_delay_ns=1.0),
+                                        dict(corner="tt", label="b", vctrl_v=0.4)])
+    with pytest.raises(study.StudyError):
+        study.read_points(tmp_path / "bad.csv")
+    ch.write_csv(tmp_path / "bad2.csv", [dict(corner="tt", label="a", vctrl_v=0.2, drift_ps="-3 ps")])
+    with pytest.raises(study.StudyError):
+        study.read_points(tmp_path / "bad2.csv")
+
+
 def test_finished_runs_of_other_netlists_are_refused(tmp_path):
     study = study_module()
     netlist, marker = tmp_path / "cell.spice", tmp_path / "points.csv"
