@@ -61,13 +61,14 @@ signoff: views
 # and at 45 % and 55 % duty with 2 fF more on every P output, then nominal
 # points inside each lock bracket until it is LOCK_TOL volts wide. RATIO is
 # the tail-fault delay ratio r at ff_1v26_m40c at the pump floor, which sets
-# the fast corner's ceiling; 0.527 is the figure of make tail-fault on the
-# schematic of 2026-12-25. JOBS ngspice runs at a time.
+# the fast corner's ceiling; 0.536 is the figure of the second sizing's
+# schematic with runs of twelve periods (2026-12-26). JOBS ngspice runs at a
+# time.
 JOBS     ?= 7
 POINTS   ?= 9
 VFLOOR   ?= 0.2
 LOCK_TOL ?= 0.01
-RATIO    ?= 0.527
+RATIO    ?= 0.536
 VLOCK    ?= 0.5424
 # PERIODS is the length of every line run in periods; the edge launched four
 # periods before the end is traced. 6 unless a corner's line still settles
@@ -102,8 +103,12 @@ wiring: build/extracted/tincap_delay_cell.spice
 	$(CHAR) wiring $< --out build/char/wiring
 
 # both tails at twice their width, on a copy of the sources, swept on the
-# schematic at the fast corner; FAULT picks the patch
+# schematic at the fast corner in runs of FAULT_PERIODS periods, since the
+# unchanged line still settles near the floor there in six; FAULT picks the
+# patch
 FAULT ?= tail_width
+FAULT_PERIODS ?= 12
+tail-fault: PERIODS = $(FAULT_PERIODS)
 tail-fault:
 	rm -rf build/fault/$(FAULT) && mkdir -p build/fault/$(FAULT)
 	git ls-files | grep -v '^tests/faults/' | rsync -a --files-from=- . build/fault/$(FAULT)/

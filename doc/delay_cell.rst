@@ -404,36 +404,97 @@ drawn cell's.
      - 0.441
      - -7.99
      - 33.6
-   * - ff_1v26_m40c
+   * - ff_1v26_m40c (runs of 12 periods)
      - 7.38
-     - 15.87
+     - 15.60
      - 0.797
      - -8.59
      - 47.4
+   * - ff_1v14_85c (crossing)
+     - 6.45
+     - 13.41
+     - 0.567
+     - -9.77
+     - 51.1
+   * - ss_1v14_85c_rclow (crossing)
+     - 6.90
+     - 11.56
+     - 0.355
+     - -9.16
+     - 39.3
+   * - sf_1v14_85c
+     - 6.73
+     - 10.95
+     - 0.299
+     - -8.88
+     - 41.2
+   * - sf_1v14_m40c
+     - 7.72
+     - 12.04
+     - 0.423
+     - -7.35
+     - 34.3
+   * - sf_1v26_m40c
+     - 7.66
+     - 12.59
+     - 0.515
+     - -6.27
+     - 39.9
+   * - fs_1v14_85c
+     - 6.57
+     - 13.55
+     - 0.599
+     - -9.94
+     - 49.6
+   * - fs_1v14_m40c
+     - 7.18
+     - 15.18
+     - 0.687
+     - -10.05
+     - 40.1
+   * - fs_1v26_m40c
+     - 7.23
+     - 15.77
+     - 0.804
+     - -9.54
+     - 46.3
+
+The rows below the first three come from ``tincap.characterise line`` at
+nine levels and three conditions with the lock bracket narrowed to 10 mV
+(run folders ``sweep_ff12``, ``sweep_cross`` and ``sweep_skewed``,
+2026-12-26). At ff_1v26_m40c the line still settles near the floor within
+a run of six periods: the edge traced after two periods read 15.87 ns with
+a drift of -119 ps over the next period, and a run of twelve periods
+(``--periods 12``, the traced edge after eight) reads 15.60 ns with a drift
+of -1.8 ps. The other corners read drifts of at most 2 ps at the floor in
+runs of six periods, except fs_1v14_m40c (-31 ps) and fs_1v26_m40c
+(-107 ps), whose d_max are therefore read some 0.1 ns to 0.3 ns long.
 
 Every locked corner meets the line range budget of plan 1.4: d_min at both
-slow corners is at most 0.85 T, d_max lies between 1.1 T and 1.8 T
-everywhere, the fast corner's d_max of 15.87 ns lies between 1.15 T and the
-lesser of 1.6 T and 0.9 T / r (r = 0.527, section 8), and the delay falls
-monotonically from the floor to VDD. The current at the tt lock point is
-44.3 uA against 45 uA. The lock points run from 0.353 V (ss_1v14_85c) to
-0.797 V (ff_1v26_m40c).
-
-The full sweep of ``tincap.characterise line`` at every corner of the sweep
-(the locked corners, the two crossings and the six skewed corners, four
-levels at three conditions) was started on 2026-12-26 and stopped after tt,
-ss_1v14_85c and ss_1v14_m40c had finished, because the jitter runs of
-section 6 needed the machine; the crossings and the skewed corners were not
-run for this cell, and stand in ``signoff/pending``.
+slow corners is at most 0.85 T, d_max lies between 1.1 T and 1.8 T, the
+fast corner's d_max of 15.60 ns lies between 1.15 T and the lesser of 1.6 T
+and 0.9 T / r (r = 0.536, section 8), and the delay falls monotonically
+from the floor to VDD. The current at the tt lock point is 44.3 uA against
+45 uA. Every crossing and skewed corner has a lock point and falls
+monotonically, with d_min at most 0.85 T at the sf and fs corners, but
+sf_1v14_85c's d_max of 10.95 ns lies 0.05 ns under 1.1 T, so the line range
+budget is missed there. The lock points run from 0.299 V (sf_1v14_85c) to
+0.804 V (fs_1v26_m40c). One line run of this cell costs about 1.6 CPU s per
+simulated ns on the schematic (61 ns, about 100 s; 121 ns, about 200 s),
+and a corner of the sweep about 2,300 CPU s to 3,300 CPU s (5,500 CPU s at
+twelve periods), so the full sweep of twelve corners takes about
+35,000 CPU s, 80 minutes on 8 cores and about 5 hours on 2.
 
 5.2 Rules of the cell
 ---------------------
 
 The worst figure of each rule over every condition from the floor up
 (50 % reference, and 45 % and 55 % with 2 fF more on every P output) is given
-below for the three corners that the full sweep finished (``tincap.characterise
-line --reuse`` on its run folders, 2026-12-26), and, at the 50 % reference
-only, for ff_1v26_m40c from the stage study.
+below: tt and the slow corners from the sweep of four levels of the first
+sweep (``tincap.characterise line --reuse`` on its run folders) and the
+stage study, the other corners from the sweeps of section 5.1 (nine levels,
+three conditions; ff_1v26_m40c in runs of twelve periods), all of
+2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -462,27 +523,91 @@ only, for ff_1v26_m40c from the stage study.
      - 11.0
      - 0
      - 65 / 84
-   * - ff_1v26_m40c (50 % only)
-     - 4.5
-     - +6.1
-     - 13.2
-     - 1 (at 0.2 V)
-     - 237 / 237
+   * - ff_1v26_m40c
+     - 19.7 (0.35 V); none at 0.2 V
+     - +7.6
+     - 16.9 (75 at 0.35 V, 45 %)
+     - 14 (0.2 V, 45 % and 55 %)
+     - 226 / 216
+   * - ff_1v14_85c
+     - 9.4
+     - +9.9
+     - 8.8
+     - 0
+     - 42 / 67
+   * - ss_1v14_85c_rclow
+     - 3.6
+     - +8.3
+     - 7.7
+     - 0
+     - -9 / 62
+   * - sf_1v14_85c
+     - 3.2
+     - -7.1
+     - 4.2
+     - 0
+     - 42 / 71
+   * - sf_1v14_m40c
+     - 5.8
+     - -14.2
+     - 9.8
+     - 0
+     - 107 / 71
+   * - sf_1v26_m40c
+     - 8.7
+     - -11.8
+     - 5.9
+     - 0
+     - 205 / 155
+   * - fs_1v14_85c
+     - 9.2
+     - +12.8
+     - 17.2
+     - 0
+     - -13 / 26
+   * - fs_1v14_m40c
+     - 20.2
+     - +10.2
+     - 10.8
+     - 0
+     - 73 / 128
+   * - fs_1v26_m40c
+     - 13.5 (0.35 V); none at 0.2 V
+     - +9.5
+     - 18.7
+     - 14 (0.2 V, 45 % and 55 %)
+     - 172 / 199
 
-No edge is lost at tt and at the slow corners from the floor up. At
-ff_1v26_m40c one crossing is missing from the last three periods at the
-floor of 0.2 V, even at the 50 % reference, where the line is 15.87 ns long
-and its outputs come only within 4.5 % of their rails; from 0.465 V up none
-is. Five rules are therefore not met. The outputs settle within 5 % of their rails everywhere from 0.45 V
-up, but at the floor with the 45 % and 55 % references the gap is 8.1 % at
-tt and 5.6 % at ss_1v14_m40c. The crossing lies 6 % to 11 % of VDD from
-VDD/2 against 2.5 %, and odd and even stage delays differ by 6.4 ps to
-13.2 ps against 5 ps. Both follow the varactors' capacitance step, whose
-place in the output swing moves with VCTRL, so no fixed ratio of n to p
-current holds the crossing at VDD/2 over the whole range (section 9). The n
-tail leaves saturation by up to 9 mV at ss_1v14_85c, at every level of the
-sweep, because the 4.4 um n pair needs about 0.2 V of overdrive at 100 uA
-there.
+The odd-even column is the nominal reference's, which the rule judges; with
+the 45 % and 55 % references and 2 fF of imbalance it is larger, up to
+27 ps at sf_1v14_m40c and 75 ps at ff_1v26_m40c at 0.35 V.
+
+No edge is lost at tt, the slow corners, the crossings and the sf corners
+from the floor up. At ff_1v26_m40c and fs_1v26_m40c, the two fast-n corners
+at 1.26 V and -40 C, the line at the floor of 0.2 V passes no edge with the
+45 % and 55 % references and 2 fF more on every P output: each stage
+shortens the narrower half period, which vanishes before TAP8, while the
+50 % reference passes (ff_1v26_m40c 15.60 ns). At 0.35 V both lines pass
+every edge, but their outputs come only within 19.7 % and 13.5 % of the
+rails. The one crossing that the first sweep found missing at
+ff_1v26_m40c at 0.2 V with the 50 % reference was a line still settling in
+its run of six periods (a tap's edge drifted out of the judged window, the
+listed miss of ``tests/test_waves.py``); in the run of twelve periods none
+is missing.
+
+Five rules are therefore not met on the schematic. The outputs settle
+within 5 % of their rails at the locked corners from 0.45 V up, but at the
+floor with the 45 % and 55 % references the gap is 8.1 % at tt and 5.6 % at
+ss_1v14_m40c, and at the fast-n corners it is 9 % to 20 % near the floor.
+The crossing lies 6 % to 14 % of VDD from VDD/2 against 2.5 %, high at the
+fs corners and low at the sf corners, and odd and even stage delays differ
+by 4.2 ps (sf_1v14_85c, the only corner within 5 ps) to 18.7 ps against
+5 ps. Both follow the varactors' capacitance step, whose place in the
+output swing moves with VCTRL, so no fixed ratio of n to p current holds
+the crossing at VDD/2 over the whole range (section 9). The n tail leaves
+saturation by up to 9 mV at ss_1v14_85c and ss_1v14_85c_rclow and 13 mV at
+fs_1v14_85c, because the 4.4 um n pair needs about 0.2 V of overdrive at
+100 uA there; section 9.3 gives the attempts on it.
 
 6. Jitter of the line
 =====================
@@ -637,46 +762,54 @@ sweeps its schematic line at ff_1v26_m40c, nominal condition, with the
 unchanged line swept beside it. ``tests/faults/tail_width.patch`` draws the
 n tail and keeper tail units at 2 um instead of 1 um and the p tail units
 at 4 um instead of 2 um; ``tests/faults/tail_width_n.patch`` doubles the n
-tail and keeper tail alone.
+tail and keeper tail alone. The unchanged line at the fast corner still
+settles near the floor in a run of six periods (drift -119 ps at 0.2 V,
+section 4), so the ratios below come from runs of twelve periods: the
+faulty copies built as ``make tail-fault`` builds them and swept with
+``tincap.characterise line --periods 12`` (nine levels, 10 mV lock
+tolerance, run folder ``fault12``), divided by the unchanged line's sweep
+of twelve periods (section 5.1) with ``tincap.characterise ratio``
+(2026-12-26).
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
-     - Run (2026-12-26)
      - d_max (ns)
      - d_min (ns)
      - r at the floor
      - r at VDD
      - Lock at ff_1v26_m40c
    * - none
-     - ``make tail-fault FAULT=tail_width_n`` (reference, 9 points)
-     - 15.87
+     - 15.60
      - 7.38
      - 1
      - 1
      - locks at 0.797 V
    * - both tails doubled
-     - ``make tail-fault FAULT=tail_width POINTS=4``
      - 8.36
      - 3.61
-     - 0.527
+     - 0.536
      - 0.489
      - none: d_max below T
    * - n tail alone doubled
-     - ``make tail-fault FAULT=tail_width_n`` (9 points)
      - 10.80
      - 4.94
-     - 0.680
+     - 0.692
      - 0.669
      - locks at 0.316 V
 
-With both tails doubled the faulty line's longest delay lies below T, so a
-DLL carrying the fault cannot lock and the fault is caught, and r = 0.527
-is within the rule's 0.65. The fast corner's ceiling 0.9 T / r is then
-17.1 ns, above 1.6 T, so 16 ns binds.
+Runs of six periods gave the same faulty delays (8.36 ns and 10.80 ns,
+``make tail-fault``, 2026-12-26), since the faster faulty lines settle
+within the run, against 15.87 ns for the unchanged line, so r read 0.527
+and 0.680 there.
 
-With the n tail alone doubled r is 0.680, above the rule's 0.65, and the
+With both tails doubled the faulty line's longest delay lies below T, so a
+DLL carrying the fault cannot lock and the fault is caught, and r = 0.536
+is within the rule's 0.65. The fast corner's ceiling 0.9 T / r is then
+16.8 ns, above 1.6 T, so 16 ns binds.
+
+With the n tail alone doubled r is 0.692, above the rule's 0.65, and the
 faulty line still reaches T (its longest delay is 10.80 ns), so a DLL with
 this fault would lock at ff_1v26_m40c, near 0.32 V, and the fault would not
 be caught by lock. The cause is the complementary stage itself: each output
@@ -684,13 +817,13 @@ is pulled by the n pair from the n tail and pushed by the p pair from the p
 tail, so the slewing current is shared and doubling one side cannot halve
 the delay. A hand estimate with the delay inversely proportional to the sum
 of the two tail currents (100 uA n, 65 uA p) gives 165 / 265 = 0.62; the
-measured 0.68 is higher because the n side's doubled current also moves the
+measured 0.69 is higher because the n side's doubled current also moves the
 crossing and the varactors' operating range. On the first sizing the n tail
 alone gave r = 0.693. Bringing r with one tail alone below 0.65 would need
 one side to carry most of the slewing, as in the current-mode stage of the
 first attempt; the design is not changed for the fault's sake, and the row
 stands in ``signoff/pending``. Taken with this r, the fast corner's ceiling
-0.9 T / r of plan 1.4 would be 13.2 ns, and the line's 15.87 ns would
+0.9 T / r of plan 1.4 would be 13.0 ns, and the line's 15.60 ns would
 exceed it; with the both-tails r it is met.
 
 9. Stage study and recorded attempts
