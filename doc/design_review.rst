@@ -403,9 +403,12 @@ delay-cell datasheet (second sizing, 2026-12-26) and of the jitter datasheet.
      - The sweep adds sf and fs at 1.14 V and 85 C, 1.14 V and -40 C and
        1.26 V and -40 C.
      - ``tincap.characterise line`` runs them and judges every budget there
-       (``tests/test_characterise.py``); the chosen cell's sweep is in the
-       delay-cell datasheet, section 5. The jitter share at the crossings
-       and the skewed corners is not run (``signoff/pending``).
+       (``tests/test_characterise.py``); the chosen cell's sweep of
+       2026-12-26 at every corner is in the delay-cell datasheet, section 5:
+       each corner locks, sf_1v14_85c's d_max is 10.95 ns against 11 ns, and
+       at ff_1v26_m40c and fs_1v26_m40c the line passes no edge at 0.2 V with
+       the 45 % and 55 % references. The jitter share at the crossings and
+       the skewed corners is not run (``signoff/pending``).
    * - DR-27
      - A floorplan of islands and spines cannot meet the wiring budget.
      - high
@@ -426,8 +429,10 @@ delay-cell datasheet (second sizing, 2026-12-26) and of the jitter datasheet.
      - The tail-fault rule, r at most 0.65 with the tail drawn at twice its
        width.
      - ``make tail-fault`` with both tails and with the n tail alone doubled
-       (delay-cell datasheet, section 8). The chosen cell carries no
-       degeneration.
+       (delay-cell datasheet, section 8, runs of twelve periods): r = 0.536
+       with both tails, which stops lock; r = 0.692 with the n tail alone,
+       over 0.65, and that faulty line still locks (``signoff/pending``).
+       The chosen cell carries no degeneration.
    * - DR-30
      - No lvt input pair of the pump's amplifier reaches every lock point.
      - high
