@@ -47,8 +47,8 @@ dummies included.
    nkeeper   4 x nfet_01v8_lvt 0.8/0.35 OUTN OUTP KN VSS (2), OUTP OUTN KN VSS (2)
    pkeeper   4 x pfet_01v8_lvt 0.66/0.35 OUTN OUTP VDD VDD (2), OUTP OUTN VDD VDD (2)
    ppair     4 x pfet_01v8_lvt 5.4/0.35 OUTN INP TP VDD (2), OUTP INN TP VDD (2)
-   ptail    28 x pfet_01v8_lvt 2/1.5    TP VBP VDD VDD
-   banks     8 x cap_var_lvt 11.9/0.5   OUTP VCTRL VSS (4), OUTN VCTRL VSS (4)
+   ptail    26 x pfet_01v8_lvt 2/1.5    TP VBP VDD VDD
+   banks     8 x cap_var_lvt 9.7/0.5    OUTP VCTRL VSS (4), OUTN VCTRL VSS (4)
 
 The ports are listed below, in the order of the netlist, LEF and symbol.
 
@@ -115,10 +115,10 @@ n unit and 2.5 uA for a p unit.
    * - ``tincap_delay_ptail``
      - pfet_01v8_lvt
      - 2 / 1.5
-     - 28 units p tail (70 uA), in one row
+     - 26 units p tail (65 uA), in one row
    * - ``tincap_varbank`` (two)
      - cap_var_lvt
-     - 11.9 / 0.5
+     - 9.7 / 0.5
      - two units per output in each bank, four per output in all
 
 The tails run at a gm / I of about 7.5 /V (n) and 6.8 /V (p) at tt, so that
