@@ -682,16 +682,49 @@ ss_1v14_m40c, seeds 101 to 105 of each
 corner are the tool's own runs; seeds 106 to 108 were started by a shell
 loop from the same deck (``run.sp`` of seed 101, as the deck does not depend
 on the seed) in a process-id namespace as process SEED, as the tool does,
-and ``tincap.jitter summary`` read all eight back. The bias lines were not
-run alone; their sources are part of every figure above.
+and ``tincap.jitter summary`` read all eight back. The bias lines' sources
+are part of every figure above; their own share is given below.
 
-The ranking of two candidates on 64 edges at tt and ss_1v14_m40c was not
-made. The rebuilt scaled cell (variant ``scaled``, 45.6 uA) read 3.32 ps
-(2.67 to 4.39) at ss_1v14_m40c with its device sources over five seeds of
-the tool's own runs, and 2.93 ps at tt over four seeds of the split runs'
-form (section 9.1). Its interval and the chosen cell's overlap almost
-wholly, so the two are not told apart; the chosen cell was preferred for
-its rules (section 9), not for its jitter.
+The two candidates were ranked on 64 edges at tt and ss_1v14_m40c: the
+chosen cell against ``c10_npair_5p5`` (section 9.3: n pair 5.5/0.5 and
+9.2 um varactor units, the variant that holds the n tail saturated at
+ss_1v14_85c), each with device and bias-line sources at its own lock points
+and sources sized by ``tincap.jitter size`` on its own netlists
+(``studies/stage_study.py --variants c10_npair_5p5 --seeds 8 --configs
+bias``, run folder ``tails_study``, 2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - uA at the tt lock point
+     - tt (ps, 64 edges)
+     - ss_1v14_m40c (ps, 64 edges)
+   * - ``c9_chosen``
+     - 44.3
+     - 2.93 (2.47 to 3.59)
+     - 3.35 (2.83 to 4.11)
+   * - ``c10_npair_5p5``
+     - 45.4
+     - 3.08 (2.60 to 3.77)
+     - 3.75 (3.16 to 4.60)
+
+The chosen cell reads less at both corners, 5 % at tt and 11 % at
+ss_1v14_m40c, at less current, but the intervals overlap, so 64 edges do
+not tell the two apart. The wider n pair, which switches with less
+overdrive, was expected to shorten the phase in which the pair limits the
+current (section 9.1); it did not lower the figures, and its split runs
+were not made, so the cause is not known. ``c10_npair_5p5`` also draws
+45.4 uA at the tt lock point, over the 45 uA limit. The chosen cell stays
+``c9_chosen``; the n tail's margin at ss_1v14_85c stays open (section 9.3).
+The rebuilt scaled cell (variant ``scaled``, 45.6 uA) read 3.32 ps (2.67 to
+4.39) at ss_1v14_m40c over five seeds and is over the current limit too.
+
+The bias lines alone (``tincap.jitter line --configs lines``, both lines'
+sources and no device source, five seeds at tt, run folder
+``jsplit_lines``, 2026-12-26) read 0.18 ps (0.15 to 0.24) at TAP8, within
+their 0.5 ps share (plan 1.7); the first sizing read 0.29 ps to 0.33 ps.
+The run cost 11.3 CPU s per simulated ns.
 
 7. Mismatch of the line
 =======================
@@ -1248,34 +1281,41 @@ the second sizing on the schematic. Every unmet or unmeasured item stands in
 
    * - Rule or budget
      - Second sizing (schematic)
-   * - d_min at both slow corners at most 0.85 T
-     - met (6.90 ns, 7.68 ns)
+   * - d_min at the slow corners (ss, sf, fs) at most 0.85 T
+     - met (6.57 ns to 7.72 ns)
    * - d_max at every corner from 1.1 T to below 1.8 T
-     - met at the locked corners (11.51 ns to 15.87 ns); crossings and
-       skewed corners not run
+     - met at every corner but sf_1v14_85c (11.51 ns to 15.77 ns); not met
+       there (10.95 ns)
    * - d_max at ff_1v26_m40c from 1.15 T to the lesser of 1.6 T and 0.9 T / r
-     - met (15.87 ns against 16 ns, r = 0.527)
+     - met (15.60 ns against 16 ns, r = 0.536, runs of twelve periods)
    * - d_min < T < d_max, monotonic from the floor
-     - met at the locked corners
+     - met at every corner of the sweep
    * - outputs within 5 % of the rail, 45 % to 55 % reference, 2 fF
-     - not met at the floor (8.1 % at tt, 5.6 % at ss_1v14_m40c); met from
-       0.45 V up
+     - not met near the floor (8.1 % at tt, 5.6 % at ss_1v14_m40c, up to
+       20 % at the fs corners and ff_1v26_m40c); met from 0.45 V up at the
+       locked corners
    * - no edge lost from the floor to VDD
-     - not met at ff_1v26_m40c at 0.2 V (one crossing missing at the 50 %
-       reference)
+     - not met at ff_1v26_m40c and fs_1v26_m40c at 0.2 V with the 45 % and
+       55 % references; met elsewhere
    * - crossing within 5 % of VDD/2
-     - not met (6.1 % to 11.3 % of VDD)
+     - not met (6.1 % to 14.2 % of VDD)
    * - odd-even at most 5 ps
-     - not met (6.4 ps to 13.2 ps)
+     - not met (6.5 ps to 18.7 ps; 4.2 ps at sf_1v14_85c only)
    * - at most 45 uA per cell at tt at the lock point
      - met (44.3 uA)
    * - tails saturated through the crossing
-     - not met at ss_1v14_85c (n tail -9 mV); met at the other locked corners
+     - not met at ss_1v14_85c, ss_1v14_85c_rclow (n tail -9 mV) and
+       fs_1v14_85c (-13 mV); three n-pair attempts (section 9.3)
    * - tail-fault ratio at most 0.65
-     - met with both tails doubled (0.527); n tail alone not run
+     - met with both tails doubled (0.536); not met with the n tail alone
+       (0.692)
    * - line jitter within 3.0 ps (plan 1.7)
-     - met at tt (2.93 ps), not met at ss_1v14_m40c (3.35 ps), 8 and 8 seeds; other corners not run
+     - met at tt (2.93 ps, 8 seeds), ss_1v14_85c (2.89 ps) and ff_1v26_m40c
+       (2.93 ps, 5 seeds each); not met at ss_1v14_m40c (3.35 ps, 8 seeds);
+       crossings and skewed corners not run
+   * - bias lines within 0.5 ps (plan 1.7)
+     - met at tt (0.18 ps, 5 seeds); other corners not run alone
    * - worst adjacent spacing at 3 sigma at most 45 ps
-     - not measured (Monte Carlo stopped)
+     - not met (53.5 ps, 40 samples at tt)
    * - drawn cell at most 1,200 um2, wiring at most 30 fF per output
      - not met (20,117 um2, 112 fF and 103 fF); the layout issue
