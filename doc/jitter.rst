@@ -707,4 +707,12 @@ static test reads 0.910 (OUTP) and 0.951 (OUTN) at tt and 0.959 and 0.949
 at ss_1v14_85c, over two seeds of 300 ns (``tincap.jitter static --seeds
 2``), within its 20 %.
 
-The open line at the lock points with every device's and both bias lines' sources (``tincap.jitter line --configs bias``) reads 2.93 ps at tt (2.47 to 3.59, 8 seeds) and 3.35 ps at ss_1v14_m40c (2.83 to 4.11, 8 seeds), against the line's share of 3.0 ps (delay-cell datasheet, section 6). A run took about 1816 CPU s (18 s per simulated ns) with about ten runs sharing the eight cores, so eight seeds at one corner cost about 4.0 CPU hours, about 2.0 h on two cores. The other corners were not run for this cell.
+The open line at the lock points with every device's and both bias lines' sources (``tincap.jitter line --configs bias``) reads 2.93 ps at tt (2.47 to 3.59, 8 seeds) and 3.35 ps at ss_1v14_m40c (2.83 to 4.11, 8 seeds), against the line's share of 3.0 ps (delay-cell datasheet, section 6). A run took about 1816 CPU s (18 s per simulated ns) with about ten runs sharing the eight cores, so eight seeds at one corner cost about 4.0 CPU hours, about 2.0 h on two cores.
+
+Later runs of the same day read 2.89 ps (2.32 to 3.82) at ss_1v14_85c and
+2.93 ps (2.36 to 3.88) at ff_1v26_m40c, five seeds each at 11.8 and
+14.4 CPU s per simulated ns, and 0.18 ps (0.15 to 0.24) at tt with the bias
+lines' sources alone (``--configs lines``, five seeds), within their 0.5 ps
+share. The crossings and the skewed corners were not run for this cell. The
+second candidate of the delay-cell datasheet's ranking (section 6) read
+3.08 ps at tt and 3.75 ps at ss_1v14_m40c on 64 edges each.
