@@ -924,6 +924,43 @@ output edge depend on the shape of the input edge: the ideal reference at
 D0 starts an alternation of odd and even stage delays that decays by only
 0.6 to 0.75 per stage, and with 5.8 um pairs it read 54 ps.
 
+The chosen cell was split the same way at its tt lock point (0.5424 V) with
+the tool's own configurations, five seeds each (``tincap.jitter line
+--configs tails``, ``pairs`` and ``lines``, run folders ``jsplit_tails``,
+``jsplit_pairs`` and ``jsplit_lines``, 2026-12-26, about 11.5 CPU s per
+simulated ns each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sources at tt (``c9_chosen``, 44.3 uA at lock)
+     - Seeds
+     - Jitter (ps)
+     - Share of the variance of 2.93 ps
+   * - tails (n tail, keeper tail, p tail)
+     - 5
+     - 2.17 (1.74 to 2.87)
+     - 55 %
+   * - pairs (n and p input pairs)
+     - 5
+     - 1.01 (0.81 to 1.34)
+     - 12 %
+   * - bias lines
+     - 5
+     - 0.18 (0.15 to 0.24)
+     - 0.4 %
+   * - every device and both bias lines
+     - 8
+     - 2.93 (2.47 to 3.59)
+     - 100 %
+
+The keepers were not run alone; by difference they and any cross terms
+carry the remaining third. The hand figure from the tails alone is 2.40 ps,
+1.11 times their simulated 2.17 ps, as on the scaled cell (1.17 times). The
+pairs' share fell from about 20 % on the scaled cell with 5.8 um pairs to
+12 % with the 4.4 um and 5.4 um pairs, as the hand estimate of the pairs'
+limiting phase expects.
+
 9.2 Variants
 ------------
 
