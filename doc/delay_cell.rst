@@ -956,10 +956,13 @@ simulated ns each):
 
 The keepers were not run alone; by difference they and any cross terms
 carry the remaining third. The hand figure from the tails alone is 2.40 ps,
-1.11 times their simulated 2.17 ps, as on the scaled cell (1.17 times). The
-pairs' share fell from about 20 % on the scaled cell with 5.8 um pairs to
-12 % with the 4.4 um and 5.4 um pairs, as the hand estimate of the pairs'
-limiting phase expects.
+1.11 times their simulated 2.17 ps, as on the scaled cell (1.17 times).
+The pairs' share fell from about 20 % on the scaled cell with 5.8 um pairs
+to 12 % with the 4.4 um and 5.4 um pairs. That runs against the overdrive
+argument above, which expects a narrower pair to limit the current for
+longer; with the higher figures of the wider n pair of ``c10_npair_5p5``
+(section 6), the pairs' noise seems to grow with their width, which was not
+studied further.
 
 9.2 Variants
 ------------
