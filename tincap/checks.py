@@ -26,20 +26,39 @@ class CheckError(Exception):
 
 
 class Unit:
-    """One capacitor or transistor unit: its group net, its terminals and its shape."""
+    """One capacitor or transistor unit: its group net, its terminals and its shape.
 
-    __slots__ = ("net", "other", "box", "area", "perimeter", "terminals", "kind")
+    A transistor unit is one gate finger. Its share is the diffusion between
+    the centres of the contact columns on either side, and beside gives, per
+    side, the gate net of the finger across that column (None where the
+    column ends the diffusion)."""
 
-    def __init__(self, net, other, box, area, perimeter, terminals=None, kind=None):
+    __slots__ = ("net", "other", "box", "area", "perimeter", "terminals", "kind", "share", "beside")
+
+    def __init__(self, net, other, box, area, perimeter, terminals=None, kind=None, share=None, beside=()):
         self.net, self.other, self.box = net, other, box
         self.area, self.perimeter = area, perimeter
         self.terminals = (net, other) if terminals is None else tuple(terminals)
         self.kind = kind
+        self.share = share
+        self.beside = tuple(beside)
 
     @property
     def tied(self):
         """Every terminal on one net: a dummy when that is the dummy net, else a short."""
         return len(set(self.terminals)) == 1
+
+    def dummy(self, dummy_net):
+        """Every terminal on the dummy net, or, for a finger on shared diffusion, its gate
+        and every column it does not share with an active finger."""
+        if self.tied:
+            return self.terminals[0] == dummy_net
+        if not self.beside or self.terminals[0] != dummy_net:
+            return False
+        for net, across in zip(self.terminals[1:], self.beside):
+            if net != dummy_net and (across is None or across == dummy_net):
+                return False
+        return True
 
     @property
     def centre(self):
@@ -51,7 +70,7 @@ class Unit:
 
     @property
     def shape(self):
-        return (self.area, self.perimeter, self.size)
+        return (self.area, self.perimeter, self.size, self.share)
 
     def where(self):
         return f"({self.centre[0] / 1000:.3f}, {self.centre[1] / 1000:.3f})"
@@ -181,35 +200,83 @@ def units(gds_path, kind):
 
 
 def _mos_units(gds_path, nets):
-    """Transistor units: poly over diffusion. A unit's group is its gate net with the
-    source/drain nets that not every active unit shares; a tied unit has every terminal on one net."""
-    shapes = nets.region("poly") & nets.region("diff")
-    shapes.merge()
-    pfets = shapes.interacting(nets.region("psdm"))
+    """Transistor units: poly over diffusion, one per finger, with gates running across
+    the diffusion in y. A unit's group is its gate net with the source/drain nets that
+    not every active unit shares; a tied unit has every terminal on one net."""
+    gates = nets.region("poly") & nets.region("diff")
+    gates.merge()
+    if gates.is_empty():
+        raise CheckError(f"{gds_path}: no mos units drawn")
+    pfets = gates.interacting(nets.region("psdm"))
+    diffusion = nets.region("diff")
+    diffusion.merge()
+    licons = nets.region("licon") & diffusion
+
+    # fingers and contact columns per strip of diffusion
     raw = []
-    for polygon in shapes.each():
-        box = polygon.bbox()
+    for strip in diffusion.each():
+        inside = kdb.Region(strip)
+        fingers = sorted((p.bbox() for p in (gates & inside).each()), key=lambda box: box.left)
+        cuts = [p.bbox().center() for p in (licons & inside).each()]
+        for box in fingers:
+            raw.append((strip, box, _columns(gds_path, box, fingers, cuts)))
+    if not raw:
+        raise CheckError(f"{gds_path}: no mos units drawn")
+
+    found = []
+    by_box = {}
+    for strip, box, (left, right) in raw:
         cy = (box.bottom + box.top) // 2
         cx = (box.left + box.right) // 2
-        gate = nets.name_at("poly", _inner_point(polygon))
+        gate = nets.name_at("poly", (cx, cy))
         sides = [nets.name_at("sd", (box.left - 5, cy)), nets.name_at("sd", (box.right + 5, cy))]
-        if None in sides:
-            sides = [nets.name_at("sd", (cx, box.bottom - 5)), nets.name_at("sd", (cx, box.top + 5))]
         if gate is None or None in sides:
             raise CheckError(f"{gds_path}: transistor at ({cx / 1000:.3f}, {cy / 1000:.3f}) "
                              f"has no {'gate' if gate is None else 'source or drain'} net")
-        kind = "pfet" if pfets.interacting(kdb.Region(polygon)).count() else "nfet"
-        raw.append((gate, sides, box, polygon.area(), polygon.perimeter(), kind))
-    if not raw:
-        raise CheckError(f"{gds_path}: no mos units drawn")
-    active = [set(sides) for gate, sides, *_ in raw if len({gate, *sides}) > 1]
+        share = kdb.Region(strip) & kdb.Region(kdb.Box(left, box.bottom - 1, right, box.top + 1))
+        share.merge()
+        outline = share.bbox()
+        kind = "pfet" if pfets.interacting(kdb.Region(box)).count() else "nfet"
+        by_box[(box.left, box.bottom)] = gate
+        found.append([gate, sides, box, kind, (share.area(), share.perimeter(),
+                                              (outline.width(), outline.height())), strip, left, right])
+    active = [set(sides) for gate, sides, *_ in found if len({gate, *sides}) > 1]
     common = set.intersection(*active) if active else set()
-    found = []
-    for gate, sides, box, area, perimeter, kind in raw:
+    units_found = []
+    for gate, sides, box, kind, share, strip, left, right in found:
+        beside = [_across(raw, strip, box, left, by_box, -1), _across(raw, strip, box, right, by_box, 1)]
         own = "/".join(sorted(set(sides) - common))
-        found.append(Unit(f"{gate}:{own}", None, (box.left, box.bottom, box.right, box.top),
-                          area, perimeter, terminals=(gate, *sides), kind=kind))
-    return found
+        units_found.append(Unit(f"{gate}:{own}", None, (box.left, box.bottom, box.right, box.top),
+                                box.area(), 2 * (box.width() + box.height()), terminals=(gate, *sides),
+                                kind=kind, share=share, beside=beside))
+    return units_found
+
+
+def _columns(gds_path, box, fingers, cuts):
+    """x of the contact columns either side of a finger; a side with no contact before
+    the next finger or the diffusion's end cannot be read."""
+    inside = [c for c in cuts if box.bottom <= c.y <= box.top]
+    bounds = []
+    for side in (-1, 1):
+        neighbours = [f for f in fingers if (f.left >= box.right if side > 0 else f.right <= box.left)]
+        limit = (min(f.left for f in neighbours) if side > 0 else max(f.right for f in neighbours)) \
+            if neighbours else None
+        xs = [c.x for c in inside if (c.x > box.right if side > 0 else c.x < box.left)
+              and (limit is None or (c.x < limit if side > 0 else c.x > limit))]
+        if not xs:
+            where = f"({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})"
+            raise CheckError(f"{gds_path}: transistor at {where} has no contacted column on its "
+                             f"{'right' if side > 0 else 'left'}")
+        bounds.append(min(xs) if side > 0 else max(xs))
+    return bounds
+
+
+def _across(raw, strip, box, column, by_box, side):
+    """Gate net of the finger on the far side of a column, or None."""
+    for other_strip, other, (left, right) in raw:
+        if other_strip is strip and other is not box and (left if side > 0 else right) == column:
+            return by_box[(other.left, other.bottom)]
+    return None
 
 
 def _inner_point(polygon):
@@ -246,10 +313,11 @@ def biased_ratio(numerator, denominator, dx):
 
 def split(found, dummy_net):
     """(active, dummies, shorts): a unit with every terminal on the dummy net is a
-    dummy; one with every terminal on any other net is a short."""
-    active = [u for u in found if not u.tied]
-    dummies = [u for u in found if u.tied and u.terminals[0] == dummy_net]
+    dummy, as is a finger with its gate and every unshared column there; one with
+    every terminal on any other net is a short."""
+    dummies = [u for u in found if u.dummy(dummy_net)]
     shorts = [u for u in found if u.tied and u.terminals[0] != dummy_net]
+    active = [u for u in found if not u.tied and not u.dummy(dummy_net)]
     return active, dummies, shorts
 
 
@@ -278,8 +346,12 @@ def replication(found, dummy_net):
     if odd:
         return False, (f"dummy units differ from the active units: {_describe(active + odd)}; "
                        f"odd dummies {_places(odd)}")
-    return True, (f"{len(active)} active units in {len(groups)} groups and {len(dummies)} dummies, "
-                  f"each {shape[0] / 1e6:.4g} um2 and {shape[1] / 1000:.4g} um")
+    text = (f"{len(active)} active units in {len(groups)} groups and {len(dummies)} dummies, "
+            f"each {shape[0] / 1e6:.4g} um2 and {shape[1] / 1000:.4g} um")
+    if shape[3] is not None:
+        width, height = shape[3][2]
+        text += f", diffusion share {width / 1000:.4g}x{height / 1000:.4g} um"
+    return True, text
 
 
 def _describe(units):
@@ -289,6 +361,10 @@ def _describe(units):
     text = f"areas {_um2(areas)} um2, perimeters {_um(perimeters)} um"
     if len(sizes) > 1:
         text += ", outlines " + "/".join(f"{w / 1000:.4g}x{h / 1000:.4g}" for w, h in sizes) + " um"
+    shares = sorted({u.share for u in units if u.share is not None})
+    if len(shares) > 1:
+        text += (", diffusion shares " + "/".join(f"{w / 1000:.4g}x{h / 1000:.4g}" for _, _, (w, h) in shares)
+                 + " um of " + _um2(sorted({area for area, _, _ in shares})) + " um2")
     return text
 
 
@@ -348,7 +424,7 @@ def matching(found, dummy_net):
     if missing:
         return False, f"units do not fill a rectangular array ({len(missing)} places empty)"
     outer = [at[(x, y)] for x in xs for y in ys if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])]
-    live = [u for u in outer if not u.tied]
+    live = [u for u in outer if not u.dummy(dummy_net)]
     if live or len(xs) < 3 or len(ys) < 3:
         return False, f"the dummy ring is incomplete ({len(live)} active units on the outer ring)"
     return True, (f"{len(groups)} groups, centroids within {worst[0]:.1f} nm, "

@@ -49,6 +49,7 @@ FLICKER = 2.0               # density at the band's foot over the white level
 PORTS = ("inp", "inn", "outp", "outn", "vctrl", "vbn", "vbp", "vdd", "vss")
 BIAS_GATES = ("vbn", "vbp")
 SIGNAL_GATES = ("inp", "inn", "outp", "outn")
+OFF_RAIL = {"nfet": "vss", "pfet": "vdd"}
 
 
 class JitterError(Exception):
@@ -116,7 +117,9 @@ def mos_fields(line):
 
 def device_groups(text, cell="tincap_delay_cell"):
     """Noisy device groups of the cell: units in parallel on the same four
-    nets and model, dummies (every terminal but the bulk on one net) left out.
+    nets and model, dummies (every terminal but the bulk on one net) left out,
+    and so are dummy fingers beside an active unit on shared diffusion, which
+    hold their gate and source on their bulk rail and are off.
 
     A group whose gate is a bias line is a tail, one whose gate is a signal
     port a switch or keeper. Any other gate is refused, so that no noisy
@@ -132,6 +135,8 @@ def device_groups(text, cell="tincap_delay_cell"):
             continue
         name, d, g, s, b, model, params = found
         if len({d, g, s}) == 1:
+            continue
+        if g == s == b == OFF_RAIL["nfet" if "nfet" in model else "pfet"]:
             continue
         key = (model, d, g, s, b)
         groups.setdefault(key, []).append(line)

@@ -1,18 +1,21 @@
 # ----------------------------------------------------------------------------
 # mos.py   MOS unit template and common-centroid MOS arrays
 # ----------------------------------------------------------------------------
-"""One-unit MOS template (lvt nfet and pfet, native nfet) and the arrays that
-make mirrors, differential pairs and cross-coupled pairs from it.
+"""MOS template (lvt nfet and pfet, native nfet) and the arrays that make
+mirrors, differential pairs and cross-coupled pairs from it.
 
-Every unit is its own diffusion island with a gate head below and its source
-and drain columns reaching up to the buses above, so all units are drawn
-alike wherever they sit. Dummy units have gate, source and drain on the
-supply.
+In the row form every row of the pattern is one strip of diffusion with
+the units as gate fingers, neighbours sharing the column between them, a
+dummy unit at each row end and dummy rows above and below. In the island
+form every unit is its own diffusion island. Either way each gate has its
+head below and the source and drain columns reach up to the buses above.
+Dummy gates sit on the supply, and so does every dummy column that is not
+shared with an active unit.
 """
 
 from . import devices, tech
 from .layout import Box, Cell, Shapes, cut_positions, device_template, placement_grid
-from .params import full_pattern
+from .params import full_pattern, row_plan
 
 # ============================================================================
 # Devices
@@ -58,40 +61,40 @@ def head_y():
 # ============================================================================
 # Unit template
 # ============================================================================
-# Origin at the lower-left corner of the diffusion. Columns alternate source
-# (even) and drain (odd).
+# Origin at the lower-left corner of the diffusion. The fingers of one head
+# share a poly bar below the diffusion; an island unit has one head.
 
 def mos_unit(params):
     width = params["w"]
     length = params["l"]
     fingers = params["fingers"]
+    heads = params.get("heads") or ((0, fingers - 1),)
     polarity = DEVICES[params["device"]][0]
     drawn = Shapes()
     total = unit_length(length, fingers)
     drawn.add("diff", Box(0, 0, total, width))
     drawn.add("nsdm" if polarity == "n" else "psdm", Box(0, 0, total, width).grow(tech.IMPLANT_TAP_ENC))
 
-    # gates and head
+    # gates and heads
     poly_enc = tech.POLY_LICON_ENC
     bar_top = -HEAD_GAP + poly_enc
     bar_bottom = -HEAD_GAP - LICON - poly_enc
     for index in range(fingers):
         x0 = gate_x(length, index)
         drawn.add("poly", Box(x0, bar_bottom, x0 + length, width + tech.POLY_ENDCAP))
-    first = gate_x(length, 0)
-    last = gate_x(length, fingers - 1) + length
-    drawn.add("poly", Box(first, bar_bottom, last, bar_top))
-    centres = [gate_x(length, index) + length / 2 for index in range(fingers)]
-    y = head_y()
     mcon = tech.CUTS["mcon"]
-    for x in centres:
-        drawn.add("licon", Box.centred(x, y, LICON, LICON))
-        drawn.add("mcon", Box.centred(x, y, mcon[2], mcon[2]))
-    field = Box(centres[0] - LICON / 2, y - LICON / 2, centres[-1] + LICON / 2, y + LICON / 2)
-    drawn.add("npc", field.grow(tech.NPC_LICON_ENC))
-    drawn.add("li1", field.grow(tech.CUTS["licon"][5]))
-    bar = drawn.add("met1", field.grow(mcon[5]))
-    drawn.pin("G", "met1", bar)
+    y = head_y()
+    for number, (first, last) in enumerate(heads):
+        drawn.add("poly", Box(gate_x(length, first), bar_bottom, gate_x(length, last) + length, bar_top))
+        centres = [gate_x(length, index) + length / 2 for index in range(first, last + 1)]
+        for x in centres:
+            drawn.add("licon", Box.centred(x, y, LICON, LICON))
+            drawn.add("mcon", Box.centred(x, y, mcon[2], mcon[2]))
+        field = Box(centres[0] - LICON / 2, y - LICON / 2, centres[-1] + LICON / 2, y + LICON / 2)
+        drawn.add("npc", field.grow(tech.NPC_LICON_ENC))
+        drawn.add("li1", field.grow(tech.CUTS["licon"][5]))
+        bar = drawn.add("met1", field.grow(mcon[5]))
+        drawn.pin(f"G{number}", "met1", bar)
 
     # source and drain columns
     for index in range(fingers + 1):
@@ -107,7 +110,7 @@ def mos_unit(params):
             drawn.add("mcon", Box.centred(x, cy, mcon[2], mcon[2]))
         strip = Box(x - mcon[2] / 2, mys[0] - mcon[2] / 2, x + mcon[2] / 2, mys[-1] + mcon[2] / 2)
         column = drawn.add("met1", strip.grow(mcon[5]))
-        drawn.pin("S" if index % 2 == 0 else "D", "met1", column)
+        drawn.pin(f"C{index}", "met1", column)
     return drawn
 
 
@@ -119,6 +122,7 @@ MOS_UNIT = device_template("mos_unit", mos_unit)
 # ============================================================================
 
 GAP_X = 700
+CUT_GAP = 270          # difftap.3, between the strips of a cut row
 TRACK = 700
 LINE_WIDTH = 400
 LINE_PITCH = 800
@@ -136,23 +140,47 @@ def supply(params):
     return "VSS" if DEVICES[params["device"]][0] == "n" else "VDD"
 
 
-def mos_geometry(params):
-    width = tech.um(params["unit"]["w"])
+def strips(params):
+    """Diffusion strips of an array, each (row, x, fingers, heads, columns).
+
+    heads lists (first finger, last finger, gate net), with None for the
+    gate of dummies, and columns the net of every source/drain column."""
     length = tech.um(params["unit"]["l"])
     fingers = params["fingers"]
+    power = supply(params)
     terminals = terminal_nets(params)
-    rows = full_pattern(params)
-    gate_nets = sorted({g for d, g, s in terminals.values()})
-    sd_nets = sorted({d for d, g, s in terminals.values()} | {s for d, g, s in terminals.values()}
-                     | {supply(params)})
-    pad = tech.CUTS["via"][2] + 2 * tech.CUTS["via"][5]
-    head = -head_y() + TRACK * (len(gate_nets) - 1) + pad // 2 + 350
-    top = SD_CLEAR + TRACK * (len(sd_nets) - 1) + pad // 2 + 350
-    pitch_x = unit_length(length, fingers) + GAP_X
-    pitch_y = tech.snap(head + width + top)
-    units = {(row, col): (col * pitch_x, row * pitch_y + tech.snap(head))
-             for row in range(len(rows)) for col in range(len(rows[0]))}
-    return units, pitch_x, pitch_y, width, length, fingers, gate_nets, sd_nets
+    found = []
+    if params["form"] == "islands":
+        pitch_x = unit_length(length, fingers) + GAP_X
+        for row, labels in enumerate(full_pattern(params)):
+            for col, label in enumerate(labels):
+                if label == "D":
+                    heads, columns = [(0, fingers - 1, None)], [power] * (fingers + 1)
+                else:
+                    drain, gate, source = terminals[label]
+                    heads = [(0, fingers - 1, gate)]
+                    columns = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+                found.append((row, col * pitch_x, fingers, heads, columns))
+        return found
+
+    cuts, rows = row_plan(params)
+    bounds = [-1] + cuts + [len(rows[0]) - 1]
+    for row, slots in enumerate(rows):
+        x = 0
+        for first, last in zip(bounds, bounds[1:]):
+            heads, columns = [], []
+            for label, nets in slots[first + 1:last + 1]:
+                start = len(columns) - 1 if columns else 0
+                columns += nets[1:] if columns else nets
+                gate = None if label == "D" else terminals[label][1]
+                if heads and gate is None and heads[-1][2] is None:
+                    heads[-1] = (heads[-1][0], start + fingers - 1, None)
+                else:
+                    heads.append((start, start + fingers - 1, gate))
+            count = len(columns) - 1
+            found.append((row, x, count, heads, columns))
+            x += unit_length(length, count) + CUT_GAP
+    return found
 
 
 def mos_array(params):
@@ -161,56 +189,76 @@ def mos_array(params):
     device = params["device"]
     terminals = terminal_nets(params)
     power = supply(params)
-    units, pitch_x, pitch_y, width, length, fingers, gate_nets, sd_nets = mos_geometry(params)
-    ncols = len(rows[0])
-    grid = placement_grid("mos_units", pitch_x, pitch_y)
+    width = tech.um(params["unit"]["w"])
+    length = tech.um(params["unit"]["l"])
+    gate_nets = sorted({g for d, g, s in terminals.values()})
+    sd_nets = sorted({d for d, g, s in terminals.values()} | {s for d, g, s in terminals.values()} | {power})
     via = tech.CUTS["via"]
     pad = via[2] + 2 * via[5]
     met1 = tech.CUTS["mcon"][2] + 2 * tech.CUTS["mcon"][5]
     li1 = LICON + 2 * tech.CUTS["licon"][5]
-    total = unit_length(length, fingers)
-    offset = units[(0, 0)][1]
+    head = tech.snap(-head_y() + TRACK * (len(gate_nets) - 1) + pad // 2 + 350)
+    top = SD_CLEAR + TRACK * (len(sd_nets) - 1) + pad // 2 + 350
+    pitch_y = tech.snap(head + width + top)
+    placed = strips(params)
+    right = max(x + unit_length(length, count) for _, x, count, _, _ in placed)
+    grid = placement_grid("mos_strips", 5, pitch_y)
 
-    # units
-    unit_params = {"w": width, "l": length, "fingers": fingers, "device": device}
-    for (row, col), (x, y) in units.items():
-        instance = cell.place(MOS_UNIT, grid, [col, row], "R0", unit_params)
-        instance.xy = [x, y]
+    def row_y(row):
+        return row * pitch_y + head
 
     # bus heights, per row
     def gate_track(row, net):
-        return units[(row, 0)][1] + head_y() - TRACK * gate_nets.index(net)
+        return row_y(row) + head_y() - TRACK * gate_nets.index(net)
 
     def sd_track(row, net):
-        return units[(row, 0)][1] + width + SD_CLEAR + TRACK * sd_nets.index(net)
+        return row_y(row) + width + SD_CLEAR + TRACK * sd_nets.index(net)
 
     used = {}
-    for (row, col), (x, y) in units.items():
-        label = rows[row][col]
-        centre = x + (gate_x(length, 0) + gate_x(length, fingers - 1) + length) / 2
-        if label == "D":
-            # gate head to the first source column on li1
-            source = x + column_x(length, fingers, 0)
-            cell.rect("li1", Box(source - li1 / 2, y + head_y() - li1 / 2, source + li1 / 2, y + 200))
-            cell.rect("li1", Box(source - li1 / 2, y + head_y() - li1 / 2, centre, y + head_y() + li1 / 2))
-            columns = [power] * (fingers + 1)
-        else:
-            drain, gate, source = terminals[label]
-            columns = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+    for row, x, count, heads, columns in placed:
+        y = row_y(row)
+        unit_params = {"w": width, "l": length, "fingers": count, "device": device,
+                       "heads": tuple((first, last) for first, last, _ in heads)}
+        instance = cell.place(MOS_UNIT, grid, [0, row], "R0", unit_params)
+        instance.xy = [x, y]
+        for first, last, gate in heads:
+            centre = x + (gate_x(length, first) + gate_x(length, last) + length) / 2
+            if gate is None:
+                # dummy head to the supply column at the strip's end, on li1
+                if first == 0:
+                    end, near = 0, gate_x(length, first) + length / 2
+                elif last == count - 1:
+                    end, near = count, gate_x(length, last) + length / 2
+                else:
+                    raise ValueError(f"{params['cell']}: dummy gates inside a strip have no supply column")
+                source = x + column_x(length, count, end)
+                near = x + near
+                cell.rect("li1", Box(source - li1 / 2, y + head_y() - li1 / 2, source + li1 / 2, y + 200))
+                cell.rect("li1", Box(min(source, near), y + head_y() - li1 / 2,
+                                     max(source, near), y + head_y() + li1 / 2))
+                continue
             track = gate_track(row, gate)
             cell.rect("met1", Box(centre - met1 / 2, min(track, y + head_y()) - met1 / 2,
                                   centre + met1 / 2, max(track, y + head_y()) + met1 / 2))
             cell.cut_at("via", centre, track)
             used.setdefault(("g", row, gate), track)
         for index, net in enumerate(columns):
-            cx = x + column_x(length, fingers, index)
+            cx = x + column_x(length, count, index)
             track = sd_track(row, net)
             cell.rect("met1", Box(cx - met1 / 2, y + width / 2, cx + met1 / 2, track + met1 / 2))
             cell.cut_at("via", cx, track)
             used.setdefault(("sd", row, net), track)
 
+    # One implant over each cut row: the strips' own implants would leave a
+    # sliver under nsdm.1 across the cut.
+    if params["form"] == "rows" and len(placed) > len(rows):
+        implant = "nsdm" if DEVICES[device][0] == "n" else "psdm"
+        for row in range(len(rows)):
+            y = row_y(row)
+            cell.rect(implant, Box(0, y, right, y + width).grow(tech.IMPLANT_TAP_ENC))
+
     # markers over the whole array
-    diffs = Box(0, offset, (ncols - 1) * pitch_x + total, units[(len(rows) - 1, 0)][1] + width)
+    diffs = Box(0, row_y(0), right, row_y(len(rows) - 1) + width)
     devices_box = Box(diffs.x0, diffs.y0 - (-head_y() + LICON / 2 + tech.POLY_LICON_ENC),
                       diffs.x1, diffs.y1 + tech.POLY_ENDCAP)
     for marker in DEVICES[device][1]:
@@ -219,22 +267,20 @@ def mos_array(params):
     # vertical met3 lines, one per net that is not the supply
     nets = sorted({net for _, _, net in used} - {power})
     x_left = -GAP_X
-    x_right = (ncols - 1) * pitch_x + total + GAP_X
+    x_right = right + GAP_X
     lines = {}
     for index, net in enumerate(nets):
         side = index % 2
         step = index // 2 + 1
         lines[net] = x_left - LINE_PITCH * (step - 1) if side == 0 else x_right + LINE_PITCH * (step - 1)
-    bus_y = []
     for (kind, row, net), y in sorted(used.items()):
         if net == power:
             continue
         x_line = lines[net]
         x0 = min(x_line, 0)
-        x1 = max(x_line, (ncols - 1) * pitch_x + total)
+        x1 = max(x_line, right)
         cell.rect("met2", Box(x0 - pad / 2, y - pad / 2, x1 + pad / 2, y + pad / 2))
         cell.cut_at("via2", x_line, y)
-        bus_y.append(y)
     for net, x_line in lines.items():
         ys = [y for (kind, row, n), y in used.items() if n == net]
         low, high = min(ys) - pad / 2, max(ys) + pad / 2

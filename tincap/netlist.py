@@ -4,8 +4,11 @@
 """SPICE subcircuits written from a parameter set alone.
 
 This module reads no layout code, so a fault in a generator cannot repeat
-itself here and slip past LVS.
+itself here and slip past LVS. The rows of a row-form transistor array come
+from the parameter set's own row plan.
 """
+
+from .params import row_plan
 
 VARACTOR = "sky130_fd_pr__cap_var_lvt"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -100,13 +103,24 @@ def mos_array(params):
     l = _um(params["unit"]["l"])
     power = _mos_supply(params)
     terminals = _mos_terminals(params)
+    devices = []
+    if params.get("form") == "rows":
+        # a dummy finger beside an active unit joins its column's net
+        for row in row_plan(params)[1]:
+            for label, columns in row:
+                for left, right in zip(columns, columns[1:]):
+                    if label == "D":
+                        drain = right if left == power else left
+                        devices.append((label, (drain, power, power)))
+                    else:
+                        devices.append((label, terminals[label]))
+    else:
+        for label, count in _count(params).items():
+            nets = (power, power, power) if label == "D" else terminals[label]
+            devices += [(label, nets)] * (count * params["fingers"])
     lines = []
-    index = 0
-    for label, count in sorted(_count(params).items()):
-        drain, gate, source = (power, power, power) if label == "D" else terminals[label]
-        for _ in range(count * params["fingers"]):
-            lines.append(f"X{index} {drain} {gate} {source} {power} {model} w={w} l={l}")
-            index += 1
+    for index, (_, (drain, gate, source)) in enumerate(sorted(devices, key=lambda item: item[0])):
+        lines.append(f"X{index} {drain} {gate} {source} {power} {model} w={w} l={l}")
     return lines
 
 

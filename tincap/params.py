@@ -51,6 +51,7 @@ MOS_DEFAULTS = {
     "dummy_ring": 1,
     "guard_ring": {"type": "ptap", "width": 0.41},
     "tap_pitch": 0.5,
+    "form": "rows",
 }
 DEFAULTS["mirror"] = dict(MOS_DEFAULTS, device="nfet_01v8_lvt", pattern=["ORO", "ORO"], nets={
     "R": {"d": "IN", "g": "IN", "s": "VSS"}, "O": {"d": "OUT", "g": "IN", "s": "VSS"}, "D": "VSS"})
@@ -64,7 +65,8 @@ MOS_GENERATORS = ("mirror", "mos_pair", "cross_pair", "mos_array")
 
 REQUIRED = ("cell", "generator")
 KNOWN = ("cell", "generator", "device", "unit", "fingers", "pattern", "dummy_ring",
-         "guard_ring", "tap_pitch", "nets")
+         "guard_ring", "tap_pitch", "nets", "form")
+FORMS = ("rows", "islands")
 
 # smallest legal values, um, with the rule that sets each
 MOS_LIMITS = {
@@ -141,6 +143,8 @@ def check(raw, path="<params>"):
     else:
         if "device" in raw:
             raise ParamError(path, "device", f"a {generator} draws its own device")
+        if "form" in raw:
+            raise ParamError(path, "form", f"a {generator} has no transistor form")
         _check_unit(params, generator, path)
     _check_pattern(params, path, mos=generator in MOS_GENERATORS)
     _check_ring(params, generator, path)
@@ -182,6 +186,8 @@ def _check_mos(params, path):
     for dim, value in (("w", width), ("l", length)):
         if abs(value * 1000 - tech.snap(value * 1000)) > 1e-6:
             raise ParamError(path, f"unit.{dim}", f"{value:g} um is off the 5 nm grid")
+    if params["form"] not in FORMS:
+        raise ParamError(path, "form", f"'{params['form']}' is not rows or islands")
     fingers = params["fingers"]
     if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= 8:
         raise ParamError(path, "fingers", f"'{fingers}' must be a whole number from 1 to 8")
@@ -223,6 +229,10 @@ def _check_pattern(params, path, mos=False):
     if isinstance(ring, bool) or not isinstance(ring, int) or ring < 1:
         raise ParamError(path, "dummy_ring", f"'{ring}' must be a whole number of at least 1")
     if mos:
+        inner = "".join(pattern)
+        if params["form"] == "rows" and "D" in inner:
+            raise ParamError(path, "pattern", "a row-form array holds dummies in its ring only; "
+                             "use form: islands")
         return
     # A filter capacitor may take its top plate on the dummy net (its rail).
     owner = {}
@@ -275,6 +285,96 @@ def active_labels(params):
 
 def ring_net(params):
     return tech.RING_SUPPLY[params["guard_ring"]["type"]]
+
+
+# ============================================================================
+# Transistor rows
+# ============================================================================
+# In the row form every row of the padded pattern is one strip of diffusion,
+# cut only where two neighbouring units have no net in common at the column
+# between them. The cuts are the same in every row and mirror-symmetric, so
+# that the finger positions stay one common-centroid grid.
+
+def _columns(terminals, fingers, flipped):
+    """Column nets of one unit, left to right: source first unless flipped."""
+    drain, source = terminals
+    first, second = (drain, source) if flipped else (source, drain)
+    return [first if index % 2 == 0 else second for index in range(fingers + 1)]
+
+
+def _orient(units, fingers, supply, cuts=None):
+    """Least-cost orientation of a run of active units, each (drain, source).
+
+    With cuts None, cutting between two units costs one step and the cuts
+    are returned; with a set of cuts, the units may meet only where no cut
+    lies. Each end of the run away from the supply costs a tenth of a step,
+    because the dummy beyond it then joins that net.
+    Returns (flips, cuts) with cuts as indices k of a cut after unit k."""
+    infinite = float("inf")
+    best = [[(0.1 if _columns(units[0], fingers, flip)[0] != supply else 0.0, [flip], [])
+             for flip in (False, True)]]
+    for index in range(1, len(units)):
+        step = []
+        for flip in (False, True):
+            left = _columns(units[index], fingers, flip)[0]
+            options = []
+            for cost, flips, found in best[-1]:
+                right = _columns(units[index - 1], fingers, flips[-1])[-1]
+                if cuts is None:
+                    cut = right != left
+                    extra = 1.0 if cut else 0.0
+                else:
+                    cut = index - 1 in cuts
+                    extra = 0.0 if cut or right == left else infinite
+                options.append((cost + extra, flips + [flip], found + ([index - 1] if cut else [])))
+            step.append(min(options, key=lambda option: option[0]))
+        best.append(step)
+    finals = []
+    for cost, flips, found in best[-1]:
+        last = _columns(units[-1], fingers, flips[-1])[-1]
+        finals.append((cost + (0.1 if last != supply else 0.0), flips, found))
+    cost, flips, found = min(finals, key=lambda option: option[0])
+    if cost == infinite:
+        raise ValueError("a row cannot be joined across the given cuts")
+    return flips, set(found)
+
+
+def row_plan(params):
+    """Rows of a row-form transistor array, bottom row first.
+
+    Returns (cuts, rows): cuts holds every k with a diffusion cut between
+    slots k and k + 1 of a row, and rows gives per slot its label and its
+    column nets left to right. A dummy slot has every column on the supply
+    except one it shares with an active neighbour."""
+    rows = full_pattern(params)
+    ring = params["dummy_ring"]
+    fingers = params["fingers"]
+    supply = "VSS" if params["device"].startswith("nfet") else "VDD"
+    nets = params["nets"]
+    slots = len(rows[0])
+
+    def actives(row):
+        return [(nets[label]["d"], nets[label]["s"]) for label in row[ring:slots - ring]]
+
+    # cuts that any row needs, mirrored, shifted to slot indices
+    cuts = set()
+    for row in rows[ring:len(rows) - ring]:
+        _, found = _orient(actives(row), fingers, supply)
+        cuts |= {ring + k for k in found}
+    cuts |= {slots - 2 - k for k in cuts}
+
+    planned = []
+    for row in rows:
+        columns = [[supply] * (fingers + 1) for _ in row]
+        if any(label != "D" for label in row):
+            inner = {k - ring for k in cuts}
+            flips, _ = _orient(actives(row), fingers, supply, inner)
+            for index, flip in enumerate(flips):
+                columns[ring + index] = _columns(actives(row)[index], fingers, flip)
+            columns[ring - 1][-1] = columns[ring][0]
+            columns[slots - ring][0] = columns[slots - ring - 1][-1]
+        planned.append(list(zip(row, columns)))
+    return sorted(cuts), planned
 
 
 # ============================================================================
