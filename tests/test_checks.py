@@ -421,7 +421,8 @@ def test_built_transistors_agree_with_netlist(path):
     unit = cell_params["unit"]
     assert {u.size for u in found} == {(tech.um(unit["l"]), tech.um(unit["w"]))}
     labels = set("".join(cell_params["pattern"])) - {"D"}
-    assert len({u.net for u in found if not u.tied}) == len(labels)
+    dummy = checks.dummy_net(cell_params)
+    assert len({u.net for u in found if not u.dummy(dummy)}) == len(labels)
 
 
 # ============================================================================

@@ -89,8 +89,9 @@ def test_mirror_ports_follow_lef_pins():
 # Pfet pair and mirror
 # ============================================================================
 # Both sit in the nwell of their ntap ring, so every bulk and every dummy
-# terminal is on VDD. The pair is ABBA over BAAB in one ring of dummies:
-# 4 rows of 6 units, 4 A, 4 B, 16 D.
+# gate and source is on VDD. The pair is ABBA over BAAB in one ring of
+# dummies: 4 rows of 6 units, 4 A, 4 B, 16 D, of which the four at the ends
+# of the active rows share a drain column with the unit beside them.
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 PFET_SETS = ["params/tincap_pair_p.yaml", "params/tincap_mirror_p.yaml"]
@@ -116,7 +117,9 @@ def test_pfet_pair_bulk_and_dummies_on_vdd():
     assert terminals == {
         ("OUTN", "INP", "TAIL", "VDD"): 4,
         ("OUTP", "INN", "TAIL", "VDD"): 4,
-        ("VDD", "VDD", "VDD", "VDD"):   16,
+        ("VDD", "VDD", "VDD", "VDD"):   12,
+        ("OUTN", "VDD", "VDD", "VDD"):  2,
+        ("OUTP", "VDD", "VDD", "VDD"):  2,
     }
 
 
@@ -169,22 +172,71 @@ def test_every_instance_net_is_a_port(path):
     assert touched - set(ports) == set()
 
 
+def in_form(path, form):
+    raw = yaml.safe_load((ROOT / path).read_text())
+    raw["form"] = form
+    return params.check(raw, path)
+
+
+@pytest.mark.parametrize("form", ["islands", "rows"])
 @pytest.mark.parametrize("path", MOS_SETS)
-def test_instances_follow_pattern(path):
-    cell_params = params.load(ROOT / path)
+def test_instances_follow_pattern(path, form):
+    cell_params = in_form(path, form)
     ring = cell_params["dummy_ring"]
     pattern = cell_params["pattern"]
     fingers = cell_params["fingers"]
     supply = "VSS" if cell_params["device"].startswith("nfet") else "VDD"
     total = (len(pattern) + 2 * ring) * (len(pattern[0]) + 2 * ring)
-    expected = collections.Counter({(supply,) * 4: (total - len("".join(pattern).replace("D", ""))) * fingers})
+    dummies = (total - len("".join(pattern).replace("D", ""))) * fingers
+    expected = collections.Counter()
     for label in "".join(pattern).replace("D", ""):
         nets = cell_params["nets"][label]
         expected[(nets["d"], nets["g"], nets["s"], supply)] += fingers
 
     lines = instances(netlist.subcircuit(cell_params))
-    assert collections.Counter(tuple(line[1:5]) for line in lines) == expected
+    found = collections.Counter(tuple(line[1:5]) for line in lines)
+    beside = collections.Counter({key: count for key, count in found.items()
+                                  if key[1:] == (supply,) * 3 and key[0] != supply})
+    if form == "islands":
+        expected[(supply,) * 4] = dummies
+        assert found == expected
+    else:
+        # a row-end dummy finger joins the net of the column it shares
+        sd_nets = {cell_params["nets"][label][t] for label in "".join(pattern) for t in ("d", "s")}
+        assert set(drain for drain, *_ in beside) <= sd_nets
+        assert sum(beside.values()) <= 2 * len(pattern)
+        assert found[(supply,) * 4] + sum(beside.values()) == dummies
+        assert found - beside - collections.Counter({(supply,) * 4: dummies}) == expected
     unit = cell_params["unit"]
     for line in lines:
         assert line[5] == "sky130_fd_pr__" + cell_params["device"]
         assert line[6:] == [f"w={unit['w']:g}", f"l={unit['l']:g}"]
+
+
+# ============================================================================
+# Row form
+# ============================================================================
+# A row-end dummy joins the column it shares with the unit beside it, so a
+# pair whose units end on their drains puts one dummy on each output per row.
+
+@pytest.mark.parametrize("path, beside", [
+    ("params/tincap_pair_p.yaml", {"OUTN": 2, "OUTP": 2}),
+    ("params/tincap_delay_npair.yaml", {"OUTN": 2, "OUTP": 2}),
+    ("params/tincap_delay_pkeeper.yaml", {"OUTN": 2, "OUTP": 2}),
+    ("params/tincap_pair_nvt.yaml", {"TAIL": 4}),
+    ("params/tincap_bias_nfilter.yaml", {"IBIAS": 1, "VBN": 1}),
+    ("params/tincap_mirror_n.yaml", {}),
+    ("params/tincap_delay_ntail.yaml", {}),
+    ("params/tincap_delay_ptail.yaml", {}),
+])
+def test_row_end_dummies_join_their_neighbours(path, beside):
+    cell_params = params.load(ROOT / path)
+    supply = "VSS" if cell_params["device"].startswith("nfet") else "VDD"
+    lines = instances(netlist.subcircuit(cell_params))
+    found = collections.Counter(line[1] for line in lines if line[2:5] == [supply] * 3 and line[1] != supply)
+    assert found == beside
+
+
+def test_row_form_is_the_default():
+    assert params.load(ROOT / "params/tincap_pair_p.yaml")["form"] == "rows"
+    assert in_form("params/tincap_pair_p.yaml", "islands")["form"] == "islands"

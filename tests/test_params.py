@@ -71,6 +71,7 @@ REFUSALS = [
     ("tincap_shared_net.yaml",         "nets"),
     ("tincap_ntap_bank.yaml",          "guard_ring.type"),
     ("tincap_device_bank.yaml",        "device"),
+    ("tincap_form_bank.yaml",          "form"),
 ]
 
 # transistor arrays, each just past its limit
@@ -87,6 +88,8 @@ MOS_REFUSALS = [pytest.param(name, key, id=name) for name, key in [
     ("tincap_nfet_dummy_vdd.yaml",     "nets.D"),
     ("tincap_ntap_nfet.yaml",          "guard_ring.type"),
     ("tincap_unknown_device.yaml",     "device"),
+    ("tincap_form_unknown.yaml",       "form"),
+    ("tincap_rows_inner_dummy.yaml",   "pattern"),
 ]]
 
 MOS_REFUSALS += [pytest.param(name, "dummy_ring", id=name) for name in (
@@ -147,6 +150,7 @@ INSIDE_SETS = [
     "tincap_nvt_l_min.yaml",
     "tincap_nvt_l_max.yaml",
     "tincap_fingers_max.yaml",
+    "tincap_islands_inner_dummy.yaml",
 ]
 
 

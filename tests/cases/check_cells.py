@@ -201,3 +201,40 @@ def mos_row(sketch, terminals, sizes=None, pitch=MOS_PITCH, **unit):
     sizes = sizes or [(MOS_W, MOS_L)] * len(terminals)
     for index, ((gate, drain, source), (width, length)) in enumerate(zip(terminals, sizes)):
         mos_unit(sketch, index * pitch, 0, width, length, gate, drain, source, **unit)
+
+
+# ============================================================================
+# Transistor strips
+# ============================================================================
+# Fingers on one diffusion, each pair of neighbours sharing the contact
+# column between them, as in the row form.
+
+MOS_COLUMN = 500         # contact column between two fingers, licon centred
+
+
+def mos_strip(sketch, x, y, gates, columns, width=MOS_W, length=MOS_L, implant="nsdm"):
+    """Fingers with gate nets gates and column nets columns (one more), left to right."""
+    assert len(columns) == len(gates) + 1
+    pitch = MOS_COLUMN + length
+    total = len(gates) * pitch + MOS_COLUMN
+    sketch.box("diff", x, y, x + total, y + width)
+    enclosure = tech.IMPLANT_TAP_ENC
+    sketch.box(implant, x - enclosure, y - enclosure, x + total + enclosure, y + width + enclosure)
+    if implant == "psdm":
+        well = tech.NWELL_NTAP_ENC
+        sketch.box("nwell", x - well, y - well, x + total + well, y + width + well)
+    for index, net in enumerate(columns):
+        cx, cy = x + index * pitch + MOS_COLUMN // 2, y + width // 2
+        sketch.square("licon", cx, cy, LICON)
+        sketch.square("li1", cx, cy, MOS_PAD)
+        if net is not None:
+            sketch.label("li1", net, cx, cy)
+    for index, net in enumerate(gates):
+        left = x + MOS_COLUMN + index * pitch
+        head_x, head_y = left + length // 2, y - MOS_HEAD_GAP - MOS_PAD // 2
+        sketch.box("poly", left, head_y, left + length, y + width + tech.POLY_ENDCAP)
+        sketch.square("poly", head_x, head_y, MOS_PAD)
+        sketch.square("licon", head_x, head_y, LICON)
+        sketch.square("li1", head_x, head_y, MOS_PAD)
+        if net is not None:
+            sketch.label("li1", net, head_x, head_y)
