@@ -233,3 +233,21 @@ def test_island_dummy_off_the_supply_is_not_a_dummy(islands):
     lone = checks.Unit("VSS:OUTN", None, first.box, first.area, first.perimeter, terminals=("VSS", "VSS", "OUTN"),
                        kind="nfet", share=first.share, beside=(None, None))
     assert not lone.dummy("VSS")
+
+
+# ============================================================================
+# Listed misses
+# ============================================================================
+
+@pytest.mark.xfail(strict=True, reason="a finger's share is read between its column centres, so a unit beside "
+                   "a diffusion cut looks like one between shared columns; the length of diffusion around a "
+                   "gate is not compared (the mirrors and the n tail carry such cuts)")
+def test_unit_beside_a_cut_is_told_apart(tmp_path):
+    sketch = cells.Sketch()
+    pitch = cells.MOS_COLUMN + cells.MOS_L
+    cells.mos_strip(sketch, 0, 0, ["VSS", "INP", "INN"], ["VSS", "OUTN", "TAIL", "OUTP"])
+    cells.mos_strip(sketch, 3 * pitch + cells.MOS_COLUMN + 270, 0, ["INN", "INP", "VSS"],
+                    ["OUTP", "TAIL", "OUTN", "VSS"])
+    found = checks.units(sketch.write(tmp_path / "cut.gds"), "mos")
+    ok, message = checks.replication(found, "VSS")
+    assert not ok, message

@@ -41,20 +41,65 @@ unit's bottom plate drops through via2 to a met1 track of its own group, so
 the groups are routed apart down to met2 buses at the bottom edge. The top
 plates are joined on met4 and leave through the top edge.
 
-Every transistor unit is its own diffusion island with its gate head below
-and its source and drain columns reaching up to met2 buses, so every unit is
-drawn alike wherever it sits. Dummy transistors have gate, source and drain on
-the supply. A block (the delay cell, the bias cell) stacks its transistor
+A transistor array is drawn in rows on shared diffusion. Each row of the
+padded pattern is one strip of diffusion, its units are gate fingers, and
+neighbouring units share the source/drain column between them. Every unit is
+turned so that the column it shares carries a net of both, and where two
+neighbours have no net in common the strip is cut (a 0.27 um gap). The cuts
+are the same in every row, dummy rows included, and are mirrored about the
+array's centre, so the fingers keep one common-centroid grid. Each finger
+has its gate head below and its columns reach up to met2 buses. Dummy gates
+sit on the supply, and so does every dummy column except the one that a
+row-end dummy shares with the active unit beside it. That dummy therefore
+joins its neighbour's net as an off device (gate and source on the supply),
+and the netlist carries it. A set with `form: islands` keeps the first form,
+in which every unit is its own island and every dummy terminal is on the
+supply.
+
+A block (the delay cell, the bias cell) stacks its transistor
 arrays in a column and its capacitor arrays beside it (`tincap.floorplan`),
 and joins every labelled net on met4 straps to one met3 spine per net.
+
+Every transistor array of `params/` is drawn in the row form, and every one
+passes `make check` and the drc, lvs, pex and lef checks of `signoff run` in
+it. No set asks for islands. The areas of both forms are listed below (the
+island form built from copies of the same sets with `form: islands`).
+
+| Cell                   | Cuts per row | Islands (um2) | Rows (um2) | Beside the row-end dummies |
+|------------------------|--------------|---------------|------------|----------------------------|
+| `tincap_mirror_n`      | 2            | 311.4         | 240.4      | VSS                        |
+| `tincap_mirror_p`      | 2            | 336.9         | 276.0      | VDD                        |
+| `tincap_pair_n`        | 0            | 469.1         | 328.3      | OUTN, OUTP                 |
+| `tincap_pair_p`        | 0            | 647.5         | 460.8      | OUTN, OUTP                 |
+| `tincap_pair_nvt`      | 0            | 638.1         | 497.3      | TAIL                       |
+| `tincap_cross_p`       | 0            | 390.9         | 259.2      | OUTN, OUTP                 |
+| `tincap_delay_ntail`   | 6            | 1,154.6       | 851.4      | VSS                        |
+| `tincap_delay_npair`   | 0            | 521.3         | 406.8      | OUTN, OUTP                 |
+| `tincap_delay_nkeeper` | 0            | 275.9         | 204.9      | OUTN, OUTP                 |
+| `tincap_delay_pkeeper` | 0            | 236.3         | 173.8      | OUTN, OUTP                 |
+| `tincap_delay_ppair`   | 0            | 592.9         | 464.4      | OUTN, OUTP                 |
+| `tincap_delay_ptail`   | 0            | 1,428.7       | 982.4      | VDD                        |
+| `tincap_bias_nref`     | 0            | 298.0         | 239.1      | IBIAS, PREF                |
+| `tincap_bias_pref`     | 0            | 359.4         | 275.2      | VDD                        |
+| `tincap_bias_nfilter`  | 0            | 306.0         | 277.3      | IBIAS, VBN                 |
+| `tincap_bias_pfilter`  | 0            | 282.2         | 254.9      | PREF, VBP                  |
+| `tincap_delay_cell`    | -            | 20,116.8      | 15,678.0   | -                          |
+| `tincap_bias`          | -            | 4,399.2       | 4,258.2    | -                          |
+
+The two blocks are still assembled as columns of arrays, each in its own
+ring, so their areas fall only by the narrower arrays. In the delay cell
+the row form puts sixteen off dummy fingers on the outputs (two per output
+beside each pair and each keeper), which the island form did not have. The
+delay-cell datasheet's figures were measured on the island form's netlist.
 
 ### 1.1 Parameter sets
 
 Each cell has one file in `params/`, named after the cell. The keys are
 `cell` and `generator` (both required), `unit` (w and l in um), `fingers`,
 `pattern` (rows of unit labels, top row first), `dummy_ring`, `guard_ring`
-(type and width in um), `tap_pitch` (um) and `nets` (label to net, with D for
-the dummies). The capacitor arrays take a ptap ring only, because it is what
+(type and width in um), `tap_pitch` (um), `nets` (label to net, with D for
+the dummies) and, for a transistor array, `form` (`rows`, the default, or
+`islands`). A row-form pattern holds dummies in its ring only. The capacitor arrays take a ptap ring only, because it is what
 ties their substrate. A transistor array also names its `device` (nfet_01v8_lvt,
 pfet_01v8_lvt or nfet_03v3_nvt), and each of its labels maps to the d, g and s
 nets of its units. Absent keys take the generator's defaults.
@@ -134,10 +179,17 @@ klayout.db's LayoutToNetlist). The parameter set gives only the kind of unit,
 the dummy net (D in `nets`), the contact pitch and, for a block, its
 sub-cells.
 
+A transistor unit is one gate finger, its gate over diffusion together with
+its share of diffusion, the part between the centres of the contact columns
+on either side. A finger one of whose sides has no contact before the next
+finger or the end of the diffusion cannot be read, and the check fails.
 A dummy is a unit with every terminal on the dummy net: both plates of a MiM
 unit, gate and well of a varactor, or gate, source and drain of a transistor
-on the net that the parameter set names for D. It must be drawn exactly like
-the active units of its array, with the same area, perimeter and outline, so
+on the net that the parameter set names for D. On shared diffusion a finger
+is also a dummy when its gate is on the dummy net and each of its columns is
+either on the dummy net or shared with an active finger, as at a row end. A
+dummy must be drawn exactly like the active units of its array, with the same
+area, perimeter and outline of its gate and of its share of diffusion, so
 that the edge units see the same surroundings as the inner ones. A unit with
 every terminal on any other net is a short, and fails replication and
 matching with the unit and the net named. In a block the units are grouped
@@ -147,7 +199,7 @@ dummy net, the same unit size).
 
 | Check       | Fails when |
 |-------------|------------|
-| replication | a unit is shorted, or an active unit (capm, varactor gate over tap, or transistor gate over diffusion) or a dummy differs from the active units in drawn area, perimeter or outline |
+| replication | a unit is shorted, or an active unit (capm, varactor gate over tap, or transistor gate over diffusion with its share of diffusion) or a dummy differs from the active units in drawn area, perimeter or outline |
 | matching    | a unit is shorted, two groups' centroids differ by more than 1 nm in x or y, or the active units lack a full ring of dummy units |
 | rings       | a guard ring is not one closed loop of tap around the units, its contacts lie further apart than `tap_pitch`, or it is not on VSS (ptap) or VDD (ntap) |
 | taps        | a piece of tap outside poly holds no licon |
@@ -165,7 +217,11 @@ width) and `tail_width_n.patch` (the n tail alone), are applied by
 `make tail-fault`; their [[fault]] entry waits for the DLL top.
 `tests/cases/dummy_cases.py` redraws one dummy or one unit of the built
 varactor bank, MiM array, nfet pair and delay cell, and `tests/test_dummies.py`
-runs the checks on them.
+runs the checks on them. It also takes away one row-end dummy finger of the
+nfet pair and of the n tail, draws one with its gate a grid step longer or
+its outer column a grid step further out, and strips the contacts from a
+shared column; `tests/test_rows.py` requires each of these to fail and the
+row form and the island form to pass.
 
 ## 5 Views
 
