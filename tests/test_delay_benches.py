@@ -156,9 +156,10 @@ def test_bias_line_corners_lie_below_the_loop_bandwidth(bias):
 
 
 def active_device(netlist, prefix, drain):
+    # a row-end dummy on the same drain holds its gate on its bulk
     for line in netlist.read_text().lower().splitlines():
         fields = line.split()
-        if fields and fields[0].startswith(prefix) and fields[1] == drain:
+        if fields and fields[0].startswith(prefix) and fields[1] == drain and fields[2] != fields[4]:
             return fields[0], fields[5]
     raise AssertionError(f"{netlist}: no {prefix} device on {drain}")
 
