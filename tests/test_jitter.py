@@ -50,6 +50,24 @@ def test_tail_names_follow_unit_count_in_both_orders():
     assert names == sorted(g["name"] for g in j.device_groups(text))
 
 
+@pytest.mark.parametrize("line, kept", [
+    ("Xe_0 OUTP VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5", False),
+    ("Xe_0 OUTN VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35", False),
+    ("Xe_0 OUTP VSS TN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5", True),
+    ("Xe_0 OUTP VDD VDD VDD sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5", True),
+], ids=["n_row_end_dummy", "p_row_end_dummy", "n_gate_on_vss_source_off_rail", "n_gate_on_vdd"])
+def test_row_end_dummies_carry_no_source(line, kept):
+    # a finger held off beside an active unit is left out; any other gate off the ports is refused
+    lines = (CASES / "cell.spice").read_text().splitlines()
+    text = "\n".join(lines[:2] + [line] + lines[2:])
+    if kept:
+        with pytest.raises(JitterError, match="neither a bias line nor a signal port"):
+            j.device_groups(text)
+    else:
+        assert sorted(g["name"] for g in j.device_groups(text)) == sorted(
+            g["name"] for g in j.device_groups("\n".join(lines)))
+
+
 @pytest.mark.parametrize("case, message", [
     ("cell_stray_gate.spice", "neither a bias line nor a signal port"),
     ("cell_open.spice", "not found or not closed"),
