@@ -190,6 +190,38 @@ def test_built_cell_unchanged_passes(tmp_path, cell):
 
 
 # ============================================================================
+# Arrays in a shared ring, redrawn
+# ============================================================================
+# The delay cell's n pair shares its ptap ring with the n tail, the n keeper
+# and both varactor banks; its own dummies are still required.
+
+def test_shared_ring_array_with_a_dummy_missing_fails(tmp_path):
+    cell, make = dummy_cases.CASES["delay_cell_shared_ring_dummy_removed"]
+    results = run_cell(tmp_path, cell, make)
+    ok, message = results["matching"]
+    assert not ok
+    assert message.startswith("tincap_delay_npair: units do not fill a rectangular array (1 places empty")
+
+
+def test_shared_ring_array_with_a_dummy_drawn_unlike_fails(tmp_path):
+    cell, make = dummy_cases.CASES["delay_cell_shared_ring_dummy_gate_longer"]
+    results = run_cell(tmp_path, cell, make)
+    ok, message = results["replication"]
+    assert not ok
+    assert message.startswith("tincap_delay_npair: dummy units differ from the active units")
+    assert "outlines 0.5x4.4/0.51x4.4 um" in message
+
+
+def test_shared_rings_hold_the_arrays_of_the_set():
+    table = {paramsets.load(p)["cell"]: paramsets.load(p) for p in PARAMS.glob("tincap_*.yaml")}
+    block = table["tincap_delay_cell"]
+    parts = checks.primitives(block, table)
+    groups = checks._block(BUILT / "tincap_delay_cell.gds", parts)
+    assert len(checks.ring_holes(BUILT / "tincap_delay_cell.gds")) == 2
+    assert sorted(name for _, _, name in groups) == sorted(p["cell"] for p in parts)
+
+
+# ============================================================================
 # Blocks
 # ============================================================================
 
@@ -201,56 +233,80 @@ def part(generator, device=None, net="VSS", width=2.0, length=0.5, pitch=0.5):
     return found
 
 
-def group(kind, width, length, count=4):
+def bank(name, width, net="VCTRL", pattern=("AB", "BA")):
+    """A varactor bank's parameter set, labels A and B on OUTP and OUTN."""
+    return {"cell": name, "generator": "varactor_bank", "unit": {"w": width, "l": 0.5},
+            "pattern": list(pattern), "dummy_ring": 1, "tap_pitch": 0.5,
+            "nets": {"A": "OUTP", "B": "OUTN", "D": net}}
+
+
+def drawn_bank(params, x0, y0=0, pitch=20000):
+    """Varactor units of a bank with its dummy ring, lower-left unit at (x0, y0)."""
+    width = tech.um(params["unit"]["w"])
+    length = tech.um(params["unit"]["l"])
+    rows = ["D" * 4] + [f"D{row}D" for row in params["pattern"]] + ["D" * 4]
     found = []
-    for index in range(count):
-        u = unit("A" if index % 2 else "B", index * 10000, 0, length, width)
-        u.kind = kind
-        found.append(u)
+    for row, text in enumerate(rows):
+        for column, letter in enumerate(text):
+            net = params["nets"][letter]
+            x, y = x0 + column * pitch, y0 + row * pitch
+            u = checks.Unit(net, params["nets"]["D"], (x, y, x + length, y + width),
+                            length * width, 2 * (length + width), kind="varactor")
+            found.append(u)
     return found
 
 
-def test_block_group_takes_the_dummy_net_of_its_kind():
-    parts = [part("varactor_bank", net="VCTRL"), part("mos_array", "nfet_01v8_lvt", "VSS"),
-             part("mos_array", "pfet_01v8_lvt", "VDD")]
-    assert checks._source("x.gds", group("varactor", 2000, 500), parts) == "VCTRL"
-    assert checks._source("x.gds", group("nfet", 2000, 500), parts) == "VSS"
-    assert checks._source("x.gds", group("pfet", 2000, 500), parts) == "VDD"
+def test_ring_of_two_sub_cells_told_apart_by_their_sets():
+    small, large = bank("tincap_small", 3.0, "VCTRL1"), bank("tincap_large", 5.0, "VCTRL2")
+    inside = drawn_bank(small, 0) + drawn_bank(large, 100000)
+    arrays = checks._ring_arrays("x.gds", inside, [small, large], {"OUTP", "OUTN", "VCTRL1", "VCTRL2"})
+    assert sorted((part["cell"], len(group)) for group, part in arrays) == [("tincap_large", 16),
+                                                                            ("tincap_small", 16)]
+    for group, part in arrays:
+        assert {u.size[1] for u in group} == {tech.um(part["unit"]["w"])}
 
 
-@pytest.mark.parametrize("order", ["forward", "reversed"])
-def test_block_group_told_apart_by_unit_size(order):
-    parts = [part("varactor_bank", net="VCTRL1", width=5.0), part("varactor_bank", net="VCTRL2", width=3.0)]
-    if order == "reversed":
-        parts.reverse()
-    assert checks._source("x.gds", group("varactor", 5000, 500), parts) == "VCTRL1"
-    assert checks._source("x.gds", group("varactor", 3000, 500), parts) == "VCTRL2"
+@pytest.mark.parametrize("apart", ["x", "y"])
+def test_ring_of_one_sub_cell_placed_twice_gives_two_arrays(apart):
+    params = bank("tincap_varbank", 5.0)
+    inside = drawn_bank(params, 0) + (drawn_bank(params, 100000) if apart == "x"
+                                      else drawn_bank(params, 0, 100000))
+    arrays = checks._ring_arrays("x.gds", inside, [params, params], {"OUTP", "OUTN", "VCTRL"})
+    assert [len(group) for group, _ in arrays] == [16, 16]
+    assert not set(map(id, arrays[0][0])) & set(map(id, arrays[1][0]))
 
 
-@pytest.mark.parametrize("order", ["forward", "reversed"])
-def test_block_group_size_is_the_most_common_active_size(order):
-    # one active unit a step wider must not move the group to the other sub-cell
-    parts = [part("varactor_bank", net="VCTRL1", width=5.0), part("varactor_bank", net="VCTRL2", width=5.005)]
-    found = group("varactor", 5000, 500) + group("varactor", 5005, 500, count=1)
-    if order == "reversed":
-        found.reverse()
-    assert checks._source("x.gds", found, parts) == "VCTRL1"
+def test_ring_unit_of_no_array_cannot_run():
+    params = bank("tincap_varbank", 5.0)
+    inside = drawn_bank(params, 0)
+    stray = checks.Unit("VCTRL", "VCTRL", (200000, 0, 200500, 5000), 2500000, 11000, kind="varactor")
+    with pytest.raises(checks.CheckError, match="1 units belong to no array of the block's parameter set"):
+        checks._ring_arrays("x.gds", inside + [stray], [params], {"OUTP", "OUTN", "VCTRL"})
 
 
-@pytest.mark.parametrize("found, why", [
-    (group("mim", 5000, 5000), "matches no sub-cell"),
-    (group("nfet", 2000, 500) + group("pfet", 2000, 500), "mixes units"),
-], ids=["no_part", "mixed"])
-def test_block_group_without_one_source_cannot_run(found, why):
-    parts = [part("varactor_bank", net="VCTRL"), part("mos_array", "nfet_01v8_lvt")]
-    with pytest.raises(checks.CheckError, match=why):
-        checks._source("x.gds", found, parts)
+def test_ring_with_part_of_an_array_cannot_run():
+    params = bank("tincap_varbank", 5.0)
+    inside = [u for u in drawn_bank(params, 0) if u.net != "OUTP" or u.box[1] > 20000]
+    with pytest.raises(checks.CheckError, match="3 active units of tincap_varbank, not a whole number"):
+        checks._ring_arrays("x.gds", inside, [params], {"OUTP", "OUTN", "VCTRL"})
 
 
-def test_block_group_between_equal_sub_cells_cannot_run():
-    parts = [part("varactor_bank", net="VCTRL1"), part("varactor_bank", net="VCTRL2")]
-    with pytest.raises(checks.CheckError, match="dummy nets VCTRL1/VCTRL2"):
-        checks._source("x.gds", group("varactor", 2000, 500), parts)
+def test_ring_unit_of_two_sub_cells_cannot_run():
+    first, second = bank("tincap_first", 5.0), bank("tincap_second", 5.0)
+    with pytest.raises(checks.CheckError, match="drawn as a unit of tincap_first and tincap_second"):
+        checks._ring_arrays("x.gds", drawn_bank(first, 0), [first, second], {"OUTP", "OUTN", "VCTRL"})
+
+
+def test_ring_unlabelled_net_stands_for_an_unlabelled_set_net():
+    params = dict(bank("tincap_varbank", 5.0), nets={"A": "OUTP", "B": "INNER", "D": "VCTRL"})
+    inside = drawn_bank(params, 0)
+    for u in inside:
+        if u.net == "INNER":
+            u.net, u.terminals = "<unlabelled 7>", ("<unlabelled 7>", u.other)
+    assert len(checks._ring_arrays("x.gds", inside, [params], {"OUTP", "VCTRL"})) == 1
+    # a set net that is labelled elsewhere in the block must be drawn on that label
+    with pytest.raises(checks.CheckError, match="2 active units of tincap_varbank, not a whole number"):
+        checks._ring_arrays("x.gds", inside, [params], {"OUTP", "VCTRL", "INNER"})
 
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])
@@ -286,28 +342,32 @@ def test_block_missing_gds_fails(tmp_path):
 
 
 def test_block_with_one_array_left_out_fails(tmp_path):
-    # the diffusion inside the lowest ring (the n tail) is taken away
+    # the diffusion of the n tail (gates 1.5 um by 1 um) is taken away
     source = BUILT / "tincap_delay_cell.gds"
-    hole = min(checks.ring_holes(source), key=lambda box: box.bottom)
     layout = kdb.Layout()
     layout.read(str(source))
     top = layout.top_cell()
     shapes = top.shapes(layout.layer(*tech.LAYERS["diff"]))
-    kept = kdb.Region(shapes) - kdb.Region(hole)
+    poly = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["poly"])))
+    diffusion = kdb.Region(shapes)
+    gates = poly & diffusion
+    gates.merge()
+    tail = kdb.Region([p for p in gates.each() if (p.bbox().width(), p.bbox().height()) == (1500, 1000)])
+    kept = diffusion - diffusion.interacting(tail)
     shapes.clear()
     shapes.insert(kept)
     layout.write(str(tmp_path / "tincap_delay_cell.gds"))
     _, results = checks.check_cell(PARAMS / "tincap_delay_cell.yaml", tmp_path)
     ok, message = {name: (ok, message) for name, ok, message in results}["replication"]
     assert not ok
-    assert "7 arrays found, 8 expected" in message
+    assert "7 arrays found" in message and "8 expected" in message
 
 
 def test_block_reads_only_the_unit_kinds_of_its_sub_cells():
     # a block of transistor arrays alone draws no varactor, and must not need one
     tail = paramsets.load(PARAMS / "tincap_delay_ntail.yaml")
     groups = checks._block(BUILT / "tincap_delay_ntail.gds", [tail])
-    assert [net for _, net in groups] == ["VSS"]
+    assert [(net, name) for _, net, name in groups] == [("VSS", "tincap_delay_ntail")]
     assert {u.kind for u in groups[0][0]} == {"nfet"}
 
 

@@ -104,7 +104,7 @@ def test_row_with_one_dummy_finger_missing_fails(tmp_path, name):
     found = run_case(tmp_path, name)
     ok, message = found["matching"]
     assert not ok
-    assert "units do not fill a rectangular array (1 places empty)" in message
+    assert "units do not fill a rectangular array (1 places empty, at (" in message
 
 
 @pytest.mark.parametrize("name, what", [

@@ -38,7 +38,8 @@ def varbank_geometry(params):
     return units, pitch_x, pitch_y, width, length
 
 
-def varactor_bank(params):
+def varactor_bank(params, shared=False):
+    """The bank in its own guard ring, or, shared, without one for a block's ring."""
     cell = Cell(params["cell"])
     rows = full_pattern(params)
     nets = params["nets"]
@@ -163,6 +164,8 @@ def varactor_bank(params):
     cell.label(nets["D"], "met3", Box(vctrl_left - LINE_WIDTH / 2, y0,
                                       vctrl_left + LINE_WIDTH / 2, y1))
 
+    if shared:
+        return cell
     clearance = 600 if params["guard_ring"]["type"] == "ptap" else 1270 + 600
     devices.add_guard_ring(cell, cell.bbox().union(well), clearance,
                            params["guard_ring"], params["tap_pitch"])

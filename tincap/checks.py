@@ -422,7 +422,8 @@ def matching(found, dummy_net):
     at = {u.centre: u for u in found}
     missing = [(x, y) for x in xs for y in ys if (x, y) not in at]
     if missing:
-        return False, f"units do not fill a rectangular array ({len(missing)} places empty)"
+        places = ", ".join(f"({x / 1000:.3f}, {y / 1000:.3f})" for x, y in missing[:3])
+        return False, f"units do not fill a rectangular array ({len(missing)} places empty, at {places})"
     outer = [at[(x, y)] for x in xs for y in ys if x in (xs[0], xs[-1]) or y in (ys[0], ys[-1])]
     live = [u for u in outer if not u.dummy(dummy_net)]
     if live or len(xs) < 3 or len(ys) < 3:
@@ -449,7 +450,8 @@ def ring_holes(gds_path):
 
 def rings(gds_path, tap_pitch_nm, expected=1):
     """Every guard ring is one closed loop around its units, contacted within tap_pitch,
-    on its supply; a cell of one array has one ring, a block one ring per array."""
+    on its supply; a cell of one array has one ring, and with expected None (a block)
+    every piece of ring tap must be a closed ring."""
     layout, top = read(gds_path)
     nets = Nets(layout, top)
     taps = nets.region("tap")
@@ -459,10 +461,16 @@ def rings(gds_path, tap_pitch_nm, expected=1):
         return False, "no guard ring tap drawn"
     polygons = list(ring_taps.each())
     closed = [p for p in polygons if p.holes() == 1]
-    if len(polygons) != expected or len(closed) != expected:
+    strips = []
+    if expected is None:
+        strips = [p for p in polygons if p.holes() == 0
+                  and any(p.bbox().inside(_hole_box(ring)) for ring in closed)]
+        polygons = [p for p in polygons if p not in strips]
+    count = len(polygons) if expected is None else expected
+    if len(polygons) != count or len(closed) != count:
         holes = [p.holes() for p in polygons]
-        what = "the ring is not one closed loop" if expected == 1 else \
-            f"not {expected} closed rings"
+        what = "the ring is not one closed loop" if count == 1 else \
+            f"not {count} closed rings"
         return False, f"{what} ({len(polygons)} pieces, holes {holes})"
 
     inside = kdb.Region()
@@ -498,9 +506,44 @@ def rings(gds_path, tap_pitch_nm, expected=1):
             return False, (f"{'ptap' if implant == 'psdm' else 'ntap'} ring is on net {net}, "
                            f"not {RING_NETS[implant]}")
         found_nets.append(net)
+    for strip in strips:
+        ok, message = _well_tap(layout, top, nets, strip, tap_pitch_nm)
+        if not ok:
+            return False, message
     where = found_nets[0] if len(set(found_nets)) == 1 else "/".join(sorted(set(found_nets)))
-    count = "closed" if expected == 1 else f"{expected} rings closed"
-    return True, f"{count}, contacts within {widest / 1000:.3f} um, on {where}"
+    closed_text = "closed" if count == 1 else f"{count} rings closed"
+    if strips:
+        closed_text += f" with {len(strips)} well-tap strips inside"
+    return True, f"{closed_text}, contacts within {widest / 1000:.3f} um, on {where}"
+
+
+def _well_tap(layout, top, nets, strip, tap_pitch_nm):
+    """A strip of tap inside a block's ring: contacted within tap_pitch along its length
+    and on the supply of its implant."""
+    box = strip.bbox()
+    where = f"well-tap strip at ({box.center().x / 1000:.3f}, {box.center().y / 1000:.3f})"
+    licon = nets.region("licon") & kdb.Region(strip)
+    if licon.is_empty():
+        return False, f"{where} carries no contacts"
+    along = 1 if box.height() >= box.width() else 0
+    centres = sorted((p.bbox().center().y if along else p.bbox().center().x) for p in licon.each())
+    ends = (box.bottom, box.top) if along else (box.left, box.right)
+    gaps = [b - a for a, b in zip(centres, centres[1:])] + [2 * (centres[0] - ends[0]), 2 * (ends[1] - centres[-1])]
+    if max(gaps) > tap_pitch_nm:
+        return False, (f"{where}: contacts {max(gaps) / 1000:.3f} um apart, over tap_pitch "
+                       f"{tap_pitch_nm / 1000:.3f} um")
+    implant = None
+    for name in ("psdm", "nsdm"):
+        index = layout.find_layer(*tech.LAYERS[name])
+        if index is not None and not (kdb.Region(top.begin_shapes_rec(index)) & kdb.Region(strip)).is_empty():
+            implant = name
+    if implant is None:
+        return False, f"{where} has no implant"
+    point = next(licon.each()).bbox().center()
+    net = nets.name_at("tap", (point.x, point.y))
+    if net != RING_NETS[implant]:
+        return False, f"{where} is on net {net}, not {RING_NETS[implant]}"
+    return True, ""
 
 
 def _hole_box(polygon):
@@ -566,48 +609,142 @@ def primitives(cell_params, table):
 
 
 def _block(gds, parts):
-    """Units of a block grouped into arrays by the guard ring around them, each
-    with the dummy net of the sub-cell it is drawn from."""
+    """Units of a block as arrays, each with the dummy net of the sub-cell it is
+    drawn from. The units inside each guard ring are told apart by the active
+    units that the sub-cells' parameter sets name (kind, size and nets); each
+    array then takes the units on its rows and columns out to its dummy ring."""
     found = []
     for kind in sorted({KINDS[p["generator"]] for p in parts}):
         found += units(gds, kind)
-    holes = ring_holes(gds)
-    groups = []
-    for hole in holes:
+    labelled = {name for u in found for name in u.terminals if not name.startswith("<")}
+    arrays = []
+    placed = set()
+    for hole in ring_holes(gds):
         inside = [u for u in found if hole.left <= u.box[0] and u.box[2] <= hole.right
                   and hole.bottom <= u.box[1] and u.box[3] <= hole.top]
         if inside:
-            groups.append(inside)
-    loose = len(found) - sum(len(g) for g in groups)
+            arrays += _ring_arrays(gds, inside, parts, labelled)
+            placed.update(id(u) for u in inside)
+    loose = len(found) - len(placed)
     if loose:
         raise CheckError(f"{gds}: {loose} units lie in no guard ring")
-    if len(groups) != len(parts):
-        raise CheckError(f"{gds}: {len(groups)} arrays found, {len(parts)} expected")
-    return [(group, _source(gds, group, parts)) for group in groups]
+    names = sorted(p["cell"] for p in parts)
+    drawn = sorted(part["cell"] for _, part in arrays)
+    if drawn != names:
+        raise CheckError(f"{gds}: {len(arrays)} arrays found ({', '.join(drawn) or 'none'}), "
+                         f"{len(parts)} expected ({', '.join(names)})")
+    return [(group, dummy_net(part), part["cell"]) for group, part in arrays]
 
 
-def _source(gds, group, parts):
-    """Dummy net of the sub-cell whose unit kind, and if need be unit size, the group shows."""
-    kinds = {u.kind for u in group}
-    box = (min(u.box[0] for u in group), min(u.box[1] for u in group))
-    where = f"array at ({box[0] / 1000:.3f}, {box[1] / 1000:.3f})"
-    if len(kinds) != 1:
-        raise CheckError(f"{gds}: {where} mixes units of kinds {'/'.join(sorted(kinds))}")
-    kind = kinds.pop()
-    candidates = [p for p in parts if unit_kind(p) == kind]
-    if len({dummy_net(p) for p in candidates}) > 1:
-        sizes = {}
-        for u in group:
-            if not u.tied:
-                sizes[u.size] = sizes.get(u.size, 0) + 1
-        size = max(sizes, key=lambda key: (sizes[key], key)) if sizes else None
-        candidates = [p for p in candidates
-                      if size == (tech.um(p["unit"]["l"]), tech.um(p["unit"]["w"]))]
-    nets = {dummy_net(p) for p in candidates}
-    if len(nets) != 1:
-        what = "no sub-cell" if not nets else f"sub-cells with dummy nets {'/'.join(sorted(nets))}"
-        raise CheckError(f"{gds}: {where} of {kind} units matches {what}")
-    return nets.pop()
+def _where(units_found):
+    box = (min(u.box[0] for u in units_found), min(u.box[1] for u in units_found))
+    return f"({box[0] / 1000:.3f}, {box[1] / 1000:.3f})"
+
+
+def _same(drawn, named, labelled):
+    """A drawn net is the named one, or is unlabelled where the named net is no label."""
+    return drawn == named or (drawn.startswith("<") and named not in labelled)
+
+
+def _is_active_of(u, part, labelled):
+    """True if u is drawn as an active unit of one of part's labels."""
+    if u.kind != unit_kind(part):
+        return False
+    width, length = tech.um(part["unit"]["w"]), tech.um(part["unit"]["l"])
+    if u.size != ((width, length) if u.kind == "mim" else (length, width)):
+        return False
+    nets = part["nets"]
+    for label in sorted({label for row in part["pattern"] for label in row if label != "D"}):
+        if u.kind in ("nfet", "pfet"):
+            d, g, s = nets[label]["d"], nets[label]["g"], nets[label]["s"]
+            gate, left, right = u.terminals
+            if _same(gate, g, labelled) and ((_same(left, d, labelled) and _same(right, s, labelled))
+                                             or (_same(left, s, labelled) and _same(right, d, labelled))):
+                return True
+        else:
+            other = nets["D"] if u.kind == "varactor" else nets.get("TOP", "TOP")
+            if _same(u.net, nets[label], labelled) and _same(u.other, other, labelled):
+                return True
+    return False
+
+
+def _active_count(part):
+    count = sum(1 for row in part["pattern"] for label in row if label != "D")
+    return count * (part.get("fingers", 1) if "device" in part else 1)
+
+
+def _ring_arrays(gds, inside, parts, labelled):
+    """[(units, part)] of the arrays in one guard ring."""
+    where = f"ring around {_where(inside)}"
+    by_name = {p["cell"]: p for p in parts}
+    actives = {}
+    for u in inside:
+        if u.tied:
+            continue
+        owners = [name for name, p in by_name.items() if _is_active_of(u, p, labelled)]
+        if len(owners) > 1:
+            raise CheckError(f"{gds}: {where}: the unit at {u.where()} is drawn as a unit of "
+                             f"{' and '.join(owners)}")
+        if owners:
+            actives.setdefault(owners[0], []).append(u)
+    arrays = []
+    claimed = {}
+    for name, members in sorted(actives.items()):
+        part = by_name[name]
+        count = _active_count(part)
+        if len(members) % count:
+            raise CheckError(f"{gds}: {where}: {len(members)} active units of {name}, "
+                             f"not a whole number of its arrays of {count}")
+        for instance in _instances(gds, where, part, members, len(members) // count):
+            group = _claim(instance, inside, part)
+            for u in group:
+                if id(u) in claimed:
+                    raise CheckError(f"{gds}: {where}: the unit at {u.where()} lies in the arrays of "
+                                     f"both {claimed[id(u)]} and {name}")
+                claimed[id(u)] = name
+            arrays.append((group, part))
+    left = [u for u in inside if id(u) not in claimed]
+    if left:
+        places = ", ".join(u.where() for u in left[:3])
+        raise CheckError(f"{gds}: {where}: {len(left)} units belong to no array of the block's "
+                         f"parameter set, at {places}")
+    return arrays
+
+
+def _instances(gds, where, part, members, count):
+    """Active units of one sub-cell split into count arrays that lie apart in x or in
+    y, each with the rows and columns of the sub-cell's pattern."""
+    if count == 1:
+        return [members]
+    size = len(members) // count
+    columns = len(part["pattern"][0]) * (part.get("fingers", 1) if "device" in part else 1)
+    for low, high in ((0, 2), (1, 3)):
+        ordered = sorted(members, key=lambda u: u.box[low])
+        chunks = [ordered[k * size:(k + 1) * size] for k in range(count)]
+        apart = all(max(u.box[high] for u in first) < min(u.box[low] for u in second)
+                    for first, second in zip(chunks, chunks[1:]))
+        shaped = all(len({u.centre[0] for u in chunk}) == columns
+                     and len({u.centre[1] for u in chunk}) == len(part["pattern"]) for chunk in chunks)
+        if apart and shaped:
+            return chunks
+    raise CheckError(f"{gds}: {where}: the {count} arrays of {part['cell']} cannot be told apart")
+
+
+def _claim(actives, inside, part):
+    """The active units of one array with every unit of their kind on their rows
+    and columns out to the dummy ring: the nearest dummy_ring units beyond the
+    actives on their rows (times the fingers of a unit) and then on the columns."""
+    kind = actives[0].kind
+    ring = part["dummy_ring"]
+    across = ring * (part.get("fingers", 1) if "device" in part else 1)
+    same = [u for u in inside if u.kind == kind]
+    xs = sorted({u.centre[0] for u in actives})
+    ys = sorted({u.centre[1] for u in actives})
+    on_rows = sorted({u.centre[0] for u in same if u.centre[1] in ys})
+    columns = [x for x in on_rows if x < xs[0]][-across:] + xs + [x for x in on_rows if x > xs[-1]][:across]
+    on_columns = sorted({u.centre[1] for u in same if u.centre[0] in columns})
+    rows = [y for y in on_columns if y < ys[0]][-ring:] + ys + [y for y in on_columns if y > ys[-1]][:ring]
+    return [u for u in same if u.centre[0] in columns and u.centre[1] in rows]
 
 
 def ring_pitch(parts):
@@ -616,9 +753,13 @@ def ring_pitch(parts):
 
 
 def _each(groups, check):
+    """One check over every array of a cell, each (units, dummy net, sub-cell); a
+    block's messages name the sub-cell of each array."""
     messages = []
-    for group, net in groups:
+    for group, net, name in groups:
         ok, message = check(group, net)
+        if len(groups) > 1:
+            message = f"{name}: {message}"
         if not ok:
             return False, message
         messages.append(message)
@@ -647,14 +788,16 @@ def check_cell(param_path, gds_dir, table=None):
         if cell_params["generator"] in paramsets.BLOCKS:
             groups = _block(gds, parts)
         else:
-            groups = [(units(gds, KINDS[cell_params["generator"]]), dummy_net(cell_params))]
+            groups = [(units(gds, KINDS[cell_params["generator"]]), dummy_net(cell_params),
+                       cell_params["cell"])]
         results.append(("replication",) + _each(groups, replication))
         results.append(("matching",) + _each(groups, matching))
     except CheckError as error:
         results.append(("replication", False, str(error)))
         results.append(("matching", False, str(error)))
     try:
-        results.append(("rings",) + rings(gds, ring_pitch(parts), len(parts)))
+        expected = None if cell_params["generator"] in paramsets.BLOCKS else 1
+        results.append(("rings",) + rings(gds, ring_pitch(parts), expected))
     except CheckError as error:
         results.append(("rings", False, str(error)))
     return cell_params["cell"], results

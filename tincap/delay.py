@@ -6,22 +6,46 @@ and an lvt pfet pair with their own tails share the outputs, a weak
 cross-coupled keeper holds them complementary, and two varactor banks load
 them. The n keeper runs on its own tail current, so that its pull does not
 grow with the process corner; the p keeper brings the rising output to VDD.
-Every array sits in its own guard ring.
+
+The nfets and the varactor banks sit in one ptap ring, the pfets in one
+nwell under one ntap ring above it. The pairs face each other across the two
+rings with the keepers beside them and a bank on either side.
 """
 
-from .floorplan import assemble
+from .floorplan import join, place_bands, region_ring, ring_outline
+from .layout import Cell
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCTRL", "VBN", "VBP", "VDD", "VSS"]
-
-# n side at the bottom, p side at the top, keeper between them
-COLUMN = ("ntail", "npair", "nkeeper", "pkeeper", "ppair", "ptail")
-
-# Spine order, from the column outwards. A supply or a bias line sits between
-# any two of OUTP, OUTN, INP and INN.
-SPINE_ORDER = ["TN", "TP", "VCTRL", "OUTP", "VDD", "OUTN", "VSS", "INP", "VBN", "INN", "VBP"]
+REGION_GAP = 1000
 
 
-def delay_cell(params, subcells):
-    """subcells maps each sub-cell key of the parameter set to its built cells."""
-    column = [sub for key in COLUMN for sub in subcells[key]]
-    return assemble(params["cell"], column, list(subcells["banks"]), PORTS, SPINE_ORDER)
+def delay_cell(params, subcells, shared):
+    """subcells maps each sub-cell key of the parameter set to its built cells, and
+    shared draws one of them again for a ring shared with others."""
+    drawn = {key: [shared(sub) for sub in subs] for key, subs in subcells.items()}
+    left_bank, right_bank = drawn["banks"]
+    cell = Cell(params["cell"])
+
+    # n region from the bottom, p region from the top, pairs facing
+    n_bands = [([drawn["ntail"][0]], 0),
+               ([left_bank, drawn["nkeeper"][0], drawn["npair"][0], right_bank], 2)]
+    n_placed, n_outline = place_bands(n_bands, 0, upward=True)
+    n_ring = subcells["npair"][0].params
+    n_box = region_ring(cell, n_placed, n_outline, n_ring["guard_ring"], n_ring["tap_pitch"], "VSS")
+
+    p_bands = [([drawn["ptail"][0]], 0), ([drawn["pkeeper"][0], drawn["ppair"][0]], 1)]
+    p_ring = subcells["ppair"][0].params
+    _, trial = place_bands(p_bands, 0, upward=False)
+    low = ring_outline(trial, p_ring["guard_ring"], p_ring["tap_pitch"]).y0
+    p_placed, p_outline = place_bands(p_bands, n_box.y1 + REGION_GAP - low, upward=False)
+    region_ring(cell, p_placed, p_outline, p_ring["guard_ring"], p_ring["tap_pitch"], "VDD")
+
+    placed = n_placed + p_placed
+    for item in placed:
+        for layer, box in item.shapes():
+            cell.rect(layer, box)
+    lines = join(cell, placed, skip=("VSS", "VDD"))
+    for net in PORTS:
+        if net in lines:
+            cell.label(net, "met3", max(lines[net], key=lambda box: box.height))
+    return cell

@@ -197,7 +197,11 @@ def ring_contacts(corners, pitch):
 
 
 def guard_ring(params):
-    """Closed tap ring around params['inner'] (a Box): ptap on VSS or ntap in nwell on VDD."""
+    """Closed tap ring around params['inner'] (a Box): ptap on VSS or ntap in nwell on VDD.
+    With params['tap'] false it is a frame for an array in a ring shared with
+    others (see _frame)."""
+    if not params.get("tap", True):
+        return _frame(params)
     inner = params["inner"]
     kind = params["type"]
     width = params["width"]
@@ -223,21 +227,44 @@ def guard_ring(params):
     return drawn
 
 
-def add_guard_ring(cell, inner, clearance, ring, tap_pitch):
+def _frame(params):
+    """The met1 of a guard ring on every side, with contacted tap on its left and
+    right sides only: well taps for an array inside a ring shared with others,
+    which keep every device within the latch-up distance of a tap."""
+    width = params["width"]
+    kind = params["type"]
+    _, sides, corners = ring_geometry(params["inner"], width, params["tap_pitch"])
+    met1_width = tech.CUTS["mcon"][2] + 2 * tech.CUTS["mcon"][5]
+    drawn = Shapes()
+    for side in sides:
+        drawn.add("met1", side.grow(-(width - met1_width) / 2))
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    for side in sides[2:]:
+        drawn.add("tap", side)
+        drawn.add(implant, side.grow(tech.IMPLANT_TAP_ENC))
+        drawn.add("li1", side.grow(-(width - tech.CUTS["licon"][2] - 2 * tech.CUTS["licon"][5]) / 2))
+    licon = tech.CUTS["licon"][2]
+    mcon = tech.CUTS["mcon"][2]
+    for x, y in ring_contacts(corners, params["tap_pitch"]):
+        if x in (corners[0], corners[2]):
+            drawn.add("licon", Box.centred(x, y, licon, licon))
+            drawn.add("mcon", Box.centred(x, y, mcon, mcon))
+    return drawn
+
+
+def add_guard_ring(cell, inner, clearance, ring, tap_pitch, tap=True):
     """Draw a guard ring into cell around inner grown by clearance and label its
     bottom met1 with the ring's supply; ring is a parameter set's guard_ring and
-    tap_pitch is in um. Returns the ring's outer tap box."""
+    tap_pitch is in um. Without tap it is drawn as a frame (see _frame). Returns
+    the ring's outer box."""
     kind = ring["type"]
-    drawn = guard_ring({"inner": inner.grow(clearance), "type": kind,
+    drawn = guard_ring({"inner": inner.grow(clearance), "type": kind, "tap": tap,
                         "width": tech.um(ring["width"]), "tap_pitch": tech.um(tap_pitch)})
     for layer, box, _ in drawn.shapes:
         cell.rect(layer, box)
     bottom = [box for layer, box, _ in drawn.shapes if layer == "met1"][0]
     cell.label(tech.RING_SUPPLY[kind], "met1", bottom)
-    taps = [box for layer, box, _ in drawn.shapes if layer == "tap"]
-    outer = taps[0]
-    for box in taps[1:]:
-        outer = outer.union(box)
+    outer, _, _ = ring_geometry(inner.grow(clearance), tech.um(ring["width"]), tech.um(tap_pitch))
     return outer
 
 

@@ -22,5 +22,18 @@ def draw(params, built):
     """Layout of one parameter set; built maps cell names to the cells drawn so far."""
     generator = GENERATORS[params["generator"]]
     if params["generator"] not in paramsets.BLOCKS:
-        return generator(params)
+        cell = generator(params)
+        cell.params = params
+        return cell
+    if params["generator"] in SHARED_RINGS:
+        return generator(params, paramsets.grouped(params, built), shared)
     return generator(params, paramsets.grouped(params, built))
+
+
+# blocks that draw one ring around several of their arrays
+SHARED_RINGS = ("delay_cell",)
+
+
+def shared(sub):
+    """A built array drawn again for a ring shared with other arrays."""
+    return GENERATORS[sub.params["generator"]](sub.params, shared=True)

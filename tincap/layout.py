@@ -222,6 +222,7 @@ class Cell:
         self.name = name
         self.design = l2db.Design(name=name, libname=LIBRARY)
         self.labels = []
+        self.params = None
 
     def rect(self, layer, box, net=None):
         self.design.append(_rect(layer, box, net))

@@ -127,6 +127,7 @@ TRACK = 700
 LINE_WIDTH = 400
 LINE_PITCH = 800
 SD_CLEAR = 500           # diffusion top to the first source/drain bus
+FRAME_CLEARANCE = 500
 
 
 def terminal_nets(params):
@@ -183,7 +184,9 @@ def strips(params):
     return found
 
 
-def mos_array(params):
+def mos_array(params, shared=False):
+    """The array in its own guard ring, or, shared, inside a met1 frame on its
+    supply only, for a block that draws one ring around several arrays."""
     cell = Cell(params["cell"])
     rows = full_pattern(params)
     device = params["device"]
@@ -292,8 +295,8 @@ def mos_array(params):
 
     # guard ring, then the supply buses out to it
     ring = dict(params["guard_ring"], type="ptap" if power == "VSS" else "ntap")
-    clearance = 700 if power == "VSS" else 1000
-    ring_box = devices.add_guard_ring(cell, cell.bbox(), clearance, ring, params["tap_pitch"])
+    clearance = FRAME_CLEARANCE if shared else 700 if power == "VSS" else 1000
+    ring_box = devices.add_guard_ring(cell, cell.bbox(), clearance, ring, params["tap_pitch"], tap=not shared)
     ring_width = tech.um(params["guard_ring"]["width"])
     ring_left = ring_box.x0 + ring_width / 2
     ring_right = ring_box.x1 - ring_width / 2
@@ -303,6 +306,6 @@ def mos_array(params):
         cell.rect("met2", Box(ring_left - pad / 2, y - pad / 2, ring_right + pad / 2, y + pad / 2))
         for x_end in (ring_left, ring_right):
             cell.cut_at("via", x_end, y)
-    if power == "VDD":
+    if power == "VDD" and not shared:
         cell.rect("nwell", ring_box.grow(max(tech.NWELL_NTAP_ENC, (tech.WIDTH["nwell"] - ring_width) / 2)))
     return cell

@@ -25,6 +25,7 @@ VIA3 = tech.CUTS["via3"]
 LICON = tech.CUTS["licon"][2]
 DIFF_LICON_ENC = 60
 COLUMN_REACH = 105 + LICON + 60     # gate edge to the far side of a column's met1
+NPAIR_GATE = (500, 4400)            # gate outline of the delay cell's n pair
 
 
 # ============================================================================
@@ -62,13 +63,17 @@ def _corner(region, row=0, column=0):
     return [b for b in boxes if b.bottom == ys[row] and b.left == xs[column]][0]
 
 
-def _gates(layout, top, kind):
+def _gates(layout, top, kind, size=None):
+    """Gate regions of one kind; with size (x, y in nm) only the gates of that
+    outline, so that one array of a shared ring is picked out."""
     if kind == "varactor":
         gates = _region(layout, top, "poly") & _region(layout, top, "tap")
         gates &= _region(layout, top, "nsdm") & _region(layout, top, "nwell")
     else:
         gates = _region(layout, top, "poly") & _region(layout, top, "diff")
     gates.merge()
+    if size is not None:
+        gates = kdb.Region([p for p in gates.each() if (p.bbox().width(), p.bbox().height()) == size])
     return gates
 
 
@@ -76,12 +81,12 @@ def _gates(layout, top, kind):
 # Dummies drawn unlike the active units
 # ============================================================================
 
-def gate_changed(source, target, kind, step, row=0):
+def gate_changed(source, target, kind, step, row=0, size=None):
     """The leftmost unit of a row (a dummy) with its gate longer by step nm at each
     edge, or shorter for a negative step, so that its centre stays; kind is
-    'varactor' or 'mos'."""
+    'varactor' or 'mos', and size picks the array by its gate outline."""
     layout, top = _open(source)
-    gate = _corner(_gates(layout, top, kind), row)
+    gate = _corner(_gates(layout, top, kind, size), row)
     poly = _region(layout, top, "poly")
     if step > 0:
         poly += kdb.Region(kdb.Box(gate.left - step, gate.bottom, gate.right + step, gate.top))
@@ -145,18 +150,19 @@ def mos_terminal_short(source, target):
 # dummy at the row's left end, sharing the column to its right with the
 # first active unit.
 
-def _row_end(layout, top):
-    gates = _gates(layout, top, "mos")
+def _row_end(layout, top, size=None):
+    gates = _gates(layout, top, "mos", size)
     dummy, first = _corner(gates, 1, 0), _corner(gates, 1, 1)
     strip = [p.bbox() for p in _region(layout, top, "diff").interacting(kdb.Region(dummy)).each()][0]
     return dummy, first, strip
 
 
-def mos_dummy_removed(source, target):
+def mos_dummy_removed(source, target, size=None):
     """The row-end dummy finger taken away with its diffusion up to the column
-    it shared, so the active unit beside it ends the row."""
+    it shared, so the active unit beside it ends the row; size picks the array
+    by its gate outline."""
     layout, top = _open(source)
-    dummy, first, strip = _row_end(layout, top)
+    dummy, first, strip = _row_end(layout, top, size)
     shared = (dummy.right + first.left) // 2
     edge = shared - LICON // 2 - DIFF_LICON_ENC
     for name, box in (("diff", kdb.Box(strip.left, strip.bottom, edge, strip.top)),
@@ -208,6 +214,11 @@ CASES = {
     "pair_n_row_end_dummy_column_moved": ("tincap_pair_n", mos_dummy_column_moved),
     "delay_ntail_row_end_dummy_removed": ("tincap_delay_ntail", mos_dummy_removed),
     "pair_n_shared_column_uncontacted": ("tincap_pair_n", mos_column_uncontacted),
+    # the n pair of the delay cell, in the ring it shares with the tails, keeper and banks
+    "delay_cell_shared_ring_dummy_removed": ("tincap_delay_cell",
+                                             lambda s, t: mos_dummy_removed(s, t, NPAIR_GATE)),
+    "delay_cell_shared_ring_dummy_gate_longer": ("tincap_delay_cell",
+                                                 lambda s, t: gate_changed(s, t, "mos", 5, 1, NPAIR_GATE)),
 }
 
 
