@@ -175,6 +175,8 @@ def test_every_instance_net_is_a_port(path):
 def in_form(path, form):
     raw = yaml.safe_load((ROOT / path).read_text())
     raw["form"] = form
+    if form == "islands":
+        raw.pop("row_ends", None)
     return params.check(raw, path)
 
 
@@ -217,12 +219,15 @@ def test_instances_follow_pattern(path, form):
 # Row form
 # ============================================================================
 # A row-end dummy joins the column it shares with the unit beside it, so a
-# pair whose units end on their drains puts one dummy on each output per row.
+# pair whose units end on their drains puts one dummy on each output per row;
+# the delay cell's pairs and keepers end their rows on a source instead.
 
 @pytest.mark.parametrize("path, beside", [
     ("params/tincap_pair_p.yaml", {"OUTN": 2, "OUTP": 2}),
-    ("params/tincap_delay_npair.yaml", {"OUTN": 2, "OUTP": 2}),
-    ("params/tincap_delay_pkeeper.yaml", {"OUTN": 2, "OUTP": 2}),
+    ("params/tincap_delay_npair.yaml", {"TN": 4}),
+    ("params/tincap_delay_ppair.yaml", {"TP": 4}),
+    ("params/tincap_delay_nkeeper.yaml", {"KN": 4}),
+    ("params/tincap_delay_pkeeper.yaml", {}),
     ("params/tincap_pair_nvt.yaml", {"TAIL": 4}),
     ("params/tincap_bias_nfilter.yaml", {"IBIAS": 1, "VBN": 1}),
     ("params/tincap_mirror_n.yaml", {}),

@@ -69,7 +69,7 @@ def test_neighbours_meet_on_one_net(path):
 
 @pytest.mark.parametrize("cell, cuts", [
     ("tincap_pair_n", []),
-    ("tincap_delay_npair", []),
+    ("tincap_delay_npair", [1]),
     ("tincap_mirror_n", [1, 2]),
     ("tincap_delay_ntail", [9, 10, 11, 12, 13, 14]),
 ])
@@ -85,6 +85,54 @@ def test_mirror_ends_its_rows_on_the_supply():
     _, rows = paramsets.row_plan(paramsets.load(PARAMS / "tincap_mirror_n.yaml"))
     for row in rows:
         assert row[0][1] == ["VSS", "VSS"] and row[-1][1] == ["VSS", "VSS"]
+
+
+@pytest.mark.parametrize("cell, end", [("tincap_delay_npair", "TN"), ("tincap_delay_ppair", "TP"),
+                                       ("tincap_delay_nkeeper", "KN"), ("tincap_delay_pkeeper", "VDD")])
+def test_delay_pairs_and_keepers_end_their_rows_on_a_source(cell, end):
+    # row_ends: source costs one cut per row, and no row-end dummy joins an output
+    cell_params = paramsets.load(PARAMS / f"{cell}.yaml")
+    cuts, rows = paramsets.row_plan(cell_params)
+    assert cuts == [1]
+    for row in rows:
+        if any(label != "D" for label, _ in row):
+            assert row[0][1][-1] == end and row[-1][1][0] == end
+        for label, columns in row:
+            if label == "D":
+                assert not {"OUTP", "OUTN"} & set(columns)
+
+
+def test_row_ends_any_keeps_the_least_cuts():
+    cell_params = paramsets.load(PARAMS / "tincap_delay_npair.yaml")
+    cell_params["row_ends"] = "any"
+    cuts, rows = paramsets.row_plan(cell_params)
+    assert cuts == []
+    assert {rows[1][0][1][-1], rows[1][-1][1][0]} == {"OUTP", "OUTN"}
+
+
+@pytest.mark.parametrize("value, why", [("sources", "is not any or source"), ("drain", "is not any or source")])
+def test_row_ends_refused(tmp_path, value, why):
+    text = (PARAMS / "tincap_delay_npair.yaml").read_text().replace("row_ends: source", f"row_ends: {value}")
+    path = tmp_path / "tincap_delay_npair.yaml"
+    path.write_text(text)
+    with pytest.raises(paramsets.ParamError, match=why):
+        paramsets.load(path)
+
+
+def test_row_ends_refused_in_the_island_form(tmp_path):
+    text = (PARAMS / "tincap_delay_npair.yaml").read_text() + "form: islands\n"
+    path = tmp_path / "tincap_delay_npair.yaml"
+    path.write_text(text)
+    with pytest.raises(paramsets.ParamError, match="only a row-form array has row ends"):
+        paramsets.load(path)
+
+
+def test_row_ends_refused_for_a_capacitor_array(tmp_path):
+    text = (PARAMS / "tincap_varbank.yaml").read_text() + "row_ends: source\n"
+    path = tmp_path / "tincap_varbank.yaml"
+    path.write_text(text)
+    with pytest.raises(paramsets.ParamError, match="has no transistor rows"):
+        paramsets.load(path)
 
 
 # ============================================================================

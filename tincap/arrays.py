@@ -114,11 +114,13 @@ def varactor_bank(params, shared=False):
         sense = 1 if head_up else -1
         head_y = gate_pads[(row, 0)][1]
         if active:
+            # each bus runs from its line to the last gate it serves
             for label in labels:
                 y_bus = head_y + sense * TRACK * track_of[label]
                 x_line = lines[label]
-                x0 = min(x_line, -SEGMENT)
-                x1 = max(x_line, ncols * pitch_x)
+                gates = [gate_pads[(row, col)][0] for col in active if pattern_row[col] == label] or [x_line]
+                x0 = min(x_line, min(gates) - pad / 2)
+                x1 = max(x_line, max(gates) + pad / 2)
                 cell.rect("met2", Box(x0, y_bus - pad / 2, x1, y_bus + pad / 2))
                 cell.cut_at("via2", x_line, y_bus)
                 spans_y.append(y_bus)

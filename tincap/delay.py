@@ -12,7 +12,7 @@ nwell under one ntap ring above it. The pairs face each other across the two
 rings with the keepers beside them and a bank on either side.
 """
 
-from .floorplan import join, place_bands, region_ring, ring_outline
+from .floorplan import Mirrored, join, place_bands, region_ring, ring_outline
 from .layout import Cell
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCTRL", "VBN", "VBP", "VDD", "VSS"]
@@ -23,7 +23,8 @@ def delay_cell(params, subcells, shared):
     """subcells maps each sub-cell key of the parameter set to its built cells, and
     shared draws one of them again for a ring shared with others."""
     drawn = {key: [shared(sub) for sub in subs] for key, subs in subcells.items()}
-    left_bank, right_bank = drawn["banks"]
+    # the left bank mirrored, so that each output sees the same surroundings
+    left_bank, right_bank = Mirrored(drawn["banks"][0]), drawn["banks"][1]
     cell = Cell(params["cell"])
 
     # n region from the bottom, p region from the top, pairs facing

@@ -157,6 +157,24 @@ JOG_REACH    = 1200
 LINE_HALF    = 200
 
 
+class Mirrored:
+    """A sub-cell mirrored about x = 0, with its shapes, labels and outline."""
+
+    def __init__(self, sub):
+        self.sub = sub
+        self.labels = [(net, layer, _flip(box)) for net, layer, box in sub.labels]
+
+    def bbox(self):
+        return _flip(self.sub.bbox())
+
+    def shapes(self):
+        return [(layer, purpose, -x1, y0, -x0, y1) for layer, purpose, x0, y0, x1, y1 in self.sub.shapes()]
+
+
+def _flip(box):
+    return Box(-box.x1, box.y0, -box.x0, box.y1)
+
+
 class Placed:
     """A sub-cell with its offset: shapes, labels and outline in block coordinates."""
 

@@ -218,6 +218,7 @@ def mos_array(params, shared=False):
         return row_y(row) + width + SD_CLEAR + TRACK * sd_nets.index(net)
 
     used = {}
+    served = {}
     for row, x, count, heads, columns in placed:
         y = row_y(row)
         unit_params = {"w": width, "l": length, "fingers": count, "device": device,
@@ -245,12 +246,14 @@ def mos_array(params, shared=False):
                                   centre + met1 / 2, max(track, y + head_y()) + met1 / 2))
             cell.cut_at("via", centre, track)
             used.setdefault(("g", row, gate), track)
+            served.setdefault(("g", row, gate), []).append(centre)
         for index, net in enumerate(columns):
             cx = x + column_x(length, count, index)
             track = sd_track(row, net)
             cell.rect("met1", Box(cx - met1 / 2, y + width / 2, cx + met1 / 2, track + met1 / 2))
             cell.cut_at("via", cx, track)
             used.setdefault(("sd", row, net), track)
+            served.setdefault(("sd", row, net), []).append(cx)
 
     # One implant over each cut row: the strips' own implants would leave a
     # sliver under nsdm.1 across the cut.
@@ -268,7 +271,13 @@ def mos_array(params, shared=False):
         cell.rect(marker, devices_box.grow(MARKER_ENC))
 
     # vertical met3 lines, one per net that is not the supply
-    nets = sorted({net for _, _, net in used} - {power})
+    # Drains take the inner lines, then gates, then sources, alternating sides,
+    # so that the two drains of a pair or keeper lie mirrored about the array.
+    wanted = [d for d, g, s in terminals.values()] + [g for d, g, s in terminals.values()] + \
+        [s for d, g, s in terminals.values()]
+    found = {net for _, _, net in used} - {power}
+    nets = [net for index, net in enumerate(wanted) if net in found and net not in wanted[:index]]
+    nets += sorted(found - set(nets))
     x_left = -GAP_X
     x_right = right + GAP_X
     lines = {}
@@ -276,12 +285,14 @@ def mos_array(params, shared=False):
         side = index % 2
         step = index // 2 + 1
         lines[net] = x_left - LINE_PITCH * (step - 1) if side == 0 else x_right + LINE_PITCH * (step - 1)
-    for (kind, row, net), y in sorted(used.items()):
+    # each bus runs from its line to the last gate or column it serves
+    for key, y in sorted(used.items()):
+        net = key[2]
         if net == power:
             continue
         x_line = lines[net]
-        x0 = min(x_line, 0)
-        x1 = max(x_line, right)
+        x0 = min(x_line, min(served[key]))
+        x1 = max(x_line, max(served[key]))
         cell.rect("met2", Box(x0 - pad / 2, y - pad / 2, x1 + pad / 2, y + pad / 2))
         cell.cut_at("via2", x_line, y)
     for net, x_line in lines.items():

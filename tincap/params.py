@@ -52,6 +52,7 @@ MOS_DEFAULTS = {
     "guard_ring": {"type": "ptap", "width": 0.41},
     "tap_pitch": 0.5,
     "form": "rows",
+    "row_ends": "any",
 }
 DEFAULTS["mirror"] = dict(MOS_DEFAULTS, device="nfet_01v8_lvt", pattern=["ORO", "ORO"], nets={
     "R": {"d": "IN", "g": "IN", "s": "VSS"}, "O": {"d": "OUT", "g": "IN", "s": "VSS"}, "D": "VSS"})
@@ -65,8 +66,9 @@ MOS_GENERATORS = ("mirror", "mos_pair", "cross_pair", "mos_array")
 
 REQUIRED = ("cell", "generator")
 KNOWN = ("cell", "generator", "device", "unit", "fingers", "pattern", "dummy_ring",
-         "guard_ring", "tap_pitch", "nets", "form")
+         "guard_ring", "tap_pitch", "nets", "form", "row_ends")
 FORMS = ("rows", "islands")
+ROW_ENDS = ("any", "source")
 
 # smallest legal values, um, with the rule that sets each
 MOS_LIMITS = {
@@ -143,8 +145,9 @@ def check(raw, path="<params>"):
     else:
         if "device" in raw:
             raise ParamError(path, "device", f"a {generator} draws its own device")
-        if "form" in raw:
-            raise ParamError(path, "form", f"a {generator} has no transistor form")
+        for key in ("form", "row_ends"):
+            if key in raw:
+                raise ParamError(path, key, f"a {generator} has no transistor rows")
         _check_unit(params, generator, path)
     _check_pattern(params, path, mos=generator in MOS_GENERATORS)
     _check_ring(params, generator, path)
@@ -188,6 +191,10 @@ def _check_mos(params, path):
             raise ParamError(path, f"unit.{dim}", f"{value:g} um is off the 5 nm grid")
     if params["form"] not in FORMS:
         raise ParamError(path, "form", f"'{params['form']}' is not rows or islands")
+    if params["row_ends"] not in ROW_ENDS:
+        raise ParamError(path, "row_ends", f"'{params['row_ends']}' is not any or source")
+    if params["row_ends"] != "any" and params["form"] != "rows":
+        raise ParamError(path, "row_ends", "only a row-form array has row ends")
     fingers = params["fingers"]
     if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= 8:
         raise ParamError(path, "fingers", f"'{fingers}' must be a whole number from 1 to 8")
@@ -302,16 +309,23 @@ def _columns(terminals, fingers, flipped):
     return [first if index % 2 == 0 else second for index in range(fingers + 1)]
 
 
-def _orient(units, fingers, supply, cuts=None):
+def _orient(units, fingers, supply, cuts=None, sources=False):
     """Least-cost orientation of a run of active units, each (drain, source).
 
     With cuts None, cutting between two units costs one step and the cuts
     are returned; with a set of cuts, the units may meet only where no cut
     lies. Each end of the run away from the supply costs a tenth of a step,
-    because the dummy beyond it then joins that net.
+    because the dummy beyond it then joins that net. With sources, an end on
+    a unit's drain costs more than any cuts, so the row ends sit on a source
+    or the supply.
     Returns (flips, cuts) with cuts as indices k of a cut after unit k."""
     infinite = float("inf")
-    best = [[(0.1 if _columns(units[0], fingers, flip)[0] != supply else 0.0, [flip], [])
+    drain_end = 10.0 * len(units) if sources else 0.1
+
+    def end_cost(unit, net):
+        return 0.0 if net == supply else drain_end if net == unit[0] and net != unit[1] else 0.1
+
+    best = [[(end_cost(units[0], _columns(units[0], fingers, flip)[0]), [flip], [])
              for flip in (False, True)]]
     for index in range(1, len(units)):
         step = []
@@ -332,7 +346,7 @@ def _orient(units, fingers, supply, cuts=None):
     finals = []
     for cost, flips, found in best[-1]:
         last = _columns(units[-1], fingers, flips[-1])[-1]
-        finals.append((cost + (0.1 if last != supply else 0.0), flips, found))
+        finals.append((cost + end_cost(units[-1], last), flips, found))
     cost, flips, found = min(finals, key=lambda option: option[0])
     if cost == infinite:
         raise ValueError("a row cannot be joined across the given cuts")
@@ -352,6 +366,7 @@ def row_plan(params):
     supply = "VSS" if params["device"].startswith("nfet") else "VDD"
     nets = params["nets"]
     slots = len(rows[0])
+    sources = params.get("row_ends") == "source"
 
     def actives(row):
         return [(nets[label]["d"], nets[label]["s"]) for label in row[ring:slots - ring]]
@@ -359,7 +374,7 @@ def row_plan(params):
     # cuts that any row needs, mirrored, shifted to slot indices
     cuts = set()
     for row in rows[ring:len(rows) - ring]:
-        _, found = _orient(actives(row), fingers, supply)
+        _, found = _orient(actives(row), fingers, supply, sources=sources)
         cuts |= {ring + k for k in found}
     cuts |= {slots - 2 - k for k in cuts}
 
@@ -368,7 +383,7 @@ def row_plan(params):
         columns = [[supply] * (fingers + 1) for _ in row]
         if any(label != "D" for label in row):
             inner = {k - ring for k in cuts}
-            flips, _ = _orient(actives(row), fingers, supply, inner)
+            flips, _ = _orient(actives(row), fingers, supply, inner, sources)
             for index, flip in enumerate(flips):
                 columns[ring + index] = _columns(actives(row)[index], fingers, flip)
             columns[ring - 1][-1] = columns[ring][0]
