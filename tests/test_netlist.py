@@ -224,9 +224,9 @@ def test_instances_follow_pattern(path, form):
 
 @pytest.mark.parametrize("path, beside", [
     ("params/tincap_pair_p.yaml", {"OUTN": 2, "OUTP": 2}),
-    ("params/tincap_delay_npair.yaml", {"TN": 4}),
-    ("params/tincap_delay_ppair.yaml", {"TP": 4}),
-    ("params/tincap_delay_nkeeper.yaml", {"KN": 4}),
+    ("params/tincap_delay_npair.yaml", {"TN": 2}),
+    ("params/tincap_delay_ppair.yaml", {"TP": 2}),
+    ("params/tincap_delay_nkeeper.yaml", {"KN": 2}),
     ("params/tincap_delay_pkeeper.yaml", {}),
     ("params/tincap_pair_nvt.yaml", {"TAIL": 4}),
     ("params/tincap_bias_nfilter.yaml", {"IBIAS": 1, "VBN": 1}),

@@ -69,7 +69,7 @@ def test_neighbours_meet_on_one_net(path):
 
 @pytest.mark.parametrize("cell, cuts", [
     ("tincap_pair_n", []),
-    ("tincap_delay_npair", [1]),
+    ("tincap_delay_npair", [1, 3]),
     ("tincap_mirror_n", [1, 2]),
     ("tincap_delay_ntail", [9, 10, 11, 12, 13, 14]),
 ])
@@ -90,10 +90,10 @@ def test_mirror_ends_its_rows_on_the_supply():
 @pytest.mark.parametrize("cell, end", [("tincap_delay_npair", "TN"), ("tincap_delay_ppair", "TP"),
                                        ("tincap_delay_nkeeper", "KN"), ("tincap_delay_pkeeper", "VDD")])
 def test_delay_pairs_and_keepers_end_their_rows_on_a_source(cell, end):
-    # row_ends: source costs one cut per row, and no row-end dummy joins an output
+    # row_ends: source costs two cuts in an ABBA row, and no row-end dummy joins an output
     cell_params = paramsets.load(PARAMS / f"{cell}.yaml")
     cuts, rows = paramsets.row_plan(cell_params)
-    assert cuts == [1]
+    assert cuts == [1, 3]
     for row in rows:
         if any(label != "D" for label, _ in row):
             assert row[0][1][-1] == end and row[-1][1][0] == end
@@ -103,11 +103,12 @@ def test_delay_pairs_and_keepers_end_their_rows_on_a_source(cell, end):
 
 
 def test_row_ends_any_keeps_the_least_cuts():
+    # without the key an ABBA pair needs no cut and ends both its rows on OUTN
     cell_params = paramsets.load(PARAMS / "tincap_delay_npair.yaml")
     cell_params["row_ends"] = "any"
     cuts, rows = paramsets.row_plan(cell_params)
     assert cuts == []
-    assert {rows[1][0][1][-1], rows[1][-1][1][0]} == {"OUTP", "OUTN"}
+    assert (rows[1][0][1][-1], rows[1][-1][1][0]) == ("OUTN", "OUTN")
 
 
 @pytest.mark.parametrize("value, why", [("sources", "is not any or source"), ("drain", "is not any or source")])

@@ -731,19 +731,21 @@ def _instances(gds, where, part, members, count):
 
 
 def _claim(actives, inside, part):
-    """The active units of one array with every unit of their kind on their rows
-    and columns out to the dummy ring: the nearest dummy_ring units beyond the
-    actives on their rows (times the fingers of a unit) and then on the columns."""
+    """The active units of one array with every unit of their kind on its rows and
+    columns out to its dummy ring: the nearest dummy_ring rows beyond the actives
+    on their columns, then the nearest columns (dummy_ring times the fingers of a
+    unit) beyond them on any of those rows, so that one missing dummy leaves a
+    hole rather than moving the array's outline."""
     kind = actives[0].kind
     ring = part["dummy_ring"]
     across = ring * (part.get("fingers", 1) if "device" in part else 1)
     same = [u for u in inside if u.kind == kind]
     xs = sorted({u.centre[0] for u in actives})
     ys = sorted({u.centre[1] for u in actives})
-    on_rows = sorted({u.centre[0] for u in same if u.centre[1] in ys})
-    columns = [x for x in on_rows if x < xs[0]][-across:] + xs + [x for x in on_rows if x > xs[-1]][:across]
-    on_columns = sorted({u.centre[1] for u in same if u.centre[0] in columns})
+    on_columns = sorted({u.centre[1] for u in same if u.centre[0] in xs})
     rows = [y for y in on_columns if y < ys[0]][-ring:] + ys + [y for y in on_columns if y > ys[-1]][:ring]
+    on_rows = sorted({u.centre[0] for u in same if u.centre[1] in rows})
+    columns = [x for x in on_rows if x < xs[0]][-across:] + xs + [x for x in on_rows if x > xs[-1]][:across]
     return [u for u in same if u.centre[0] in columns and u.centre[1] in rows]
 
 

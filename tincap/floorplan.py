@@ -324,7 +324,7 @@ def _connect(cell, net, a, b, obstacles, tracks):
     for y in range(low, high + 1, SCAN_STEP):
         extensions = [_extension(line, y) for line in (a, b)]
         if jog:
-            extensions.append(Box(x0 - LINE_HALF, y - LINE_HALF, x1 + LINE_HALF, y + LINE_HALF))
+            extensions.append(Box(x0 - LINE_HALF, y - 250, x1 + LINE_HALF, y + 250))
         cost = sum(e.height for e in extensions if e is not None)
         if best is not None and cost >= best[0]:
             continue
@@ -342,6 +342,16 @@ def _connect(cell, net, a, b, obstacles, tracks):
         if extension is not None:
             line = line.union(extension)
         carried.append(line)
+    # Lines this close are joined by one block over both of them, so that no slot
+    # or step under the met3 rules is left between them; it reaches past the
+    # shorter line's end to cover its via pads.
+    if jog:
+        first, second = sorted(carried, key=lambda line: line.x0)
+        tops = sorted((first.y1, second.y1))
+        bottoms = sorted((first.y0, second.y0))
+        high = min(tops[1], tops[0] + MET3_CLEAR)
+        low = max(bottoms[0], bottoms[1] - MET3_CLEAR)
+        extensions[2] = Box(first.x0, low, second.x1, high)
     for extension in extensions:
         if extension is not None:
             cell.rect("met3", extension)
