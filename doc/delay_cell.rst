@@ -78,8 +78,8 @@ The ports are listed below, in the order of the netlist, LEF and symbol.
      - 1.14 V to 1.26 V
 
 The device sizes are given below. Every array is common-centroid inside a
-full ring of dummy units and its own guard ring (ptap for nfet and varactor
-arrays, ntap in its own nwell for pfet arrays). Each tail unit copies the
+full ring of dummy units. In the cell the nfet and varactor arrays share one
+ptap ring and the pfet arrays one nwell under one ntap ring (section 3). Each tail unit copies the
 current of a reference unit of the same size in the bias cell: 5 uA for an
 n unit and 2.5 uA for a p unit.
 
@@ -98,19 +98,19 @@ n unit and 2.5 uA for a p unit.
    * - ``tincap_delay_npair``
      - nfet_01v8_lvt
      - 4.4 / 0.5
-     - n pair, two units a side (AB over BA)
+     - n pair, two units a side in one row (ABBA)
    * - ``tincap_delay_nkeeper``
      - nfet_01v8_lvt
      - 0.8 / 0.35
-     - n keeper, two units a side, sources on the keeper tail
+     - n keeper, two units a side in one row, sources on the keeper tail
    * - ``tincap_delay_pkeeper``
      - pfet_01v8_lvt
      - 0.66 / 0.35
-     - p keeper, two units a side, sources on VDD
+     - p keeper, two units a side in one row, sources on VDD
    * - ``tincap_delay_ppair``
      - pfet_01v8_lvt
      - 5.4 / 0.35
-     - p pair, two units a side
+     - p pair, two units a side in one row
    * - ``tincap_delay_ptail``
      - pfet_01v8_lvt
      - 2 / 1.5
@@ -239,73 +239,207 @@ within 0.07 mV of its reference node.
 3. Layout
 =========
 
-The cell is drawn by ``tincap.floorplan`` from its built arrays, as for the
-first sizing: the six transistor arrays are stacked in a column, the two
-varactor banks sit beside a field of vertical met3 spines, one per net, and
-every labelled piece of every array reaches its spine on a met4 strap. The
-bias cell is drawn the same way, with its MiM arrays beside it. Both cells
-and all their arrays pass signoff's drc (apart from the licon.16 tool rows
-of the varactors, for which the contacted-tap check of ``make check`` stands
-in), lvs, pex and lef, and ``make check`` passes on every cell (run
-``signoff run signoff/tincap.toml --only drc,lvs,pex,lef`` of 2026-12-26:
-drc 20 of 22 items passed, the two open items being those tool rows).
+The cell is drawn as two well regions, one above the other. The n tail, the
+n pair, the n keeper and both varactor banks sit in one p-well region under
+one ptap ring, and the p keeper, the p pair and the p tail sit in one nwell
+under one ntap ring. The tails run along the outer edges, and the two pairs
+face each other across the two rings at the centre line, with the keepers
+beside them. One bank sits on either side of the n pair, the left one
+mirrored, so that both outputs see the same surroundings. Inside a shared
+ring every transistor array keeps its own dummy ring and is framed by met1
+on its supply, with contacted well-tap strips on its left and right sides,
+because the latch-up rules (LU.2, LU.3) need a tap within 15 um of every
+device. Each net leaves its arrays on their vertical met3 lines, and each
+line is joined to the nearest line of its net already joined, through met3
+carried on to one height and a met4 strap (``tincap.floorplan.join``).
 
-The delay cell measures 20,117 um2 and the bias cell 4,399 um2. This is the
-floorplan that DR-27 rejects, and the layout issue that follows redraws the
-cell on shared diffusion. The extracted wiring of each output to each
-neighbour net is given below (``make wiring``, 2026-12-26).
+The pairs and keepers are drawn in one row each (ABBA) with the key
+``row_ends: source``, so their rows end on the common source (TN, TP, KN) or
+on VDD, at the cost of two diffusion cuts per row. The row-end dummy fingers
+beside them are off devices on TN, TP and KN (two each), and those of the p
+keeper are tied dummies, so no dummy finger sits on OUTP or OUTN. The
+varactor banks are drawn in one row (ABBA) too. Every transistor and
+varactor keeps its size and count, and the netlist differs from the earlier
+one in its dummies only.
+
+The cell measures 61.4 um x 103.2 um (6,334 um2). The arrays alone, each in
+its supply frame, cover 3,566 um2, the two tails 1,711 um2 of it and the two
+banks 758 um2, so the 1,200 um2 of plan 1.3 cannot be reached with the
+arrays as they are drawn. Their dummy rows are as tall as the active rows,
+and each row carries a bus track for every net of the array. The wiring of
+the arrays alone, each extracted in its own ring, is 29.1 fF on OUTP and
+27.0 fF on OUTN (the two banks 6.4 fF each, the pairs 4.2 fF and 4.8 fF, the
+keepers 3.7 fF and 3.5 fF on OUTP), so the 30 fF is not reached either. Most
+of a bank's part is its gates' coupling to VCTRL (5.2 fF per output).
+
+3.1 Layout attempts
+-------------------
+
+The attempts are listed below with the area and the extracted wiring
+(``signoff extract`` and ``tincap.characterise wiring``, as ``make wiring``
+runs them, 2026-12-26). The column floorplan before them stacked the six
+arrays, each in its own ring, beside one met3 spine per net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 12 12 12 12
+
+   * - Attempt
+     - Floorplan
+     - Area (um2)
+     - OUTP (fF)
+     - OUTN (fF)
+     - OUTP to OUTN (fF)
+   * - 0
+     - column of arrays in their own rings, met3 spines, row-form arrays
+     - 15,678
+     - 97.4
+     - 90.7
+     - 25.5
+   * - 1
+     - two well regions, arrays framed inside with well-tap strips, line-to-line joins
+     - 7,459.7
+     - 53.4
+     - 50.1
+     - 11.9
+   * - 2
+     - 1 with pair and keeper rows ending on their sources, each bus only as long as its
+       units need, drains on an array's inner lines, left bank mirrored
+     - 7,459.7
+     - 44.2
+     - 44.3
+     - 9.9
+   * - 3
+     - 2 with pairs, keepers and banks in one row (ABBA); the cell as built
+     - 6,334.0
+     - 37.6
+     - 37.4
+     - 9.7
+   * - 4
+     - 3 with the p tail in two rows of 13 beside the p pair and keeper; not kept
+     - 6,274.2
+     - 39.0
+     - 39.2
+     - 10.0
+
+The wiring of each output to each neighbour net in attempts 1 to 4 is given
+below, in fF.
 
 .. list-table::
    :header-rows: 1
 
-   * - Neighbour net
-     - OUTP (fF)
-     - OUTN (fF)
-   * - VSS
-     - 20.4
-     - 23.6
+   * - Neighbour
+     - 1 OUTP
+     - 1 OUTN
+     - 2 OUTP
+     - 2 OUTN
+     - 3 OUTP
+     - 3 OUTN
+     - 4 OUTP
+     - 4 OUTN
    * - VCTRL
-     - 24.9
-     - 16.1
+     - 15.1
+     - 14.4
+     - 13.6
+     - 14.5
+     - 10.6
+     - 11.3
+     - 10.7
+     - 11.2
    * - OUTN
-     - 32.4
+     - 11.9
+     - 0.0
+     - 9.9
+     - 0.0
+     - 9.7
+     - 0.0
+     - 10.0
      - 0.0
    * - OUTP
      - 0.0
-     - 32.4
+     - 11.9
+     - 0.0
+     - 9.9
+     - 0.0
+     - 9.7
+     - 0.0
+     - 10.0
+   * - VSS
+     - 9.7
+     - 8.1
+     - 7.1
+     - 6.8
+     - 6.6
+     - 6.5
+     - 6.3
+     - 6.4
    * - VDD
-     - 14.9
-     - 12.4
-   * - TP
-     - 7.5
-     - 3.4
-   * - TN
-     - 6.9
-     - 2.8
-   * - KN
-     - 1.6
-     - 6.9
+     - 8.4
+     - 6.2
+     - 5.5
+     - 5.0
+     - 4.8
+     - 3.7
+     - 4.8
+     - 3.9
    * - INN
      - 1.2
-     - 3.2
+     - 2.4
+     - 2.9
+     - 0.2
+     - 1.0
+     - 0.3
+     - 2.4
+     - 0.3
    * - INP
+     - 1.7
+     - 0.9
+     - 0.9
+     - 2.3
+     - 0.7
+     - 1.5
+     - 0.2
+     - 2.7
+   * - TP
+     - 2.1
+     - 2.5
+     - 1.9
+     - 2.1
+     - 2.2
+     - 1.6
+     - 2.4
+     - 1.9
+   * - TN
+     - 1.8
+     - 2.3
+     - 1.6
+     - 1.4
+     - 1.5
      - 1.3
-     - 1.2
-   * - VBP
-     - 0.2
-     - 0.2
-   * - VBN
-     - 0.2
-     - 0.2
+     - 1.5
+     - 1.4
+   * - KN
+     - 1.6
+     - 1.5
+     - 0.6
+     - 2.0
+     - 0.6
+     - 1.5
+     - 0.6
+     - 1.5
    * - total
-     - 111.6
-     - 102.5
+     - 53.4
+     - 50.1
+     - 44.2
+     - 44.3
+     - 37.6
+     - 37.4
+     - 39.0
+     - 39.2
 
-Each output carries about 110 fF of wiring, 32 fF of it to the other
-output, against the 30 fF of plan 1.3. The extracted line at tt (one sweep
-of four levels at the 50 % reference, ``tincap.characterise line`` on the
-extracted netlists, 2026-12-26) passes no edge to TAP8 at any level, as on
-the first sizing.
+Attempt 3 meets the 2 fF match of OUTP to OUTN (0.2 fF apart) but not the
+30 fF per output or the 1,200 um2. The extracted line on it is item 3 of the
+layout issue and has not been run.
 
 4. Benches and methods
 ======================
@@ -920,4 +1054,5 @@ the second sizing on the schematic. Every unmet or unmeasured item stands in
    * - worst adjacent spacing at 3 sigma at most 45 ps
      - not measured (Monte Carlo stopped)
    * - drawn cell at most 1,200 um2, wiring at most 30 fF per output
-     - not met (20,117 um2, 112 fF and 103 fF); the layout issue
+     - not met (6,334 um2, 37.6 fF and 37.4 fF, section 3); OUTP within
+       2 fF of OUTN met (0.2 fF)

@@ -12,7 +12,7 @@ netlist, the LEF and the symbol.
 
 | Cell                   | Generator     | Ports                                   | Contents |
 |------------------------|---------------|-----------------------------------------|----------|
-| `tincap_varbank`       | varactor_bank | OUTP OUTN VCTRL VSS                     | cap_var_lvt units W = 9.7 um, L = 0.5 um in two groups (AB over BA), one ring of dummy units, one nwell on VCTRL, ptap guard ring on VSS |
+| `tincap_varbank`       | varactor_bank | OUTP OUTN VCTRL VSS                     | cap_var_lvt units W = 9.7 um, L = 0.5 um in two groups in one row (ABBA), one ring of dummy units, one nwell on VCTRL, ptap guard ring on VSS |
 | `tincap_mim_cc`        | mim_array     | TOP BOTA BOTB VSS                       | 16 cap_mim_m3_1 units of 5 um x 5 um, 12 on BOTA around 4 on BOTB, one ring of dummy units with both plates on VSS, common top plate, ptap guard ring on VSS |
 | `tincap_mirror_n`      | mirror        | IN OUT VSS                              | lvt nfet mirror 1:2, W = 2 um, L = 0.5 um units, dummy ring, ptap ring |
 | `tincap_mirror_p`      | mirror        | IN OUT VDD                              | lvt pfet mirror 1:2, W = 2 um, L = 0.5 um units, dummy ring, ntap ring in its nwell |
@@ -21,12 +21,12 @@ netlist, the LEF and the symbol.
 | `tincap_pair_nvt`      | mos_pair      | INP OUTN TAIL INN OUTP VSS              | native nfet_03v3_nvt pair, two fingers per unit, thick-oxide, native and lvid markers over the whole array |
 | `tincap_cross_p`       | cross_pair    | OUTP OUTN VDD                           | lvt pfet cross-coupled pair, dummy ring, ntap ring in its nwell |
 | `tincap_delay_ntail`   | mos_array     | VBN KN TN VSS                           | delay-cell n tail (20 units) and keeper tail (3 units), lvt nfet W = 1 um, L = 1.5 um in one row, dummy ring, ptap ring |
-| `tincap_delay_npair`   | mos_pair      | INP OUTN TN INN OUTP VSS                | delay-cell lvt nfet pair, W = 4.4 um, L = 0.5 um, AB over BA, dummy ring, ptap ring |
-| `tincap_delay_nkeeper` | cross_pair    | OUTP OUTN KN VSS                        | delay-cell n keeper, lvt nfet W = 0.8 um, L = 0.35 um, sources on the keeper tail KN |
-| `tincap_delay_pkeeper` | cross_pair    | OUTP OUTN VDD                           | delay-cell p keeper, lvt pfet W = 0.66 um, L = 0.35 um, ntap ring in its nwell |
-| `tincap_delay_ppair`   | mos_pair      | INP OUTN TP INN OUTP VDD                | delay-cell lvt pfet pair, W = 5.4 um, L = 0.35 um, AB over BA, dummy ring, ntap ring in its nwell |
+| `tincap_delay_npair`   | mos_pair      | INP OUTN TN INN OUTP VSS                | delay-cell lvt nfet pair, W = 4.4 um, L = 0.5 um, ABBA in one row ending on TN, dummy ring, ptap ring |
+| `tincap_delay_nkeeper` | cross_pair    | OUTP OUTN KN VSS                        | delay-cell n keeper, lvt nfet W = 0.8 um, L = 0.35 um, sources on the keeper tail KN, ABBA in one row ending on KN |
+| `tincap_delay_pkeeper` | cross_pair    | OUTP OUTN VDD                           | delay-cell p keeper, lvt pfet W = 0.66 um, L = 0.35 um, ABBA in one row ending on VDD, ntap ring in its nwell |
+| `tincap_delay_ppair`   | mos_pair      | INP OUTN TP INN OUTP VDD                | delay-cell lvt pfet pair, W = 5.4 um, L = 0.35 um, ABBA in one row ending on TP, dummy ring, ntap ring in its nwell |
 | `tincap_delay_ptail`   | mos_array     | VBP TP VDD                              | delay-cell p tail, 26 lvt pfet units W = 2 um, L = 1.5 um in one row, dummy ring, ntap ring in its nwell |
-| `tincap_delay_cell`    | delay_cell    | INP INN OUTP OUTN VCTRL VBN VBP VDD VSS | complementary current-steering stage: the six arrays above and two `tincap_varbank`, each array in its own ring |
+| `tincap_delay_cell`    | delay_cell    | INP INN OUTP OUTN VCTRL VBN VBP VDD VSS | complementary current-steering stage: the six arrays above and two `tincap_varbank`, the nfets and banks in one ptap ring, the pfets in one nwell under one ntap ring |
 | `tincap_bias_nref`     | mirror        | IBIAS PREF VSS                          | n tail reference: two diode units on IBIAS and two units sinking the p reference, lvt nfet W = 1 um, L = 1.5 um |
 | `tincap_bias_pref`     | mos_array     | PREF VDD                                | p tail reference: four lvt pfet diode units W = 2 um, L = 1.5 um |
 | `tincap_bias_nfilter`  | mos_array     | VSS VBN IBIAS VDD                       | n bias line series resistor, lvt pfet W = 0.42 um, L = 4 um in triode (gate on VSS), ntap ring in its nwell |
@@ -52,13 +52,32 @@ has its gate head below and its columns reach up to met2 buses. Dummy gates
 sit on the supply, and so does every dummy column except the one that a
 row-end dummy shares with the active unit beside it. That dummy therefore
 joins its neighbour's net as an off device (gate and source on the supply),
-and the netlist carries it. A set with `form: islands` keeps the first form,
+and the netlist carries it. The row plan turns the units for the fewest cuts.
+A set with `row_ends: source` turns them so that every row ends on a unit's
+source or the supply, cutting where it must, so that no row-end dummy joins
+a drain (the delay cell's pairs and keepers, whose drains are the outputs). A set with `form: islands` keeps the first form,
 in which every unit is its own island and every dummy terminal is on the
 supply.
 
-A block (the delay cell, the bias cell) stacks its transistor
-arrays in a column and its capacitor arrays beside it (`tincap.floorplan`),
-and joins every labelled net on met4 straps to one met3 spine per net.
+The delay cell is drawn as two well regions (`tincap.floorplan`). The n
+tail, the n pair, the n keeper and the two varactor banks sit in one p-well
+region under one ptap ring, and the p keeper, the p pair and the p tail in
+one nwell under one ntap ring above it. The tails run along the outer edges,
+the pairs face each other at the centre line with the keepers beside them,
+and a bank sits on either side of the n pair, the left one mirrored. For
+this the block draws its arrays again for a shared ring. A transistor array
+is then framed by met1 on its supply, with contacted tap on the frame's left
+and right sides, because the latch-up rules need a tap within 15 um of every
+device, and a bank is drawn without a ring. Each net is joined from array to
+array line by line: the nearest lines of a net are carried on in met3 to
+one height and crossed by a met4 strap, and lines closer than a via pitch are
+joined by one met3 block. The cell measures 6,334 um2, and its outputs carry
+37.6 fF (OUTP) and 37.4 fF (OUTN) of extracted wiring, 9.7 fF of it between
+them (delay-cell datasheet, section 3, with the layout attempts).
+
+The bias cell stacks its transistor arrays in a column and its capacitor
+arrays beside it, each array in its own ring, and joins every labelled net
+on met4 straps to one met3 spine per net.
 
 Every transistor array of `params/` is drawn in the row form, and every one
 passes `make check` and the drc, lvs, pex and lef checks of `signoff run` in
@@ -74,23 +93,23 @@ island form built from copies of the same sets with `form: islands`).
 | `tincap_pair_nvt`      | 0            | 638.1         | 497.3      | TAIL                       |
 | `tincap_cross_p`       | 0            | 390.9         | 259.2      | OUTN, OUTP                 |
 | `tincap_delay_ntail`   | 6            | 1,154.6       | 851.4      | VSS                        |
-| `tincap_delay_npair`   | 0            | 521.3         | 406.8      | OUTN, OUTP                 |
-| `tincap_delay_nkeeper` | 0            | 275.9         | 204.9      | OUTN, OUTP                 |
-| `tincap_delay_pkeeper` | 0            | 236.3         | 173.8      | OUTN, OUTP                 |
-| `tincap_delay_ppair`   | 0            | 592.9         | 464.4      | OUTN, OUTP                 |
+| `tincap_delay_npair`   | 2            | 506.1         | 391.5      | TN                         |
+| `tincap_delay_nkeeper` | 2            | 275.3         | 202.7      | KN                         |
+| `tincap_delay_pkeeper` | 2            | 242.5         | 177.1      | VDD                        |
+| `tincap_delay_ppair`   | 2            | 569.4         | 438.1      | TP                         |
 | `tincap_delay_ptail`   | 0            | 1,428.7       | 982.4      | VDD                        |
 | `tincap_bias_nref`     | 0            | 298.0         | 239.1      | IBIAS, PREF                |
 | `tincap_bias_pref`     | 0            | 359.4         | 275.2      | VDD                        |
 | `tincap_bias_nfilter`  | 0            | 306.0         | 277.3      | IBIAS, VBN                 |
 | `tincap_bias_pfilter`  | 0            | 282.2         | 254.9      | PREF, VBP                  |
-| `tincap_delay_cell`    | -            | 20,116.8      | 15,678.0   | -                          |
+| `tincap_delay_cell`    | -            | 8,906.8       | 6,334.0    | -                          |
 | `tincap_bias`          | -            | 4,399.2       | 4,258.2    | -                          |
 
-The two blocks are still assembled as columns of arrays, each in its own
-ring, so their areas fall only by the narrower arrays. In the delay cell
-the row form puts sixteen off dummy fingers on the outputs (two per output
-beside each pair and each keeper), which the island form did not have. The
-delay-cell datasheet's figures were measured on the island form's netlist.
+The island forms of the delay pairs and keepers are built without their
+`row_ends` key, which only a row-form array takes. In the delay cell the
+row-end dummy fingers beside the pairs and the n keeper are off devices on
+TN, TP and KN (two each), and none sits on OUTP or OUTN. The delay-cell
+datasheet's figures were measured on the island form's netlist.
 
 ### 1.1 Parameter sets
 
@@ -99,7 +118,7 @@ Each cell has one file in `params/`, named after the cell. The keys are
 `pattern` (rows of unit labels, top row first), `dummy_ring`, `guard_ring`
 (type and width in um), `tap_pitch` (um), `nets` (label to net, with D for
 the dummies) and, for a transistor array, `form` (`rows`, the default, or
-`islands`). A row-form pattern holds dummies in its ring only. The capacitor arrays take a ptap ring only, because it is what
+`islands`) and `row_ends` (`any`, the default, or `source`, rows only). A row-form pattern holds dummies in its ring only. The capacitor arrays take a ptap ring only, because it is what
 ties their substrate. A transistor array also names its `device` (nfet_01v8_lvt,
 pfet_01v8_lvt or nfet_03v3_nvt), and each of its labels maps to the d, g and s
 nets of its units. Absent keys take the generator's defaults.
@@ -192,16 +211,24 @@ dummy must be drawn exactly like the active units of its array, with the same
 area, perimeter and outline of its gate and of its share of diffusion, so
 that the edge units see the same surroundings as the inner ones. A unit with
 every terminal on any other net is a short, and fails replication and
-matching with the unit and the net named. In a block the units are grouped
-into arrays by the guard ring around them, and each array takes the dummy net
-of the sub-cell of the same unit kind (and, where two such sub-cells differ in
-dummy net, the same unit size).
+matching with the unit and the net named. In a block the units inside each
+guard ring are told apart by the arrays that the block's parameter set
+names. An active unit belongs to the sub-cell one of whose labels it is
+drawn as (unit kind, gate outline and nets; an unlabelled net of the block
+stands for a net of the set that is no label of the block). A sub-cell
+named twice gives two arrays, which must lie apart in x or in y. Each array
+then takes the units of its kind on its rows and columns out to its dummy
+ring, so a missing dummy leaves a hole in it and a dummy drawn unlike its
+units still belongs to it. Each array is checked with the dummy net of its
+own sub-cell. A unit that belongs to no array, a unit drawn as a unit of two
+sub-cells, an array with a part of its active units, and a block with an
+array more or less than its set names cannot be checked, and fail.
 
 | Check       | Fails when |
 |-------------|------------|
 | replication | a unit is shorted, or an active unit (capm, varactor gate over tap, or transistor gate over diffusion with its share of diffusion) or a dummy differs from the active units in drawn area, perimeter or outline |
 | matching    | a unit is shorted, two groups' centroids differ by more than 1 nm in x or y, or the active units lack a full ring of dummy units |
-| rings       | a guard ring is not one closed loop of tap around the units, its contacts lie further apart than `tap_pitch`, or it is not on VSS (ptap) or VDD (ntap) |
+| rings       | a guard ring is not one closed loop of tap around the units, its contacts lie further apart than `tap_pitch`, or it is not on VSS (ptap) or VDD (ntap); in a block a strip of tap inside a ring (a well tap) is held to the same pitch and supply |
 | taps        | a piece of tap outside poly holds no licon |
 
 A check that cannot run (no GDS, no units, an unreadable layer) fails. The
@@ -221,7 +248,11 @@ runs the checks on them. It also takes away one row-end dummy finger of the
 nfet pair and of the n tail, draws one with its gate a grid step longer or
 its outer column a grid step further out, and strips the contacts from a
 shared column; `tests/test_rows.py` requires each of these to fail and the
-row form and the island form to pass.
+row form and the island form to pass. In the delay cell it takes away one
+row-end dummy finger of the n pair, which shares its ptap ring with the n
+tail, the n keeper and both banks, and draws another with its gate a grid
+step longer; `tests/test_dummies.py` requires the first to fail matching and
+the second replication, each naming `tincap_delay_npair`.
 
 ## 5 Views
 
