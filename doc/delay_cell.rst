@@ -252,6 +252,10 @@ because the latch-up rules (LU.2, LU.3) need a tap within 15 um of every
 device. Each net leaves its arrays on their vertical met3 lines, and each
 line is joined to the nearest line of its net already joined, through met3
 carried on to one height and a met4 strap (``tincap.floorplan.join``).
+The cell and all its arrays pass drc (apart from the licon.16 tool rows of
+the varactors, for which the contacted-tap check of ``make check`` stands
+in), lvs, pex and lef in ``signoff run signoff/tincap.toml --only
+drc,lvs,pex,lef``, and ``make check`` passes on every cell (2026-12-26).
 
 The pairs and keepers are drawn in one row each (ABBA) with the key
 ``row_ends: source``, so their rows end on the common source (TN, TP, KN) or

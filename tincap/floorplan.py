@@ -2,7 +2,9 @@
 # floorplan.py   block assembly from built sub-cells
 # ----------------------------------------------------------------------------
 """A block's sub-cells placed as a column with a side stack to its left, and
-every labelled net joined on a vertical met3 spine between the two.
+every labelled net joined on a vertical met3 spine between the two (the bias
+cell), or placed in well regions, each under one guard ring, with every net
+joined line to line (the delay cell).
 
 Each labelled piece of a sub-cell reaches its spine on a met4 strap. Straps
 that share a span keep STRAP_CLEAR apart, so a net never touches another.
