@@ -290,7 +290,8 @@ def test_island_dummy_off_the_supply_is_not_a_dummy(islands):
 
 @pytest.mark.xfail(strict=True, reason="a finger's share is read between its column centres, so a unit beside "
                    "a diffusion cut looks like one between shared columns; the length of diffusion around a "
-                   "gate is not compared (the mirrors and the n tail carry such cuts)")
+                   "gate is not compared (the mirrors, the n tail and the delay cell's pairs and keepers "
+                   "carry such cuts)")
 def test_unit_beside_a_cut_is_told_apart(tmp_path):
     sketch = cells.Sketch()
     pitch = cells.MOS_COLUMN + cells.MOS_L
