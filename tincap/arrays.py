@@ -87,8 +87,10 @@ def varactor_bank(params, shared=False):
         lines[label] = x_left - LINE_PITCH * (index + 1)
     for index, label in enumerate(right_labels):
         lines[label] = x_right + LINE_PITCH * (index + 1)
-    vctrl_left = x_left - LINE_PITCH * (len(left_labels) + 1)
-    vctrl_right = x_right + LINE_PITCH * (len(right_labels) + 1)
+    # one free track between each output line and its VCTRL line, to keep down
+    # the outputs' coupling to VCTRL
+    vctrl_left = x_left - LINE_PITCH * (len(left_labels) + 2)
+    vctrl_right = x_right + LINE_PITCH * (len(right_labels) + 2)
 
     # VCTRL straps on met2 through every row
     via = tech.CUTS["via"]
