@@ -266,15 +266,18 @@ varactor banks are drawn in one row (ABBA) too. Every transistor and
 varactor keeps its size and count, and the netlist differs from the earlier
 one in its dummies only.
 
-The cell measures 61.4 um x 103.2 um (6,334 um2). The arrays alone, each in
-its supply frame, cover 3,566 um2, the two tails 1,711 um2 of it and the two
-banks 758 um2, so the 1,200 um2 of plan 1.3 cannot be reached with the
+The cell measures 63.0 um x 103.2 um (6,494 um2). The arrays alone, each in
+its supply frame, cover 3,674 um2, the two tails 1,711 um2 of it and the two
+banks 866 um2, so the 1,200 um2 of plan 1.3 cannot be reached with the
 arrays as they are drawn. Their dummy rows are as tall as the active rows,
 and each row carries a bus track for every net of the array. The wiring of
-the arrays alone, each extracted in its own ring, is 29.1 fF on OUTP and
-27.0 fF on OUTN (the two banks 6.4 fF each, the pairs 4.2 fF and 4.8 fF, the
-keepers 3.7 fF and 3.5 fF on OUTP), so the 30 fF is not reached either. Most
-of a bank's part is its gates' coupling to VCTRL (5.2 fF per output).
+the arrays alone, each extracted in its own ring, is 27.2 fF on OUTP and
+25.1 fF on OUTN (the two banks 5.5 fF each, the pairs 4.2 fF and 4.8 fF, the
+keepers 3.7 fF and 3.5 fF on OUTP), which leaves less than 3 fF for the
+routes between them, so the 30 fF is not reached either. Most of a bank's
+part is its gates' coupling to VCTRL (4.2 fF per output). The varactor
+banks' line fields keep one free track between each output line and its
+VCTRL line, which took 1.7 fF off each output for 160 um2.
 
 3.1 Layout attempts
 -------------------
@@ -314,7 +317,7 @@ arrays, each in its own ring, beside one met3 spine per net.
      - 44.3
      - 9.9
    * - 3
-     - 2 with pairs, keepers and banks in one row (ABBA); the cell as built
+     - 2 with pairs, keepers and banks in one row (ABBA)
      - 6,334.0
      - 37.6
      - 37.4
@@ -325,8 +328,15 @@ arrays, each in its own ring, beside one met3 spine per net.
      - 39.0
      - 39.2
      - 10.0
+   * - 5
+     - 3 with a free track between each bank's output lines and its VCTRL lines; the cell
+       as built
+     - 6,493.9
+     - 35.9
+     - 35.7
+     - 9.8
 
-The wiring of each output to each neighbour net in attempts 1 to 4 is given
+The wiring of each output to each neighbour net in attempts 1 to 5 is given
 below, in fF.
 
 .. list-table::
@@ -341,6 +351,8 @@ below, in fF.
      - 3 OUTN
      - 4 OUTP
      - 4 OUTN
+     - 5 OUTP
+     - 5 OUTN
    * - VCTRL
      - 15.1
      - 14.4
@@ -350,6 +362,8 @@ below, in fF.
      - 11.3
      - 10.7
      - 11.2
+     - 8.5
+     - 9.2
    * - OUTN
      - 11.9
      - 0.0
@@ -358,6 +372,8 @@ below, in fF.
      - 9.7
      - 0.0
      - 10.0
+     - 0.0
+     - 9.8
      - 0.0
    * - OUTP
      - 0.0
@@ -368,6 +384,8 @@ below, in fF.
      - 9.7
      - 0.0
      - 10.0
+     - 0.0
+     - 9.8
    * - VSS
      - 9.7
      - 8.1
@@ -377,6 +395,8 @@ below, in fF.
      - 6.5
      - 6.3
      - 6.4
+     - 6.8
+     - 6.8
    * - VDD
      - 8.4
      - 6.2
@@ -386,6 +406,8 @@ below, in fF.
      - 3.7
      - 4.8
      - 3.9
+     - 4.8
+     - 3.7
    * - INN
      - 1.2
      - 2.4
@@ -394,6 +416,8 @@ below, in fF.
      - 1.0
      - 0.3
      - 2.4
+     - 0.3
+     - 1.0
      - 0.3
    * - INP
      - 1.7
@@ -404,6 +428,8 @@ below, in fF.
      - 1.5
      - 0.2
      - 2.7
+     - 0.7
+     - 1.5
    * - TP
      - 2.1
      - 2.5
@@ -413,6 +439,8 @@ below, in fF.
      - 1.6
      - 2.4
      - 1.9
+     - 2.2
+     - 1.6
    * - TN
      - 1.8
      - 2.3
@@ -422,11 +450,15 @@ below, in fF.
      - 1.3
      - 1.5
      - 1.4
+     - 1.5
+     - 1.3
    * - KN
      - 1.6
      - 1.5
      - 0.6
      - 2.0
+     - 0.6
+     - 1.5
      - 0.6
      - 1.5
      - 0.6
@@ -440,8 +472,10 @@ below, in fF.
      - 37.4
      - 39.0
      - 39.2
+     - 35.9
+     - 35.7
 
-Attempt 3 meets the 2 fF match of OUTP to OUTN (0.2 fF apart) but not the
+Attempt 5 meets the 2 fF match of OUTP to OUTN (0.2 fF apart) but not the
 30 fF per output or the 1,200 um2. The extracted line on it is item 3 of the
 layout issue and has not been run.
 
@@ -1058,5 +1092,5 @@ the second sizing on the schematic. Every unmet or unmeasured item stands in
    * - worst adjacent spacing at 3 sigma at most 45 ps
      - not measured (Monte Carlo stopped)
    * - drawn cell at most 1,200 um2, wiring at most 30 fF per output
-     - not met (6,334 um2, 37.6 fF and 37.4 fF, section 3); OUTP within
+     - not met (6,494 um2, 35.9 fF and 35.7 fF, section 3); OUTP within
        2 fF of OUTN met (0.2 fF)

@@ -71,8 +71,8 @@ and right sides, because the latch-up rules need a tap within 15 um of every
 device, and a bank is drawn without a ring. Each net is joined from array to
 array line by line: the nearest lines of a net are carried on in met3 to
 one height and crossed by a met4 strap, and lines closer than a via pitch are
-joined by one met3 block. The cell measures 6,334 um2, and its outputs carry
-37.6 fF (OUTP) and 37.4 fF (OUTN) of extracted wiring, 9.7 fF of it between
+joined by one met3 block. The cell measures 6,494 um2, and its outputs carry
+35.9 fF (OUTP) and 35.7 fF (OUTN) of extracted wiring, 9.8 fF of it between
 them (delay-cell datasheet, section 3, with the layout attempts).
 
 The bias cell stacks its transistor arrays in a column and its capacitor
@@ -102,7 +102,7 @@ island form built from copies of the same sets with `form: islands`).
 | `tincap_bias_pref`     | 0            | 359.4         | 275.2      | VDD                        |
 | `tincap_bias_nfilter`  | 0            | 306.0         | 277.3      | IBIAS, VBN                 |
 | `tincap_bias_pfilter`  | 0            | 282.2         | 254.9      | PREF, VBP                  |
-| `tincap_delay_cell`    | -            | 8,906.8       | 6,334.0    | -                          |
+| `tincap_delay_cell`    | -            | 8,906.8       | 6,493.9    | -                          |
 | `tincap_bias`          | -            | 4,399.2       | 4,258.2    | -                          |
 
 The island forms of the delay pairs and keepers are built without their
