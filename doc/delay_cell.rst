@@ -823,6 +823,7 @@ The table gives the lock VCTRL, the current per cell at lock, the least
 tail margins (n, p), the worst crossing level, the worst odd-even difference
 and d_min and d_max, at tt and then at ss_1v14_m40c. The run column names
 the run folder of this session, which is not committed.
+
 .. list-table::
    :header-rows: 1
    :widths: 16 10 9 9 11 10 10 12 13
