@@ -144,8 +144,9 @@ def _strap(cell, straps, layer, piece, x_spine):
 # Well regions
 # ============================================================================
 # A region is one guard ring around bands of sub-cells drawn for a shared
-# ring. Bands are stacked away from the region's edge, their sub-cells
-# placed left to right about x = 0 and aligned on the band's inner edge.
+# ring. The first band sits on the region's outer edge and the others are
+# stacked inward on their far edge, each packed left and right of one
+# sub-cell centred on x = 0.
 
 ITEM_GAP     = 800
 BAND_GAP     = 1000
