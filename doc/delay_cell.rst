@@ -29,7 +29,8 @@ rising output the last part of the way to VDD.
 This is the second sizing of the stage. The first (4 um x 1 um tails at a
 gm / I of 16 /V and 10.5 /V, 2 um pairs) read 4.09 ps to 4.82 ps of line
 jitter at 29.6 uA per cell, set by the tails' noise per ampere. Its
-datasheet is kept as ``doc/delay_cell_complementary_first.rst``. The second
+datasheet is kept as the datasheet "tincap_delay_cell, first sizing of the
+complementary stage". The second
 sizing runs the tails in stronger inversion, makes the n tail 1.4 times the
 p tail, and sets the pairs' width between headroom and the memory of the
 input edge (section 9).
@@ -46,8 +47,8 @@ dummies included.
    nkeeper   4 x nfet_01v8_lvt 0.8/0.35 OUTN OUTP KN VSS (2), OUTP OUTN KN VSS (2)
    pkeeper   4 x pfet_01v8_lvt 0.66/0.35 OUTN OUTP VDD VDD (2), OUTP OUTN VDD VDD (2)
    ppair     4 x pfet_01v8_lvt 5.4/0.35 OUTN INP TP VDD (2), OUTP INN TP VDD (2)
-   ptail    28 x pfet_01v8_lvt 2/1.5    TP VBP VDD VDD
-   banks     8 x cap_var_lvt 11.9/0.5   OUTP VCTRL VSS (4), OUTN VCTRL VSS (4)
+   ptail    26 x pfet_01v8_lvt 2/1.5    TP VBP VDD VDD
+   banks     8 x cap_var_lvt 9.7/0.5    OUTP VCTRL VSS (4), OUTN VCTRL VSS (4)
 
 The ports are listed below, in the order of the netlist, LEF and symbol.
 
@@ -114,10 +115,10 @@ n unit and 2.5 uA for a p unit.
    * - ``tincap_delay_ptail``
      - pfet_01v8_lvt
      - 2 / 1.5
-     - 28 units p tail (70 uA), in one row
+     - 26 units p tail (65 uA), in one row
    * - ``tincap_varbank`` (two)
      - cap_var_lvt
-     - 11.9 / 0.5
+     - 9.7 / 0.5
      - two units per output in each bank, four per output in all
 
 The tails run at a gm / I of about 7.5 /V (n) and 6.8 /V (p) at tt, so that
@@ -495,8 +496,13 @@ point starts every tap at the level the reference sets at time zero (DR-1).
 Every point runs six periods at three conditions: a 50 % reference, and
 45 % and 55 % references with 2 fF more on every P output (DR-17).
 ``tincap.waves`` reads the waveforms. The line delay is TAP8 - TAP0 of the
-rising edge launched at TAP0 after two periods, and the stage delays at odd
-and even taps are compared for the rising and the falling edge. Over the
+rising edge launched at TAP0 four periods before the end of the run (after
+two periods in the usual run of six), and the stage delays at odd and even
+taps are compared for the rising and the falling edge. The drift is the
+line delay of the next period's rising edge less that of the traced one; it
+is not a rule, but a line that still settles reads tens of ps or more, and
+its run is then made longer (``--periods``, make variable ``PERIODS``),
+which moves the traced edge later by the same number of periods. Over the
 last three periods it reads the crossing level of P and N at every tap (as
 a fraction of VDD from VDD/2), the gap of every output to its rail between
 edges, and the crossings at every tap. On the schematic, Vds - Vdsat of one
@@ -570,36 +576,97 @@ drawn cell's.
      - 0.441
      - -7.99
      - 33.6
-   * - ff_1v26_m40c
+   * - ff_1v26_m40c (runs of 12 periods)
      - 7.38
-     - 15.87
+     - 15.60
      - 0.797
      - -8.59
      - 47.4
+   * - ff_1v14_85c (crossing)
+     - 6.45
+     - 13.41
+     - 0.567
+     - -9.77
+     - 51.1
+   * - ss_1v14_85c_rclow (crossing)
+     - 6.90
+     - 11.56
+     - 0.355
+     - -9.16
+     - 39.3
+   * - sf_1v14_85c
+     - 6.73
+     - 10.95
+     - 0.299
+     - -8.88
+     - 41.2
+   * - sf_1v14_m40c
+     - 7.72
+     - 12.04
+     - 0.423
+     - -7.35
+     - 34.3
+   * - sf_1v26_m40c
+     - 7.66
+     - 12.59
+     - 0.515
+     - -6.27
+     - 39.9
+   * - fs_1v14_85c
+     - 6.57
+     - 13.55
+     - 0.599
+     - -9.94
+     - 49.6
+   * - fs_1v14_m40c
+     - 7.18
+     - 15.18
+     - 0.687
+     - -10.05
+     - 40.1
+   * - fs_1v26_m40c
+     - 7.23
+     - 15.77
+     - 0.804
+     - -9.54
+     - 46.3
+
+The rows below the first three come from ``tincap.characterise line`` at
+nine levels and three conditions with the lock bracket narrowed to 10 mV
+(run folders ``sweep_ff12``, ``sweep_cross`` and ``sweep_skewed``,
+2026-12-26). At ff_1v26_m40c the line still settles near the floor within
+a run of six periods: the edge traced after two periods read 15.87 ns with
+a drift of -119 ps over the next period, and a run of twelve periods
+(``--periods 12``, the traced edge after eight) reads 15.60 ns with a drift
+of -1.8 ps. The other corners read drifts of at most 2 ps at the floor in
+runs of six periods, except fs_1v14_m40c (-31 ps) and fs_1v26_m40c
+(-107 ps), whose d_max are therefore read some 0.1 ns to 0.3 ns long.
 
 Every locked corner meets the line range budget of plan 1.4: d_min at both
-slow corners is at most 0.85 T, d_max lies between 1.1 T and 1.8 T
-everywhere, the fast corner's d_max of 15.87 ns lies between 1.15 T and the
-lesser of 1.6 T and 0.9 T / r (r = 0.527, section 8), and the delay falls
-monotonically from the floor to VDD. The current at the tt lock point is
-44.3 uA against 45 uA. The lock points run from 0.353 V (ss_1v14_85c) to
-0.797 V (ff_1v26_m40c).
-
-The full sweep of ``tincap.characterise line`` at every corner of the sweep
-(the locked corners, the two crossings and the six skewed corners, four
-levels at three conditions) was started on 2026-12-26 and stopped after tt,
-ss_1v14_85c and ss_1v14_m40c had finished, because the jitter runs of
-section 6 needed the machine; the crossings and the skewed corners were not
-run for this cell, and stand in ``signoff/pending``.
+slow corners is at most 0.85 T, d_max lies between 1.1 T and 1.8 T, the
+fast corner's d_max of 15.60 ns lies between 1.15 T and the lesser of 1.6 T
+and 0.9 T / r (r = 0.536, section 8), and the delay falls monotonically
+from the floor to VDD. The current at the tt lock point is 44.3 uA against
+45 uA. Every crossing and skewed corner has a lock point and falls
+monotonically, with d_min at most 0.85 T at the sf and fs corners, but
+sf_1v14_85c's d_max of 10.95 ns lies 0.05 ns under 1.1 T, so the line range
+budget is missed there. The lock points run from 0.299 V (sf_1v14_85c) to
+0.804 V (fs_1v26_m40c). One line run of this cell costs about 1.6 CPU s per
+simulated ns on the schematic (61 ns, about 100 s; 121 ns, about 200 s),
+and a corner of the sweep about 2,300 CPU s to 3,300 CPU s (5,500 CPU s at
+twelve periods), so the full sweep of twelve corners takes about
+35,000 CPU s, 80 minutes on 8 cores and about 5 hours on 2.
 
 5.2 Rules of the cell
 ---------------------
 
 The worst figure of each rule over every condition from the floor up
 (50 % reference, and 45 % and 55 % with 2 fF more on every P output) is given
-below for the three corners that the full sweep finished (``tincap.characterise
-line --reuse`` on its run folders, 2026-12-26), and, at the 50 % reference
-only, for ff_1v26_m40c from the stage study.
+below: tt and the slow corners from the sweep of four levels of the first
+sweep (``tincap.characterise line --reuse`` on its run folders) and the
+stage study, the other corners from the sweeps of section 5.1 (nine levels,
+three conditions; ff_1v26_m40c in runs of twelve periods), all of
+2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -628,27 +695,91 @@ only, for ff_1v26_m40c from the stage study.
      - 11.0
      - 0
      - 65 / 84
-   * - ff_1v26_m40c (50 % only)
-     - 4.5
-     - +6.1
-     - 13.2
-     - 1 (at 0.2 V)
-     - 237 / 237
+   * - ff_1v26_m40c
+     - 19.7 (0.35 V); none at 0.2 V
+     - +7.6
+     - 16.9 (75 at 0.35 V, 45 %)
+     - 14 (0.2 V, 45 % and 55 %)
+     - 226 / 216
+   * - ff_1v14_85c
+     - 9.4
+     - +9.9
+     - 8.8
+     - 0
+     - 42 / 67
+   * - ss_1v14_85c_rclow
+     - 3.6
+     - +8.3
+     - 7.7
+     - 0
+     - -9 / 62
+   * - sf_1v14_85c
+     - 3.2
+     - -7.1
+     - 4.2
+     - 0
+     - 42 / 71
+   * - sf_1v14_m40c
+     - 5.8
+     - -14.2
+     - 9.8
+     - 0
+     - 107 / 71
+   * - sf_1v26_m40c
+     - 8.7
+     - -11.8
+     - 5.9
+     - 0
+     - 205 / 155
+   * - fs_1v14_85c
+     - 9.2
+     - +12.8
+     - 17.2
+     - 0
+     - -13 / 26
+   * - fs_1v14_m40c
+     - 20.2
+     - +10.2
+     - 10.8
+     - 0
+     - 73 / 128
+   * - fs_1v26_m40c
+     - 13.5 (0.35 V); none at 0.2 V
+     - +9.5
+     - 18.7
+     - 14 (0.2 V, 45 % and 55 %)
+     - 172 / 199
 
-No edge is lost at tt and at the slow corners from the floor up. At
-ff_1v26_m40c one crossing is missing from the last three periods at the
-floor of 0.2 V, even at the 50 % reference, where the line is 15.87 ns long
-and its outputs come only within 4.5 % of their rails; from 0.465 V up none
-is. Five rules are therefore not met. The outputs settle within 5 % of their rails everywhere from 0.45 V
-up, but at the floor with the 45 % and 55 % references the gap is 8.1 % at
-tt and 5.6 % at ss_1v14_m40c. The crossing lies 6 % to 11 % of VDD from
-VDD/2 against 2.5 %, and odd and even stage delays differ by 6.4 ps to
-13.2 ps against 5 ps. Both follow the varactors' capacitance step, whose
-place in the output swing moves with VCTRL, so no fixed ratio of n to p
-current holds the crossing at VDD/2 over the whole range (section 9). The n
-tail leaves saturation by up to 9 mV at ss_1v14_85c, at every level of the
-sweep, because the 4.4 um n pair needs about 0.2 V of overdrive at 100 uA
-there.
+The odd-even column is the nominal reference's, which the rule judges; with
+the 45 % and 55 % references and 2 fF of imbalance it is larger, up to
+27 ps at sf_1v14_m40c and 75 ps at ff_1v26_m40c at 0.35 V.
+
+No edge is lost at tt, the slow corners, the crossings and the sf corners
+from the floor up. At ff_1v26_m40c and fs_1v26_m40c, the two fast-n corners
+at 1.26 V and -40 C, the line at the floor of 0.2 V passes no edge with the
+45 % and 55 % references and 2 fF more on every P output: each stage
+shortens the narrower half period, which vanishes before TAP8, while the
+50 % reference passes (ff_1v26_m40c 15.60 ns). At 0.35 V both lines pass
+every edge, but their outputs come only within 19.7 % and 13.5 % of the
+rails. The one crossing that the first sweep found missing at
+ff_1v26_m40c at 0.2 V with the 50 % reference was a line still settling in
+its run of six periods (a tap's edge drifted out of the judged window, the
+listed miss of ``tests/test_waves.py``); in the run of twelve periods none
+is missing.
+
+Five rules are therefore not met on the schematic. The outputs settle
+within 5 % of their rails at the locked corners from 0.45 V up, but at the
+floor with the 45 % and 55 % references the gap is 8.1 % at tt and 5.6 % at
+ss_1v14_m40c, and at the fast-n corners it is 9 % to 20 % near the floor.
+The crossing lies 6 % to 14 % of VDD from VDD/2 against 2.5 %, high at the
+fs corners and low at the sf corners, and odd and even stage delays differ
+by 4.2 ps (sf_1v14_85c, the only corner within 5 ps) to 18.7 ps against
+5 ps. Both follow the varactors' capacitance step, whose place in the
+output swing moves with VCTRL, so no fixed ratio of n to p current holds
+the crossing at VDD/2 over the whole range (section 9). The n tail leaves
+saturation by up to 9 mV at ss_1v14_85c and ss_1v14_85c_rclow and 13 mV at
+fs_1v14_85c, because the 4.4 um n pair needs about 0.2 V of overdrive at
+100 uA there; section 9.3 gives the attempts on it.
 
 6. Jitter of the line
 =====================
@@ -681,8 +812,26 @@ from the chi-square law.
      - 3.35
      - 2.83 to 4.11
      - 2.32
+   * - ss_1v14_85c
+     - 0.3527
+     - 5 (40)
+     - 2.89
+     - 2.32 to 3.82
+     - 2.53
+   * - ff_1v26_m40c
+     - 0.7971
+     - 5 (40)
+     - 2.93
+     - 2.36 to 3.88
+     - 2.27
 
-The line's share is 3.0 ps. It is met at tt (2.93 ps) and missed at ss_1v14_m40c (3.35 ps, 1.12 times the share), and both intervals span 3.0 ps, so neither figure is decided against the share at this count of edges. The hand figure takes each
+The line's share is 3.0 ps. It is met at tt (2.93 ps), ss_1v14_85c
+(2.89 ps) and ff_1v26_m40c (2.93 ps) and missed at ss_1v14_m40c (3.35 ps,
+1.12 times the share); every interval spans 3.0 ps, so no figure is decided
+against the share at this count of edges. The runs at ss_1v14_85c and
+ff_1v26_m40c (run folder ``j5``, 2026-12-26) are the tool's own five seeds
+each and cost 11.8 and 14.4 CPU s per simulated ns, about 1,000 s to
+1,400 s a seed with the machine shared by eight to ten runs. The hand figure takes each
 output to slew on its tail's current for tau = T/8 and moves its crossing by
 sqrt(S tau / 2) / I (``tincap.jitter.hand_line_jitter``); it counts the
 tails only, and the split runs of section 9.1 put the tails at about 60 % of
@@ -696,11 +845,12 @@ at ss_1v14_m40c at about 55 uA per cell at the tt lock point,
 beyond the 50.5 uA that the 600 uA row allows with 95 uA for the
 pump, detector and bias (plan 1.3). The current budget is not raised here.
 
-No noise runs were made at ss_1v14_85c and ff_1v26_m40c, nor at the
-crossings and the skewed corners: one 101 ns noise run of this cell took
-about 1,800 CPU s here (18 CPU s per simulated ns with the machine shared by
-eight to ten runs, against 8.8 s/ns for the first sizing in a similar load),
-and the session's CPU went to tt and ss_1v14_m40c. Seeds 101 to 105 of each
+No noise runs were made at the crossings and the skewed corners: one
+101 ns noise run of this cell takes 1,000 s to 1,800 CPU s here (12 to 18
+CPU s per simulated ns with the machine shared by eight to ten runs,
+against 8.8 s/ns for the first sizing in a similar load), and the CPU went
+to the four locked corners and the second candidate. At tt and
+ss_1v14_m40c, seeds 101 to 105 of each
 corner are the tool's own runs; seeds 106 to 108 were started by a shell
 loop from the same deck (``run.sp`` of seed 101, as the deck does not depend
 on the seed) in a process-id namespace as process SEED, as the tool does,
@@ -715,44 +865,146 @@ form (section 9.1). Its interval and the chosen cell's overlap almost
 wholly, so the two are not told apart; the chosen cell was preferred for
 its rules (section 9), not for its jitter.
 
-7. Mismatch preview
-===================
+7. Mismatch of the line
+=======================
 
-The 40-sample mismatch Monte Carlo of the line at tt and the tt lock point
-(``tincap.characterise mc --vctrl 0.5424``) was started on 2026-12-26 and
-stopped after a few samples, because the jitter runs of section 6 needed
-the machine. No spread of the second sizing is measured. On the first
-sizing the stage sigma was 20.8 ps, about 19.8 ps of it from the varactors
-(``doc/delay_cell_complementary_first.rst``, section 7). The second sizing's
-varactor units are 1.29 times larger in area, which by the varactors' area
-law would bring their share to about 17 ps and the expected worst spacing
-at 3 sigma to about 58 ps, still over the 45 ps that the line is allowed.
-That is an estimate, not a run, and the item stands in ``signoff/pending``.
+``tincap.characterise mc`` ran the line bench at tt and the tt lock point
+(VCTRL 0.5424 V) with the kit's mismatch switch on, 40 samples with the
+fixed seeds 1000 to 1039 (run of 2026-12-26, about 120 CPU s a sample, 17
+minutes on three cores). Each sample gives the rising and the falling edge
+launched at TAP0. The stage error is each stage delay less the sample's mean
+stage delay, since lock holds the mean at T/8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rising edge
+     - Falling edge
+     - Both
+   * - Stage error sigma, stages 2 to 8 (ps)
+     - 14.0 to 16.4
+     - 14.3 to 18.9
+     - 16.87
+   * - Worst spacing per sample, mean (ps)
+     - 27.2
+     - 30.6
+     - 28.9
+   * - Worst spacing per sample, sigma (ps)
+     - 7.6
+     - 8.4
+     -
+   * - Worst spacing, mean + 3 sigma (ps)
+     - 49.9
+     - 55.9
+     - 53.46
+   * - Largest worst spacing of the 40 samples (ps)
+     - 47.0
+     - 49.6
+     -
+   * - Line delay TAP8 - TAP0, sigma (ps)
+     - 211
+     - 193
+     - 202
+
+The worst adjacent spacing at 3 sigma is 53.5 ps against the 45 ps that
+this issue allows the line under the 60 ps row, so the spacing budget is not
+met. As a second calculation, ``tincap.characterise.worst_spacing`` draws
+20,000 lines of eight independent stage errors of the measured 16.87 ps
+with their mean removed and gives 53.1 ps, within 1 % of the samples'
+figure; the samples therefore behave as independent stages of one sigma.
+Meeting 45 ps needs a stage sigma of about 14.2 ps, 0.84 times the
+present one.
+
+The estimate made before this run (58 ps, from the first sizing's 20.8 ps
+stage sigma, 19.8 ps of it from its varactors, and the area law on the
+1.29 times larger varactor units) was 9 % high: the stronger tails and
+wider pairs of the second sizing match better as well. The split between the
+varactors and the transistors (``--varactors``) was not run for this cell.
+The spread of the line delay at a fixed VCTRL (202 ps) is taken up by lock,
+which moves VCTRL by about 23 mV at K_DL = -8.70 ns/V, inside the tt
+bracket. The line's share of static phase error under mismatch (second
+review, case 3) needs the DLL's taps bench and is not part of this run.
 
 8. Tail fault
 =============
 
-``make tail-fault FAULT=tail_width POINTS=4`` applies
-``tests/faults/tail_width.patch`` (n tail and keeper tail units of 2 um
-instead of 1 um, p tail units of 4 um instead of 2 um) to a copy of the
-sources and sweeps its schematic line at ff_1v26_m40c, nominal condition
-(run of 2026-12-26). Its longest delay at the floor is 8.36 ns against
-15.87 ns for the unchanged line (stage study, section 5.1), so r = 0.527 at
-the floor and 0.489 at VDD (3.61 ns against 7.38 ns). The faulty line's
-longest delay lies below T, so a DLL carrying the fault cannot lock and the
-fault is caught, and r is within the rule's 0.65. The fast corner's ceiling
-0.9 T / r is 17.1 ns, above 1.6 T, so 16 ns binds. The second half of the
-target (its own unchanged line at ff_1v26_m40c) and the run with the n tail
-alone doubled (``FAULT=tail_width_n``) were stopped with the other runs and
-are not measured for this cell; on the first sizing the n tail alone gave
-r = 0.693.
+``make tail-fault`` applies a fault patch to a copy of the sources and
+sweeps its schematic line at ff_1v26_m40c, nominal condition, with the
+unchanged line swept beside it. ``tests/faults/tail_width.patch`` draws the
+n tail and keeper tail units at 2 um instead of 1 um and the p tail units
+at 4 um instead of 2 um; ``tests/faults/tail_width_n.patch`` doubles the n
+tail and keeper tail alone. The unchanged line at the fast corner still
+settles near the floor in a run of six periods (drift -119 ps at 0.2 V,
+section 4), so the ratios below come from runs of twelve periods: the
+faulty copies built as ``make tail-fault`` builds them and swept with
+``tincap.characterise line --periods 12`` (nine levels, 10 mV lock
+tolerance, run folder ``fault12``), divided by the unchanged line's sweep
+of twelve periods (section 5.1) with ``tincap.characterise ratio``
+(2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - d_max (ns)
+     - d_min (ns)
+     - r at the floor
+     - r at VDD
+     - Lock at ff_1v26_m40c
+   * - none
+     - 15.60
+     - 7.38
+     - 1
+     - 1
+     - locks at 0.797 V
+   * - both tails doubled
+     - 8.36
+     - 3.61
+     - 0.536
+     - 0.489
+     - none: d_max below T
+   * - n tail alone doubled
+     - 10.80
+     - 4.94
+     - 0.692
+     - 0.669
+     - locks at 0.316 V
+
+Runs of six periods gave the same faulty delays (8.36 ns and 10.80 ns,
+``make tail-fault``, 2026-12-26), since the faster faulty lines settle
+within the run, against 15.87 ns for the unchanged line, so r read 0.527
+and 0.680 there.
+
+With both tails doubled the faulty line's longest delay lies below T, so a
+DLL carrying the fault cannot lock and the fault is caught, and r = 0.536
+is within the rule's 0.65. The fast corner's ceiling 0.9 T / r is then
+16.8 ns, above 1.6 T, so 16 ns binds.
+
+With the n tail alone doubled r is 0.692, above the rule's 0.65, and the
+faulty line still reaches T (its longest delay is 10.80 ns), so a DLL with
+this fault would lock at ff_1v26_m40c, near 0.32 V, and the fault would not
+be caught by lock. The cause is the complementary stage itself: each output
+is pulled by the n pair from the n tail and pushed by the p pair from the p
+tail, so the slewing current is shared and doubling one side cannot halve
+the delay. A hand estimate with the delay inversely proportional to the sum
+of the two tail currents (100 uA n, 65 uA p) gives 165 / 265 = 0.62; the
+measured 0.69 is higher because the n side's doubled current also moves the
+crossing and the varactors' operating range. On the first sizing the n tail
+alone gave r = 0.693. Bringing r with one tail alone below 0.65 would need
+one side to carry most of the slewing, as in the current-mode stage of the
+first attempt; the design is not changed for the fault's sake, and the row
+stands in ``signoff/pending``. Taken with this r, the fast corner's ceiling
+0.9 T / r of plan 1.4 would be 13.0 ns, and the line's 15.60 ns would
+exceed it; with the both-tails r it is met.
 
 9. Stage study and recorded attempts
 ====================================
 
-The first recorded attempt is the current-mode cell of
-``doc/delay_cell_first.rst``, the second the first sizing of this stage
-(``doc/delay_cell_complementary_first.rst``), which read 4.09 ps to 4.82 ps
+The first recorded attempt is the current-mode cell of the datasheet
+"First tincap_delay_cell: current-mode stage", the second the first sizing
+of this stage (datasheet "tincap_delay_cell, first sizing of the
+complementary stage"), which read 4.09 ps to 4.82 ps
 of line jitter at 29.6 uA per cell. The second sizing was found with
 ``studies/stage_study.py`` on copies of the parameter sets
 (``studies/stage_variants.py``), on the schematic, in the order given below.
@@ -1049,6 +1301,112 @@ variance at tt, and a degenerated tail at a = 0.35 (N from 14.5 /V to about
 9.7 /V by the law of plan 1.3) would take about 20 % off the tails' variance,
 about 0.2 ps off a 2.9 ps line, while the n tail of the chosen cell has no
 headroom to spare at ss_1v14_85c (section 5.2).
+
+9.3 The n tail's margin at ss_1v14_85c
+--------------------------------------
+
+The chosen cell's n tail sits 7 mV (lock point) to 9 mV (worst level) below
+Vdsat at ss_1v14_85c. The tail node is the n pair's gate level less its
+gate-source voltage, so a pair of larger W/L raises it by the fall of its
+overdrive. By the square law at 50 uA a side (u Cox about 250 uA/V2) the
+overdrive is 0.21 V at 4.4/0.5, 0.19 V at 5.5/0.5, 0.18 V at 4.4/0.35 and
+0.17 V at 6.6/0.5, so the tail node should rise by about 20 mV, 30 mV and
+36 mV. The wider pairs add 1.1 um2 and 2.2 um2 of gate a side, about 6 fF
+and 12 fF, and their varactor units were shortened by 0.5 um and 1.0 um
+(8 fF and 17 fF a side at the varactors' top capacitance) to keep the fast
+corner's longest delay under its ceiling. Three variants of ``c9_chosen``
+were run by ``studies/stage_study.py --corners ss_1v14_85c,ff_1v26_m40c
+--skip-jitter`` (run folder ``tails_study``, 2026-12-26), seven levels and
+the lock bracket narrowed to 10 mV, 50 % reference, runs of six periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 9 10 12 10 10 12
+
+   * - Variant
+     - Corner
+     - Lock (V)
+     - uA at lock
+     - Tail margin n / p (mV)
+     - Crossing (% VDD)
+     - Odd-even (ps)
+     - d_min / d_max (ns)
+   * - ``c9_chosen``
+     - ss_1v14_85c
+     - 0.353
+     - 39.4
+     - -7 / 66
+     - +7.7
+     - 6.8
+     - 6.90 / 11.51
+   * - ``c9_chosen``
+     - ff_1v26_m40c
+     - 0.797
+     - 47.4
+     - 237 / 237
+     - +6.1
+     - 13.2
+     - 7.38 / 15.87
+   * - ``c10_npair_5p5`` (n pair 5.5/0.5, varactor units 9.2 um)
+     - ss_1v14_85c
+     - 0.360
+     - 40.7
+     - 19 / 72
+     - +5.8
+     - 8.2
+     - 7.23 / 11.44
+   * - ``c10_npair_5p5``
+     - ff_1v26_m40c
+     - 0.838
+     - 48.4
+     - 259 / 236
+     - +6.0
+     - 13.4
+     - 7.92 / 15.91
+   * - ``c11_npair_l035`` (n pair 4.4/0.35)
+     - ss_1v14_85c
+     - 0.262
+     - 39.8
+     - -9 / 64
+     - +7.5
+     - 5.5
+     - 6.05 / 10.64
+   * - ``c11_npair_l035``
+     - ff_1v26_m40c
+     - 0.704
+     - 48.2
+     - 235 / 229
+     - +8.3
+     - 10.3
+     - 6.56 / 15.05
+   * - ``c12_npair_6p6`` (n pair 6.6/0.5, varactor units 8.7 um)
+     - ss_1v14_85c
+     - 0.380
+     - 41.7
+     - 38 / 74
+     - -5.8
+     - 8.6
+     - 7.61 / 11.47
+   * - ``c12_npair_6p6``
+     - ff_1v26_m40c
+     - 0.888
+     - 49.2
+     - 276 / 241
+     - +4.9
+     - 21.2
+     - 8.48 / 15.96
+
+The wider pairs raise the n tail's margin by 26 mV (5.5 um) and 45 mV
+(6.6 um), a little more than the hand estimate's 20 mV and 36 mV. The
+shorter pair raises it by nothing (its least margin falls by 2 mV), against
+the estimate's 30 mV: the square law with one u Cox for both lengths does
+not describe the kit's lvt nfet at 0.35 um (the cause was not studied), and
+its line is too fast at ss_1v14_85c (d_max 10.64 ns, under 11 ns). The
+6.6 um pair doubles the fast corner's odd-even difference (21.2 ps), as the
+wide pairs of section 9.2 did. ``c10_npair_5p5`` meets the tails rule at
+ss_1v14_85c by 19 mV with the other figures near the chosen cell's. It is
+the second candidate of the 64-edge ranking (section 6), and its full sweep,
+mismatch and tail-fault runs were not made in this issue.
 
 10. Status against the plan
 ===========================
