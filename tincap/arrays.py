@@ -38,7 +38,8 @@ def varbank_geometry(params):
     return units, pitch_x, pitch_y, width, length
 
 
-def varactor_bank(params):
+def varactor_bank(params, shared=False):
+    """The bank in its own guard ring, or, shared, without one for a block's ring."""
     cell = Cell(params["cell"])
     rows = full_pattern(params)
     nets = params["nets"]
@@ -86,8 +87,10 @@ def varactor_bank(params):
         lines[label] = x_left - LINE_PITCH * (index + 1)
     for index, label in enumerate(right_labels):
         lines[label] = x_right + LINE_PITCH * (index + 1)
-    vctrl_left = x_left - LINE_PITCH * (len(left_labels) + 1)
-    vctrl_right = x_right + LINE_PITCH * (len(right_labels) + 1)
+    # one free track between each output line and its VCTRL line, to keep down
+    # the outputs' coupling to VCTRL
+    vctrl_left = x_left - LINE_PITCH * (len(left_labels) + 2)
+    vctrl_right = x_right + LINE_PITCH * (len(right_labels) + 2)
 
     # VCTRL straps on met2 through every row
     via = tech.CUTS["via"]
@@ -113,11 +116,13 @@ def varactor_bank(params):
         sense = 1 if head_up else -1
         head_y = gate_pads[(row, 0)][1]
         if active:
+            # each bus runs from its line to the last gate it serves
             for label in labels:
                 y_bus = head_y + sense * TRACK * track_of[label]
                 x_line = lines[label]
-                x0 = min(x_line, -SEGMENT)
-                x1 = max(x_line, ncols * pitch_x)
+                gates = [gate_pads[(row, col)][0] for col in active if pattern_row[col] == label] or [x_line]
+                x0 = min(x_line, min(gates) - pad / 2)
+                x1 = max(x_line, max(gates) + pad / 2)
                 cell.rect("met2", Box(x0, y_bus - pad / 2, x1, y_bus + pad / 2))
                 cell.cut_at("via2", x_line, y_bus)
                 spans_y.append(y_bus)
@@ -163,6 +168,8 @@ def varactor_bank(params):
     cell.label(nets["D"], "met3", Box(vctrl_left - LINE_WIDTH / 2, y0,
                                       vctrl_left + LINE_WIDTH / 2, y1))
 
+    if shared:
+        return cell
     clearance = 600 if params["guard_ring"]["type"] == "ptap" else 1270 + 600
     devices.add_guard_ring(cell, cell.bbox().union(well), clearance,
                            params["guard_ring"], params["tap_pitch"])
