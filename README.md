@@ -305,7 +305,12 @@ crossings and the skewed corners sf and fs at 1.14 V and 85 C, 1.14 V and
 by further nominal points until it is at most `LOCK_TOL` (10 mV) wide. The
 fast corner's ceiling is the lesser of 1.6 T and 0.9 T / r,
 with r passed as `RATIO`. `--reuse` summarises the logs of an earlier sweep
-again.
+again. Each run lasts six periods unless `--periods` (make variable
+`PERIODS`) asks for more; the traced edge is the one launched four periods
+before the end, and `drift_ps` gives how much the next period's line delay
+differs from it. At ff_1v26_m40c near the floor the line still settles in
+six periods (-119 ps of drift on the second sizing), so `make tail-fault`
+runs twelve (`FAULT_PERIODS`).
 
 The benches simulate copies of the netlists without their dummy devices
 (every kit device whose terminals other than its bulk sit on one net). Such a
