@@ -952,8 +952,23 @@ present one.
 The estimate made before this run (58 ps, from the first sizing's 20.8 ps
 stage sigma, 19.8 ps of it from its varactors, and the area law on the
 1.29 times larger varactor units) was 9 % high: the stronger tails and
-wider pairs of the second sizing match better as well. The split between the
-varactors and the transistors (``--varactors``) was not run for this cell.
+wider pairs of the second sizing match better as well.
+
+With the varactors' mismatch alone (``tincap.characterise mc --varactors
+--samples 20``, the same seeds 1000 to 1019, run folder ``mc_var``,
+2026-12-26, 17 minutes on two cores) the stage sigma is 15.57 ps, against
+17.00 ps over the same 20 seeds with every device's mismatch, so the
+varactors carry 84 % of the variance and the transistors about 6.8 ps. The
+line delay's sigma falls from 202 ps to 40 ps: most of its spread comes
+from the transistors that all stages share through the bias lines, which
+lock takes up. A stage sigma of 14.2 ps needs the varactors' part at about
+12.5 ps, which by the area law takes 1.55 times their area. At the same
+delay that is 1.55 times the load on each tail, and the current per cell
+would have to rise in proportion, far beyond the 45 uA limit; within the
+limit the varactor size has about 3 % of freedom (section 9.2). The
+spacing budget is therefore out of reach for this stage on the schematic
+within the current limit, on the evidence of two sizings and this split;
+a third sizing was not run.
 The spread of the line delay at a fixed VCTRL (202 ps) is taken up by lock,
 which moves VCTRL by about 23 mV at K_DL = -8.70 ns/V, inside the tt
 bracket. The line's share of static phase error under mismatch (second
