@@ -963,8 +963,9 @@ line delay's sigma falls from 202 ps to 40 ps: most of its spread comes
 from the transistors that all stages share through the bias lines, which
 lock takes up. A stage sigma of 14.2 ps needs the varactors' part at about
 12.5 ps, which by the area law takes 1.55 times their area. At the same
-delay that is 1.55 times the load on each tail, and the current per cell
-would have to rise in proportion, far beyond the 45 uA limit; within the
+delay that is nearly 1.55 times the load on each tail (the varactors are
+most of it), and the current per cell would have to rise nearly in
+proportion, far beyond the 45 uA limit; within the
 limit the varactor size has about 3 % of freedom (section 9.2). The
 spacing budget is therefore out of reach for this stage on the schematic
 within the current limit, on the evidence of two sizings and this split;
