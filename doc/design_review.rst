@@ -420,9 +420,11 @@ delay-cell datasheet (second sizing, 2026-12-26) and of the jitter datasheet.
      - high
      - Candidates ranked on 64 edges; what gives way if the cut is not
        reached is stated.
-     - The chosen cell's open line at tt and ss_1v14_m40c (delay-cell
-       datasheet, section 6). The 64-edge ranking of two candidates was not
-       run and stands in ``signoff/pending``.
+     - The chosen cell's open line at tt and ss_1v14_m40c, ranked on 64
+       edges against ``c10_npair_5p5`` (delay-cell datasheet, section 6, runs
+       of 2026-12-26): 2.93 ps and 3.35 ps against 3.08 ps and 3.75 ps, the
+       intervals overlapping; the share is missed at ss_1v14_m40c at 45 uA
+       (``signoff/pending``).
    * - DR-29
      - Tail degeneration lets the tail-width fault escape (r near 0.87).
      - high
