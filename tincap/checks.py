@@ -493,15 +493,9 @@ def rings(gds_path, tap_pitch_nm, expected=1):
                            f"{tap_pitch_nm / 1000:.3f} um")
         widest = max(widest, gap)
 
-        implant = None
-        for name in ("psdm", "nsdm"):
-            index = layout.find_layer(*tech.LAYERS[name])
-            if index is not None and not (kdb.Region(top.begin_shapes_rec(index)) & kdb.Region(ring)).is_empty():
-                implant = name
+        implant, net = _tap_supply(layout, top, nets, ring, licon)
         if implant is None:
             return False, "the ring tap has no implant"
-        point = next(licon.each()).bbox().center()
-        net = nets.name_at("tap", (point.x, point.y))
         if net != RING_NETS[implant]:
             return False, (f"{'ptap' if implant == 'psdm' else 'ntap'} ring is on net {net}, "
                            f"not {RING_NETS[implant]}")
@@ -515,6 +509,20 @@ def rings(gds_path, tap_pitch_nm, expected=1):
     if strips:
         closed_text += f" with {len(strips)} well-tap strips inside"
     return True, f"{closed_text}, contacts within {widest / 1000:.3f} um, on {where}"
+
+
+def _tap_supply(layout, top, nets, shape, licon):
+    """(implant over SHAPE, psdm or nsdm, the later found if both; None if
+    neither) and the net of its first contact in LICON."""
+    implant = None
+    for name in ("psdm", "nsdm"):
+        index = layout.find_layer(*tech.LAYERS[name])
+        if index is not None and not (kdb.Region(top.begin_shapes_rec(index)) & kdb.Region(shape)).is_empty():
+            implant = name
+    if implant is None:
+        return None, None
+    point = next(licon.each()).bbox().center()
+    return implant, nets.name_at("tap", (point.x, point.y))
 
 
 def _well_tap(layout, top, nets, strip, tap_pitch_nm):
@@ -532,15 +540,9 @@ def _well_tap(layout, top, nets, strip, tap_pitch_nm):
     if max(gaps) > tap_pitch_nm:
         return False, (f"{where}: contacts {max(gaps) / 1000:.3f} um apart, over tap_pitch "
                        f"{tap_pitch_nm / 1000:.3f} um")
-    implant = None
-    for name in ("psdm", "nsdm"):
-        index = layout.find_layer(*tech.LAYERS[name])
-        if index is not None and not (kdb.Region(top.begin_shapes_rec(index)) & kdb.Region(strip)).is_empty():
-            implant = name
+    implant, net = _tap_supply(layout, top, nets, strip, licon)
     if implant is None:
         return False, f"{where} has no implant"
-    point = next(licon.each()).bbox().center()
-    net = nets.name_at("tap", (point.x, point.y))
     if net != RING_NETS[implant]:
         return False, f"{where} is on net {net}, not {RING_NETS[implant]}"
     return True, ""
