@@ -209,3 +209,19 @@ VARIANTS.update({
     "c12_npair_6p6":  VARIANTS["c9_chosen"] + [unit("tincap_delay_npair", 6.6, 0.5),
                                                unit("tincap_varbank", 8.7, 0.5)],
 })
+
+# Third attempt at the spacing budget (worst adjacent spacing's 3 sigma at
+# most 45 ps): c9 with every width and both tails' unit counts times 1.6, so
+# that the delay and the lock point stay and every device's area grows 1.6
+# times. Hand estimate: each group's delay mismatch goes as 1 / sqrt(area),
+# so the stage sigma falls from 16.87 ps to 16.87 / sqrt(1.6) = 13.3 ps and
+# the worst spacing's 3 sigma from 53.5 ps to about 42 ps, at 1.6 times the
+# current, about 71 uA per cell at the tt lock point. The keeper tail goes
+# from three units to five (4.8) so that its row stays symmetric.
+VARIANTS.update({
+    "c13_scaled_1p6": STRONG_TAILS + currents(32, 5, 42) + pairs(7.04, 8.64) + [
+        unit("tincap_delay_nkeeper", 1.28, 0.35),
+        unit("tincap_delay_pkeeper", 1.06, 0.35),
+        unit("tincap_varbank", 15.5, 0.5),
+    ],
+})
