@@ -126,9 +126,23 @@ def test_tail_devices_from_the_schematic(tmp_path):
     assert "@m.xd4.xntail_3.msky130_fd_pr__nfet_01v8_lvt[vdsat]" in save and write.startswith("wrdata tails.dat")
 
 
-def test_an_extracted_netlist_has_no_tail_probes(tmp_path):
+def test_tail_devices_from_the_extracted_netlist(tmp_path):
+    # Magic names devices x0, x1 ... and may list TN on either diffusion; the
+    # row-end dummy on TN has its gate on VSS and is not a tail
     netlist = tmp_path / "cell.spice"
-    netlist.write_text(".subckt tincap_delay_cell a\nX0 a b c d sky130_fd_pr__nfet_01v8_lvt\n.ends\n")
+    netlist.write_text(".subckt tincap_delay_cell a\nX0 tn VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5\n"
+                       "X1 VSS VBN tn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5\n+ ad=0.1\n"
+                       "X2 OUTP INN tp VDD sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.35\n"
+                       "X3 tp VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1.5\n.ends\n")
+    assert ch.tail_devices(netlist) == {"n": ("x1", "sky130_fd_pr__nfet_01v8_lvt"),
+                                        "p": ("x3", "sky130_fd_pr__pfet_01v8_lvt")}
+
+
+def test_a_netlist_without_both_tails_has_no_tail_probes(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt tincap_delay_cell a\nX0 a b c d sky130_fd_pr__nfet_01v8_lvt\n"
+                       "X1 tn VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt\n"
+                       "X2 tp VBP VDD VDD sky130_fd_pr__nfet_01v8_lvt\n.ends\n")
     assert ch.tail_devices(netlist) is None
     assert ch.tail_devices(tmp_path / "missing.spice") is None
 

@@ -300,8 +300,11 @@ def cpu_seconds(folder):
 # ============================================================================
 
 def tail_devices(netlist):
-    """Schematic names of one active n tail and one active p tail unit of the
-    delay cell, or None when the netlist does not name them (extracted)."""
+    """Names of one active n tail and one active p tail unit of the delay
+    cell: the first nfet with its gate on VBN and TN on a diffusion, and the
+    first pfet with its gate on VBP and TP on a diffusion. The schematic
+    names them xntail_* and xptail_*, the extracted netlist x0, x1 and so
+    on; None when the netlist holds no such pair."""
     try:
         lines = pathlib.Path(netlist).read_text().lower().splitlines()
     except OSError:
@@ -309,12 +312,13 @@ def tail_devices(netlist):
     found = {}
     for line in lines:
         fields = line.split()
-        if len(fields) < 6:
+        if len(fields) < 6 or not fields[0].startswith("x"):
             continue
-        if fields[0].startswith("xntail_") and fields[1] == "tn" and "n" not in found:
-            found["n"] = (fields[0], fields[5])
-        if fields[0].startswith("xptail_") and fields[1] == "tp" and "p" not in found:
-            found["p"] = (fields[0], fields[5])
+        for side, kind in (("n", "nfet"), ("p", "pfet")):
+            if side in found or kind not in fields[5]:
+                continue
+            if fields[2] == f"vb{side}" and f"t{side}" in (fields[1], fields[3]):
+                found[side] = (fields[0], fields[5])
     return found if len(found) == 2 else None
 
 
@@ -587,7 +591,7 @@ def budgets(rows, period=PERIOD, ratio=None):
         results.append(("edges", name, row["lost_edges"], "0 lost", row["lost_edges"] == 0
                         and row["extra_edges"] == 0))
         margin = min(row["tail_n_mv"], row["tail_p_mv"])
-        results.append(("tails", name, margin, "> 0 mV (schematic only)",
+        results.append(("tails", name, margin, "> 0 mV",
                         not math.isnan(margin) and margin > 0))
     return results
 
