@@ -95,8 +95,10 @@ names the part of the work that will cover it.
      - ``make line-schematic`` reads Vds - Vdsat of the complementary
        cell's n and p tails at the output crossings: at least 48 mV at
        every corner and crossing from the pump floor up (delay-cell
-       datasheet, section 5.2; schematic only, since the extracted netlist
-       does not keep the tail devices' names).
+       datasheet, section 5.2). The same probe reads the extracted
+       netlist's tail devices by their nets: 57 mV (n) and 87 mV (p) at
+       ss_1v14_m40c on the two-region cell (``tincap.characterise line``,
+       three levels, run folder ``xline_probe``, 2026-12-26).
    * - DR-8
      - With d_max(ff) up to 1.8 T a doubled tail still locks, so the tail
        fault escapes.
