@@ -183,7 +183,8 @@ def test_case_script_writes_every_case(tmp_path):
     assert dummy_cases.main([]) == 1
 
 
-@pytest.mark.parametrize("cell", ["tincap_varbank", "tincap_mim_cc", "tincap_pair_n", "tincap_delay_cell"])
+@pytest.mark.parametrize("cell", ["tincap_varbank", "tincap_mim_cc", "tincap_pair_n", "tincap_delay_cell",
+                                  "tincap_bias"])
 def test_built_cell_unchanged_passes(tmp_path, cell):
     results = run_cell(tmp_path, cell)
     assert all(ok for ok, _ in results.values()), results
@@ -219,6 +220,45 @@ def test_shared_rings_hold_the_arrays_of_the_set():
     groups = checks._block(BUILT / "tincap_delay_cell.gds", parts)
     assert len(checks.ring_holes(BUILT / "tincap_delay_cell.gds")) == 2
     assert sorted(name for _, _, name in groups) == sorted(p["cell"] for p in parts)
+
+
+# The bias cell's nfets share one ptap ring and its pfets one ntap ring; each
+# MiM filter keeps a ring of its own.
+
+def bias_rings():
+    """{sub-cell: index of the ring hole it lies in} of the built bias cell."""
+    table = {paramsets.load(p)["cell"]: paramsets.load(p) for p in PARAMS.glob("tincap_*.yaml")}
+    gds = BUILT / "tincap_bias.gds"
+    groups = checks._block(gds, checks.primitives(table["tincap_bias"], table))
+    holes = checks.ring_holes(gds)
+    found = {}
+    for units_found, _, name in groups:
+        box = units_found[0].box
+        found[name] = [k for k, hole in enumerate(holes)
+                       if hole.left <= box[0] and box[2] <= hole.right
+                       and hole.bottom <= box[1] and box[3] <= hole.top][0]
+    return found, len(holes)
+
+
+def test_bias_arrays_share_one_ring_per_well():
+    found, holes = bias_rings()
+    assert holes == 4
+    assert sorted(found) == sorted(["tincap_bias_nref", "tincap_bias_pfilter", "tincap_bias_pref",
+                                    "tincap_bias_nfilter", "tincap_bias_ncap", "tincap_bias_pcap"])
+    assert found["tincap_bias_nref"] == found["tincap_bias_pfilter"]
+    assert found["tincap_bias_pref"] == found["tincap_bias_nfilter"]
+    assert found["tincap_bias_nref"] != found["tincap_bias_pref"]
+    rings = {found[name] for name in ("tincap_bias_nref", "tincap_bias_pref",
+                                      "tincap_bias_ncap", "tincap_bias_pcap")}
+    assert len(rings) == 4
+
+
+def test_bias_shared_ring_array_with_a_dummy_missing_fails(tmp_path):
+    cell, make = dummy_cases.CASES["bias_shared_ring_dummy_removed"]
+    results = run_cell(tmp_path, cell, make)
+    ok, message = results["matching"]
+    assert not ok
+    assert message.startswith("tincap_bias_nref: units do not fill a rectangular array (1 places empty")
 
 
 # ============================================================================

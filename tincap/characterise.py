@@ -862,11 +862,12 @@ def ratio(args, table):
 
 
 def wiring(args, table):
-    """Extracted wiring of each output to each neighbour net, in fF."""
+    """Extracted wiring of each net of --nets (the outputs by default) to each
+    neighbour net, in fF."""
     rows = []
-    for net in ("OUTP", "OUTN"):
+    for net in args.nets.split(","):
         try:
-            found = cvcalc.wiring_by_neighbour(args.netlists[0], "tincap_delay_cell", net)
+            found = cvcalc.wiring_by_neighbour(args.netlists[0], args.cell, net)
         except cvcalc.CheckError as error:
             raise SweepError(str(error)) from None
         if not found:
@@ -902,6 +903,8 @@ def main(argv=None):
     parser.add_argument("--lock-tol", type=float, default=None,
                         help="narrow each lock bracket to this many volts (line)")
     parser.add_argument("--lock-rounds", type=int, default=LOCK_ROUNDS)
+    parser.add_argument("--cell", default="tincap_delay_cell", help="extracted cell (wiring)")
+    parser.add_argument("--nets", default="OUTP,OUTN", help="nets to list (wiring)")
     args = parser.parse_args(argv)
 
     started = time.time()

@@ -31,7 +31,7 @@ def draw(params, built):
 
 
 # blocks that draw one ring around several of their arrays
-SHARED_RINGS = ("delay_cell",)
+SHARED_RINGS = ("delay_cell", "bias")
 
 
 def shared(sub):

@@ -26,6 +26,7 @@ LICON = tech.CUTS["licon"][2]
 DIFF_LICON_ENC = 60
 COLUMN_REACH = 105 + LICON + 60     # gate edge to the far side of a column's met1
 NPAIR_GATE = (500, 4400)            # gate outline of the delay cell's n pair
+NREF_GATE = (1500, 1000)            # gate outline of the bias cell's n reference
 
 
 # ============================================================================
@@ -219,6 +220,8 @@ CASES = {
                                              lambda s, t: mos_dummy_removed(s, t, NPAIR_GATE)),
     "delay_cell_shared_ring_dummy_gate_longer": ("tincap_delay_cell",
                                                  lambda s, t: gate_changed(s, t, "mos", 5, 1, NPAIR_GATE)),
+    # the n reference of the bias cell, in the ptap ring it shares with the p filter
+    "bias_shared_ring_dummy_removed": ("tincap_bias", lambda s, t: mos_dummy_removed(s, t, NREF_GATE)),
 }
 
 
