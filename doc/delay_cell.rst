@@ -153,7 +153,10 @@ tt, and both filter elements stay on at every corner.
 The bias cell's levels and filter corners are listed below (``make bias``,
 run of 2026-12-26). Every corner lies below 0.4 MHz, under the loop's
 bandwidth (about 0.8 MHz at the least loop gain of plan 1.5). Each line sits
-within 0.07 mV of its reference node.
+within 0.31 mV of its reference node (0.31 mV on VBN at fs_1v14_85c, at most
+0.006 mV at tt). The run was repeated on the netlist of section 2.1, whose
+capacitor arrays carry two more dummy units each, with the same figures,
+because the benches drop every dummy device.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +239,87 @@ within 0.07 mV of its reference node.
      - 19.8
      - 92.6
      - 57
+
+2.1 Layout
+----------
+
+The bias cell is drawn like the delay cell (section 3). The n reference and
+the p filter sit in one p-well region under one ptap ring, and the p
+reference and the n filter in one nwell under one ntap ring above it. Each
+array keeps its own dummy ring inside a met1 frame on its supply with
+well-tap strips on its sides. The filters sit at the capacitor end of each
+region. Each filter's gate is on the far rail, so its gate line is carried in
+met3 across the other region's edge and contacted on that region's ring. The
+two MiM arrays are stacked to the left, the p line's capacitor beside the
+ptap region and the n line's above it, each in its own ptap ring, and the
+rings are tied on met1 to the ptap ring of the n region. Each capacitor's
+plate bus is carried on met2 past its ring to a met3 riser, and the p
+capacitor's top plate on met4 to a second riser on VDD, so that every net
+is joined line to line as in the delay cell.
+
+Each line keeps its four 4 um x 4 um cap_mim_m3_1 units, so the filter
+corners above are unchanged, and every transistor keeps its size and count.
+The units are drawn in one row (AAAA) inside a ring of dummy units, which
+fits the height of the two well regions better than the square array and
+saves 237 um2 in the block.
+
+A filter capacitor is matched to nothing. Its value sets the line's corner,
+and the MiM's own process spread moves it far more than the etch bias of the
+edge units, so the circuit does not need the dummy ring. It is kept because
+the parameter sets accept no array without a dummy ring and the matching
+check holds every array to a full one. Without it each capacitor would take
+about 206 um2 instead of 750 um2 to 780 um2, and the cell about 2,146 um2
+(the generator's outline, not built or checked). Dropping it needs a change
+of those two rules for unmatched arrays, which is not made here.
+
+The cell measures 75.8 um x 43.6 um (3,308 um2). The two well regions cover
+1,367 um2, the four transistor arrays in their frames 948 um2 of it, and the
+two capacitors in their rings 1,502 um2, with 576 um2 of capm of which
+128 um2 is active. The 1,000 um2 that plan 1.6 gives detector, pump and bias
+together cannot be reached. The transistor arrays alone nearly fill it,
+because each filter is one 0.42 um x 4 um device inside a ring of eight dummy
+fingers of the same length, and the capacitors' dummy rings take three and a half times
+their active plates. The cell passes ``make check`` and drc, lvs, pex and lef
+in ``signoff run signoff/tincap.toml --only drc,lvs,pex,lef`` (2026-12-26).
+
+The attempts are listed below with the area and the extracted wiring of each
+line to all other nets (``signoff extract signoff/tincap.toml tincap_bias``
+and ``tincap.characterise wiring --cell tincap_bias --nets VBN,VBP``,
+2026-12-26). Most of the wiring lies inside the capacitor arrays, where the
+bottom plates' met3, met1 tracks and met2 bus face VSS, and it adds to the
+filter capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 56 12 12 12
+
+   * - Attempt
+     - Floorplan
+     - Area (um2)
+     - VBN (fF)
+     - VBP (fF)
+   * - 0
+     - column of arrays in their own rings beside met3 spines, square 2 x 2
+       capacitors
+     - 4,258.2
+     - 40.0
+     - 39.1
+   * - 1
+     - two well regions, capacitors stacked beside them, line-to-line joins
+     - 3,545.0
+     - 30.1
+     - 30.6
+   * - 2
+     - 1 with each capacitor in one row (AAAA); the cell as built
+     - 3,307.6
+     - 33.2
+     - 33.2
+   * - 3
+     - 1 with square capacitors without a dummy ring; the generator's outline
+       only, not kept
+     - 2,146.2
+     - -
+     - -
 
 3. Layout
 =========

@@ -31,9 +31,9 @@ netlist, the LEF and the symbol.
 | `tincap_bias_pref`     | mos_array     | PREF VDD                                | p tail reference: four lvt pfet diode units W = 2 um, L = 1.5 um |
 | `tincap_bias_nfilter`  | mos_array     | VSS VBN IBIAS VDD                       | n bias line series resistor, lvt pfet W = 0.42 um, L = 4 um in triode (gate on VSS), ntap ring in its nwell |
 | `tincap_bias_pfilter`  | mos_array     | VDD VBP PREF VSS                        | p bias line series resistor, lvt nfet W = 0.42 um, L = 4 um in triode (gate on VDD), ptap ring |
-| `tincap_bias_ncap`     | mim_array     | VSS VBN                                 | n bias line capacitor, four cap_mim_m3_1 units of 4 um x 4 um, top plate on VSS |
-| `tincap_bias_pcap`     | mim_array     | VDD VBP VSS                             | p bias line capacitor, four cap_mim_m3_1 units of 4 um x 4 um, top plate on VDD |
-| `tincap_bias`          | bias          | IBIAS VBN VBP VDD VSS                   | the six bias arrays above, each in its own ring |
+| `tincap_bias_ncap`     | mim_array     | VSS VBN                                 | n bias line capacitor, four cap_mim_m3_1 units of 4 um x 4 um in one row, top plate on VSS |
+| `tincap_bias_pcap`     | mim_array     | VDD VBP VSS                             | p bias line capacitor, four cap_mim_m3_1 units of 4 um x 4 um in one row, top plate on VDD |
+| `tincap_bias`          | bias          | IBIAS VBN VBP VDD VSS                   | the six bias arrays above: the n reference and p filter in one ptap ring, the p reference and n filter in one nwell under one ntap ring, the two MiM arrays beside them, each in its own ptap ring |
 
 In the varactor bank the gates (c0) carry OUTP and OUTN, the well contacts
 (c1) carry VCTRL, and the dummy gates are tied to VCTRL. In the MiM array each
@@ -75,9 +75,15 @@ joined by one met3 block. The cell measures 6,494 um2, and its outputs carry
 35.9 fF (OUTP) and 35.7 fF (OUTN) of extracted wiring, 9.8 fF of it between
 them (delay-cell datasheet, section 3, with the layout attempts).
 
-The bias cell stacks its transistor arrays in a column and its capacitor
-arrays beside it, each array in its own ring, and joins every labelled net
-on met4 straps to one met3 spine per net.
+The bias cell is drawn in the same way. The n reference and the p filter
+sit in one p-well region under one ptap ring, and the p reference and the
+n filter in one nwell under one ntap ring above it. Each filter's gate line,
+which is on the far rail, is carried in met3 to the other region's ring. The
+two MiM arrays are stacked beside the regions, each in its own ptap ring tied
+on met1 to the ptap ring of the n region, and their plate buses and the p
+capacitor's top plate are carried out to met3 lines, so that every net is
+joined line to line. The cell measures 3,308 um2 (delay-cell datasheet,
+section 2.1).
 
 Every transistor array of `params/` is drawn in the row form, and every one
 passes `make check` and the drc, lvs, pex and lef checks of `signoff run` in
@@ -103,7 +109,7 @@ island form built from copies of the same sets with `form: islands`).
 | `tincap_bias_nfilter`  | 0            | 306.0         | 277.3      | IBIAS, VBN                 |
 | `tincap_bias_pfilter`  | 0            | 282.2         | 254.9      | PREF, VBP                  |
 | `tincap_delay_cell`    | -            | 8,906.8       | 6,493.9    | -                          |
-| `tincap_bias`          | -            | 4,399.2       | 4,258.2    | -                          |
+| `tincap_bias`          | -            | 3,613.2       | 3,307.6    | -                          |
 
 The island forms of the delay pairs and keepers are built without their
 `row_ends` key, which only a row-form array takes. In the delay cell the
@@ -318,7 +324,8 @@ device passes no current between two nets, and both of its nets are supplies
 in every bench, so the copies behave as the full netlists. At tt one line
 run took about 28 s of analysis time without the dummies, against about
 170 s with them, both with seven or eight runs sharing the eight cores. `make wiring` lists the extracted capacitance of each output to
-each neighbour net.
+each neighbour net. With `--cell tincap_bias --nets VBN,VBP`,
+`tincap.characterise wiring` lists the bias lines in the same way.
 
 The datasheet is `doc/delay_cell.rst`. The first, current-mode cell's
 datasheet is kept as `doc/delay_cell_first.rst`, and that of the first
