@@ -756,3 +756,33 @@ def test_finished_runs_of_other_netlists_are_refused(tmp_path):
     netlist.write_text("* written from b\nX1 a b c e model\n")
     with pytest.raises(study.StudyError):
         study.check_netlists(tmp_path, [netlist], [marker], force=False)
+
+
+# ============================================================================
+# Wiring
+# ============================================================================
+
+EXTRACTED = """* extracted
+.subckt tincap_bias IBIAS VBN VBP VDD VSS
+Cw0 IBIAS VBN 7.0e-16
+Cw1 VBN VSS 2.0e-14
+Cw2 VBP VDD 8.0e-15
+Cw3 VBP VSS 1.0e-14
+.ends
+"""
+
+
+def test_wiring_lists_the_nets_of_the_cell_asked(tmp_path):
+    netlist = tmp_path / "tincap_bias.spice"
+    netlist.write_text(EXTRACTED)
+    assert ch.main(["wiring", str(netlist), "--cell", "tincap_bias", "--nets", "VBN,VBP",
+                    "--out", str(tmp_path / "wiring")]) == 0
+    rows = [line.split(",") for line in (tmp_path / "wiring" / "wiring.csv").read_text().split()[1:]]
+    totals = {net: float(ff) for net, other, ff in rows if other == "total"}
+    assert totals == pytest.approx({"VBN": 20.7, "VBP": 18.0})
+
+
+def test_wiring_of_a_cell_not_in_the_netlist_fails(tmp_path):
+    netlist = tmp_path / "tincap_bias.spice"
+    netlist.write_text(EXTRACTED)
+    assert ch.main(["wiring", str(netlist), "--out", str(tmp_path / "wiring")]) != 0

@@ -17,13 +17,13 @@ from .floorplan import Placed, join, place_bands, region_ring, ring_outline
 from .layout import Box, Cell
 
 PORTS = ["IBIAS", "VBN", "VBP", "VDD", "VSS"]
-REGION_GAP = 1000
-CAP_GAP    = 1200        # between the two capacitor rings
-RISER_STEP = 1000        # between the met3 risers beside a capacitor
-RISER_LEFT = 800         # capacitor ring to its first riser
+REGION_GAP   = 1000
+CAP_GAP      = 1200      # between the two capacitor rings
+RISER_STEP   = 1000      # between the met3 risers beside a capacitor
+RISER_LEFT   = 800       # capacitor ring to its first riser
 REGION_CLEAR = 1000      # last riser to the well regions' rings
-LINE_HALF  = 200
-TIE_BAR    = 400
+LINE_HALF    = 200
+TIE_BAR      = 400
 
 
 # ============================================================================
@@ -72,9 +72,11 @@ def bias(params, subcells, shared):
             cell.rect(layer, box)
     _tie_rings(cell, pcap_placed, ncap_placed, n_box, n_width)
 
+    # the supplies are labelled on the region rings
     lines = join(cell, placed + ties)
-    for net in ("IBIAS", "VBN", "VBP"):
-        cell.label(net, "met3", max(lines[net], key=lambda box: box.height))
+    for net in PORTS:
+        if net not in ("VDD", "VSS"):
+            cell.label(net, "met3", max(lines[net], key=lambda box: box.height))
     return cell
 
 
