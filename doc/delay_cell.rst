@@ -1052,8 +1052,24 @@ most of it), and the current per cell would have to rise nearly in
 proportion, far beyond the 45 uA limit; within the
 limit the varactor size has about 3 % of freedom (section 9.2). The
 spacing budget is therefore out of reach for this stage on the schematic
-within the current limit, on the evidence of two sizings and this split;
-a third sizing was not run.
+within the current limit, on the evidence of two sizings and this split.
+
+The third attempt scaled every width and both tails' unit counts of the
+chosen cell by 1.6 (variant ``c13_scaled_1p6``, section 9), so that each
+device's area grows 1.6 times. Its tt lock point is 0.4693 V at 72.4 uA
+per cell (``studies/stage_study.py --variants c13_scaled_1p6 --corners tt
+--skip-jitter``, run folder ``mc3``), lower than the chosen cell's because
+the 10 fF tap load and the wiring-free outputs do not scale. The same
+Monte Carlo at that point (40 samples, seeds 1000 to 1039, run folder
+``mc3/mc``, 2026-12-26, 60 minutes on three shared cores) reads a stage
+sigma of 15.20 ps and a worst spacing of 49.9 ps at 3 sigma (48.9 ps rising,
+51.2 ps falling, from the samples' table), and the second calculation from
+the stage sigma gives 47.8 ps. The area law had given 13.3 ps and 42 ps.
+The stage sigma fell only 10 %, against 21 % by the law, because the
+scaled cell locks lower on the varactors' curve, where a threshold offset
+moves their capacitance more. So 1.6 times the current and area does not
+reach 45 ps either, and the spacing budget stands unmet at 53.5 ps within
+the current limit after three attempts.
 The spread of the line delay at a fixed VCTRL (202 ps) is taken up by lock,
 which moves VCTRL by about 23 mV at K_DL = -8.70 ns/V, inside the tt
 bracket. The line's share of static phase error under mismatch (second
@@ -1424,6 +1440,15 @@ the run folder of this session, which is not committed.
      - 11.0
      - 7.68 / 12.40
      - final_study/c9_chosen
+   * - ``c13_scaled_1p6``
+     - tt
+     - 0.469
+     - 72.4
+     - 100 / 144
+     - +7.2
+     - 4.1
+     - 6.32 / 12.78
+     - mc3
 
 The variants' edits are the following.
 
@@ -1436,6 +1461,7 @@ The variants' edits are the following.
 * ``c5_mid_pairs``: pairs 4 um and 5 um, 18 n, 26 p, three keeper-tail units.
 * ``c8_mid_centred``: c5 scaled by 1.09 with 20 n and 26 p tail units, 10 um varactor units.
 * ``c9_chosen``: c8 with 9.7 um varactor units.
+* ``c13_scaled_1p6``: c9 with every width and both tails' unit counts times 1.6 (32 n, 5 keeper-tail and 42 p tail units), the third attempt at the spacing budget (section 7); run at tt only.
 
 The first step, narrower pairs, cut the alternation: with 2 um pairs
 (``scaled_pairs2``) the worst odd-even difference fell from 54 ps to 13 ps
