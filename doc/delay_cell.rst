@@ -330,14 +330,21 @@ arrays, each in its own ring, beside one met3 spine per net.
      - 39.2
      - 10.0
    * - 5
-     - 3 with a free track between each bank's output lines and its VCTRL lines; the cell
-       as built
+     - 3 with a free track between each bank's output lines and its VCTRL lines
      - 6,493.9
      - 35.9
      - 35.7
      - 9.8
+   * - 6
+     - 5 with each transistor row carrying only the buses of its own fingers, the
+       source/drain buses over the diffusion, the two drains' buses apart, and the
+       banks' tap columns without met1
+     - 5,392.3
+     - 33.5
+     - 33.0
+     - 8.8
 
-The wiring of each output to each neighbour net in attempts 1 to 5 is given
+The wiring of each output to each neighbour net in attempts 1 to 6 is given
 below, in fF.
 
 .. list-table::
@@ -354,6 +361,8 @@ below, in fF.
      - 4 OUTN
      - 5 OUTP
      - 5 OUTN
+     - 6 OUTP
+     - 6 OUTN
    * - VCTRL
      - 15.1
      - 14.4
@@ -365,6 +374,8 @@ below, in fF.
      - 11.2
      - 8.5
      - 9.2
+     - 7.5
+     - 8.2
    * - OUTN
      - 11.9
      - 0.0
@@ -375,6 +386,8 @@ below, in fF.
      - 10.0
      - 0.0
      - 9.8
+     - 0.0
+     - 8.8
      - 0.0
    * - OUTP
      - 0.0
@@ -387,6 +400,8 @@ below, in fF.
      - 10.0
      - 0.0
      - 9.8
+     - 0.0
+     - 8.8
    * - VSS
      - 9.7
      - 8.1
@@ -398,6 +413,8 @@ below, in fF.
      - 6.4
      - 6.8
      - 6.8
+     - 6.6
+     - 6.2
    * - VDD
      - 8.4
      - 6.2
@@ -409,6 +426,8 @@ below, in fF.
      - 3.9
      - 4.8
      - 3.7
+     - 4.8
+     - 3.4
    * - INN
      - 1.2
      - 2.4
@@ -419,6 +438,8 @@ below, in fF.
      - 2.4
      - 0.3
      - 1.0
+     - 0.3
+     - 1.3
      - 0.3
    * - INP
      - 1.7
@@ -431,6 +452,8 @@ below, in fF.
      - 2.7
      - 0.7
      - 1.5
+     - 0.6
+     - 1.5
    * - TP
      - 2.1
      - 2.5
@@ -442,6 +465,8 @@ below, in fF.
      - 1.9
      - 2.2
      - 1.6
+     - 1.8
+     - 2.0
    * - TN
      - 1.8
      - 2.3
@@ -453,6 +478,8 @@ below, in fF.
      - 1.4
      - 1.5
      - 1.3
+     - 1.4
+     - 1.6
    * - KN
      - 1.6
      - 1.5
@@ -464,6 +491,8 @@ below, in fF.
      - 1.5
      - 0.6
      - 1.5
+     - 0.7
+     - 1.1
    * - total
      - 53.4
      - 50.1
@@ -475,6 +504,8 @@ below, in fF.
      - 39.2
      - 35.9
      - 35.7
+     - 33.5
+     - 33.0
 
 Attempt 5 meets the 2 fF match of OUTP to OUTN (0.2 fF apart) but not the
 30 fF per output or the 1,200 um2. The extracted line on it is item 3 of the

@@ -50,7 +50,7 @@ def varactor_bank(params, shared=False):
     tap_grid = placement_grid("var_taps", pitch_x, pitch_y)
 
     # units and tap columns
-    tap_params = {"width": SEGMENT, "height": width}
+    tap_params = {"width": SEGMENT, "height": width, "met1": False}
     tap_centres = [k * pitch_x - SEGMENT / 2 for k in range(ncols + 1)]
     gate_pads = {}
     for (row, col), (x, y, head_up) in units.items():
@@ -99,6 +99,7 @@ def varactor_bank(params, shared=False):
     for row in range(len(rows)):
         y_mid = row * pitch_y + width / 2
         for k in range(ncols + 1):
+            cell.cut_at("mcon", tap_centres[k], y_mid)
             cell.cut_at("via", tap_centres[k], y_mid)
         strap = Box(vctrl_left, y_mid - pad / 2, vctrl_right, y_mid + pad / 2)
         cell.rect("met2", strap)

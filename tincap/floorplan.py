@@ -156,6 +156,7 @@ TRACK_CLEAR  = 800       # centre to centre of met4 tracks of two nets
 MET3_CLEAR   = 300
 SCAN_STEP    = 100
 VIA_CLEAR    = 600       # between via3 cuts, centre to centre
+MET4_SPACE   = 300       # met4.2
 JOG_REACH    = 1200
 LINE_HALF    = 200
 
@@ -285,7 +286,22 @@ def join(cell, placed, skip=()):
             a, b = pair
             joined += _connect(cell, net, a, b, obstacles, tracks)
             pieces.remove(b)
+    _close_slots(cell, lines, obstacles)
     return lines
+
+
+def _close_slots(cell, lines, obstacles):
+    """Fills the slot between two met3 pieces of one net that lie side by side
+    closer than the met3 spacing, which the joins can leave where a carried
+    line passes the line of another array."""
+    for net in lines:
+        boxes = list(lines[net]) + [box for other, box in obstacles if other == net]
+        for a in boxes:
+            for b in boxes:
+                gap = b.x0 - a.x1
+                low, high = max(a.y0, b.y0), min(a.y1, b.y1)
+                if 0 < gap < MET3_CLEAR and high > low:
+                    cell.rect("met3", Box(a.x1, low, b.x0, high))
 
 
 def _touch(a, b):
@@ -316,7 +332,8 @@ def _connect(cell, net, a, b, obstacles, tracks):
         reach = [(min(a.x0, b.x0) - MET3_CLEAR, max(a.x1, b.x1) + MET3_CLEAR)]
     near = [box for other, box in obstacles if other != net
             and any(not (box.x1 < left or box.x0 > right) for left, right in reach)]
-    crossing = [(ty, tx0, tx1) for ty, tx0, tx1, _ in tracks if not (x1 + 400 < tx0 or x0 - 400 > tx1)]
+    reach_x = STRAP_WIDTH + MET4_SPACE
+    crossing = [(ty, tx0, tx1) for ty, tx0, tx1, _ in tracks if not (x1 + reach_x < tx0 or x0 - reach_x > tx1)]
     vias = [(vx, vy) for ty, tx0, tx1, _ in tracks for vx, vy in ((tx0, ty), (tx1, ty))
             if any(abs(vx - x) < VIA_CLEAR for x in (xa, xb))]
     # lines closer than a via pitch are joined by a met3 jog

@@ -126,7 +126,7 @@ CUT_GAP = 270          # difftap.3, between the strips of a cut row
 TRACK = 700
 LINE_WIDTH = 400
 LINE_PITCH = 800
-SD_CLEAR = 500           # diffusion top to the first source/drain bus
+SD_INSET = 100           # via pad of a bus inside the diffusion edge
 FRAME_CLEARANCE = 500
 
 
@@ -184,6 +184,26 @@ def strips(params):
     return found
 
 
+def _track_order(terminals, power):
+    """Source/drain nets from the bottom track up: drains apart, each followed by a
+    source, so that two drains never run on neighbouring tracks."""
+    drains, others = [], []
+    for drain, _, _ in terminals.values():
+        if drain not in drains:
+            drains.append(drain)
+    for _, _, source in terminals.values():
+        if source not in drains and source not in others:
+            others.append(source)
+    if power not in drains and power not in others:
+        others.append(power)
+    order = []
+    while drains or others:
+        for queue in (drains, others):
+            if queue:
+                order.append(queue.pop(0))
+    return order
+
+
 def mos_array(params, shared=False):
     """The array in its own guard ring, or, shared, inside a met1 frame on its
     supply only, for a block that draws one ring around several arrays."""
@@ -194,28 +214,52 @@ def mos_array(params, shared=False):
     power = supply(params)
     width = tech.um(params["unit"]["w"])
     length = tech.um(params["unit"]["l"])
-    gate_nets = sorted({g for d, g, s in terminals.values()})
-    sd_nets = sorted({d for d, g, s in terminals.values()} | {s for d, g, s in terminals.values()} | {power})
     via = tech.CUTS["via"]
     pad = via[2] + 2 * via[5]
     met1 = tech.CUTS["mcon"][2] + 2 * tech.CUTS["mcon"][5]
     li1 = LICON + 2 * tech.CUTS["licon"][5]
-    head = tech.snap(-head_y() + TRACK * (len(gate_nets) - 1) + pad // 2 + 350)
-    top = SD_CLEAR + TRACK * (len(sd_nets) - 1) + pad // 2 + 350
-    pitch_y = tech.snap(head + width + top)
     placed = strips(params)
     right = max(x + unit_length(length, count) for _, x, count, _, _ in placed)
-    grid = placement_grid("mos_strips", 5, pitch_y)
+
+    # tracks per row, only for the nets that the row's fingers use
+    gate_nets = {row: set() for row in range(len(rows))}
+    sd_nets = {row: set() for row in range(len(rows))}
+    for row, _, _, heads, columns in placed:
+        gate_nets[row] |= {gate for _, _, gate in heads if gate is not None}
+        sd_nets[row] |= set(columns)
+    order = _track_order(terminals, power)
+    for row in sd_nets:
+        gate_nets[row] = sorted(gate_nets[row])
+        sd_nets[row] = sorted(sd_nets[row], key=lambda net: (order.index(net) if net in order else len(order), net))
+
+    def head_room(row):
+        return tech.snap(-head_y() + TRACK * max(len(gate_nets[row]) - 1, 0) + pad // 2 + 350)
+
+    # Source/drain buses run over the diffusion where they fit, from its top edge
+    # down, and above it only where the row is too narrow for them.
+    def sd_base(row):
+        span = TRACK * (len(sd_nets[row]) - 1)
+        inside = width - SD_INSET - pad // 2 - span
+        return max(inside, SD_INSET + pad // 2)
+
+    def top_room(row):
+        highest = sd_base(row) + TRACK * (len(sd_nets[row]) - 1) + pad // 2
+        return max(highest - width, 0) + 350
+
+    bottoms = [head_room(0)]
+    for row in range(1, len(rows)):
+        bottoms.append(tech.snap(bottoms[-1] + width + top_room(row - 1) + head_room(row)))
+    grid = placement_grid("mos_strips", 5, 5)
 
     def row_y(row):
-        return row * pitch_y + head
+        return bottoms[row]
 
     # bus heights, per row
     def gate_track(row, net):
-        return row_y(row) + head_y() - TRACK * gate_nets.index(net)
+        return row_y(row) + head_y() - TRACK * gate_nets[row].index(net)
 
     def sd_track(row, net):
-        return row_y(row) + width + SD_CLEAR + TRACK * sd_nets.index(net)
+        return row_y(row) + sd_base(row) + TRACK * sd_nets[row].index(net)
 
     used = {}
     served = {}
@@ -223,7 +267,7 @@ def mos_array(params, shared=False):
         y = row_y(row)
         unit_params = {"w": width, "l": length, "fingers": count, "device": device,
                        "heads": tuple((first, last) for first, last, _ in heads)}
-        instance = cell.place(MOS_UNIT, grid, [0, row], "R0", unit_params)
+        instance = cell.place(MOS_UNIT, grid, [0, 0], "R0", unit_params)
         instance.xy = [x, y]
         for first, last, gate in heads:
             centre = x + (gate_x(length, first) + gate_x(length, last) + length) / 2
