@@ -343,8 +343,16 @@ arrays, each in its own ring, beside one met3 spine per net.
      - 33.5
      - 33.0
      - 8.8
+   * - 7
+     - 6 with each supply bus reaching in from the frame only as far as its supply columns,
+       and the p tail in two rows of 13 (each ending on VDD, two cuts) beside the p pair,
+       so the p region is one band
+     - 4,606.6
+     - 33.4
+     - 33.3
+     - 9.3
 
-The wiring of each output to each neighbour net in attempts 1 to 6 is given
+The wiring of each output to each neighbour net in attempts 1 to 7 is given
 below, in fF.
 
 .. list-table::
@@ -363,6 +371,8 @@ below, in fF.
      - 5 OUTN
      - 6 OUTP
      - 6 OUTN
+     - 7 OUTP
+     - 7 OUTN
    * - VCTRL
      - 15.1
      - 14.4
@@ -375,6 +385,8 @@ below, in fF.
      - 8.5
      - 9.2
      - 7.5
+     - 8.2
+     - 8.2
      - 8.2
    * - OUTN
      - 11.9
@@ -389,6 +401,8 @@ below, in fF.
      - 0.0
      - 8.8
      - 0.0
+     - 9.3
+     - 0.0
    * - OUTP
      - 0.0
      - 11.9
@@ -402,6 +416,8 @@ below, in fF.
      - 9.8
      - 0.0
      - 8.8
+     - 0.0
+     - 9.3
    * - VSS
      - 9.7
      - 8.1
@@ -414,6 +430,8 @@ below, in fF.
      - 6.8
      - 6.8
      - 6.6
+     - 6.2
+     - 6.1
      - 6.2
    * - VDD
      - 8.4
@@ -428,6 +446,8 @@ below, in fF.
      - 3.7
      - 4.8
      - 3.4
+     - 4.2
+     - 3.2
    * - INN
      - 1.2
      - 2.4
@@ -441,6 +461,8 @@ below, in fF.
      - 0.3
      - 1.3
      - 0.3
+     - 1.4
+     - 0.5
    * - INP
      - 1.7
      - 0.9
@@ -454,6 +476,8 @@ below, in fF.
      - 1.5
      - 0.6
      - 1.5
+     - 0.3
+     - 1.1
    * - TP
      - 2.1
      - 2.5
@@ -467,6 +491,8 @@ below, in fF.
      - 1.6
      - 1.8
      - 2.0
+     - 1.7
+     - 2.0
    * - TN
      - 1.8
      - 2.3
@@ -478,6 +504,8 @@ below, in fF.
      - 1.4
      - 1.5
      - 1.3
+     - 1.4
+     - 1.6
      - 1.4
      - 1.6
    * - KN
@@ -493,6 +521,8 @@ below, in fF.
      - 1.5
      - 0.7
      - 1.1
+     - 0.7
+     - 1.1
    * - total
      - 53.4
      - 50.1
@@ -506,6 +536,8 @@ below, in fF.
      - 35.7
      - 33.5
      - 33.0
+     - 33.4
+     - 33.3
 
 Attempt 5 meets the 2 fF match of OUTP to OUTN (0.2 fF apart) but not the
 30 fF per output or the 1,200 um2. The extracted line on it is item 3 of the

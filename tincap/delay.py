@@ -12,7 +12,7 @@ nwell under one ntap ring above it. The pairs face each other across the two
 rings with the keepers beside them and a bank on either side.
 """
 
-from .floorplan import Mirrored, join, place_bands, region_ring, ring_outline
+from .floorplan import Mirrored, band_span, join, place_bands, region_ring, ring_outline
 from .layout import Cell
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCTRL", "VBN", "VBP", "VDD", "VSS"]
@@ -27,18 +27,25 @@ def delay_cell(params, subcells, shared):
     left_bank, right_bank = Mirrored(drawn["banks"][0]), drawn["banks"][1]
     cell = Cell(params["cell"])
 
+    # The p tail (two rows) sits beside the p pair, so the p region is one band.
+    # The n tail is centred under the bands above it, which the p tail widens
+    # to one side.
+    n_band = [left_bank, drawn["nkeeper"][0], drawn["npair"][0], right_bank]
+    p_band = [drawn["ptail"][0], drawn["ppair"][0], drawn["pkeeper"][0]]
+    spans = [band_span(n_band, 2), band_span(p_band, 1)]
+    shift = (min(x0 for x0, _ in spans) + max(x1 for _, x1 in spans)) / 2
+
     # n region from the bottom, p region from the top, pairs facing
-    n_bands = [([drawn["ntail"][0]], 0),
-               ([left_bank, drawn["nkeeper"][0], drawn["npair"][0], right_bank], 2)]
+    n_bands = [([drawn["ntail"][0]], 0, shift), (n_band, 2)]
     n_placed, n_outline = place_bands(n_bands, 0, upward=True)
     n_ring = subcells["npair"][0].params
     n_box = region_ring(cell, n_placed, n_outline, n_ring["guard_ring"], n_ring["tap_pitch"], "VSS")
 
-    p_bands = [([drawn["ptail"][0]], 0), ([drawn["pkeeper"][0], drawn["ppair"][0]], 1)]
+    p_bands = [(p_band, 1)]
     p_ring = subcells["ppair"][0].params
-    _, trial = place_bands(p_bands, 0, upward=False)
+    _, trial = place_bands(p_bands, 0, upward=False, inner=True)
     low = ring_outline(trial, p_ring["guard_ring"], p_ring["tap_pitch"]).y0
-    p_placed, p_outline = place_bands(p_bands, n_box.y1 + REGION_GAP - low, upward=False)
+    p_placed, p_outline = place_bands(p_bands, n_box.y1 + REGION_GAP - low, upward=False, inner=True)
     region_ring(cell, p_placed, p_outline, p_ring["guard_ring"], p_ring["tap_pitch"], "VDD")
 
     placed = n_placed + p_placed

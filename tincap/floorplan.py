@@ -195,27 +195,43 @@ class Placed:
                 yield layer, Box(x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy)
 
 
-def place_bands(bands, y_start, upward):
+def band_lefts(band, anchor, shift=0):
+    """Left edges of a band's sub-cells, packed beside the anchor, which is
+    centred on x = shift."""
+    boxes = [sub.bbox() for sub in band]
+    lefts = [0.0] * len(band)
+    lefts[anchor] = shift - boxes[anchor].width / 2
+    for index in range(anchor + 1, len(band)):
+        lefts[index] = lefts[index - 1] + boxes[index - 1].width + ITEM_GAP
+    for index in range(anchor - 1, -1, -1):
+        lefts[index] = lefts[index + 1] - ITEM_GAP - boxes[index].width
+    return lefts
+
+
+def band_span(band, anchor):
+    """x extent of a band placed by band_lefts with no shift."""
+    lefts = band_lefts(band, anchor)
+    return lefts[0], lefts[-1] + band[-1].bbox().width
+
+
+def place_bands(bands, y_start, upward, inner=False):
     """Sub-cells of each band, given as (sub-cells, index of the one centred on
-    x = 0), from y_start up or down, the others packed beside it. The first band
-    sits on y_start and the others on their far edge. Returns [Placed] and the
-    outline of all of them."""
+    x = 0) or with a third item that moves that centre, from y_start up or down,
+    the others packed beside it. The first band sits on y_start, or with inner
+    on its far edge like the others. Returns [Placed] and the outline of all of
+    them."""
     placed = []
     y = y_start
-    for band_index, (band, anchor) in enumerate(bands):
+    for band_index, (band, anchor, *shift) in enumerate(bands):
         boxes = [sub.bbox() for sub in band]
         height = max(box.height for box in boxes)
-        lefts = [0.0] * len(band)
-        lefts[anchor] = -boxes[anchor].width / 2
-        for index in range(anchor + 1, len(band)):
-            lefts[index] = lefts[index - 1] + boxes[index - 1].width + ITEM_GAP
-        for index in range(anchor - 1, -1, -1):
-            lefts[index] = lefts[index + 1] - ITEM_GAP - boxes[index].width
+        lefts = band_lefts(band, anchor, *shift)
+        outer = band_index == 0 and not inner
         for sub, box, left in zip(band, boxes, lefts):
             if upward:
-                dy = y - box.y0 if band_index == 0 else y + height - box.y1
+                dy = y - box.y0 if outer else y + height - box.y1
             else:
-                dy = y - box.y1 if band_index == 0 else y - height - box.y0
+                dy = y - box.y1 if outer else y - height - box.y0
             placed.append(Placed(sub, left - box.x0, dy))
         y += (height + BAND_GAP) if upward else -(height + BAND_GAP)
     outline = placed[0].box

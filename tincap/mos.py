@@ -355,12 +355,19 @@ def mos_array(params, shared=False):
     ring_width = tech.um(params["guard_ring"]["width"])
     ring_left = ring_box.x0 + ring_width / 2
     ring_right = ring_box.x1 - ring_width / 2
+    # each half of a supply bus reaches in only as far as its supply columns
     for (kind, row, net), y in used.items():
         if net != power:
             continue
-        cell.rect("met2", Box(ring_left - pad / 2, y - pad / 2, ring_right + pad / 2, y + pad / 2))
-        for x_end in (ring_left, ring_right):
-            cell.cut_at("via", x_end, y)
+        xs = served[(kind, row, net)]
+        left = [x for x in xs if x <= right / 2]
+        if left:
+            cell.rect("met2", Box(ring_left - pad / 2, y - pad / 2, max(left) + pad / 2, y + pad / 2))
+            cell.cut_at("via", ring_left, y)
+        beyond = [x for x in xs if x > right / 2]
+        if beyond:
+            cell.rect("met2", Box(min(beyond) - pad / 2, y - pad / 2, ring_right + pad / 2, y + pad / 2))
+            cell.cut_at("via", ring_right, y)
     if power == "VDD" and not shared:
         cell.rect("nwell", ring_box.grow(max(tech.NWELL_NTAP_ENC, (tech.WIDTH["nwell"] - ring_width) / 2)))
     return cell

@@ -25,7 +25,7 @@ netlist, the LEF and the symbol.
 | `tincap_delay_nkeeper` | cross_pair    | OUTP OUTN KN VSS                        | delay-cell n keeper, lvt nfet W = 0.8 um, L = 0.35 um, sources on the keeper tail KN, ABBA in one row ending on KN |
 | `tincap_delay_pkeeper` | cross_pair    | OUTP OUTN VDD                           | delay-cell p keeper, lvt pfet W = 0.66 um, L = 0.35 um, ABBA in one row ending on VDD, ntap ring in its nwell |
 | `tincap_delay_ppair`   | mos_pair      | INP OUTN TP INN OUTP VDD                | delay-cell lvt pfet pair, W = 5.4 um, L = 0.35 um, ABBA in one row ending on TP, dummy ring, ntap ring in its nwell |
-| `tincap_delay_ptail`   | mos_array     | VBP TP VDD                              | delay-cell p tail, 26 lvt pfet units W = 2 um, L = 1.5 um in one row, dummy ring, ntap ring in its nwell |
+| `tincap_delay_ptail`   | mos_array     | VBP TP VDD                              | delay-cell p tail, 26 lvt pfet units W = 2 um, L = 1.5 um in two rows of 13 ending on VDD, dummy ring, ntap ring in its nwell |
 | `tincap_delay_cell`    | delay_cell    | INP INN OUTP OUTN VCTRL VBN VBP VDD VSS | complementary current-steering stage: the six arrays above and two `tincap_varbank`, the nfets and banks in one ptap ring, the pfets in one nwell under one ntap ring |
 | `tincap_bias_nref`     | mirror        | IBIAS PREF VSS                          | n tail reference: two diode units on IBIAS and two units sinking the p reference, lvt nfet W = 1 um, L = 1.5 um |
 | `tincap_bias_pref`     | mos_array     | PREF VDD                                | p tail reference: four lvt pfet diode units W = 2 um, L = 1.5 um |
@@ -36,7 +36,10 @@ netlist, the LEF and the symbol.
 | `tincap_bias`          | bias          | IBIAS VBN VBP VDD VSS                   | the six bias arrays above, each in its own ring |
 
 In the varactor bank the gates (c0) carry OUTP and OUTN, the well contacts
-(c1) carry VCTRL, and the dummy gates are tied to VCTRL. In the MiM array each
+(c1) carry VCTRL, and the dummy gates are tied to VCTRL. The tap columns
+between the gates are contacted on li1 along their length and reach met1
+only at the VCTRL strap of each row, which keeps met1 of VCTRL off the
+gates' sides. In the MiM array each
 unit's bottom plate drops through via2 to a met1 track of its own group, so
 the groups are routed apart down to met2 buses at the bottom edge. The top
 plates are joined on met4 and leave through the top edge.
@@ -48,31 +51,38 @@ turned so that the column it shares carries a net of both, and where two
 neighbours have no net in common the strip is cut (a 0.27 um gap). The cuts
 are the same in every row, dummy rows included, and are mirrored about the
 array's centre, so the fingers keep one common-centroid grid. Each finger
-has its gate head below and its columns reach up to met2 buses. Dummy gates
+has its gate head below, with the gate buses under it, and its columns
+reach met2 buses that run over the diffusion, or above it where the row is
+too narrow for them. A row carries buses only for the nets of its own
+fingers, so a dummy row has just its supply bus, and a supply bus reaches in
+from the frame only as far as the supply columns of its half of the row. The
+two drains of a pair or keeper never take neighbouring buses. Dummy gates
 sit on the supply, and so does every dummy column except the one that a
 row-end dummy shares with the active unit beside it. That dummy therefore
 joins its neighbour's net as an off device (gate and source on the supply),
 and the netlist carries it. The row plan turns the units for the fewest cuts.
 A set with `row_ends: source` turns them so that every row ends on a unit's
 source or the supply, cutting where it must, so that no row-end dummy joins
-a drain (the delay cell's pairs and keepers, whose drains are the outputs). A set with `form: islands` keeps the first form,
+a drain (the delay cell's pairs and keepers, whose drains are the outputs,
+and its p tail, whose rows of 13 would otherwise end on TP). A set with `form: islands` keeps the first form,
 in which every unit is its own island and every dummy terminal is on the
 supply.
 
 The delay cell is drawn as two well regions (`tincap.floorplan`). The n
 tail, the n pair, the n keeper and the two varactor banks sit in one p-well
 region under one ptap ring, and the p keeper, the p pair and the p tail in
-one nwell under one ntap ring above it. The tails run along the outer edges,
-the pairs face each other at the centre line with the keepers beside them,
-and a bank sits on either side of the n pair, the left one mirrored. For
+one nwell under one ntap ring above it. The n tail runs along the bottom
+edge, the pairs face each other at the centre line with the keepers beside
+them, a bank sits on either side of the n pair, the left one mirrored, and
+the p tail, in two rows, sits beside the p pair. For
 this the block draws its arrays again for a shared ring. A transistor array
 is then framed by met1 on its supply, with contacted tap on the frame's left
 and right sides, because the latch-up rules need a tap within 15 um of every
 device, and a bank is drawn without a ring. Each net is joined from array to
 array line by line: the nearest lines of a net are carried on in met3 to
 one height and crossed by a met4 strap, and lines closer than a via pitch are
-joined by one met3 block. The cell measures 6,494 um2, and its outputs carry
-35.9 fF (OUTP) and 35.7 fF (OUTN) of extracted wiring, 9.8 fF of it between
+joined by one met3 block. The cell measures 4,607 um2, and its outputs carry
+33.4 fF (OUTP) and 33.3 fF (OUTN) of extracted wiring, 9.3 fF of it between
 them (delay-cell datasheet, section 3, with the layout attempts).
 
 The bias cell stacks its transistor arrays in a column and its capacitor
@@ -86,24 +96,24 @@ island form built from copies of the same sets with `form: islands`).
 
 | Cell                   | Cuts per row | Islands (um2) | Rows (um2) | Beside the row-end dummies |
 |------------------------|--------------|---------------|------------|----------------------------|
-| `tincap_mirror_n`      | 2            | 311.4         | 240.4      | VSS                        |
-| `tincap_mirror_p`      | 2            | 336.9         | 276.0      | VDD                        |
-| `tincap_pair_n`        | 0            | 469.1         | 328.3      | OUTN, OUTP                 |
-| `tincap_pair_p`        | 0            | 647.5         | 460.8      | OUTN, OUTP                 |
-| `tincap_pair_nvt`      | 0            | 638.1         | 497.3      | TAIL                       |
-| `tincap_cross_p`       | 0            | 390.9         | 259.2      | OUTN, OUTP                 |
-| `tincap_delay_ntail`   | 6            | 1,154.6       | 851.4      | VSS                        |
-| `tincap_delay_npair`   | 2            | 506.1         | 391.5      | TN                         |
-| `tincap_delay_nkeeper` | 2            | 275.3         | 202.7      | KN                         |
-| `tincap_delay_pkeeper` | 2            | 242.5         | 177.1      | VDD                        |
-| `tincap_delay_ppair`   | 2            | 569.4         | 438.1      | TP                         |
-| `tincap_delay_ptail`   | 0            | 1,428.7       | 982.4      | VDD                        |
-| `tincap_bias_nref`     | 0            | 298.0         | 239.1      | IBIAS, PREF                |
-| `tincap_bias_pref`     | 0            | 359.4         | 275.2      | VDD                        |
-| `tincap_bias_nfilter`  | 0            | 306.0         | 277.3      | IBIAS, VBN                 |
-| `tincap_bias_pfilter`  | 0            | 282.2         | 254.9      | PREF, VBP                  |
-| `tincap_delay_cell`    | -            | 8,906.8       | 6,493.9    | -                          |
-| `tincap_bias`          | -            | 4,399.2       | 4,258.2    | -                          |
+| `tincap_mirror_n`      | 2            | 206.1         | 159.1      | VSS                        |
+| `tincap_mirror_p`      | 2            | 226.1         | 185.3      | VDD                        |
+| `tincap_pair_n`        | 0            | 302.5         | 211.7      | OUTN, OUTP                 |
+| `tincap_pair_p`        | 0            | 448.1         | 318.9      | OUTN, OUTP                 |
+| `tincap_pair_nvt`      | 0            | 411.5         | 320.7      | TAIL                       |
+| `tincap_cross_p`       | 0            | 264.7         | 175.5      | OUTN, OUTP                 |
+| `tincap_delay_ntail`   | 6            | 773.8         | 570.6      | VSS                        |
+| `tincap_delay_npair`   | 2            | 356.0         | 275.4      | TN                         |
+| `tincap_delay_nkeeper` | 2            | 169.2         | 124.5      | KN                         |
+| `tincap_delay_pkeeper` | 2            | 160.9         | 117.5      | VDD                        |
+| `tincap_delay_ppair`   | 2            | 413.4         | 318.0      | TP                         |
+| `tincap_delay_ptail`   | 2            | 781.7         | 569.3      | VDD                        |
+| `tincap_bias_nref`     | 0            | 199.5         | 160.0      | IBIAS, PREF                |
+| `tincap_bias_pref`     | 0            | 284.7         | 218.0      | VDD                        |
+| `tincap_bias_nfilter`  | 0            | 210.0         | 190.3      | IBIAS, VBN                 |
+| `tincap_bias_pfilter`  | 0            | 189.2         | 170.9      | PREF, VBP                  |
+| `tincap_delay_cell`    | -            | 5,873.8       | 4,606.6    | -                          |
+| `tincap_bias`          | -            | 3,483.2       | 3,371.5    | -                          |
 
 The island forms of the delay pairs and keepers are built without their
 `row_ends` key, which only a row-form array takes. In the delay cell the
