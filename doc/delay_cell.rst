@@ -351,8 +351,16 @@ arrays, each in its own ring, beside one met3 spine per net.
      - 33.4
      - 33.3
      - 9.3
+   * - 8
+     - 7 with each bank's output lines spanning only its active row's gate buses, the cuts
+       between the two outputs' drains 1.0 um wide, and a source line between a pair's
+       drain and gate lines
+     - 4,715.6
+     - 28.0
+     - 28.0
+     - 6.1
 
-The wiring of each output to each neighbour net in attempts 1 to 7 is given
+The wiring of each output to each neighbour net in attempts 1 to 8 is given
 below, in fF.
 
 .. list-table::
@@ -373,6 +381,8 @@ below, in fF.
      - 6 OUTN
      - 7 OUTP
      - 7 OUTN
+     - 8 OUTP
+     - 8 OUTN
    * - VCTRL
      - 15.1
      - 14.4
@@ -388,6 +398,8 @@ below, in fF.
      - 8.2
      - 8.2
      - 8.2
+     - 4.9
+     - 4.3
    * - OUTN
      - 11.9
      - 0.0
@@ -402,6 +414,8 @@ below, in fF.
      - 8.8
      - 0.0
      - 9.3
+     - 0.0
+     - 6.1
      - 0.0
    * - OUTP
      - 0.0
@@ -418,6 +432,8 @@ below, in fF.
      - 8.8
      - 0.0
      - 9.3
+     - 0.0
+     - 6.1
    * - VSS
      - 9.7
      - 8.1
@@ -433,6 +449,8 @@ below, in fF.
      - 6.2
      - 6.1
      - 6.2
+     - 6.2
+     - 5.9
    * - VDD
      - 8.4
      - 6.2
@@ -448,6 +466,8 @@ below, in fF.
      - 3.4
      - 4.2
      - 3.2
+     - 5.1
+     - 3.5
    * - INN
      - 1.2
      - 2.4
@@ -463,6 +483,8 @@ below, in fF.
      - 0.3
      - 1.4
      - 0.5
+     - 0.9
+     - 1.3
    * - INP
      - 1.7
      - 0.9
@@ -478,6 +500,8 @@ below, in fF.
      - 1.5
      - 0.3
      - 1.1
+     - 0.7
+     - 1.0
    * - TP
      - 2.1
      - 2.5
@@ -493,6 +517,8 @@ below, in fF.
      - 2.0
      - 1.7
      - 2.0
+     - 1.8
+     - 2.4
    * - TN
      - 1.8
      - 2.3
@@ -508,6 +534,8 @@ below, in fF.
      - 1.6
      - 1.4
      - 1.6
+     - 1.5
+     - 2.1
    * - KN
      - 1.6
      - 1.5
@@ -523,6 +551,8 @@ below, in fF.
      - 1.1
      - 0.7
      - 1.1
+     - 0.8
+     - 1.4
    * - total
      - 53.4
      - 50.1
@@ -538,6 +568,8 @@ below, in fF.
      - 33.0
      - 33.4
      - 33.3
+     - 28.0
+     - 28.0
 
 Attempt 5 meets the 2 fF match of OUTP to OUTN (0.2 fF apart) but not the
 30 fF per output or the 1,200 um2. The extracted line on it is item 3 of the

@@ -109,6 +109,7 @@ def varactor_bank(params, shared=False):
 
     # gate buses in the head gaps of active rows
     track_of = {label: index for index, label in enumerate(labels)}
+    buses = {}
     met1_pad = tech.CUTS["mcon"][2] + 2 * tech.CUTS["mcon"][5]
     li1_pad = tech.CUTS["licon"][2] + 2 * tech.CUTS["licon"][5]
     for row, pattern_row in enumerate(rows):
@@ -127,6 +128,7 @@ def varactor_bank(params, shared=False):
                 cell.rect("met2", Box(x0, y_bus - pad / 2, x1, y_bus + pad / 2))
                 cell.cut_at("via2", x_line, y_bus)
                 spans_y.append(y_bus)
+                buses.setdefault(label, []).append(y_bus)
             for col in active:
                 label = pattern_row[col]
                 x_gate, y_head, _ = gate_pads[(row, col)]
@@ -159,8 +161,12 @@ def varactor_bank(params, shared=False):
     # vertical lines and ports
     y0 = min(spans_y) - pad / 2
     y1 = max(spans_y) + pad / 2
+    # an output line spans only its own gate buses
     for label, x_line in lines.items():
-        box = Box(x_line - LINE_WIDTH / 2, y0, x_line + LINE_WIDTH / 2, y1)
+        low, high = min(buses[label]) - pad / 2, max(buses[label]) + pad / 2
+        if high - low < 800:
+            low, high = (low + high) / 2 - 400, (low + high) / 2 + 400
+        box = Box(x_line - LINE_WIDTH / 2, low, x_line + LINE_WIDTH / 2, high)
         cell.rect("met3", box)
         cell.label(nets[label], "met3", box)
     for x_line in (vctrl_left, vctrl_right):

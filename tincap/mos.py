@@ -123,6 +123,7 @@ MOS_UNIT = device_template("mos_unit", mos_unit)
 
 GAP_X = 700
 CUT_GAP = 270          # difftap.3, between the strips of a cut row
+DRAIN_CUT_GAP = 1000   # between two drains of different nets
 TRACK = 700
 LINE_WIDTH = 400
 LINE_PITCH = 800
@@ -166,8 +167,8 @@ def strips(params):
 
     cuts, rows = row_plan(params)
     bounds = [-1] + cuts + [len(rows[0]) - 1]
+    planned = []
     for row, slots in enumerate(rows):
-        x = 0
         for first, last in zip(bounds, bounds[1:]):
             heads, columns = [], []
             for label, nets in slots[first + 1:last + 1]:
@@ -178,9 +179,27 @@ def strips(params):
                     heads[-1] = (heads[-1][0], start + fingers - 1, None)
                 else:
                     heads.append((start, start + fingers - 1, gate))
-            count = len(columns) - 1
-            found.append((row, x, count, heads, columns))
-            x += unit_length(length, count) + CUT_GAP
+            planned.append((row, heads, columns))
+
+    # A cut with the drains of two nets on either side in any row is widened, to
+    # keep down their coupling; the gaps stay mirrored, so every row keeps the
+    # fingers on one grid.
+    drains = {d for d, _, _ in terminals.values()}
+    per_row = len(bounds) - 1
+    gaps = [CUT_GAP] * len(cuts)
+    for index in range(0, len(planned), per_row):
+        strips_of_row = planned[index:index + per_row]
+        for k, (left, right) in enumerate(zip(strips_of_row, strips_of_row[1:])):
+            facing = {left[2][-1], right[2][0]}
+            if len(facing) == 2 and facing <= drains:
+                gaps[k] = gaps[-1 - k] = DRAIN_CUT_GAP
+    for index, (row, heads, columns) in enumerate(planned):
+        strip = index % per_row
+        x = 0 if strip == 0 else x
+        count = len(columns) - 1
+        found.append((row, x, count, heads, columns))
+        if strip < len(gaps):
+            x += unit_length(length, count) + gaps[strip]
     return found
 
 
@@ -315,10 +334,11 @@ def mos_array(params, shared=False):
         cell.rect(marker, devices_box.grow(MARKER_ENC))
 
     # vertical met3 lines, one per net that is not the supply
-    # Drains take the inner lines, then gates, then sources, alternating sides,
-    # so that the two drains of a pair or keeper lie mirrored about the array.
-    wanted = [d for d, g, s in terminals.values()] + [g for d, g, s in terminals.values()] + \
-        [s for d, g, s in terminals.values()]
+    # Drains take the inner lines, then sources, then gates, alternating sides,
+    # so that the two drains of a pair or keeper lie mirrored about the array
+    # and a source line runs between each drain line and the gate lines.
+    wanted = [d for d, g, s in terminals.values()] + [s for d, g, s in terminals.values()] + \
+        [g for d, g, s in terminals.values()]
     found = {net for _, _, net in used} - {power}
     nets = [net for index, net in enumerate(wanted) if net in found and net not in wanted[:index]]
     nets += sorted(found - set(nets))
