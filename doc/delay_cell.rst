@@ -243,42 +243,61 @@ within 0.07 mV of its reference node.
 The cell is drawn as two well regions, one above the other. The n tail, the
 n pair, the n keeper and both varactor banks sit in one p-well region under
 one ptap ring, and the p keeper, the p pair and the p tail sit in one nwell
-under one ntap ring. The tails run along the outer edges, and the two pairs
-face each other across the two rings at the centre line, with the keepers
-beside them. One bank sits on either side of the n pair, the left one
-mirrored, so that both outputs see the same surroundings. Inside a shared
-ring every transistor array keeps its own dummy ring and is framed by met1
-on its supply, with contacted well-tap strips on its left and right sides,
-because the latch-up rules (LU.2, LU.3) need a tap within 15 um of every
-device. Each net leaves its arrays on their vertical met3 lines, and each
-line is joined to the nearest line of its net already joined, through met3
-carried on to one height and a met4 strap (``tincap.floorplan.join``).
-The cell and all its arrays pass drc (apart from the licon.16 tool rows of
-the varactors, for which the contacted-tap check of ``make check`` stands
-in), lvs, pex and lef in ``signoff run signoff/tincap.toml --only
-drc,lvs,pex,lef``, and ``make check`` passes on every cell (2026-12-26).
+under one ntap ring. The two pairs face each other across the two rings at
+the centre line. The n keeper sits left of the n pair, with one bank on
+either side of the two, the left one mirrored, so that both outputs see the
+same surroundings. The p tail is drawn in two rows of 13 and sits left of the
+p pair, with the p keeper on its right, so the p region is one band as tall
+as the p pair. The n tail runs along the bottom edge, centred under the two
+bands. Inside a shared ring every transistor array keeps its own dummy ring
+and is framed by met1 on its supply, with contacted well-tap strips on its
+left and right sides, because the latch-up rules (LU.2, LU.3) need a tap
+within 15 um of every device. Each net leaves its arrays on their vertical
+met3 lines, and each line is joined to the nearest line of its net already
+joined, through met3 carried on to one height and a met4 strap
+(``tincap.floorplan.join``). The cell and all its arrays pass drc (apart
+from the licon.16 tool rows of the varactors, for which the contacted-tap
+check of ``make check`` stands in), lvs, pex and lef in ``signoff run
+signoff/tincap.toml --only drc,lvs,pex,lef``, and ``make check`` passes on
+every cell (2026-12-26).
 
 The pairs and keepers are drawn in one row each (ABBA) with the key
 ``row_ends: source``, so their rows end on the common source (TN, TP, KN) or
-on VDD, at the cost of two diffusion cuts per row. The row-end dummy fingers
-beside them are off devices on TN, TP and KN (two each), and those of the p
-keeper are tied dummies, so no dummy finger sits on OUTP or OUTN. The
-varactor banks are drawn in one row (ABBA) too. Every transistor and
-varactor keeps its size and count, and the netlist differs from the earlier
-one in its dummies only.
+on VDD, at the cost of two diffusion cuts per row. Each of these cuts has the
+drain of one output on either side, and it is drawn 1.0 um wide instead of
+0.27 um to keep the two drains apart. The row-end dummy fingers beside them
+are off devices on TN, TP and KN (two each), and those of the p keeper are
+tied dummies, so no dummy finger sits on OUTP or OUTN. The p tail takes the
+same key, because a row of 13 units would otherwise end on TP. The varactor
+banks are drawn in one row (ABBA) too. Every transistor and varactor keeps
+its size and count, and the netlist differs from the earlier one in its
+dummies only.
 
-The cell measures 63.0 um x 103.2 um (6,494 um2). The arrays alone, each in
-its supply frame, cover 3,674 um2, the two tails 1,711 um2 of it and the two
-banks 866 um2, so the 1,200 um2 of plan 1.3 cannot be reached with the
-arrays as they are drawn. Their dummy rows are as tall as the active rows,
-and each row carries a bus track for every net of the array. The wiring of
-the arrays alone, each extracted in its own ring, is 27.2 fF on OUTP and
-25.1 fF on OUTN (the two banks 5.5 fF each, the pairs 4.2 fF and 4.8 fF, the
-keepers 3.7 fF and 3.5 fF on OUTP), which leaves less than 3 fF for the
-routes between them, so the 30 fF is not reached either. Most of a bank's
-part is its gates' coupling to VCTRL (4.2 fF per output). The varactor
-banks' line fields keep one free track between each output line and its
-VCTRL line, which took 1.7 fF off each output for 160 um2.
+A transistor row carries met2 buses only for the nets of its own fingers, so
+a dummy row has no gate bus and only its supply bus. The source and drain
+buses run over the diffusion where the row is wide enough for them, and a
+supply bus reaches in from the frame only as far as the supply columns of its
+half of the row. The two drains of a pair or keeper never take neighbouring
+buses or neighbouring lines. A dummy row stays as tall as the active unit,
+because the replication check of ``make check`` holds every dummy to the
+drawn outline of its array's active units. A bank's output lines span only
+the gate buses of its active row, and its tap columns reach met1 only at the
+VCTRL strap of each row.
+
+The cell measures 65.0 um x 72.7 um (4,723 um2). The arrays alone, each in
+its supply frame, cover 2,747 um2, the two tails 1,048 um2 of it and the two
+banks 864 um2, so the 1,200 um2 of plan 1.3 cannot be reached with
+full-size dummies. Each bank is three rows of 9.7 um units, two of them
+dummy rows, and every transistor array has a dummy row above and below its
+active rows. The outputs carry 27.6 fF (OUTP) and 27.5 fF (OUTN) of
+extracted wiring, 5.9 fF of it between them, within the 30 fF per output and
+the 2 fF match. The arrays alone, each extracted in its own ring, carry
+18.5 fF on OUTP and 16.5 fF on OUTN (the two banks 2.3 fF each, the pairs
+3.3 fF and 3.8 fF, the keepers 3.4 fF and 3.3 fF on OUTP). The rest, 9 fF
+to 11 fF per output, lies in the routes between the arrays, most of it in
+the run of about 24 um from the n pair's active row to the p pair's and in
+the straps that join the two banks across the n keeper and the n pair. Of a
+bank's part, 1.7 fF to 1.8 fF per output is its gates' coupling to VCTRL.
 
 3.1 Layout attempts
 -------------------
@@ -359,8 +378,34 @@ arrays, each in its own ring, beside one met3 spine per net.
      - 28.0
      - 28.0
      - 6.1
+   * - 9
+     - 8 with met3 lines and met4 straps 0.34 um wide instead of 0.4 um, and the wide cuts
+       only in arrays whose rows end on sources (not in the n tail); the cell as built
+     - 4,723.3
+     - 27.6
+     - 27.5
+     - 5.9
+   * - 10
+     - 9 with the banks' and keepers' lines all on the side facing their pair; not kept
+     - 4,661.5
+     - 29.1
+     - 27.9
+     - 9.4
+   * - 11
+     - 9 with the n keeper under the n pair, between the banks; not kept
+     - 4,723.3
+     - 28.3
+     - 27.8
+     - 5.5
+   * - 12
+     - 9 with the p band centred over the n band, the p pair 4.8 um aside of the n pair;
+       not kept
+     - 4,566.0
+     - 28.3
+     - 28.1
+     - 6.7
 
-The wiring of each output to each neighbour net in attempts 1 to 8 is given
+The wiring of each output to each neighbour net in attempts 1 to 5 is given
 below, in fF.
 
 .. list-table::
@@ -377,12 +422,6 @@ below, in fF.
      - 4 OUTN
      - 5 OUTP
      - 5 OUTN
-     - 6 OUTP
-     - 6 OUTN
-     - 7 OUTP
-     - 7 OUTN
-     - 8 OUTP
-     - 8 OUTN
    * - VCTRL
      - 15.1
      - 14.4
@@ -394,12 +433,6 @@ below, in fF.
      - 11.2
      - 8.5
      - 9.2
-     - 7.5
-     - 8.2
-     - 8.2
-     - 8.2
-     - 4.9
-     - 4.3
    * - OUTN
      - 11.9
      - 0.0
@@ -410,12 +443,6 @@ below, in fF.
      - 10.0
      - 0.0
      - 9.8
-     - 0.0
-     - 8.8
-     - 0.0
-     - 9.3
-     - 0.0
-     - 6.1
      - 0.0
    * - OUTP
      - 0.0
@@ -428,12 +455,6 @@ below, in fF.
      - 10.0
      - 0.0
      - 9.8
-     - 0.0
-     - 8.8
-     - 0.0
-     - 9.3
-     - 0.0
-     - 6.1
    * - VSS
      - 9.7
      - 8.1
@@ -445,12 +466,6 @@ below, in fF.
      - 6.4
      - 6.8
      - 6.8
-     - 6.6
-     - 6.2
-     - 6.1
-     - 6.2
-     - 6.2
-     - 5.9
    * - VDD
      - 8.4
      - 6.2
@@ -462,12 +477,6 @@ below, in fF.
      - 3.9
      - 4.8
      - 3.7
-     - 4.8
-     - 3.4
-     - 4.2
-     - 3.2
-     - 5.1
-     - 3.5
    * - INN
      - 1.2
      - 2.4
@@ -479,12 +488,6 @@ below, in fF.
      - 0.3
      - 1.0
      - 0.3
-     - 1.3
-     - 0.3
-     - 1.4
-     - 0.5
-     - 0.9
-     - 1.3
    * - INP
      - 1.7
      - 0.9
@@ -496,12 +499,6 @@ below, in fF.
      - 2.7
      - 0.7
      - 1.5
-     - 0.6
-     - 1.5
-     - 0.3
-     - 1.1
-     - 0.7
-     - 1.0
    * - TP
      - 2.1
      - 2.5
@@ -513,12 +510,6 @@ below, in fF.
      - 1.9
      - 2.2
      - 1.6
-     - 1.8
-     - 2.0
-     - 1.7
-     - 2.0
-     - 1.8
-     - 2.4
    * - TN
      - 1.8
      - 2.3
@@ -530,12 +521,6 @@ below, in fF.
      - 1.4
      - 1.5
      - 1.3
-     - 1.4
-     - 1.6
-     - 1.4
-     - 1.6
-     - 1.5
-     - 2.1
    * - KN
      - 1.6
      - 1.5
@@ -547,12 +532,6 @@ below, in fF.
      - 1.5
      - 0.6
      - 1.5
-     - 0.7
-     - 1.1
-     - 0.7
-     - 1.1
-     - 0.8
-     - 1.4
    * - total
      - 53.4
      - 50.1
@@ -564,16 +543,204 @@ below, in fF.
      - 39.2
      - 35.9
      - 35.7
+
+The same for attempts 6 to 12 is given below, in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Neighbour
+     - 6 OUTP
+     - 6 OUTN
+     - 7 OUTP
+     - 7 OUTN
+     - 8 OUTP
+     - 8 OUTN
+     - 9 OUTP
+     - 9 OUTN
+     - 10 OUTP
+     - 10 OUTN
+     - 11 OUTP
+     - 11 OUTN
+     - 12 OUTP
+     - 12 OUTN
+   * - VCTRL
+     - 7.5
+     - 8.2
+     - 8.2
+     - 8.2
+     - 4.9
+     - 4.3
+     - 4.9
+     - 4.3
+     - 4.3
+     - 3.8
+     - 5.2
+     - 4.5
+     - 4.9
+     - 5.0
+   * - OUTN
+     - 8.8
+     - 0.0
+     - 9.3
+     - 0.0
+     - 6.1
+     - 0.0
+     - 5.9
+     - 0.0
+     - 9.4
+     - 0.0
+     - 5.5
+     - 0.0
+     - 6.7
+     - 0.0
+   * - OUTP
+     - 0.0
+     - 8.8
+     - 0.0
+     - 9.3
+     - 0.0
+     - 6.1
+     - 0.0
+     - 5.9
+     - 0.0
+     - 9.4
+     - 0.0
+     - 5.5
+     - 0.0
+     - 6.7
+   * - VSS
+     - 6.6
+     - 6.2
+     - 6.1
+     - 6.2
+     - 6.2
+     - 5.9
+     - 6.2
+     - 5.9
+     - 5.4
+     - 4.6
+     - 6.6
+     - 5.9
+     - 6.0
+     - 5.4
+   * - VDD
+     - 4.8
+     - 3.4
+     - 4.2
+     - 3.2
+     - 5.1
+     - 3.5
+     - 5.1
+     - 3.5
+     - 4.1
+     - 3.4
+     - 5.1
+     - 3.5
+     - 4.8
+     - 3.7
+   * - INN
+     - 1.3
+     - 0.3
+     - 1.4
+     - 0.5
+     - 0.9
+     - 1.3
+     - 0.9
+     - 1.3
+     - 0.8
+     - 0.6
+     - 0.8
+     - 1.3
+     - 0.9
+     - 0.9
+   * - INP
+     - 0.6
+     - 1.5
+     - 0.3
+     - 1.1
+     - 0.7
+     - 1.0
+     - 0.7
+     - 1.0
+     - 0.6
+     - 1.0
+     - 1.0
+     - 1.0
+     - 1.0
+     - 1.0
+   * - TP
+     - 1.8
+     - 2.0
+     - 1.7
+     - 2.0
+     - 1.8
+     - 2.4
+     - 1.8
+     - 2.3
+     - 1.8
+     - 2.1
+     - 1.8
+     - 2.3
+     - 1.8
+     - 2.1
+   * - TN
+     - 1.4
+     - 1.6
+     - 1.4
+     - 1.6
+     - 1.5
+     - 2.1
+     - 1.5
+     - 2.0
+     - 1.5
+     - 1.9
+     - 1.7
+     - 2.9
+     - 1.5
+     - 1.9
+   * - KN
+     - 0.7
+     - 1.1
+     - 0.7
+     - 1.1
+     - 0.8
+     - 1.4
+     - 0.8
+     - 1.3
+     - 1.3
+     - 1.1
+     - 0.7
+     - 0.9
+     - 0.8
+     - 1.3
+   * - total
      - 33.5
      - 33.0
      - 33.4
      - 33.3
      - 28.0
      - 28.0
+     - 27.6
+     - 27.5
+     - 29.1
+     - 27.9
+     - 28.3
+     - 27.8
+     - 28.3
+     - 28.1
 
-Attempt 5 meets the 2 fF match of OUTP to OUTN (0.2 fF apart) but not the
-30 fF per output or the 1,200 um2. The extracted line on it is item 3 of the
-layout issue and has not been run.
+Attempt 9 is the cell as built. It meets the 30 fF per output and the 2 fF
+match of OUTP to OUTN (0.1 fF apart) but not the 1,200 um2. Attempts 10 to 12
+were not kept. With every line on the side facing its pair (10) the two
+outputs' straps run side by side, and their coupling rose to 9.4 fF. The n
+keeper under the n pair (11) took 0.4 fF off the coupling between the
+outputs but added 0.7 fF and 0.3 fF to their totals, so the load that the
+line sees, in which that coupling counts about double, did not fall. The p
+band centred over the n band (12) saved 157 um2 for 0.7 fF and 0.6 fF more
+on the outputs. Cuts of 0.6 um and 1.5 um between the drains, tried on the
+way to attempt 8, gave more wiring in all than 1.0 um. The extracted line on
+attempt 9 has not been run (item 3 of the layout issue).
 
 4. Benches and methods
 ======================
@@ -1642,5 +1809,5 @@ the second sizing on the schematic. Every unmet or unmeasured item stands in
    * - worst adjacent spacing at 3 sigma at most 45 ps
      - not met (53.5 ps, 40 samples at tt)
    * - drawn cell at most 1,200 um2, wiring at most 30 fF per output
-     - not met (6,494 um2, 35.9 fF and 35.7 fF, section 3); OUTP within
-       2 fF of OUTN met (0.2 fF)
+     - wiring met (27.6 fF and 27.5 fF, section 3), OUTP within 2 fF of OUTN
+       met (0.1 fF); area not met (4,723 um2)

@@ -13,7 +13,7 @@ from .params import active_labels, full_pattern, ring_net
 
 SEGMENT = 2 * tech.VAR_LICON_TO_GATE + tech.CUTS["licon"][2]   # tap between two gates
 TRACK = 700                                                   # bus pitch in a head gap
-LINE_WIDTH = 400                                              # vertical met3 lines
+LINE_WIDTH = 340                                              # vertical met3 lines
 LINE_PITCH = 800
 
 

@@ -15,7 +15,7 @@ from .layout import Box, Cell
 
 SPINE_WIDTH = 400
 SPINE_PITCH = 1800
-STRAP_WIDTH = 400
+STRAP_WIDTH = 340
 STRAP_CLEAR = 800        # centre to centre of straps that share x
 BLOCK_GAP   = 2000
 BUS_STEP    = 1200       # stagger of capacitor bus ends beside a side cell

@@ -8,7 +8,8 @@ In the row form every row of the pattern is one strip of diffusion with
 the units as gate fingers, neighbours sharing the column between them, a
 dummy unit at each row end and dummy rows above and below. In the island
 form every unit is its own diffusion island. Either way each gate has its
-head below and the source and drain columns reach up to the buses above.
+head below, with the gate buses under it, and the source and drain columns
+reach buses that run over the diffusion where it is wide enough for them.
 Dummy gates sit on the supply, and so does every dummy column that is not
 shared with an active unit.
 """
@@ -125,7 +126,7 @@ GAP_X = 700
 CUT_GAP = 270          # difftap.3, between the strips of a cut row
 DRAIN_CUT_GAP = 1000   # between two drains of different nets
 TRACK = 700
-LINE_WIDTH = 400
+LINE_WIDTH = 340
 LINE_PITCH = 800
 SD_INSET = 100           # via pad of a bus inside the diffusion edge
 FRAME_CLEARANCE = 500
@@ -181,10 +182,11 @@ def strips(params):
                     heads.append((start, start + fingers - 1, gate))
             planned.append((row, heads, columns))
 
-    # A cut with the drains of two nets on either side in any row is widened, to
-    # keep down their coupling; the gaps stay mirrored, so every row keeps the
-    # fingers on one grid.
-    drains = {d for d, _, _ in terminals.values()}
+    # In an array whose drains are outputs (rows ending on sources), a cut with
+    # the drains of two nets on either side in any row is widened, to keep down
+    # their coupling; the gaps stay mirrored, so every row keeps the fingers on
+    # one grid.
+    drains = {d for d, _, _ in terminals.values()} if params.get("row_ends") == "source" else set()
     per_row = len(bounds) - 1
     gaps = [CUT_GAP] * len(cuts)
     for index in range(0, len(planned), per_row):

@@ -39,10 +39,11 @@ In the varactor bank the gates (c0) carry OUTP and OUTN, the well contacts
 (c1) carry VCTRL, and the dummy gates are tied to VCTRL. The tap columns
 between the gates are contacted on li1 along their length and reach met1
 only at the VCTRL strap of each row, which keeps met1 of VCTRL off the
-gates' sides. In the MiM array each
-unit's bottom plate drops through via2 to a met1 track of its own group, so
-the groups are routed apart down to met2 buses at the bottom edge. The top
-plates are joined on met4 and leave through the top edge.
+gates' sides. The output lines span only the gate buses of the active row.
+In the MiM array each unit's bottom plate drops through via2 to a met1 track
+of its own group, so the groups are routed apart down to met2 buses at the
+bottom edge. The top plates are joined on met4 and leave through the top
+edge.
 
 A transistor array is drawn in rows on shared diffusion. Each row of the
 padded pattern is one strip of diffusion, its units are gate fingers, and
@@ -56,7 +57,8 @@ reach met2 buses that run over the diffusion, or above it where the row is
 too narrow for them. A row carries buses only for the nets of its own
 fingers, so a dummy row has just its supply bus, and a supply bus reaches in
 from the frame only as far as the supply columns of its half of the row. The
-two drains of a pair or keeper never take neighbouring buses. Dummy gates
+two drains of a pair or keeper never take neighbouring buses, and a source
+line runs between their drain lines and gate lines. Dummy gates
 sit on the supply, and so does every dummy column except the one that a
 row-end dummy shares with the active unit beside it. That dummy therefore
 joins its neighbour's net as an off device (gate and source on the supply),
@@ -64,7 +66,9 @@ and the netlist carries it. The row plan turns the units for the fewest cuts.
 A set with `row_ends: source` turns them so that every row ends on a unit's
 source or the supply, cutting where it must, so that no row-end dummy joins
 a drain (the delay cell's pairs and keepers, whose drains are the outputs,
-and its p tail, whose rows of 13 would otherwise end on TP). A set with `form: islands` keeps the first form,
+and its p tail, whose rows of 13 would otherwise end on TP). In such a set a
+cut with the drains of two nets on either side is 1.0 um wide, to keep the
+two outputs' drains apart. A set with `form: islands` keeps the first form,
 in which every unit is its own island and every dummy terminal is on the
 supply.
 
@@ -81,8 +85,8 @@ and right sides, because the latch-up rules need a tap within 15 um of every
 device, and a bank is drawn without a ring. Each net is joined from array to
 array line by line: the nearest lines of a net are carried on in met3 to
 one height and crossed by a met4 strap, and lines closer than a via pitch are
-joined by one met3 block. The cell measures 4,607 um2, and its outputs carry
-33.4 fF (OUTP) and 33.3 fF (OUTN) of extracted wiring, 9.3 fF of it between
+joined by one met3 block. The cell measures 4,723 um2, and its outputs carry
+27.6 fF (OUTP) and 27.5 fF (OUTN) of extracted wiring, 5.9 fF of it between
 them (delay-cell datasheet, section 3, with the layout attempts).
 
 The bias cell stacks its transistor arrays in a column and its capacitor
@@ -97,22 +101,22 @@ island form built from copies of the same sets with `form: islands`).
 | Cell                   | Cuts per row | Islands (um2) | Rows (um2) | Beside the row-end dummies |
 |------------------------|--------------|---------------|------------|----------------------------|
 | `tincap_mirror_n`      | 2            | 206.1         | 159.1      | VSS                        |
-| `tincap_mirror_p`      | 2            | 226.1         | 185.3      | VDD                        |
+| `tincap_mirror_p`      | 2            | 226.1         | 177.1      | VDD                        |
 | `tincap_pair_n`        | 0            | 302.5         | 211.7      | OUTN, OUTP                 |
 | `tincap_pair_p`        | 0            | 448.1         | 318.9      | OUTN, OUTP                 |
 | `tincap_pair_nvt`      | 0            | 411.5         | 320.7      | TAIL                       |
 | `tincap_cross_p`       | 0            | 264.7         | 175.5      | OUTN, OUTP                 |
 | `tincap_delay_ntail`   | 6            | 773.8         | 570.6      | VSS                        |
-| `tincap_delay_npair`   | 2            | 356.0         | 275.4      | TN                         |
-| `tincap_delay_nkeeper` | 2            | 169.2         | 124.5      | KN                         |
-| `tincap_delay_pkeeper` | 2            | 160.9         | 117.5      | VDD                        |
-| `tincap_delay_ppair`   | 2            | 413.4         | 318.0      | TP                         |
+| `tincap_delay_npair`   | 2            | 345.9         | 305.6      | TN                         |
+| `tincap_delay_nkeeper` | 2            | 163.6         | 141.3      | KN                         |
+| `tincap_delay_pkeeper` | 2            | 160.9         | 133.8      | VDD                        |
+| `tincap_delay_ppair`   | 2            | 413.4         | 353.8      | TP                         |
 | `tincap_delay_ptail`   | 2            | 781.7         | 569.3      | VDD                        |
 | `tincap_bias_nref`     | 0            | 199.5         | 160.0      | IBIAS, PREF                |
 | `tincap_bias_pref`     | 0            | 284.7         | 218.0      | VDD                        |
 | `tincap_bias_nfilter`  | 0            | 210.0         | 190.3      | IBIAS, VBN                 |
 | `tincap_bias_pfilter`  | 0            | 189.2         | 170.9      | PREF, VBP                  |
-| `tincap_delay_cell`    | -            | 5,873.8       | 4,606.6    | -                          |
+| `tincap_delay_cell`    | -            | 5,873.8       | 4,723.3    | -                          |
 | `tincap_bias`          | -            | 3,483.2       | 3,371.5    | -                          |
 
 The island forms of the delay pairs and keepers are built without their
