@@ -404,6 +404,13 @@ arrays, each in its own ring, beside one met3 spine per net.
      - 28.3
      - 28.1
      - 6.7
+   * - 13
+     - 9 without the free track between each bank's output lines and its VCTRL lines;
+       not kept
+     - 4,599.7
+     - 28.5
+     - 27.6
+     - 6.2
 
 The wiring of each output to each neighbour net in attempts 1 to 5 is given
 below, in fF.
@@ -544,7 +551,7 @@ below, in fF.
      - 35.9
      - 35.7
 
-The same for attempts 6 to 12 is given below, in fF.
+The same for attempts 6 to 13 is given below, in fF.
 
 .. list-table::
    :header-rows: 1
@@ -564,6 +571,8 @@ The same for attempts 6 to 12 is given below, in fF.
      - 11 OUTN
      - 12 OUTP
      - 12 OUTN
+     - 13 OUTP
+     - 13 OUTN
    * - VCTRL
      - 7.5
      - 8.2
@@ -579,6 +588,8 @@ The same for attempts 6 to 12 is given below, in fF.
      - 4.5
      - 4.9
      - 5.0
+     - 4.6
+     - 4.4
    * - OUTN
      - 8.8
      - 0.0
@@ -593,6 +604,8 @@ The same for attempts 6 to 12 is given below, in fF.
      - 5.5
      - 0.0
      - 6.7
+     - 0.0
+     - 6.2
      - 0.0
    * - OUTP
      - 0.0
@@ -609,6 +622,8 @@ The same for attempts 6 to 12 is given below, in fF.
      - 5.5
      - 0.0
      - 6.7
+     - 0.0
+     - 6.2
    * - VSS
      - 6.6
      - 6.2
@@ -624,6 +639,8 @@ The same for attempts 6 to 12 is given below, in fF.
      - 5.9
      - 6.0
      - 5.4
+     - 6.3
+     - 5.7
    * - VDD
      - 4.8
      - 3.4
@@ -639,6 +656,8 @@ The same for attempts 6 to 12 is given below, in fF.
      - 3.5
      - 4.8
      - 3.7
+     - 4.8
+     - 3.4
    * - INN
      - 1.3
      - 0.3
@@ -654,6 +673,8 @@ The same for attempts 6 to 12 is given below, in fF.
      - 1.3
      - 0.9
      - 0.9
+     - 0.9
+     - 1.3
    * - INP
      - 0.6
      - 1.5
@@ -668,6 +689,8 @@ The same for attempts 6 to 12 is given below, in fF.
      - 1.0
      - 1.0
      - 1.0
+     - 1.0
+     - 1.7
      - 1.0
    * - TP
      - 1.8
@@ -684,6 +707,8 @@ The same for attempts 6 to 12 is given below, in fF.
      - 2.3
      - 1.8
      - 2.1
+     - 1.8
+     - 2.3
    * - TN
      - 1.4
      - 1.6
@@ -699,6 +724,8 @@ The same for attempts 6 to 12 is given below, in fF.
      - 2.9
      - 1.5
      - 1.9
+     - 1.5
+     - 2.0
    * - KN
      - 0.7
      - 1.1
@@ -712,6 +739,8 @@ The same for attempts 6 to 12 is given below, in fF.
      - 1.1
      - 0.7
      - 0.9
+     - 0.8
+     - 1.3
      - 0.8
      - 1.3
    * - total
@@ -729,17 +758,21 @@ The same for attempts 6 to 12 is given below, in fF.
      - 27.8
      - 28.3
      - 28.1
+     - 28.5
+     - 27.6
 
 Attempt 9 is the cell as built. It meets the 30 fF per output and the 2 fF
-match of OUTP to OUTN (0.1 fF apart) but not the 1,200 um2. Attempts 10 to 12
-were not kept. With every line on the side facing its pair (10) the two
-outputs' straps run side by side, and their coupling rose to 9.4 fF. The n
-keeper under the n pair (11) took 0.4 fF off the coupling between the
-outputs but added 0.7 fF and 0.3 fF to their totals, so the load that the
-line sees, in which that coupling counts about double, did not fall. The p
-band centred over the n band (12) saved 157 um2 for 0.7 fF and 0.6 fF more
-on the outputs. Cuts of 0.6 um and 1.5 um between the drains, tried on the
-way to attempt 8, gave more wiring in all than 1.0 um. The extracted line on
+match of OUTP to OUTN (0.1 fF apart) but not the 1,200 um2. Attempts 10 to 13
+were not kept. With every line on the side facing its pair (10) the coupling
+between the outputs rose to 9.4 fF. The n keeper under the n pair (11) took
+0.4 fF off the coupling between the outputs but added 0.7 fF and 0.3 fF to
+their totals, so the load that the line sees, in which that coupling counts
+about double, did not fall. The p band centred over the n band (12) saved
+157 um2 for 0.7 fF and 0.6 fF more on the outputs. Without the banks' free
+track (13) the cell is 124 um2 smaller, but OUTP carries 0.9 fF more and the
+outputs are 0.9 fF apart. Cuts of 0.6 um and 1.5 um between the drains, tried
+on the way to attempt 8, gave each output 0.3 fF to 1.6 fF more than 1.0 um
+did, counting its coupling to the other output twice. The extracted line on
 attempt 9 has not been run (item 3 of the layout issue).
 
 4. Benches and methods
