@@ -15,7 +15,7 @@ from .layout import Box, Cell
 
 SPINE_WIDTH = 400
 SPINE_PITCH = 1800
-STRAP_WIDTH = 400
+STRAP_WIDTH = 340
 STRAP_CLEAR = 800        # centre to centre of straps that share x
 BLOCK_GAP   = 2000
 BUS_STEP    = 1200       # stagger of capacitor bus ends beside a side cell
@@ -156,6 +156,7 @@ TRACK_CLEAR  = 800       # centre to centre of met4 tracks of two nets
 MET3_CLEAR   = 300
 SCAN_STEP    = 100
 VIA_CLEAR    = 600       # between via3 cuts, centre to centre
+MET4_SPACE   = 300       # met4.2
 JOG_REACH    = 1200
 LINE_HALF    = 200
 
@@ -194,27 +195,43 @@ class Placed:
                 yield layer, Box(x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy)
 
 
-def place_bands(bands, y_start, upward):
+def band_lefts(band, anchor, shift=0):
+    """Left edges of a band's sub-cells, packed beside the anchor, which is
+    centred on x = shift."""
+    boxes = [sub.bbox() for sub in band]
+    lefts = [0.0] * len(band)
+    lefts[anchor] = shift - boxes[anchor].width / 2
+    for index in range(anchor + 1, len(band)):
+        lefts[index] = lefts[index - 1] + boxes[index - 1].width + ITEM_GAP
+    for index in range(anchor - 1, -1, -1):
+        lefts[index] = lefts[index + 1] - ITEM_GAP - boxes[index].width
+    return lefts
+
+
+def band_span(band, anchor):
+    """x extent of a band placed by band_lefts with no shift."""
+    lefts = band_lefts(band, anchor)
+    return lefts[0], lefts[-1] + band[-1].bbox().width
+
+
+def place_bands(bands, y_start, upward, inner=False):
     """Sub-cells of each band, given as (sub-cells, index of the one centred on
-    x = 0), from y_start up or down, the others packed beside it. The first band
-    sits on y_start and the others on their far edge. Returns [Placed] and the
-    outline of all of them."""
+    x = 0) or with a third item that moves that centre, from y_start up or down,
+    the others packed beside it. The first band sits on y_start, or with inner
+    on its far edge like the others. Returns [Placed] and the outline of all of
+    them."""
     placed = []
     y = y_start
-    for band_index, (band, anchor) in enumerate(bands):
+    for band_index, (band, anchor, *shift) in enumerate(bands):
         boxes = [sub.bbox() for sub in band]
         height = max(box.height for box in boxes)
-        lefts = [0.0] * len(band)
-        lefts[anchor] = -boxes[anchor].width / 2
-        for index in range(anchor + 1, len(band)):
-            lefts[index] = lefts[index - 1] + boxes[index - 1].width + ITEM_GAP
-        for index in range(anchor - 1, -1, -1):
-            lefts[index] = lefts[index + 1] - ITEM_GAP - boxes[index].width
+        lefts = band_lefts(band, anchor, *shift)
+        outer = band_index == 0 and not inner
         for sub, box, left in zip(band, boxes, lefts):
             if upward:
-                dy = y - box.y0 if band_index == 0 else y + height - box.y1
+                dy = y - box.y0 if outer else y + height - box.y1
             else:
-                dy = y - box.y1 if band_index == 0 else y - height - box.y0
+                dy = y - box.y1 if outer else y - height - box.y0
             placed.append(Placed(sub, left - box.x0, dy))
         y += (height + BAND_GAP) if upward else -(height + BAND_GAP)
     outline = placed[0].box
@@ -285,7 +302,22 @@ def join(cell, placed, skip=()):
             a, b = pair
             joined += _connect(cell, net, a, b, obstacles, tracks)
             pieces.remove(b)
+    _close_slots(cell, lines, obstacles)
     return lines
+
+
+def _close_slots(cell, lines, obstacles):
+    """Fills the slot between two met3 pieces of one net that lie side by side
+    closer than the met3 spacing, which the joins can leave where a carried
+    line passes the line of another array."""
+    for net in lines:
+        boxes = list(lines[net]) + [box for other, box in obstacles if other == net]
+        for a in boxes:
+            for b in boxes:
+                gap = b.x0 - a.x1
+                low, high = max(a.y0, b.y0), min(a.y1, b.y1)
+                if 0 < gap < MET3_CLEAR and high > low:
+                    cell.rect("met3", Box(a.x1, low, b.x0, high))
 
 
 def _touch(a, b):
@@ -316,7 +348,8 @@ def _connect(cell, net, a, b, obstacles, tracks):
         reach = [(min(a.x0, b.x0) - MET3_CLEAR, max(a.x1, b.x1) + MET3_CLEAR)]
     near = [box for other, box in obstacles if other != net
             and any(not (box.x1 < left or box.x0 > right) for left, right in reach)]
-    crossing = [(ty, tx0, tx1) for ty, tx0, tx1, _ in tracks if not (x1 + 400 < tx0 or x0 - 400 > tx1)]
+    reach_x = STRAP_WIDTH + MET4_SPACE
+    crossing = [(ty, tx0, tx1) for ty, tx0, tx1, _ in tracks if not (x1 + reach_x < tx0 or x0 - reach_x > tx1)]
     vias = [(vx, vy) for ty, tx0, tx1, _ in tracks for vx, vy in ((tx0, ty), (tx1, ty))
             if any(abs(vx - x) < VIA_CLEAR for x in (xa, xb))]
     # lines closer than a via pitch are joined by a met3 jog

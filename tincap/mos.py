@@ -8,7 +8,8 @@ In the row form every row of the pattern is one strip of diffusion with
 the units as gate fingers, neighbours sharing the column between them, a
 dummy unit at each row end and dummy rows above and below. In the island
 form every unit is its own diffusion island. Either way each gate has its
-head below and the source and drain columns reach up to the buses above.
+head below, with the gate buses under it, and the source and drain columns
+reach buses that run over the diffusion where it is wide enough for them.
 Dummy gates sit on the supply, and so does every dummy column that is not
 shared with an active unit.
 """
@@ -123,10 +124,11 @@ MOS_UNIT = device_template("mos_unit", mos_unit)
 
 GAP_X = 700
 CUT_GAP = 270          # difftap.3, between the strips of a cut row
+DRAIN_CUT_GAP = 1000   # between two drains of different nets
 TRACK = 700
-LINE_WIDTH = 400
+LINE_WIDTH = 340
 LINE_PITCH = 800
-SD_CLEAR = 500           # diffusion top to the first source/drain bus
+SD_INSET = 100           # via pad of a bus inside the diffusion edge
 FRAME_CLEARANCE = 500
 
 
@@ -166,8 +168,8 @@ def strips(params):
 
     cuts, rows = row_plan(params)
     bounds = [-1] + cuts + [len(rows[0]) - 1]
+    planned = []
     for row, slots in enumerate(rows):
-        x = 0
         for first, last in zip(bounds, bounds[1:]):
             heads, columns = [], []
             for label, nets in slots[first + 1:last + 1]:
@@ -178,10 +180,49 @@ def strips(params):
                     heads[-1] = (heads[-1][0], start + fingers - 1, None)
                 else:
                     heads.append((start, start + fingers - 1, gate))
-            count = len(columns) - 1
-            found.append((row, x, count, heads, columns))
-            x += unit_length(length, count) + CUT_GAP
+            planned.append((row, heads, columns))
+
+    # In an array whose drains are outputs (rows ending on sources), a cut with
+    # the drains of two nets on either side in any row is widened, to keep down
+    # their coupling; the gaps stay mirrored, so every row keeps the fingers on
+    # one grid.
+    drains = {d for d, _, _ in terminals.values()} if params.get("row_ends") == "source" else set()
+    per_row = len(bounds) - 1
+    gaps = [CUT_GAP] * len(cuts)
+    for index in range(0, len(planned), per_row):
+        strips_of_row = planned[index:index + per_row]
+        for k, (left, right) in enumerate(zip(strips_of_row, strips_of_row[1:])):
+            facing = {left[2][-1], right[2][0]}
+            if len(facing) == 2 and facing <= drains:
+                gaps[k] = gaps[-1 - k] = DRAIN_CUT_GAP
+    for index, (row, heads, columns) in enumerate(planned):
+        strip = index % per_row
+        x = 0 if strip == 0 else x
+        count = len(columns) - 1
+        found.append((row, x, count, heads, columns))
+        if strip < len(gaps):
+            x += unit_length(length, count) + gaps[strip]
     return found
+
+
+def _track_order(terminals, power):
+    """Source/drain nets from the bottom track up: drains apart, each followed by a
+    source, so that two drains never run on neighbouring tracks."""
+    drains, others = [], []
+    for drain, _, _ in terminals.values():
+        if drain not in drains:
+            drains.append(drain)
+    for _, _, source in terminals.values():
+        if source not in drains and source not in others:
+            others.append(source)
+    if power not in drains and power not in others:
+        others.append(power)
+    order = []
+    while drains or others:
+        for queue in (drains, others):
+            if queue:
+                order.append(queue.pop(0))
+    return order
 
 
 def mos_array(params, shared=False):
@@ -194,28 +235,52 @@ def mos_array(params, shared=False):
     power = supply(params)
     width = tech.um(params["unit"]["w"])
     length = tech.um(params["unit"]["l"])
-    gate_nets = sorted({g for d, g, s in terminals.values()})
-    sd_nets = sorted({d for d, g, s in terminals.values()} | {s for d, g, s in terminals.values()} | {power})
     via = tech.CUTS["via"]
     pad = via[2] + 2 * via[5]
     met1 = tech.CUTS["mcon"][2] + 2 * tech.CUTS["mcon"][5]
     li1 = LICON + 2 * tech.CUTS["licon"][5]
-    head = tech.snap(-head_y() + TRACK * (len(gate_nets) - 1) + pad // 2 + 350)
-    top = SD_CLEAR + TRACK * (len(sd_nets) - 1) + pad // 2 + 350
-    pitch_y = tech.snap(head + width + top)
     placed = strips(params)
     right = max(x + unit_length(length, count) for _, x, count, _, _ in placed)
-    grid = placement_grid("mos_strips", 5, pitch_y)
+
+    # tracks per row, only for the nets that the row's fingers use
+    gate_nets = {row: set() for row in range(len(rows))}
+    sd_nets = {row: set() for row in range(len(rows))}
+    for row, _, _, heads, columns in placed:
+        gate_nets[row] |= {gate for _, _, gate in heads if gate is not None}
+        sd_nets[row] |= set(columns)
+    order = _track_order(terminals, power)
+    for row in sd_nets:
+        gate_nets[row] = sorted(gate_nets[row])
+        sd_nets[row] = sorted(sd_nets[row], key=lambda net: (order.index(net) if net in order else len(order), net))
+
+    def head_room(row):
+        return tech.snap(-head_y() + TRACK * max(len(gate_nets[row]) - 1, 0) + pad // 2 + 350)
+
+    # Source/drain buses run over the diffusion where they fit, from its top edge
+    # down, and above it only where the row is too narrow for them.
+    def sd_base(row):
+        span = TRACK * (len(sd_nets[row]) - 1)
+        inside = width - SD_INSET - pad // 2 - span
+        return max(inside, SD_INSET + pad // 2)
+
+    def top_room(row):
+        highest = sd_base(row) + TRACK * (len(sd_nets[row]) - 1) + pad // 2
+        return max(highest - width, 0) + 350
+
+    bottoms = [head_room(0)]
+    for row in range(1, len(rows)):
+        bottoms.append(tech.snap(bottoms[-1] + width + top_room(row - 1) + head_room(row)))
+    grid = placement_grid("mos_strips", 5, 5)
 
     def row_y(row):
-        return row * pitch_y + head
+        return bottoms[row]
 
     # bus heights, per row
     def gate_track(row, net):
-        return row_y(row) + head_y() - TRACK * gate_nets.index(net)
+        return row_y(row) + head_y() - TRACK * gate_nets[row].index(net)
 
     def sd_track(row, net):
-        return row_y(row) + width + SD_CLEAR + TRACK * sd_nets.index(net)
+        return row_y(row) + sd_base(row) + TRACK * sd_nets[row].index(net)
 
     used = {}
     served = {}
@@ -223,7 +288,7 @@ def mos_array(params, shared=False):
         y = row_y(row)
         unit_params = {"w": width, "l": length, "fingers": count, "device": device,
                        "heads": tuple((first, last) for first, last, _ in heads)}
-        instance = cell.place(MOS_UNIT, grid, [0, row], "R0", unit_params)
+        instance = cell.place(MOS_UNIT, grid, [0, 0], "R0", unit_params)
         instance.xy = [x, y]
         for first, last, gate in heads:
             centre = x + (gate_x(length, first) + gate_x(length, last) + length) / 2
@@ -271,10 +336,11 @@ def mos_array(params, shared=False):
         cell.rect(marker, devices_box.grow(MARKER_ENC))
 
     # vertical met3 lines, one per net that is not the supply
-    # Drains take the inner lines, then gates, then sources, alternating sides,
-    # so that the two drains of a pair or keeper lie mirrored about the array.
-    wanted = [d for d, g, s in terminals.values()] + [g for d, g, s in terminals.values()] + \
-        [s for d, g, s in terminals.values()]
+    # Drains take the inner lines, then sources, then gates, alternating sides,
+    # so that the two drains of a pair or keeper lie mirrored about the array
+    # and a source line runs between each drain line and the gate lines.
+    wanted = [d for d, g, s in terminals.values()] + [s for d, g, s in terminals.values()] + \
+        [g for d, g, s in terminals.values()]
     found = {net for _, _, net in used} - {power}
     nets = [net for index, net in enumerate(wanted) if net in found and net not in wanted[:index]]
     nets += sorted(found - set(nets))
@@ -311,12 +377,19 @@ def mos_array(params, shared=False):
     ring_width = tech.um(params["guard_ring"]["width"])
     ring_left = ring_box.x0 + ring_width / 2
     ring_right = ring_box.x1 - ring_width / 2
+    # each half of a supply bus reaches in only as far as its supply columns
     for (kind, row, net), y in used.items():
         if net != power:
             continue
-        cell.rect("met2", Box(ring_left - pad / 2, y - pad / 2, ring_right + pad / 2, y + pad / 2))
-        for x_end in (ring_left, ring_right):
-            cell.cut_at("via", x_end, y)
+        xs = served[(kind, row, net)]
+        left = [x for x in xs if x <= right / 2]
+        if left:
+            cell.rect("met2", Box(ring_left - pad / 2, y - pad / 2, max(left) + pad / 2, y + pad / 2))
+            cell.cut_at("via", ring_left, y)
+        beyond = [x for x in xs if x > right / 2]
+        if beyond:
+            cell.rect("met2", Box(min(beyond) - pad / 2, y - pad / 2, ring_right + pad / 2, y + pad / 2))
+            cell.cut_at("via", ring_right, y)
     if power == "VDD" and not shared:
         cell.rect("nwell", ring_box.grow(max(tech.NWELL_NTAP_ENC, (tech.WIDTH["nwell"] - ring_width) / 2)))
     return cell
