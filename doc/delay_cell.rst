@@ -321,6 +321,12 @@ filter capacitance.
      - -
      - -
 
+The figures above were measured before the transistor arrays were redrawn
+for the delay cell's attempts 6 to 9 (section 3.1). With those arrays the
+kept bias cell still measures 3,307.6 um2, because the capacitor stack sets
+its height, and carries 32.1 fF on VBN and 32.5 fF on VBP (same commands,
+run folder ``wiring_bias``, 2026-12-26).
+
 3. Layout
 =========
 
