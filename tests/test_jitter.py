@@ -41,6 +41,34 @@ def test_groups_of_the_case_cell():
     assert groups["nkeeper_outp"]["kind"] == "switch"
 
 
+def test_units_listed_either_way_round_share_their_group():
+    # an extracted row lists every other finger with its drain last; the
+    # source is taken as the rail, then TN, TP or KN, in both orders
+    plain = {g["name"]: g for g in j.device_groups((CASES / "cell.spice").read_text())}
+    turned = {g["name"]: g for g in j.device_groups((CASES / "cell_turned.spice").read_text())}
+    assert sorted(turned) == sorted(plain)
+    for name, group in plain.items():
+        assert len(turned[name]["lines"]) == len(group["lines"])
+        assert (turned[name]["d"], turned[name]["s"]) == (group["d"], group["s"])
+    assert j.oriented("vss", "tn") == ("tn", "vss", True)
+    assert j.oriented("tn", "vss") == ("tn", "vss", False)
+    assert j.oriented("tn", "outn") == ("outn", "tn", True)
+    assert j.oriented("outp", "outn") == ("outp", "outn", False)
+
+
+def test_noisy_netlist_moves_the_drain_of_a_turned_unit():
+    text = (CASES / "cell_turned.spice").read_text()
+    rows = [{"source": g["name"], "kind": g["kind"], "na": "1e-6", "flicker": "0",
+             "k_flicker": "0", "id_ua": "50" if g["name"][0] == "n" else "-50"}
+            for g in j.device_groups(text)]
+    noisy = j.noisy_netlist(text, rows)
+    assert "Xa_0 nzd_npair_inp INP TN VSS" in noisy
+    assert "Xa_1 TN INP nzd_npair_inp VSS" in noisy
+    assert "Xb_0 TN INN nzd_npair_inn VSS" in noisy
+    assert "Xc_0 KN OUTP nzd_nkeeper_outp VSS" in noisy
+    assert "gnz_ntail tn vss nzs_ntail 0 1" in noisy
+
+
 def test_tail_names_follow_unit_count_in_both_orders():
     text = (CASES / "cell.spice").read_text()
     lines = text.splitlines()

@@ -115,11 +115,27 @@ def mos_fields(line):
     return fields[0], d, g, s, b, model, fields[6:]
 
 
+# rank of a net as a source: the rails first, then the cell's common
+# source nodes, then every other net
+SOURCE_RANK = {"vss": 0, "vdd": 0, "tn": 1, "tp": 1, "kn": 1}
+
+
+def oriented(d, s):
+    """(drain, source, flipped) with the source the net of lower rank. An
+    extracted netlist lists a finger on shared diffusion either way round."""
+    if SOURCE_RANK.get(d, 2) < SOURCE_RANK.get(s, 2):
+        return s, d, True
+    return d, s, False
+
+
 def device_groups(text, cell="tincap_delay_cell"):
     """Noisy device groups of the cell: units in parallel on the same four
     nets and model, dummies (every terminal but the bulk on one net) left out,
     and so are dummy fingers beside an active unit on shared diffusion, which
-    hold their gate and source on their bulk rail and are off.
+    hold their gate and source on their bulk rail and are off. Each unit is
+    taken with its source on the net of lower rank, so that units listed
+    either way round fall in one group; FLIPPED holds the lines listed with
+    the drain last.
 
     A group whose gate is a bias line is a tail, one whose gate is a signal
     port a switch or keeper. Any other gate is refused, so that no noisy
@@ -128,12 +144,15 @@ def device_groups(text, cell="tincap_delay_cell"):
     missing = [p for p in PORTS if p not in ports]
     if missing:
         raise JitterError(f"{cell}: ports {', '.join(missing)} missing")
-    groups = {}
+    groups, flipped = {}, set()
     for line in body:
         found = mos_fields(line)
         if not found:
             continue
         name, d, g, s, b, model, params = found
+        d, s, turned = oriented(d, s)
+        if turned:
+            flipped.add(line)
         if len({d, g, s}) == 1:
             continue
         if g == s == b == OFF_RAIL["nfet" if "nfet" in model else "pfet"]:
@@ -148,7 +167,8 @@ def device_groups(text, cell="tincap_delay_cell"):
         elif g in SIGNAL_GATES:
             role = "pair" if g in ("inp", "inn") else "keeper"
             named.append({"name": f"{kind}{role}_{g}", "kind": "switch", "model": model,
-                          "d": d, "g": g, "s": s, "b": b, "lines": lines})
+                          "d": d, "g": g, "s": s, "b": b, "lines": lines,
+                          "flipped": [line for line in lines if line in flipped]})
         else:
             raise JitterError(f"{cell}: device {lines[0].split()[0]} has its gate on {g}, "
                               "neither a bias line nor a signal port")
@@ -157,7 +177,8 @@ def device_groups(text, cell="tincap_delay_cell"):
         for rank, (model, d, g, s, b, lines) in enumerate(found):
             name = f"{kind}tail" if rank == 0 else f"{kind}tail_{d}"
             named.append({"name": name, "kind": "tail", "model": model,
-                          "d": d, "g": g, "s": s, "b": b, "lines": lines})
+                          "d": d, "g": g, "s": s, "b": b, "lines": lines,
+                          "flipped": [line for line in lines if line in flipped]})
     names = [g["name"] for g in named]
     if len(set(names)) != len(names):
         raise JitterError(f"{cell}: two device groups share a name ({', '.join(sorted(names))})")
@@ -584,7 +605,9 @@ def noisy_netlist(text, rows, cell="tincap_delay_cell", scale=1.0, nt=NT, live=N
         group = by_line.get(line) if inside else None
         if group is not None and group["kind"] == "switch":
             f = line.split()
-            line = " ".join(f[:1] + [f"nzd_{group['name']}"] + f[2:])
+            drain = 3 if line in group["flipped"] else 1
+            f[drain] = f"nzd_{group['name']}"
+            line = " ".join(f)
             moved += 1
         out.append(line)
     expected = sum(len(g["lines"]) for g in groups.values() if g["kind"] == "switch")
