@@ -863,7 +863,259 @@ track (13) the cell is 124 um2 smaller, but OUTP carries 0.9 fF more and the
 outputs are 0.9 fF apart. Cuts of 0.6 um and 1.5 um between the drains, tried
 on the way to attempt 8, gave each output 0.3 fF to 1.6 fF more than 1.0 um
 did, counting its coupling to the other output twice. The extracted line on
-attempt 9 has not been run (item 3 of the layout issue).
+attempt 9 is given in section 3.2.
+
+3.2 Extracted line
+------------------
+
+The extracted line runs the line bench on the extracted cell (``signoff
+extract``) and the extracted bias cell, with VBN and VBP held at the bias
+cell's levels as on the schematic (section 4). The table below gives the
+extracted line of attempt 9, the cell as built, at every corner of the
+sweep (``tincap.characterise line``, three levels from 0.2 V to VDD and the
+50 % reference, run folders ``x8/line`` and ``x8/line2``; the tt lock point
+narrowed to 10 mV in ``x8/lock_tt``, 2026-12-26). The tails' margin is read
+on the extracted devices by the probe of section 5.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d_min (ns)
+     - d_max (ns)
+     - Lock (V)
+     - uA at lock
+     - Odd-even (ps)
+     - Rail gap (% VDD)
+     - Crossing (% VDD)
+     - Lost edges
+     - Tail margin n / p (mV)
+   * - tt
+     - 9.89
+     - 15.75
+     - 1.031
+     - 46.9
+     - 8.9
+     - 7.0
+     - +3.8
+     - 1
+     - 82 / 153
+   * - ss_1v14_m40c
+     - 11.60
+     - 15.65
+     - none
+     - -
+     - 27.8
+     - 6.9
+     - -11.4
+     - 0
+     - 59 / 84
+   * - ss_1v14_85c
+     - 10.32
+     - 14.44
+     - none
+     - -
+     - 22.5
+     - 5.6
+     - +6.5
+     - 0
+     - -18 / 72
+   * - ff_1v26_m40c
+     - 10.00
+     - 17.83
+     - none
+     - -
+     - 21.3
+     - 43.2
+     - +3.3
+     - 0 (1 extra)
+     - 205 / 240
+   * - ff_1v14_85c
+     - 8.97
+     - 15.29
+     - 0.986
+     - 53.8
+     - 13.5
+     - 7.8
+     - +5.6
+     - 0
+     - 26 / 98
+   * - ss_1v14_85c_rclow
+     - 10.32
+     - 14.47
+     - none
+     - -
+     - 23.4
+     - 5.5
+     - +6.6
+     - 0
+     - -18 / 72
+   * - sf_1v14_85c
+     - 9.93
+     - 13.75
+     - 1.122
+     - 42.3
+     - 17.7
+     - 5.3
+     - -6.9
+     - 1
+     - 27 / 68
+   * - sf_1v14_m40c
+     - 11.48
+     - 15.21
+     - none
+     - -
+     - 26.3
+     - 7.9
+     - -14.3
+     - 0
+     - 97 / 71
+   * - sf_1v26_m40c
+     - 11.00
+     - 15.42
+     - none
+     - -
+     - 14.3
+     - 9.5
+     - -11.6
+     - 0
+     - 187 / 149
+   * - fs_1v14_85c
+     - 9.21
+     - 15.49
+     - 1.021
+     - 52.5
+     - 24.8
+     - 7.5
+     - +9.6
+     - 1
+     - -22 / 65
+   * - fs_1v14_m40c
+     - 10.30
+     - 17.61
+     - none
+     - -
+     - 12.2
+     - 5.8
+     - +6.5
+     - 0
+     - 60 / 161
+   * - fs_1v26_m40c
+     - 10.04
+     - 17.92
+     - none
+     - -
+     - 27.2
+     - 45.2
+     - +7.1
+     - 0 (1 extra)
+     - 147 / 231
+
+The line locks at four corners only (tt, ff_1v14_85c and the two 85 C sf
+and fs corners), each near VDD, and at tt it draws 46.9 uA at its lock
+point, over 45 uA. d_min at the slow corners is 10.3 ns to 11.6 ns against
+8.5 ns, so the line range budget of plan 1.4 is missed. d_max lies between
+1.1 T and 1.8 T at every corner, but at ff_1v26_m40c it is 17.83 ns, over
+the fast corner's ceiling of 16 ns (0.9 T / r with r = 0.536). The n tail
+leaves saturation at ss_1v14_85c (-18 mV) and fs_1v14_85c (-22 mV), the
+crossing misses its 2.5 % at every corner, and the odd-even difference is
+8.9 ps to 27.8 ps. At ff_1v26_m40c and fs_1v26_m40c near the floor the
+outputs do not settle (43 % and 45 % of VDD from the rail), as on the
+schematic. One extracted line run costs about the same as a schematic one,
+80 s to 120 s of CPU for six periods, so a corner at three levels takes
+250 s to 460 s, and the twelve corners about 3,900 CPU s, 8 minutes on
+8 cores and about 35 minutes on 2.
+
+The extracted line was run on three cells, listed below with d_min and
+d_max at ss_1v14_m40c, the corner with the least margin on d_min (run
+folders ``xline_probe``, ``x8`` and ``v4``, 2026-12-26). The third keeps
+attempt 9's floorplan with 4.0 um varactor units, drawn and extracted in a
+scratch copy of the parameter sets and not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - OUTP / OUTN wiring (fF)
+     - d_min (ns)
+     - d_max (ns)
+     - Other corners
+   * - attempt 5
+     - 35.9 / 35.7
+     - 12.75
+     - 16.92
+     - tt 10.85 / 16.65
+   * - attempt 9
+     - 27.6 / 27.5
+     - 11.60
+     - 15.65
+     - table above
+   * - attempt 9, 4.0 um varactor units
+     - 25.8 / 26.5
+     - 10.24
+     - 12.20
+     - tt 8.63 / 11.36, sf_1v14_85c 8.75 / 10.53, ff_1v26_m40c 8.57 / 12.18
+
+Smaller varactors shorten d_min far less than d_max. Taking 9.7 um to
+4.0 um units moved d_min at ss_1v14_m40c by only 1.36 ns, and carried on in
+a straight line that gives about 9.3 ns with no varactor at all, so no
+varactor size brings d_min under 8.5 ns at this current, while d_max at
+sf_1v14_85c already falls to 10.53 ns with the 4.0 um units. The load
+that sets d_min is fixed: the next stage's pair gates, the drains'
+junctions, the 10 fF tap load and the wiring.
+
+To see where the extracted delay comes from, attempt 5 was also run with
+groups of its wiring capacitors removed from a copy of its extracted
+netlist, which keeps every device with its drawn diffusion areas (three
+levels, run folders ``nowire`` and ``split_*``, 2026-12-26). The table below
+gives ss_1v14_m40c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - d_min (ns)
+     - d_max (ns)
+     - Odd-even (ps)
+   * - schematic (section 5.1)
+     - 7.68
+     - 12.40
+     - 11.0
+   * - extracted devices, no wiring
+     - 8.13
+     - 12.77
+     - 13.3
+   * - extracted devices, wiring on TN, TP and KN only
+     - 7.77
+     - 12.37
+     - 17.5
+   * - extracted devices, wiring on INP and INN only
+     - 8.80
+     - 13.37
+     - 20.0
+   * - extracted devices, wiring on OUTP and OUTN only
+     - 12.50
+     - 16.63
+     - 57.4
+   * - extracted cell
+     - 12.75
+     - 16.92
+     - 80.6
+
+The drawn diffusion adds 6 % to d_min at ss_1v14_m40c (3 % at tt, 7.13 ns
+against 6.90 ns), because the schematic netlist gives no drain and source
+areas and so carries no junction capacitance. The outputs' wiring adds
+the rest, 4.4 ns for 35.9 fF of which 9.8 fF lies between the outputs,
+about 0.096 ns per fF when that coupling is counted twice. At that rate
+the second sizing, whose d_min at ss_1v14_m40c is 8.13 ns with its
+junctions, can take about 4 fF of output wiring within the 8.5 ns of the
+budget, not the 30 fF that plan 1.3 allows. Meeting the budget with 30 fF
+of wiring needs d_min at ss_1v14_m40c cut from about 11 ns to 8.5 ns, about
+1.3 times the current at a fixed load, beyond the 45 uA limit, together
+with more varactor for d_max at sf_1v14_85c. The line range budget on the
+extracted cell is therefore out of reach for this sizing within the
+current limit, after the three cells above; it needs a sizing that counts
+the drawn diffusion and the wiring from the start.
 
 4. Benches and methods
 ======================
