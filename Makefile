@@ -139,12 +139,14 @@ stage-study:
 # locked corner's lock point (LOCKS: the lock points of the second sizing,
 # narrowed to 10 mV by the stage study of 2026-12-26), the static test and the trnoise density at tt and
 # ss_1v14_85c, the open line's TAP8 jitter over SEEDS fixed seeds of eight
-# edges each, and the output-referred estimate. The extracted line takes the
-# schematic's sources at tt (the devices are the same). NT is the trnoise
+# edges each, and the output-referred estimate. The extracted line is sized
+# and run at its own tt lock point (XLOCKS, narrowed to 10 mV on the cell as
+# built, 2026-12-26), since it locks near VDD. NT is the trnoise
 # step in ps; sources.csv holds one step only, and static and line refuse
 # it at another, so remove it when NT changes.
 JITTER  := $(PY) -m tincap.jitter
 LOCKS   ?= tt=0.5424,ss_1v14_85c=0.3527,ss_1v14_m40c=0.4415,ff_1v26_m40c=0.7971
+XLOCKS  ?= tt=1.031
 SEEDS   ?= 8
 NT      ?= 10
 SOURCES  = build/char/jitter/size/sources.csv
@@ -166,9 +168,12 @@ jitter: $(SOURCES)
 	$(JITTER) line $(SCHEMATIC) --out build/char/jitter/line --sources $(SOURCES) \
 	    --locks $(LOCKS) --seeds $(SEEDS) --nt $(NT) --jobs $(JOBS)
 
-jitter-extracted: $(EXTRACTED) $(SOURCES)
-	$(JITTER) line $(EXTRACTED) --out build/char/jitter/line_extracted --sources $(SOURCES) \
-	    --locks tt=0.524 --seeds $(SEEDS) --nt $(NT) --jobs $(JOBS)
+jitter-extracted: $(EXTRACTED)
+	$(JITTER) size $(EXTRACTED) --out build/char/jitter/size_extracted --locks $(XLOCKS) --nt $(NT) \
+	    --jobs $(JOBS)
+	$(JITTER) line $(EXTRACTED) --out build/char/jitter/line_extracted \
+	    --sources build/char/jitter/size_extracted/sources.csv --locks $(XLOCKS) --seeds $(SEEDS) \
+	    --nt $(NT) --jobs $(JOBS)
 
 noise: $(SOURCES)
 	$(JITTER) noise $(SCHEMATIC) --out build/char/noise --sources $(SOURCES) --locks $(LOCKS) --jobs $(JOBS)

@@ -303,7 +303,7 @@ and two crossings (ff at 1.14 V and 85 C with low passives, ss at 1.14 V and
 
 | Target                | Deck            | Netlist    | What it gives |
 |-----------------------|-----------------|------------|---------------|
-| `make line`           | `delay_line.sp` | extracted  | a ten-cell line (D0 to D9) on the bias cell, over VCTRL at every corner of the sweep, each point at a 50 % reference and at 45 % and 55 % with 2 fF more on every P output |
+| `make line`           | `delay_line.sp` | extracted  | a ten-cell line (D0 to D9) on the bias cell, over VCTRL at every corner of the sweep, each point at a 50 % reference and at 45 % and 55 % with 2 fF more on every P output, with the tail headroom of D4 read on the extracted devices |
 | `make line-schematic` | `delay_line.sp` | schematic  | the same before layout, with the n and p tail headroom of D4 at its output crossings |
 | `make mc`             | `delay_line.sp` | schematic  | 40 fixed-seed samples at tt and `VLOCK` with the kit's mismatch switch on, and three with it off |
 | `make bias`           | `bias.sp`       | schematic  | VBN, VSG of the p tails, the bias cell's current with IBIAS, and each bias line's corner frequency under ten cells |
@@ -366,7 +366,7 @@ they are missing).
 | `make jitter-static`  | `cell_hold.sp`                | a cell held at its crossing through 5 kOhm loads: the transient variance of each output with its sources against `.noise` from 1 MHz to 50 GHz, within 20 %, at tt and ss_1v14_85c |
 | `make jitter-density` | `trnoise_rc.sp`               | a known `trnoise` current into 1 kOhm and 1 pF: the variance against 2 NA^2 NT R / (4 C) with the RC at 0.1 ns and at 1.25 ns, within 5 %, and the 1/f part against NAMP^2 / (pi f), within 10 % |
 | `make jitter`         | `jitter_line.sp`              | the open line (D0 to D9, 10 fF per tap side) at each lock point, `SEEDS` runs of eight TAP8 edges with the device sources, with the bias lines' added, with the bias lines' alone, and one silent run |
-| `make jitter-extracted` | `jitter_line.sp`            | the same at tt on the extracted cell, with the schematic's sources |
+| `make jitter-extracted` | `jitter_line.sp`            | the same at the extracted cell's tt lock point (XLOCKS), with sources sized on the extracted netlist there |
 | `make noise`          | `delay_noise.sp`              | the output-referred estimate sqrt(9) sqrt(2 k T C_L F) / I at the balanced point |
 
 Every source has the step `NT` (10 ps, the longest step at which the
