@@ -389,6 +389,17 @@ the run of about 24 um from the n pair's active row to the p pair's and in
 the straps that join the two banks across the n keeper and the n pair. Of a
 bank's part, 1.7 fF to 1.8 fF per output is its gates' coupling to VCTRL.
 
+The figure below shows the cell as built, p region at the top (rendered
+from ``build/gds/tincap_delay_cell.gds`` by ``doc/plot_layout.py``; the
+picture is generated and committed with its script).
+
+.. figure:: delay_cell_layout.png
+   :width: 90 %
+
+   tincap_delay_cell, 65.0 um x 72.7 um: p tail (two rows), p pair and
+   p keeper in the nwell at the top; the banks either side of the n keeper
+   and the n pair, and the n tail along the bottom, in the ptap ring.
+
 3.1 Layout attempts
 -------------------
 
