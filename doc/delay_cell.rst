@@ -1493,14 +1493,88 @@ at ss_1v14_m40c at about 55 uA per cell at the tt lock point,
 beyond the 50.5 uA that the 600 uA row allows with 95 uA for the
 pump, detector and bias (plan 1.3). The current budget is not raised here.
 
-No noise runs were made at the crossings and the skewed corners: one
-101 ns noise run of this cell takes 1,000 s to 1,800 CPU s here (12 to 18
-CPU s per simulated ns with the machine shared by eight to ten runs,
-against 8.8 s/ns for the first sizing in a similar load), and the CPU went
-to the four locked corners and the second candidate. At tt and
-ss_1v14_m40c, seeds 101 to 105 of each
-corner are the tool's own runs; seeds 106 to 108 were started by a shell
-loop from the same deck (``run.sp`` of seed 101, as the deck does not depend
+The crossings and the skewed corners were run the same way, five seeds
+(40 edges) each at each corner's lock point of section 5.1, with sources
+sized there (``tincap.jitter size``, then ``tincap.jitter line --configs
+bias --seeds 5``, run folders ``cross``, ``skewed``, ``skewed2`` and
+``skewed3``, 2026-12-26). The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock VCTRL (V)
+     - Jitter (ps)
+     - 95 % interval (ps)
+     - Hand, tails only (ps)
+     - CPU s per ns
+   * - ff_1v14_85c (crossing)
+     - 0.5670
+     - 2.72
+     - 2.19 to 3.60
+     - 2.51
+     - 12.9
+   * - ss_1v14_85c_rclow (crossing)
+     - 0.3551
+     - 2.87
+     - 2.31 to 3.80
+     - 2.53
+     - 10.4
+   * - sf_1v14_85c
+     - 0.2988
+     - 3.13
+     - 2.52 to 4.15
+     - 2.57
+     - 19.6
+   * - sf_1v14_m40c
+     - 0.4232
+     - 3.15
+     - 2.53 to 4.17
+     - 2.37
+     - 16.8
+   * - sf_1v26_m40c
+     - 0.5153
+     - 3.22
+     - 2.59 to 4.27
+     - 2.33
+     - 22.7
+   * - fs_1v14_85c
+     - 0.5994
+     - 2.38
+     - 1.91 to 3.14
+     - 2.48
+     - 11.7
+   * - fs_1v14_m40c
+     - 0.6869
+     - 2.66
+     - 2.14 to 3.52
+     - 2.24
+     - 23.0
+   * - fs_1v26_m40c
+     - 0.8037
+     - 2.86
+     - 2.30 to 3.79
+     - 2.23
+     - 21.9
+
+The share is met at the crossings and the fs corners and missed at the
+three sf corners, by 4 % to 7 % (3.13 ps to 3.22 ps), where the n devices
+are slow, as at ss_1v14_m40c. Every interval spans 3.0 ps, so none of
+these is decided against the share at 40 edges. The sf corners read 1.2
+to 1.4 times the hand figure of the tails alone, and the fs corners 1.0 to
+1.3 times. The hand figure leaves out the pairs and keepers, whose part was
+split out at tt only (section 9.1). One seed cost 1,100 s to 2,300 CPU s
+(10.4 to 23.0 CPU s per simulated ns) with ten to fourteen runs sharing the
+eight cores, and the eight corners took about 70,000 CPU s, about 2.4 h on
+8 cores and 10 h on 2. A first run of the skewed corners stopped with the
+previous session after fs_1v14_85c's five seeds, and fs_1v14_85c's figure
+is that run's. The other skewed corners were run again in full by the same
+command (``skewed2``, and ``skewed3`` for fs_1v14_m40c, whose duplicate
+runs in ``skewed2`` were stopped).
+
+At tt and ss_1v14_m40c, seeds 101 to 105 of each corner are the tool's own
+runs; seeds 106 to 108 were started by a shell loop from the same deck
+(``run.sp`` of seed 101, as the deck does not depend
 on the seed) in a process-id namespace as process SEED, as the tool does,
 and ``tincap.jitter summary`` read all eight back. The bias lines' sources
 are part of every figure above; their own share is given below.

@@ -713,6 +713,13 @@ Later runs of the same day read 2.89 ps (2.32 to 3.82) at ss_1v14_85c and
 2.93 ps (2.36 to 3.88) at ff_1v26_m40c, five seeds each at 11.8 and
 14.4 CPU s per simulated ns, and 0.18 ps (0.15 to 0.24) at tt with the bias
 lines' sources alone (``--configs lines``, five seeds), within their 0.5 ps
-share. The crossings and the skewed corners were not run for this cell. The
+share. The crossings and the skewed corners, five seeds each at their lock
+points with sources sized there, read 2.38 ps (fs_1v14_85c) to 3.22 ps
+(sf_1v26_m40c), over the share at the three sf corners only (delay-cell
+datasheet, section 6), at 10.4 to 23.0 CPU s per simulated ns. The extracted
+cell as built (delay-cell datasheet, section 3.2) reads 2.73 ps (2.30 to
+3.34, 8 seeds) at its tt lock point of 1.031 V, with sources sized on the
+extracted netlist there (``make jitter-extracted``, run folder ``xjit``,
+2026-12-26, 13.5 CPU s per simulated ns). The
 second candidate of the delay-cell datasheet's ranking (section 6) read
 3.08 ps at tt and 3.75 ps at ss_1v14_m40c on 64 edges each.
