@@ -934,7 +934,7 @@ on the extracted devices by the probe of section 5.2.
    * - ff_1v26_m40c
      - 10.00
      - 17.83
-     - none
+     - VDD only
      - -
      - 21.3
      - 43.2
@@ -1023,7 +1023,8 @@ on the extracted devices by the probe of section 5.2.
      - 147 / 231
 
 The line locks at four corners only (tt, ff_1v14_85c and the two 85 C sf
-and fs corners), each near VDD, and at tt it draws 46.9 uA at its lock
+and fs corners), each near VDD, and ff_1v26_m40c reaches T only at VDD
+(d_min 9.999 ns, with no margin). At tt it draws 46.9 uA at its lock
 point, over 45 uA. d_min at the slow corners is 10.3 ns to 11.6 ns against
 8.5 ns, so the line range budget of plan 1.4 is missed. d_max lies between
 1.1 T and 1.8 T at every corner, but at ff_1v26_m40c it is 17.83 ns, over
