@@ -1129,6 +1129,24 @@ extracted cell is therefore out of reach for this sizing within the
 current limit, after the three cells above; it needs a sizing that counts
 the drawn diffusion and the wiring from the start.
 
+The mismatch Monte Carlo of section 7 was run on the extracted cell at its
+tt lock point of 1.031 V (40 samples, seeds 1000 to 1039,
+``tincap.characterise mc``, run folder ``xmc``, 2026-12-26, 36 minutes on
+three shared cores). It reads a stage sigma of 11.39 ps and a worst
+adjacent spacing of 42.3 ps at 3 sigma (40.6 ps rising, 44.0 ps falling,
+from the samples' table), within 45 ps, against 53.5 ps on the schematic
+at 0.5424 V. Near VDD the varactors sit near their low-capacitance end,
+where a threshold offset moves their capacitance less. The second
+calculation from the stage sigma gives 35.8 ps, 15 % under the samples'
+figure (1 % on the schematic), so the extracted samples' worst spacing has
+a longer tail than eight independent stages of one sigma; the samples'
+figure is the one reported. The line delay's sigma is 175 ps at the fixed
+VCTRL. At the lock point's K_DL of -1.36 ns/V, 3 sigma of it (525 ps) needs
+0.39 V of VCTRL, more than the 0.17 V left below VDD, so a slow sample of
+this line would not lock at tt. Both figures belong to a lock point that
+misses the line range budget and the current limit, so they do not
+sign off the spacing budget.
+
 4. Benches and methods
 ======================
 
