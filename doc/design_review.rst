@@ -415,7 +415,14 @@ delay-cell datasheet (second sizing, 2026-12-26) and of the jitter datasheet.
      - A floorplan of islands and spines cannot meet the wiring budget.
      - high
      - The cell drawn on shared diffusion with one ring per well region.
-     - open: the delay-cell layout issue that follows the second sizing.
+     - The cell drawn as two well regions on shared diffusion carries
+       27.6 fF and 27.5 fF per output, within 30 fF, at 4,723 um2 against
+       1,200 um2 (delay-cell datasheet, sections 3 and 3.1, thirteen
+       attempts). The fault stays open in its effect: the extracted line
+       misses the line range budget at the slow corners (d_min 11.60 ns at
+       ss_1v14_m40c, section 3.2), because the second sizing was made on a
+       schematic without wiring or junctions and can take about 4 fF per
+       output; a sizing with both counted is the next step.
    * - DR-28
      - The 3.0 ps share at 45 uA per cell had no measured cell behind it,
        and four-seed figures could not rank the variants.
