@@ -13,7 +13,7 @@ left: the p line's capacitor beside the ptap ring, the n line's above it.
 """
 
 from . import tech
-from .floorplan import Placed, join, place_bands, region_ring, ring_outline
+from .floorplan import LINE_HALF, Placed, join, place_bands, region_above, region_ring
 from .layout import Box, Cell
 
 PORTS = ["IBIAS", "VBN", "VBP", "VDD", "VSS"]
@@ -22,7 +22,6 @@ CAP_GAP      = 1200      # between the two capacitor rings
 RISER_STEP   = 1000      # between the met3 risers beside a capacitor
 RISER_LEFT   = 800       # capacitor ring to its first riser
 REGION_CLEAR = 1000      # last riser to the well regions' rings
-LINE_HALF    = 200
 TIE_BAR      = 400
 
 
@@ -41,12 +40,9 @@ def bias(params, subcells, shared):
     n_ring = subcells["nref"][0].params
     n_box = region_ring(cell, n_placed, n_outline, n_ring["guard_ring"], n_ring["tap_pitch"], "VSS")
 
-    p_bands = [([drawn["nfilter"], drawn["pref"]], 1)]
     p_ring = subcells["pref"][0].params
-    _, trial = place_bands(p_bands, 0, upward=False)
-    low = ring_outline(trial, p_ring["guard_ring"], p_ring["tap_pitch"]).y0
-    p_placed, p_outline = place_bands(p_bands, n_box.y1 + REGION_GAP - low, upward=False)
-    p_box = region_ring(cell, p_placed, p_outline, p_ring["guard_ring"], p_ring["tap_pitch"], "VDD")
+    p_placed, p_box = region_above(cell, [([drawn["nfilter"], drawn["pref"]], 1)], n_box.y1 + REGION_GAP,
+                                   p_ring["guard_ring"], p_ring["tap_pitch"], "VDD")
 
     # the filters' gate lines down or up to the other region's ring
     n_width = tech.um(n_ring["guard_ring"]["width"])

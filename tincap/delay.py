@@ -12,7 +12,7 @@ nwell under one ntap ring above it. The pairs face each other across the two
 rings with the keepers beside them and a bank on either side.
 """
 
-from .floorplan import Mirrored, band_span, join, place_bands, region_ring, ring_outline
+from .floorplan import Mirrored, band_span, join, place_bands, region_above, region_ring
 from .layout import Cell
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "VCTRL", "VBN", "VBP", "VDD", "VSS"]
@@ -41,12 +41,9 @@ def delay_cell(params, subcells, shared):
     n_ring = subcells["npair"][0].params
     n_box = region_ring(cell, n_placed, n_outline, n_ring["guard_ring"], n_ring["tap_pitch"], "VSS")
 
-    p_bands = [(p_band, 1)]
     p_ring = subcells["ppair"][0].params
-    _, trial = place_bands(p_bands, 0, upward=False, inner=True)
-    low = ring_outline(trial, p_ring["guard_ring"], p_ring["tap_pitch"]).y0
-    p_placed, p_outline = place_bands(p_bands, n_box.y1 + REGION_GAP - low, upward=False, inner=True)
-    region_ring(cell, p_placed, p_outline, p_ring["guard_ring"], p_ring["tap_pitch"], "VDD")
+    p_placed, _ = region_above(cell, [(p_band, 1)], n_box.y1 + REGION_GAP, p_ring["guard_ring"],
+                               p_ring["tap_pitch"], "VDD", inner=True)
 
     placed = n_placed + p_placed
     for item in placed:
