@@ -50,10 +50,10 @@ def test_units_listed_either_way_round_share_their_group():
     for name, group in plain.items():
         assert len(turned[name]["lines"]) == len(group["lines"])
         assert (turned[name]["d"], turned[name]["s"]) == (group["d"], group["s"])
-    assert j.oriented("vss", "tn") == ("tn", "vss", True)
-    assert j.oriented("tn", "vss") == ("tn", "vss", False)
-    assert j.oriented("tn", "outn") == ("outn", "tn", True)
-    assert j.oriented("outp", "outn") == ("outp", "outn", False)
+    assert ch.oriented("vss", "tn") == ("tn", "vss", True)
+    assert ch.oriented("tn", "vss") == ("tn", "vss", False)
+    assert ch.oriented("tn", "outn") == ("outn", "tn", True)
+    assert ch.oriented("outp", "outn") == ("outp", "outn", False)
 
 
 def test_noisy_netlist_moves_the_drain_of_a_turned_unit():

@@ -299,26 +299,53 @@ def cpu_seconds(folder):
 # Tail headroom
 # ============================================================================
 
+def mos_fields(line):
+    """(name, d, g, s, b, model, params) of a kit MOS instance line, else None."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0].lower().startswith("x"):
+        return None
+    model = fields[5].lower()
+    if not (model.startswith("sky130_fd_pr__nfet") or model.startswith("sky130_fd_pr__pfet")):
+        return None
+    d, g, s, b = (f.lower() for f in fields[1:5])
+    return fields[0], d, g, s, b, model, fields[6:]
+
+
+# rank of a net as a source: the rails first, then the cell's common
+# source nodes, then every other net
+SOURCE_RANK = {"vss": 0, "vdd": 0, "tn": 1, "tp": 1, "kn": 1}
+
+
+def oriented(d, s):
+    """(drain, source, flipped) with the source the net of lower rank. An
+    extracted netlist lists a finger on shared diffusion either way round."""
+    if SOURCE_RANK.get(d, 2) < SOURCE_RANK.get(s, 2):
+        return s, d, True
+    return d, s, False
+
+
 def tail_devices(netlist):
     """Names of one active n tail and one active p tail unit of the delay
-    cell: the first nfet with its gate on VBN and TN on a diffusion, and the
-    first pfet with its gate on VBP and TP on a diffusion. The schematic
-    names them xntail_* and xptail_*, the extracted netlist x0, x1 and so
-    on; None when the netlist holds no such pair."""
+    cell: the first nfet with its gate on VBN and its drain on TN, and the
+    first pfet with its gate on VBP and its drain on TP, each unit taken the
+    right way round (oriented). The schematic names them xntail_* and
+    xptail_*, the extracted netlist x0, x1 and so on; None when the netlist
+    holds no such pair."""
     try:
         lines = pathlib.Path(netlist).read_text().lower().splitlines()
     except OSError:
         return None
     found = {}
     for line in lines:
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].startswith("x"):
+        fields = mos_fields(line)
+        if not fields:
             continue
-        for side, kind in (("n", "nfet"), ("p", "pfet")):
-            if side in found or kind not in fields[5]:
-                continue
-            if fields[2] == f"vb{side}" and f"t{side}" in (fields[1], fields[3]):
-                found[side] = (fields[0], fields[5])
+        name, d, g, s, _, model, _ = fields
+        d, s, _ = oriented(d, s)
+        for side in ("n", "p"):
+            if side not in found and model.startswith(f"sky130_fd_pr__{side}fet") \
+                    and g == f"vb{side}" and d == f"t{side}":
+                found[side] = (name, model)
     return found if len(found) == 2 else None
 
 

@@ -103,31 +103,6 @@ def cell_body(text, cell="tincap_delay_cell"):
     raise JitterError(f"subcircuit {cell} not found or not closed")
 
 
-def mos_fields(line):
-    """(name, d, g, s, b, model, params) of a kit MOS instance line, else None."""
-    fields = line.split()
-    if len(fields) < 6 or not fields[0].lower().startswith("x"):
-        return None
-    model = fields[5].lower()
-    if not (model.startswith("sky130_fd_pr__nfet") or model.startswith("sky130_fd_pr__pfet")):
-        return None
-    d, g, s, b = (f.lower() for f in fields[1:5])
-    return fields[0], d, g, s, b, model, fields[6:]
-
-
-# rank of a net as a source: the rails first, then the cell's common
-# source nodes, then every other net
-SOURCE_RANK = {"vss": 0, "vdd": 0, "tn": 1, "tp": 1, "kn": 1}
-
-
-def oriented(d, s):
-    """(drain, source, flipped) with the source the net of lower rank. An
-    extracted netlist lists a finger on shared diffusion either way round."""
-    if SOURCE_RANK.get(d, 2) < SOURCE_RANK.get(s, 2):
-        return s, d, True
-    return d, s, False
-
-
 def device_groups(text, cell="tincap_delay_cell"):
     """Noisy device groups of the cell: units in parallel on the same four
     nets and model, dummies (every terminal but the bulk on one net) left out,
@@ -146,11 +121,11 @@ def device_groups(text, cell="tincap_delay_cell"):
         raise JitterError(f"{cell}: ports {', '.join(missing)} missing")
     groups, flipped = {}, set()
     for line in body:
-        found = mos_fields(line)
+        found = ch.mos_fields(line)
         if not found:
             continue
         name, d, g, s, b, model, params = found
-        d, s, turned = oriented(d, s)
+        d, s, turned = ch.oriented(d, s)
         if turned:
             flipped.add(line)
         if len({d, g, s}) == 1:
