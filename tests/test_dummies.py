@@ -196,12 +196,18 @@ def test_built_cell_unchanged_passes(tmp_path, cell):
 # The delay cell's n pair shares its ptap ring with the n tail, the n keeper
 # and both varactor banks; its own dummies are still required.
 
-def test_shared_ring_array_with_a_dummy_missing_fails(tmp_path):
-    cell, make = dummy_cases.CASES["delay_cell_shared_ring_dummy_removed"]
+@pytest.mark.parametrize("case, array", [
+    ("delay_cell_shared_ring_dummy_removed", "tincap_delay_npair"),
+    ("bias_shared_ring_dummy_removed", "tincap_bias_nref"),
+])
+def test_shared_ring_array_with_a_dummy_missing_fails(tmp_path, case, array):
+    # the delay cell's n pair shares its ring with four arrays, the bias
+    # cell's n reference with the p filter
+    cell, make = dummy_cases.CASES[case]
     results = run_cell(tmp_path, cell, make)
     ok, message = results["matching"]
     assert not ok
-    assert message.startswith("tincap_delay_npair: units do not fill a rectangular array (1 places empty")
+    assert message.startswith(f"{array}: units do not fill a rectangular array (1 places empty")
 
 
 def test_shared_ring_array_with_a_dummy_drawn_unlike_fails(tmp_path):
@@ -252,13 +258,6 @@ def test_bias_arrays_share_one_ring_per_well():
                                       "tincap_bias_ncap", "tincap_bias_pcap")}
     assert len(rings) == 4
 
-
-def test_bias_shared_ring_array_with_a_dummy_missing_fails(tmp_path):
-    cell, make = dummy_cases.CASES["bias_shared_ring_dummy_removed"]
-    results = run_cell(tmp_path, cell, make)
-    ok, message = results["matching"]
-    assert not ok
-    assert message.startswith("tincap_bias_nref: units do not fill a rectangular array (1 places empty")
 
 
 # ============================================================================
