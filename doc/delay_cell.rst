@@ -885,7 +885,9 @@ cell's levels as on the schematic (section 4). The table below gives the
 extracted line of attempt 9, the cell as built, at every corner of the
 sweep (``tincap.characterise line``, three levels from 0.2 V to VDD and the
 50 % reference, run folders ``x8/line`` and ``x8/line2``; the tt lock point
-narrowed to 10 mV in ``x8/lock_tt``, 2026-12-26). The tails' margin is read
+narrowed to 10 mV in ``x8/lock_tt``, 2026-12-26). The 45 % and 55 %
+references with 2 fF of imbalance and the sweep's nine levels were not run
+on the extracted cell. The tails' margin is read
 on the extracted devices by the probe of section 5.2.
 
 .. list-table::

@@ -217,7 +217,9 @@ VARIANTS.update({
 # so the stage sigma falls from 16.87 ps to 16.87 / sqrt(1.6) = 13.3 ps and
 # the worst spacing's 3 sigma from 53.5 ps to about 42 ps, at 1.6 times the
 # current, about 71 uA per cell at the tt lock point. The keeper tail goes
-# from three units to five (4.8) so that its row stays symmetric.
+# from three units to five (4.8) so that its row stays symmetric. Measured,
+# it locks lower (0.4693 V at tt) and reads 49.9 ps (delay-cell datasheet,
+# section 7).
 VARIANTS.update({
     "c13_scaled_1p6": STRONG_TAILS + currents(32, 5, 42) + pairs(7.04, 8.64) + [
         unit("tincap_delay_nkeeper", 1.28, 0.35),
