@@ -151,12 +151,14 @@ reference units raise VBN to about 0.72 V and VDD - VBP to about 0.71 V at
 tt, and both filter elements stay on at every corner.
 
 The bias cell's levels and filter corners are listed below (``make bias``,
-run of 2026-12-26). Every corner lies below 0.4 MHz, under the loop's
-bandwidth (about 0.8 MHz at the least loop gain of plan 1.5). Each line sits
-within 0.31 mV of its reference node (0.31 mV on VBN at fs_1v14_85c, at most
-0.006 mV at tt). The run was repeated on the netlist of section 2.1, whose
-capacitor arrays carry two more dummy units each, with the same figures,
-because the benches drop every dummy device.
+run of 2026-12-26). Every corner lies under the loop's bandwidth (about
+0.8 MHz at the least loop gain of plan 1.5). The VBP column is read where
+V(VBP)/V(IBIAS) falls to -3 dB, not 3 dB under its low-frequency value, so
+it is approximate. Each line sits within 0.31 mV of its reference node
+(0.31 mV on VBN at fs_1v14_85c, at most 0.006 mV at tt). The run was
+repeated on the netlist of section 2.1, whose capacitor arrays carry two
+more dummy units each, with the same figures, because the benches drop
+every dummy device.
 
 .. list-table::
    :header-rows: 1
@@ -885,7 +887,9 @@ cell's levels as on the schematic (section 4). The table below gives the
 extracted line of attempt 9, the cell as built, at every corner of the
 sweep (``tincap.characterise line``, three levels from 0.2 V to VDD and the
 50 % reference, run folders ``x8/line`` and ``x8/line2``; the tt lock point
-narrowed to 10 mV in ``x8/lock_tt``, 2026-12-26). The 45 % and 55 %
+narrowed to 10 mV in ``x8/lock_tt``, 2026-12-26). The other lock points,
+and the currents at them, are straight lines between the 0.2 V and VDD
+points, not narrowed, and lie above the true lock points. The 45 % and 55 %
 references with 2 fF of imbalance and the sweep's nine levels were not run
 on the extracted cell. The tails' margin is read
 on the extracted devices by the probe of section 5.2.
@@ -1025,7 +1029,7 @@ on the extracted devices by the probe of section 5.2.
      - 147 / 231
 
 The line locks at four corners only (tt, ff_1v14_85c and the two 85 C sf
-and fs corners), each near VDD, and ff_1v26_m40c reaches T only at VDD
+and fs corners), and ff_1v26_m40c reaches T only at VDD
 (d_min 9.999 ns, with no margin). At tt it draws 46.9 uA at its lock
 point, over 45 uA. d_min at the slow corners is 10.3 ns to 11.6 ns against
 8.5 ns, so the line range budget of plan 1.4 is missed. d_max lies between
@@ -1159,8 +1163,11 @@ Every tap side carries 10 fF, the stated load of one detector-input copy,
 and D9's outputs carry the same. The cells take VBN and VBP from ideal
 sources set to the levels of ``tincap_bias`` at the corner, found by an
 operating point of the bias cell in the same deck, because the filtered
-lines settle over tens of microseconds once the cells switch. The operating
-point starts every tap at the level the reference sets at time zero (DR-1).
+lines settle over tens of microseconds once the cells switch. On the live
+lines the line fails the tap-spacing row at ff_1v26_m40c (pending
+``case:bias_ripple``), so the mismatch figures of sections 3.2 and 7 hold
+for ideal lines only. The operating point starts every tap at the level the
+reference sets at time zero (DR-1).
 
 Every point runs six periods at three conditions: a 50 % reference, and
 45 % and 55 % references with 2 fF more on every P output (DR-17).
@@ -2309,8 +2316,9 @@ the second sizing on the schematic. Every unmet or unmeasured item stands in
        (0.692)
    * - line jitter within 3.0 ps (plan 1.7)
      - met at tt (2.93 ps, 8 seeds), ss_1v14_85c (2.89 ps) and ff_1v26_m40c
-       (2.93 ps, 5 seeds each); not met at ss_1v14_m40c (3.35 ps, 8 seeds);
-       crossings and skewed corners not run
+       (2.93 ps, 5 seeds each), the crossings and the fs corners (section 6);
+       not met at ss_1v14_m40c (3.35 ps, 8 seeds) and the three sf corners
+       (3.13 ps to 3.22 ps, 5 seeds each)
    * - bias lines within 0.5 ps (plan 1.7)
      - met at tt (0.18 ps, 5 seeds); other corners not run alone
    * - worst adjacent spacing at 3 sigma at most 45 ps

@@ -364,9 +364,10 @@ configuration, show that they and the sign-off DRC bite.
 ==============================================
 
 The table below carries one row per finding of the review made after the
-first sizing of the complementary stage was measured (DR-24 to DR-32). DR-33
-concerns the jitter tool and stands in section 4. The runs are those of the
-delay-cell datasheet (second sizing, 2026-12-26) and of the jitter datasheet.
+first sizing of the complementary stage was measured (DR-24 to DR-32), and
+one found on the second sizing (DR-34). DR-33 concerns the jitter tool and
+stands in section 4. The runs are those of the delay-cell datasheet (second
+sizing, 2026-12-26) and of the jitter datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -467,3 +468,10 @@ delay-cell datasheet (second sizing, 2026-12-26) and of the jitter datasheet.
        (``test_density_fails_at_a_step_of_20_ps``): 10 ps holds (0.958 at
        0.1 ns), 12.5 ps does not (0.946), so NT stays 10 ps (jitter
        datasheet, section 2.1).
+   * - DR-34
+     - On its own bias cell the line fails the tap-spacing row at
+       ff_1v26_m40c, because the bias lines' switching ripple gives each
+       stage a delay error that repeats every four stages.
+     - high
+     - none chosen
+     - open: ``case:bias_ripple`` in ``signoff/pending``.
